@@ -1,0 +1,46 @@
+# the two commands: `make loop` (the transistor loop at tt) and `make test` (what CI runs)
+
+SHELL := /bin/bash
+export PATH := $(CURDIR)/.venv/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+export PIP_NO_CACHE_DIR := 1
+export TMPDIR := /tmp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
+
+.PHONY: all loop model tuning test venv clean
+all: loop
+
+venv: .venv/ready
+.venv/ready: requirements.txt
+	python3 -m venv .venv
+	.venv/bin/pip install -q -r requirements.txt
+	touch $@
+
+# main job: the whole transistor loop at tt, and its lock transient
+loop: venv
+	signoff sim signoff/pll.toml loop --corner tt
+	python3 scripts/pll.py plot-lock $(LOOP_RUN)/loop.txt doc/plots/lock_tt.png \
+	  --title "transistor loop at tt, N = 8 (schematic; make loop)"
+
+# behavioural loop from the same start
+model: venv
+	python3 scripts/pll.py model
+
+# ring tuning curves of every band at tt
+tuning: venv
+	signoff sim signoff/pll.toml tuning_curves --corner tt
+	python3 scripts/pll.py plot-tuning build/signoff/pll.sim.tuning_curves/spec/tuning_curves/tt/tuning.txt \
+	  doc/plots/tuning_tt.png --title "ring tuning at tt, trim 10000, V2 (schematic; make tuning)"
+
+test: venv
+	mkdir -p build
+	python3 -m pytest -q tests
+	@set -o pipefail; for config in $(CONFIGS); do \
+	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log || exit 1; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+	@echo "open items (signoff/pending):"; cat signoff/pending
+
+clean:
+	rm -rf build

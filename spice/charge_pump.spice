@@ -1,0 +1,195 @@
+* charge pump with loop, reset and preset gates and window comparators
+
+.subckt charge_pump_inv in out vdd vss
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+Cw_out out vss 1f
+.ends charge_pump_inv
+
+.subckt charge_pump_tgate a b on onb vdd vss
+XMN a on b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMP a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+Cw_a a vss 2f
+Cw_b b vss 2f
+.ends charge_pump_tgate
+
+.subckt charge_pump_ota inp inn out pbias nbias vdd vss
+* nfet pair
+XMN1 ndrain1 inp ntail vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMN2 ndrain2 inn ntail vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMN3 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMP1 ndrain1 ndrain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP2 ndrain2 ndrain2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP3 out ndrain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP4 nflip ndrain2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN4 nflip nflip vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN5 out nflip vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* pfet pair
+XMP5 pdrain1 inp ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMP6 pdrain2 inn ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMP7 ptail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN6 pdrain1 pdrain1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN7 pdrain2 pdrain2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN8 out pdrain1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN9 pflip pdrain2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP8 pflip pflip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP9 out pflip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+Cw_ntail ntail vss 1f
+Cw_ndrain1 ndrain1 vss 1f
+Cw_ndrain2 ndrain2 vss 1f
+Cw_nflip nflip vss 1f
+Cw_ptail ptail vss 1f
+Cw_pdrain1 pdrain1 vss 1f
+Cw_pdrain2 pdrain2 vss 1f
+Cw_pflip pflip vss 1f
+Cw_out out vss 2f
+.ends charge_pump_ota
+
+.subckt charge_pump up upb dn dnb ibias_cp ibias_cmp loop_en pump_reset vctrl_preset vcp vctrl cmp_hi cmp_lo vdd vss
+
+* pmos reference, self-biased cascode
+XMP1a pref_mid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP1b pref_mid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP2a pmirror ibias_cp pref_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP2b pmirror ibias_cp pref_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XRP pmirror ibias_cp vss sky130_fd_pr__res_high_po w=1.41 l=53
+
+* nmos reference
+XMP3 pcopy_mid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP4 ncasc ibias_cp pcopy_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XRN ncasc nmirror vss sky130_fd_pr__res_high_po w=1.41 l=107
+XMN1 nmirror ncasc nref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN2 nref_mid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* up source and steering
+XMP5a up_mid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP5b up_mid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP5c up_mid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP5d up_mid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP5e up_mid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP5f up_mid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP5g up_mid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP5h up_mid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP6a up_steer ibias_cp up_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP6b up_steer ibias_cp up_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP6c up_steer ibias_cp up_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP6d up_steer ibias_cp up_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP6e up_steer ibias_cp up_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP6f up_steer ibias_cp up_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP6g up_steer ibias_cp up_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP6h up_steer ibias_cp up_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP7 vcp upb up_steer vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMP8 vctrl_buf up up_steer vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 as=2.32 ad=2.32 ps=16.58 pd=16.58
+
+* down sink and steering
+XMN3a dn_mid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN3b dn_mid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN3c dn_mid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN3d dn_mid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN3e dn_mid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN3f dn_mid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN3g dn_mid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN3h dn_mid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN4a dn_steer ncasc dn_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN4b dn_steer ncasc dn_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN4c dn_steer ncasc dn_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN4d dn_steer ncasc dn_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN4e dn_steer ncasc dn_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN4f dn_steer ncasc dn_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN4g dn_steer ncasc dn_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN4h dn_steer ncasc dn_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN5 vcp dn dn_steer vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMN6 vctrl_buf dnb dn_steer vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* comparator thresholds
+XMP9 shift_pmid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP10 vref_hi ibias_cp shift_pmid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XRH vref_hi vctrl_buf vss sky130_fd_pr__res_high_po w=1.41 l=53
+XRL vctrl_buf vref_lo vss sky130_fd_pr__res_high_po w=1.41 l=53
+XMN7 vref_lo ncasc shift_nmid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN8 shift_nmid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* comparator and follower bias
+XMP11a ibias_cmp ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP11b ibias_cmp ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP11c ibias_cmp ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP11d ibias_cmp ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP12 cmp_nbias ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN9 cmp_nbias cmp_nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* follower
+Xfollow_ota vctrl_buf vctrl follow_stage ibias_cmp cmp_nbias vdd vss charge_pump_ota
+XMP13 vctrl_buf follow_stage vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMN10 vctrl_buf cmp_nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XRZ follow_stage follow_zero vss sky130_fd_pr__res_high_po w=1.41 l=25
+XCC follow_zero vctrl_buf sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+XCBUF vctrl_buf vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+
+* window comparators
+Xhi_ota vcp vref_hi hi_stage ibias_cmp cmp_nbias vdd vss charge_pump_ota
+Xhi_inv1 hi_stage hi_inv vdd vss charge_pump_inv
+Xhi_inv2 hi_inv cmp_hi vdd vss charge_pump_inv
+Xlo_ota vref_lo vcp lo_stage ibias_cmp cmp_nbias vdd vss charge_pump_ota
+Xlo_inv1 lo_stage lo_inv vdd vss charge_pump_inv
+Xlo_inv2 lo_inv cmp_lo vdd vss charge_pump_inv
+
+* control complements
+Xloop_inv loop_en loop_enb vdd vss charge_pump_inv
+Xreset_inv pump_reset pump_resetb vdd vss charge_pump_inv
+Xpreset_inv vctrl_preset vctrl_presetb vdd vss charge_pump_inv
+
+* loop, reset and preset gates
+Xloop_gate vcp vctrl loop_en loop_enb vdd vss charge_pump_tgate
+Xreset_gate vcp vctrl_buf pump_reset pump_resetb vdd vss charge_pump_tgate
+Xpreset_gate vctrl vmid vctrl_preset vctrl_presetb vdd vss charge_pump_tgate
+
+* gated vmid divider
+XMP14 divider_top vctrl_presetb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XRT divider_top vmid vss sky130_fd_pr__res_high_po w=1.41 l=36
+XRB vmid divider_bottom vss sky130_fd_pr__res_high_po w=1.41 l=33
+XMN11 divider_bottom vctrl_preset vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58
+
+Cw_pmirror pmirror vss 10f
+Cw_ibias_cp ibias_cp vss 10f
+Cw_pref_mid pref_mid vss 2f
+Cw_pcopy_mid pcopy_mid vss 2f
+Cw_ncasc ncasc vss 10f
+Cw_nmirror nmirror vss 10f
+Cw_nref_mid nref_mid vss 2f
+Cw_up_mid up_mid vss 2f
+Cw_up_steer up_steer vss 2f
+Cw_dn_mid dn_mid vss 2f
+Cw_dn_steer dn_steer vss 2f
+Cw_vcp vcp vss 10f
+Cw_vctrl vctrl vss 5f
+Cw_vctrl_buf vctrl_buf vss 10f
+Cw_shift_pmid shift_pmid vss 1f
+Cw_shift_nmid shift_nmid vss 1f
+Cw_vref_hi vref_hi vss 4f
+Cw_vref_lo vref_lo vss 4f
+Cw_ibias_cmp ibias_cmp vss 10f
+Cw_cmp_nbias cmp_nbias vss 10f
+Cw_follow_stage follow_stage vss 2f
+Cw_follow_zero follow_zero vss 1f
+Cw_hi_stage hi_stage vss 2f
+Cw_hi_inv hi_inv vss 1f
+Cw_lo_stage lo_stage vss 2f
+Cw_lo_inv lo_inv vss 1f
+Cw_cmp_hi cmp_hi vss 2f
+Cw_cmp_lo cmp_lo vss 2f
+Cw_up up vss 4f
+Cw_upb upb vss 4f
+Cw_dn dn vss 4f
+Cw_dnb dnb vss 4f
+Cw_loop_en loop_en vss 4f
+Cw_loop_enb loop_enb vss 2f
+Cw_pump_reset pump_reset vss 4f
+Cw_pump_resetb pump_resetb vss 2f
+Cw_vctrl_preset vctrl_preset vss 4f
+Cw_vctrl_presetb vctrl_presetb vss 4f
+Cw_divider_top divider_top vss 2f
+Cw_divider_bottom divider_bottom vss 2f
+Cw_vmid vmid vss 4f
+.ends charge_pump

@@ -1,0 +1,77 @@
+import os
+import stat
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import pll
+
+SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "pll.py"
+
+
+def fake_ngspice(folder, text, code=0):
+    """An ngspice stand-in on PATH that prints text and exits with code."""
+    path = folder / "ngspice"
+    path.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {code}\n")
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return {**os.environ, "PATH": f"{folder}{os.pathsep}{os.environ['PATH']}"}
+
+
+def signoff_environment(folder):
+    (folder / "header.spice").write_text("* header\n")
+    (folder / "cells.spice").write_text("* cells\n")
+    return {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
+            "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
+
+
+def run(arguments, environment):
+    return subprocess.run([sys.executable, str(SCRIPT), *arguments], env=environment, capture_output=True, text=True)
+
+
+def test_loop_outside_signoff_fails_plainly():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = run(["loop"], environment)
+    assert done.returncode == 1
+    assert "SIGNOFF_HEADER" in done.stderr
+    assert "locked" not in done.stdout
+
+
+def test_loop_fails_when_ngspice_reports_an_error(tmp_path):
+    environment = fake_ngspice(tmp_path, "Error: unknown subckt: xcore pll_core") | signoff_environment(tmp_path)
+    done = run(["loop"], environment)
+    assert done.returncode == 1
+    assert "ngspice failed" in done.stderr and "unknown subckt" in done.stderr
+    assert "locked" not in done.stdout
+
+
+def test_loop_fails_when_ngspice_writes_no_table(tmp_path):
+    environment = fake_ngspice(tmp_path, "Note: no errors") | signoff_environment(tmp_path)
+    done = run(["loop"], environment)
+    assert done.returncode == 1
+    assert "no simulation output" in done.stderr
+
+
+def test_loop_fails_when_ngspice_exits_non_zero(tmp_path):
+    environment = fake_ngspice(tmp_path, "segmentation fault", code=139) | signoff_environment(tmp_path)
+    done = run(["loop"], environment)
+    assert done.returncode == 1
+    assert "exit 139" in done.stderr
+
+
+def test_run_ngspice_catches_a_timestep_failure(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "doAnalyses: TRAN:  Timestep too small")["PATH"])
+    with pytest.raises(pll.BenchError, match="Timestep too small"):
+        pll.run_ngspice("* deck\n.end\n", tmp_path / "run", "deck")
+
+
+def test_closing_point_leads_the_second_edge():
+    import numpy as np
+    from test_measure import square
+    time = np.arange(0, 80e-9, 5e-12)
+    table = {"time": time, "fb": square(time, 10e-9, 3.3e-9)}
+    pre, first, close = pll.closing_point(table, 1.8, 1e-9, 30e-9)
+    assert pre == pytest.approx(34.3e-9, abs=1e-13)
+    assert first == pytest.approx(42.3e-9, abs=1e-13)
+    assert close == pytest.approx(39.3e-9, abs=1e-13)
