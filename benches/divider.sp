@@ -24,10 +24,10 @@ vpower vdd_power 0 {vdd}
 xpower slow 0 high fb_power vdd_power 0 divider
 
 * pfd clock input plus route
-c6 fb6 0 10f
-c7 fb7 0 10f
-c8 fb8 0 10f
-c_power fb_power 0 10f
+c6 fb6 0 25f
+c7 fb7 0 25f
+c8 fb8 0 25f
+c_power fb_power 0 25f
 
 .option method=trap
 .tran 10p 60n 0 10p

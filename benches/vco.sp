@@ -52,7 +52,7 @@ alter vtrimlow dc=0
 alter vtrim4 dc=0
 alter vctl dc=0.5
 alter vhdr dc=0.04
-tran 20p 24n 0 20p
+tran 20p 28n 0 20p
 meas tran ta when v(outp)=v(outn) rise=2 td=4n
 meas tran tb when v(outp)=v(outn) rise=6 td=4n
 let fmin = 4/(tb-ta)/1e6
@@ -69,13 +69,13 @@ foreach b2 0 $vhi
     foreach b0 0 $vhi
       alter vband0 dc=$b0
       alter vctl dc=0.5
-      tran 20p 24n 0 20p
+      tran 20p 28n 0 20p
       meas tran ta when v(outp)=v(outn) rise=2 td=4n
       meas tran tb when v(outp)=v(outn) rise=6 td=4n
       let flow = 4/(tb-ta)/1e6
       set flow = "$&flow"
       alter vctl dc=1.2
-      tran 20p 14n 0 20p
+      tran 20p 20n 0 20p
       meas tran ta when v(outp)=v(outn) rise=2 td=4n
       meas tran tb when v(outp)=v(outn) rise=6 td=4n
       let fhigh = 4/(tb-ta)/1e6
@@ -97,23 +97,23 @@ foreach b2 0 $vhi
 end
 echo "band_overlap_pct = $overlap"
 
-* 800 MHz point: band 101 at 0.85 V
+* 800 MHz point: band 101 at 0.8 V
 alter vband0 dc=$vhi
 alter vband1 dc=0
 alter vband2 dc=$vhi
-alter vctl dc=0.8
-tran 20p 14n 0 20p
+alter vctl dc=0.75
+tran 20p 18n 0 20p
 meas tran ta when v(outp)=v(outn) rise=2 td=4n
 meas tran tb when v(outp)=v(outn) rise=6 td=4n
 let fslow = 4/(tb-ta)/1e6
 set fslow = "$&fslow"
-alter vctl dc=0.9
-tran 20p 14n 0 20p
+alter vctl dc=0.85
+tran 20p 18n 0 20p
 meas tran ta when v(outp)=v(outn) rise=2 td=4n
 meas tran tb when v(outp)=v(outn) rise=6 td=4n
 let ffast = 4/(tb-ta)/1e6
 set ffast = "$&ffast"
-alter vctl dc=0.85
+alter vctl dc=0.8
 
 * supply steps V1 to V3 at trim 00000, 10000 and 11111
 foreach point 800 600
@@ -121,6 +121,7 @@ foreach point 800 600
     alter vband0 dc=$vhi
     alter vband1 dc=$vhi
     alter vband2 dc=0
+    alter vctl dc=0.85
   end
   foreach code 00000 10000 11111
     if $code = 00000
@@ -136,7 +137,7 @@ foreach point 800 600
       alter vtrimlow dc=$vhi
     end
     alter vhdr dc=0.06
-    tran 20p 14n 0 20p
+    tran 20p 18n 0 20p
     meas tran ta when v(outp)=v(outn) rise=2 td=4n
     meas tran tb when v(outp)=v(outn) rise=6 td=4n
     let fv1 = 4/(tb-ta)/1e6
@@ -144,10 +145,10 @@ foreach point 800 600
     set fv1 = "$&fv1"
     set vv1 = "$&vv1"
     alter vhdr dc=0.02
-    tran 20p 14n 0 20p
+    tran 20p 18n 0 20p
     meas tran ta when v(outp)=v(outn) rise=2 td=4n
     meas tran tb when v(outp)=v(outn) rise=6 td=4n
-    meas tran ivddr avg i(vhdr) from=4n to=14n
+    meas tran ivddr avg i(vhdr) from=4n to=18n
     let fv3 = 4/(tb-ta)/1e6
     let vv3 = v(vddr)[0]
     let fmid = (fv3 + $fv1)/2
@@ -177,11 +178,16 @@ end
 alter vhdr dc=0.04
 
 * start-up from every node at 0 V, ring_start pulsed at 15 ns
+alter vband0 dc=$vhi
+alter vband1 dc=0
+alter vband2 dc=$vhi
+alter vtrim4 dc=$vhi
+alter vtrimlow dc=0
 alter @vstart[pulse] [ 0 1.8 15n 40p 40p 2n 100n ]
 tran 20p 30n 0 20p uic
 meas tran swing_before pp v(outp) from=8n to=14n
-meas tran ta when v(outp)=v(outn) rise=2 td=20n
-meas tran tb when v(outp)=v(outn) rise=6 td=20n
+meas tran ta when v(outp)=v(outn) rise=2 td=19n
+meas tran tb when v(outp)=v(outn) rise=6 td=19n
 let swing_mv = 1000*swing_before
 let fstart = 4/(tb-ta)/1e6
 echo "startup_swing_before_mv = $&swing_mv"

@@ -87,6 +87,9 @@ XM38 fb q3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd
 XM39 fb q3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * wires
+Cw_clk clk vss 2f
+Cw_ratio0 ratio0 vss 1f
+Cw_ratio1 ratio1 vss 1f
 Cw_clk_b clk_b vss 1f
 Cw_clk_int clk_int vss 8f
 Cw_ratio0_b ratio0_b vss 1f

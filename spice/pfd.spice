@@ -60,6 +60,8 @@ Xup q_up up upb vdd vss pfd_out
 Xdn q_dn dn dnb vdd vss pfd_out
 
 * wires
+Cw_ref ref vss 2f
+Cw_fb fb vss 2f
 Cw_q_up q_up vss 2f
 Cw_q_dn q_dn vss 2f
 Cw_rst_b rst_b vss 1f

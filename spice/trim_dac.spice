@@ -17,21 +17,21 @@ XMu unit unit vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd
 * binary legs, one eighth of the unit per lsb
 XMw0 leg0 unit vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 as=0.145 ad=0.145 ps=1.58 pd=1.58
 XMt0 sum trim0 leg0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMw1 leg1 unit vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw1 leg1 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMt1 sum trim1 leg1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMw2 leg2 unit vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMw2 leg2 unit vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMt2 sum trim2 leg2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMw3 leg3 unit vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMw3 leg3 unit vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMt3 sum trim3 leg3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMw4 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMw4 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 XMt4 sum trim4 leg4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* fold into the vb diode
+* fold into the vb diode, one to one
 XMs sum sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMf vb sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMvb vb vb vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* vb held at vss for code 00000
+* vb held at vss for code 00000, minimum gates
 XMo0 nor1 trim0 vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMo1 nor2 trim1 nor1 vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMo2 nor3 trim2 nor2 vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
