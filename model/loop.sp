@@ -23,18 +23,15 @@ cfilter1 zero 0 {c1}
 cfilter2 vctrl 0 {c2}
 
 * oscillator and divider
-aosc vctrl clk oscillator
-adiv clk fb_d divider
-aclk [clk fb_d] [clk_a fb] to_analog
+.include oscillator.sp
+xosc vctrl clk_a fb behavioural_oscillator fvco0={fvco0} kvco={kvco} vlock={vlock} ratio={ratio} vdd={vdd}
+afb_in [fb] [fb_d] to_digital
 
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=1p t_fall=1p)
 .model high d_pullup(load=1e-15)
 .model detector_ff d_dff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model reset_gate d_and(rise_delay=200p fall_delay=1p)
-.model oscillator d_osc(cntl_array=[-1 3] freq_array=[{fvco0-kvco*(vlock+1)} {fvco0+kvco*(3-vlock)}]
-+ duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
-.model divider d_fdiv(div_factor={ratio} high_cycles={ratio/2} i_count=0 rise_delay=1p fall_delay=1p)
 
 .ic v(vctrl)={vstart} v(zero)={vstart}
 .option method=trap reltol=1e-4

@@ -22,7 +22,14 @@ TRIM_PRESET = 0b10000
 SUPPLY_PRESET = 2
 PHASE_LEAD_S = 1e-9
 TUNING_POINTS = [0.4, 0.5, 0.65, 0.85, 1.05, 1.2, 1.3]
-TRAP = ".option method=trap reltol=1e-3 itl4=50"
+MIDDLE = 0.85
+NEVER = (1.0, 1.0, 1.0)
+FRONT_WIRES = {"up": "8f", "upb": "8f", "dn": "8f", "dnb": "8f", "vcp": "6f", "vctrl": "16f", "fb": "20f",
+               "ibias_cp": "40f", "ibias_cmp": "40f"}
+CORE_WIRES = {"outp": "6f", "outn": "6f", "vb": "6f", "vddr": "20f", "ibias_vco": "30f", "ibias_dac": "30f",
+              "clk_int": "8f", "div_clk": "8f", "fb": "20f"}
+# rshunt lets the operating point converge with the dynamic nodes of the divider, so that .ic holds
+TRAP = ".option method=trap reltol=1e-3 itl4=50 rshunt=1e12"
 
 
 class BenchError(Exception):
@@ -49,7 +56,7 @@ def setting():
 
 
 def workers():
-    return max(1, (os.cpu_count() or 3) // 3)
+    return max(1, round((os.cpu_count() or 3) / 3))
 
 
 def run_ngspice(deck, folder, name):
@@ -101,8 +108,13 @@ def tuning_deck(where, band, vctrl, trim=TRIM_PRESET, supply=SUPPLY_PRESET, stop
         "xvco vctrl ibias_vco vb band0 band1 band2 ring_start outp outn vddr 0 vco",
         "xd2s_out outp outn clk_int vdd 0 d2s",
         "xd2s_div outp outn div_clk vdd 0 d2s",
-        "cload_out clk_int 0 20f",
-        "cload_div div_clk 0 10f",
+        "xdiv div_clk ratio0 ratio1 fb vdd 0 divider",
+        "xdriver clk_int clk_out vdd 0 out_driver",
+        "xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
+        "vratio0 ratio0 0 0",
+        "vratio1 ratio1 0 {vdd}",
+        "* the core's wire estimates on the ring's nets",
+        *[f"cw_{net} {net} 0 {value}" for net, value in CORE_WIRES.items()],
         ".save v(outp) v(outn)",
         f".tran 10p {stop:g} 0 10p",
         ".control",
@@ -123,20 +135,40 @@ def ring_frequency(where, band, vctrl, name, **options):
     return measure.frequency(table["time"], table["ring"], 0.0, skip=15e-9)
 
 
-def find_lock_point(where, target):
-    """The band nearest the target at mid window, and the vctrl of the target in it."""
-    middle = 0.85
+def find_band(where, target):
+    """The band whose ring frequency at mid window lies nearest the target, on the ring's own bench."""
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        mids = list(pool.map(lambda band: ring_frequency(where, band, middle, f"tune_b{band}_mid"), range(8)))
-    band = int(np.argmin([abs(np.log(f / target)) for f in mids]))
-    points = [0.65, middle, 1.05]
+        mids = list(pool.map(lambda band: ring_frequency(where, band, MIDDLE, f"tune_b{band}_mid"), range(8)))
+    return int(np.argmin([abs(np.log(f / target)) for f in mids]))
+
+
+def check_preset(table, vctrl, folder):
+    if abs(table["vctrl"][0] - vctrl) > 1e-3:
+        raise BenchError(f"vctrl started at {table['vctrl'][0]:.4f} V, not at its preset {vctrl:.4f} V ({folder})")
+
+
+def open_loop(where, band, vctrl, ratio, name, stop=60e-9):
+    """The whole core with the loop open and vctrl held on the filter: its output frequency and feedback edges."""
+    folder = where["folder"] / name
+    run_ngspice(loop_deck(where, band, vctrl, ratio, NEVER, stop), folder, "open")
+    table = measure.read_table(folder / "loop.txt", LOOP_COLUMNS)
+    check_preset(table, vctrl, folder)
+    return measure.frequency(table["time"], table["clk_out"], where["vdd"] / 2, skip=20e-9), table
+
+
+def find_lock_point(where, band, ratio):
+    """The vctrl of the target output frequency, from the whole core in open loop at three control voltages.
+
+    The ring's own bench lacks the core's wiring and loads, which moved the lock point by 65 mV at tt."""
+    target = ratio * REFERENCE_HZ
+    points = [MIDDLE - 0.15, MIDDLE, MIDDLE + 0.15]
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        found = list(pool.map(lambda v: mids[band] if v == middle else ring_frequency(where, band, v, f"tune_b{band}_{v:.2f}"), points))
+        found = [f for f, _ in pool.map(lambda v: open_loop(where, band, v, ratio, f"open_{v:.2f}"), points)]
     slope, offset = np.polyfit(points, np.log(found), 1)
     vlock = (np.log(target) - offset) / slope
     if not 0.3 < vlock < 1.5:
         raise BenchError(f"no usable lock point: band {band} reaches {target / 1e6:.0f} MHz at vctrl {vlock:.2f} V")
-    return band, float(vlock), mids, float(slope)
+    return float(vlock), float(slope)
 
 
 def tuning(arguments):
@@ -237,20 +269,71 @@ def loop(arguments):
     where = setting()
     ratio, vdd = arguments.ratio, where["vdd"]
     target = ratio * REFERENCE_HZ
-    band, vlock, mids, slope = find_lock_point(where, target)
-    print(f"band = {band}")
-    print(f"vctrl_preset_v = {vlock:.4f}")
-    print(f"tuning_slope_per_v = {slope:.4f}")
-
-    never = (1.0, 1.0, 1.0)
-    run_ngspice(loop_deck(where, band, vlock, ratio, never, 60e-9), where["folder"] / "open", "open")
-    table = measure.read_table(where["folder"] / "open" / "loop.txt", LOOP_COLUMNS)
+    band = find_band(where, target)
+    vlock, slope = find_lock_point(where, band, ratio)
+    frequency, table = open_loop(where, band, vlock, ratio, "open")
+    report({"band": band, "vctrl_preset_v": vlock, "tuning_slope_per_v": slope, "open_loop_mhz": frequency / 1e6})
     start = closing_point(table, vdd, PHASE_LEAD_S, 30e-9)
 
     stop = start[2] + arguments.run_ns * 1e-9
     _, cpu = run_ngspice(loop_deck(where, band, vlock, ratio, start, stop), where["folder"], "loop")
+    check_preset(measure.read_table(where["folder"] / "loop.txt", ["vctrl"]), vlock, where["folder"])
     report(judge_loop(where["folder"] / "loop.txt", vdd, ratio, start[2], power=True))
     print(f"loop_cpu_s = {cpu:.1f}")
+
+
+def front_end_deck(where, options, start, stop):
+    """The detector, pump, filter and bias on transistors around the behavioural oscillator and divider."""
+    pre, first, close = start
+    half = 0.5 / REFERENCE_HZ
+    oscillator = ROOT / "model" / "oscillator.sp"
+    lines = [
+        f"* transistor front end around the behavioural oscillator, N = {options.ratio}",
+        f'.include "{where["header"]}"',
+        f'.include "{where["netlist"]}"',
+        f'.include "{oscillator}"',
+        TRAP,
+        "vsup vdd 0 {vdd}",
+        f"vpre ref_pre 0 pulse(0 {{vdd}} {pre:.12g} 40p 40p 2n 1)",
+        f"vref ref_source ref_pre pulse(0 {{vdd}} {first:.12g} 40p 40p {half - 40e-12:.12g} {2 * half:.12g})",
+        "rref ref_source ref 200",
+        f"vreset pump_reset 0 pwl(0 {{vdd}} {close - 0.3e-9:.12g} {{vdd}} {close - 0.25e-9:.12g} 0)",
+        f"vloop loop_en 0 pwl(0 0 {close:.12g} 0 {close + 0.05e-9:.12g} {{vdd}})",
+        "vpreset vctrl_preset 0 0",
+        "xbias vdd 0 ibias_cp ibias_cmp ibias_dac ibias_vco bias",
+        "xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58",
+        "xload_vco ibias_vco ibias_vco vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58",
+        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "xpump up upb dn dnb ibias_cp ibias_cmp loop_en pump_reset vctrl_preset vcp vctrl cmp_hi cmp_lo vdd 0 charge_pump",
+        "xlf vctrl 0 loop_filter",
+        f"xosc vctrl clk_out fb behavioural_oscillator fvco0={options.ratio * REFERENCE_HZ:.9g} kvco={options.kvco:.9g}"
+        f" vlock={options.vlock:.6g} ratio={options.ratio} vdd={{vdd}}",
+        *[f"cw_{net} {net} 0 {value}" for net, value in FRONT_WIRES.items()],
+        f".ic v(vctrl)={options.vlock + options.preset_error:.5f} v(xlf.zero)={options.vlock + options.preset_error:.5f}",
+        ".save v(ref) v(fb) v(clk_out) v(vctrl) i(vsup)",
+        f".tran 25p {stop:.12g} 0 25p",
+        ".control",
+        "set wr_singlescale", "set wr_vecnames",
+        "run",
+        "let ref = v(ref)", "let fb = v(fb)", "let clk_out = v(clk_out)", "let vctrl = v(vctrl)", "let supply = i(vsup)",
+        "wrdata loop.txt ref fb clk_out vctrl supply",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def front_end(arguments):
+    """The first swap: detector, pump, filter and bias on transistors, oscillator and divider behavioural."""
+    where = setting()
+    run_ngspice(front_end_deck(where, arguments, NEVER, 60e-9), where["folder"] / "open", "front_end")
+    table = measure.read_table(where["folder"] / "open" / "loop.txt", LOOP_COLUMNS)
+    start = closing_point(table, where["vdd"], PHASE_LEAD_S, 30e-9)
+    stop = start[2] + arguments.run_ns * 1e-9
+    _, cpu = run_ngspice(front_end_deck(where, arguments, start, stop), where["folder"], "front_end")
+    check_preset(measure.read_table(where["folder"] / "loop.txt", ["vctrl"]), arguments.vlock + arguments.preset_error, where["folder"])
+    report(judge_loop(where["folder"] / "loop.txt", where["vdd"], arguments.ratio, start[2]))
+    print(f"front_end_cpu_s = {cpu:.1f}")
 
 
 def judge_loop(path, vdd, ratio, close, power=False):
@@ -274,7 +357,7 @@ def report(figures):
 
 
 def model_deck(values):
-    text = (ROOT / "model" / "loop.sp").read_text()
+    text = (ROOT / "model" / "loop.sp").read_text().replace(".include oscillator.sp", f'.include "{ROOT / "model" / "oscillator.sp"}"')
     extra = ".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items())
     return text.replace("\n.end\n", f"\n{extra}\n.end\n") if text.endswith("\n.end\n") else text + extra + "\n"
 
@@ -299,7 +382,8 @@ def plot_lock(arguments):
 
     table = measure.read_table(arguments.table, LOOP_COLUMNS)
     vdd = float(np.max(table["ref"]))
-    ref_edges = measure.rising_edges(table["time"], table["ref"], vdd / 2)
+    # the first reference edge is the pulse that clears the detector before the loop closes
+    ref_edges = measure.rising_edges(table["time"], table["ref"], vdd / 2)[1:]
     fb_edges = measure.rising_edges(table["time"], table["fb"], vdd / 2)
     times, errors = measure.phase_errors(ref_edges, fb_edges)
     means = measure.cycle_means(table["time"], table["vctrl"], ref_edges)
@@ -335,6 +419,13 @@ def main(argv=None):
     one.add_argument("output")
     one.add_argument("--title", default="")
     one.set_defaults(action=plot_tuning)
+    one = commands.add_parser("front-end", help="transistor detector, pump and filter around the behavioural oscillator")
+    one.add_argument("--ratio", type=int, choices=sorted(RATIO_CODES), default=8)
+    one.add_argument("--kvco", type=float, default=360e6, help="oscillator gain, Hz/V")
+    one.add_argument("--vlock", type=float, default=0.80)
+    one.add_argument("--preset-error", type=float, default=0.0, help="vctrl preset less its lock value, V")
+    one.add_argument("--run-ns", type=float, default=1500)
+    one.set_defaults(action=front_end)
     one = commands.add_parser("model", help="the behavioural loop from preset vctrl with a phase error")
     one.add_argument("--ratio", type=int, choices=sorted(RATIO_CODES), default=8)
     one.add_argument("--kvco", type=float, default=320e6, help="oscillator gain, Hz/V")

@@ -75,3 +75,11 @@ def test_closing_point_leads_the_second_edge():
     assert pre == pytest.approx(34.3e-9, abs=1e-13)
     assert first == pytest.approx(42.3e-9, abs=1e-13)
     assert close == pytest.approx(39.3e-9, abs=1e-13)
+
+
+def test_a_lost_preset_fails(tmp_path):
+    import numpy as np
+    table = {"vctrl": np.array([0.188, 0.188, 0.188])}
+    with pytest.raises(pll.BenchError, match="not at its preset 0.8500"):
+        pll.check_preset(table, 0.85, tmp_path)
+    pll.check_preset({"vctrl": np.array([0.8504, 0.86])}, 0.85, tmp_path)
