@@ -25,7 +25,7 @@ Findings of the first review
      - Blocks bandwidth and peaking rows
      - ibias_cp is 0.32 vdd across four copies of the filter's resistor unit, mirrored 1:4 in
        the pump.
-     - ``bias_bench``: icp_r_v, and icp_r_v / vdd (R1_RESULT). The bandwidth rows come with
+     - ``bias_bench``: icp_r_v, and icp_r_v / vdd (0.574 V at tt, 0.319 of vdd; the same bench gave 0.546 V at ss_hot and 0.603 V at ff_cold, 0.319 of vdd at each, so Icp times R moves only with vdd). The bandwidth rows come with
        the model.
    * - R2
      - No single input pair covers 0.4 to 1.3 V on 1.71 V, so cmp_lo never fires near a lock
@@ -34,19 +34,19 @@ Findings of the first review
      - Complementary nfet_01v8 and pfet_01v8_lvt input pairs in the follower and both
        comparators.
      - ``charge_pump_bench``: follower error and trip points at 0.4, 0.85 and 1.3 V
-       (R2_RESULT).
+       (3.7 mV and trips within 2.8 mV of 100 mV at tt; 4.6 mV and 8 mV at ss_hot, 3.7 mV and 7.7 mV at ff_cold).
    * - R3
      - The trim pulls the ring out of its band (f(01000) = 1.235 f(10000) at fixed vctrl), so
        the trial can't lock on V3 and the search ends at 00000.
      - Breaks the trim search
      - Budget f(11111)/f(00000) >= 0.85, band search again after a lock phase that ends off
        by more than two counts, and again at the final code.
-     - ``vco_bench`` prints the pull (R3_RESULT). The search rules are not built yet (logic).
+     - ``vco_bench`` prints the pull (0.858 at tt and 0.879 at ss_hot, but 0.822 at ff_cold, which misses the budget and is listed as trim_range_ff_cold). The search rules are not built yet (logic).
    * - R4
      - A search that ends at 00000 has never measured 00000 and always sets cal_fail.
      - Blocks the sensitivity rows
      - Measure 00000 once more as the last decision. Budget s(00000) >= +0.1% per %.
-     - ``vco_bench`` prints s(00000) (R4_RESULT). The rule is not built yet (logic).
+     - ``vco_bench`` prints s(00000) (+0.43% per % at 800 MHz at tt, +0.23 at ss_hot and +0.56 at ff_cold). The rule is not built yet (logic).
    * - R5
      - Both gates on for a logic cycle let the follower's offset drive the held filter.
      - Eats the sensitivity margin
@@ -59,7 +59,7 @@ Findings of the first review
      - Blocks range_high after extraction
      - Top band at least 1100 MHz at ss_hot on V1 at trim 11111 on the schematic with wire
        loads, 880 MHz extracted.
-     - ``vco_bench`` at ss_hot (R6_RESULT). The extracted figure comes with the layout.
+     - ``vco_bench`` at ss_hot (1335 MHz at tt and 1158 MHz at ss_hot). The extracted figure comes with the layout.
    * - R7
      - A 45 kOhm vmid divider and a 16-cycle preset leave vctrl 374 mV low over the first
        count window, so the band search ends a band high.
@@ -67,7 +67,7 @@ Findings of the first review
      - vmid from a gated res_high_po divider under 5 kOhm Thevenin, and a preset of 400 logic
        cycles (8 us).
      - ``charge_pump_bench``: preset_error_mv after 8 us from vctrl = 0 through the filter
-       (R7_RESULT).
+       (-0.001 mV at tt, with vmid at 0.854 V from about 4.1 kOhm).
    * - R8
      - A loss-of-lock test of three counts per window misses a 0.5% slow loop that slips a
        cycle every 2 us.
@@ -104,7 +104,7 @@ Cases of the second reading
      - Dead oscillator, every band counts 0
      - A start-up NMOS pulls one first-stage output low while ring_start is high, with a
        matched dummy on its partner. The logic must release it before band search.
-     - ``vco_bench`` starts from every ring node at 0 V (C1_RESULT). The loop bench starts the
+     - ``vco_bench`` starts from every ring node at 0 V (26 mV of swing before the pulse and 819 MHz after it, at tt). The loop bench starts the
        ring with a ring_start pulse.
    * - C2
      - With the band frozen after start-up, about 4% of tuning is left for the drift from

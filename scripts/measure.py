@@ -137,3 +137,24 @@ def mean_power(time, supply_current, volts, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     current = np.interp(points, time, supply_current)
     return -volts * np.trapezoid(current, points) / (stop - start)
+
+
+def least_overlap(low, high):
+    """Least overlap of adjacent bands, as a share of the narrower band, in %. low and high are each band's ends."""
+    if len(low) != len(high) or len(low) < 2:
+        raise MeasureError("band overlap needs the two ends of two or more bands")
+    shares = []
+    for band in range(len(low) - 1):
+        narrower = min(high[band] - low[band], high[band + 1] - low[band + 1])
+        if narrower <= 0:
+            raise MeasureError(f"band {band} or {band + 1} does not rise with vctrl")
+        shares.append(100 * (high[band] - low[band + 1]) / narrower)
+    return min(shares)
+
+
+def lock_point(vctrls, frequencies, target):
+    """The control voltage of the target frequency, and the relative tuning slope, from a fit of log f to vctrl."""
+    slope, offset = np.polyfit(vctrls, np.log(frequencies), 1)
+    if slope <= 0:
+        raise MeasureError(f"frequency falls with vctrl (slope {slope:.3g} per volt)")
+    return (np.log(target) - offset) / slope, slope

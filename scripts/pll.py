@@ -164,8 +164,7 @@ def find_lock_point(where, band, ratio):
     points = [MIDDLE - 0.15, MIDDLE, MIDDLE + 0.15]
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
         found = [f for f, _ in pool.map(lambda v: open_loop(where, band, v, ratio, f"open_{v:.2f}"), points)]
-    slope, offset = np.polyfit(points, np.log(found), 1)
-    vlock = (np.log(target) - offset) / slope
+    vlock, slope = measure.lock_point(points, found, target)
     if not 0.3 < vlock < 1.5:
         raise BenchError(f"no usable lock point: band {band} reaches {target / 1e6:.0f} MHz at vctrl {vlock:.2f} V")
     return float(vlock), float(slope)
@@ -182,9 +181,8 @@ def tuning(arguments):
     table = np.array(found).reshape(8, len(TUNING_POINTS)) / 1e6
     window = [index for index, vctrl in enumerate(TUNING_POINTS) if 0.5 <= vctrl <= 1.2]
     low, high = table[:, window[0]], table[:, window[-1]]
-    overlap = [100 * (high[band] - low[band + 1]) / min(high[band] - low[band], high[band + 1] - low[band + 1]) for band in range(7)]
     slope = np.diff(np.log(table), axis=1) / np.diff(TUNING_POINTS)
-    report({"window_fmin_mhz": low.min(), "window_fmax_mhz": high.max(), "least_overlap_pct": min(overlap),
+    report({"window_fmin_mhz": low.min(), "window_fmax_mhz": high.max(), "least_overlap_pct": measure.least_overlap(low, high),
             "least_slope_per_v": slope[:, window[0]:window[-1]].min(), "most_slope_per_v": slope[:, window[0]:window[-1]].max()})
 
 

@@ -176,3 +176,30 @@ def test_read_table_refuses_garbled_output(tmp_path, text, message):
 def test_read_table_without_a_file(tmp_path):
     with pytest.raises(measure.MeasureError, match="no simulation output"):
         measure.read_table(tmp_path / "absent.txt", ["ref"])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_overlap_in_either_order(order):
+    low = np.array([400.0, 500.0, 650.0])
+    high = np.array([560.0, 700.0, 900.0])
+    # bands 0 and 1 overlap by 60 of 160 (37.5%), bands 1 and 2 by 50 of 200 (25%)
+    low, high = (low, high) if order == 1 else (-high[::-1], -low[::-1])
+    assert measure.least_overlap(low, high) == pytest.approx(25.0)
+
+
+def test_least_overlap_of_bands_with_a_gap():
+    assert measure.least_overlap(np.array([400.0, 500.0]), np.array([500.0, 700.0])) == pytest.approx(0.0)
+    assert measure.least_overlap(np.array([400.0, 650.0]), np.array([500.0, 700.0])) == pytest.approx(-300.0)
+
+
+def test_lock_point_of_an_exponential_curve():
+    vctrls = np.array([0.7, 0.85, 1.0])
+    frequencies = 700e6 * np.exp(0.45 * (vctrls - 0.7))
+    vlock, slope = measure.lock_point(vctrls, frequencies, 800e6)
+    assert slope == pytest.approx(0.45)
+    assert vlock == pytest.approx(0.7 + np.log(800 / 700) / 0.45)
+
+
+def test_lock_point_refuses_a_falling_curve():
+    with pytest.raises(measure.MeasureError, match="falls"):
+        measure.lock_point(np.array([0.7, 0.85, 1.0]), np.array([900e6, 800e6, 700e6]), 800e6)

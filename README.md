@@ -38,7 +38,45 @@ The control logic, the behavioural model and the layout are not built yet (see `
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet) at the typical corner (tt: 1.8 V,
+27 C), as printed by the named run. The rows of the specification are judged by `signoff run`;
+the block figures come from each block's first-cut testbench
+(`signoff sim signoff/pll.toml BLOCK_bench --corner tt`).
+
+| figure | value | run |
+|---|---|---|
+| transistor loop at N = 8 from a 0.98 ns phase error, locked | 1 (lock_typical met) | loop, tt |
+| settling to within 20 ps of the final phase error | 653 ns | loop, tt |
+| static phase error (fb behind ref) | 34 ps | loop, tt |
+| power at 800 MHz | 4.58 mW (limit 12) | loop, tt |
+| CPU time of the closed-loop transient (1.5 us) | 712 s | loop, tt |
+| detector, pump, filter and bias on transistors around the behavioural oscillator | locked, settles in 363 ns | loop_front_end, tt |
+| behavioural loop (model/loop.sp) | locked, settles in 523 ns | `make model` |
+| Icp times R | 0.574 V (0.319 of vdd) | bias_bench, tt |
+| pump current up / down at 0.85 V | 64.03 / 64.01 uA | charge_pump_bench, tt |
+| up/down mismatch over 0.5 to 1.2 V | 1.10% | charge_pump_bench, tt |
+| follower error over 0.4 to 1.3 V | 3.7 mV | charge_pump_bench, tt |
+| comparator trips over 0.4 to 1.3 V | +100.8 to +102.5 mV, -97.2 to -103.5 mV | charge_pump_bench, tt |
+| vctrl preset error after 8 us from 0 V | -0.001 mV | charge_pump_bench, tt |
+| ring range over vctrl 0.5 to 1.2 V, trim 10000, V2 | 358 to 1372 MHz | tuning_curves, tt |
+| least band overlap | 35.4% | tuning_curves, tt |
+| tuning slope k over the window | 0.40 to 0.45 per volt | tuning_curves, tt |
+| top band at V1, trim 11111, vctrl 1.2 V | 1335 MHz | vco_bench, tt |
+| supply sensitivity at 800 MHz, trim 00000 / 10000 / 11111 | +0.43 / +0.08 / -0.18% per % | vco_bench, tt |
+| supply sensitivity at 600 MHz, trim 00000 / 10000 / 11111 | +0.41 / +0.07 / -0.17% per % | vco_bench, tt |
+| frequency pull of the trim, f(11111) / f(00000) | 0.858 | vco_bench, tt |
+| ring started from every node at 0 V | oscillates at 819 MHz only after ring_start | vco_bench, tt |
+| detector reset pulse | 212 ps | pfd_bench, tt |
+| detector net output at +20 / -20 ps | +22.4 / -21.5 ps (no dead zone) | pfd_bench, tt |
+| divider count at 2 GHz, ratios 6, 7, 8 | 6, 7, 8 | divider_bench, tt |
+| header drop on V1 / V2 / V3 at 1.9 mA | 57.9 / 38.1 / 18.9 mV (step 39.0 mV) | header_bench, tt |
+| duty cycle of d2s / out_driver into 200 fF | 49.8% / 50.0% | d2s_bench, out_driver_bench, tt |
+
+The lock transient is in doc/plots/lock_tt.png and the tuning curves in doc/plots/tuning_tt.png
+(both written by the Makefile targets named in their titles).
+
+![lock transient](doc/plots/lock_tt.png)
+![tuning curves](doc/plots/tuning_tt.png)
 
 ## Use
 
