@@ -5,7 +5,9 @@ The plan was reviewed before any design work by reviewers who had only the speci
 the plan. Each fault below was shown with a concrete failing case and fixed in the plan. The last
 column names the run or test that covers the fix, or the part that will carry it where that part
 is not built yet. A second set of cases (C1 to C5) was found later by reading the plan and the
-specification, with no simulation, and each was then checked by the shortest run that shows it.
+specification, with no simulation. C1 and C4 were then shown and fixed by simulation at tt. C2,
+C3 and C5 need parts that are not built yet, so they were not simulated, and each stands in
+signoff/pending.
 
 Findings of the first review
 ----------------------------

@@ -143,3 +143,9 @@ The preset of vctrl did not hold in the open-loop core
    fallback left vctrl at 0.19 V in place of its .ic of 0.85 V, so the fitted tuning slope came
    out negative. A shunt of 1 TOhm on every node (rshunt) lets true gmin stepping converge, and
    the loop bench now fails when vctrl does not start within 1 mV of its preset.
+
+The vctrl preset is still lost at ff_cold (open)
+   In `signoff run`, the loop bench at ff_cold stopped because vctrl started at 0.14 V in place of
+   its preset of 0.70 V, even with the shunt. The loop locked at tt and ss_hot. The operating point
+   at ff_cold must be made to converge, or the preset given another way, with the corner work, and
+   the lock row stays in signoff/pending until then.

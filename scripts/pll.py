@@ -398,6 +398,14 @@ def plot_lock(arguments):
     figure.savefig(arguments.output)
 
 
+def behavioural_options(parser, kvco, vlock):
+    parser.add_argument("--ratio", type=int, choices=sorted(RATIO_CODES), default=8)
+    parser.add_argument("--kvco", type=float, default=kvco, help="oscillator gain, Hz/V")
+    parser.add_argument("--vlock", type=float, default=vlock, help="vctrl at the target frequency, V")
+    parser.add_argument("--preset-error", type=float, default=0.0, help="vctrl preset less its lock value, V")
+    parser.add_argument("--run-ns", type=float, default=1500)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pll.py")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -418,18 +426,10 @@ def main(argv=None):
     one.add_argument("--title", default="")
     one.set_defaults(action=plot_tuning)
     one = commands.add_parser("front-end", help="transistor detector, pump and filter around the behavioural oscillator")
-    one.add_argument("--ratio", type=int, choices=sorted(RATIO_CODES), default=8)
-    one.add_argument("--kvco", type=float, default=360e6, help="oscillator gain, Hz/V")
-    one.add_argument("--vlock", type=float, default=0.80)
-    one.add_argument("--preset-error", type=float, default=0.0, help="vctrl preset less its lock value, V")
-    one.add_argument("--run-ns", type=float, default=1500)
+    behavioural_options(one, kvco=356e6, vlock=0.86)
     one.set_defaults(action=front_end)
     one = commands.add_parser("model", help="the behavioural loop from preset vctrl with a phase error")
-    one.add_argument("--ratio", type=int, choices=sorted(RATIO_CODES), default=8)
-    one.add_argument("--kvco", type=float, default=320e6, help="oscillator gain, Hz/V")
-    one.add_argument("--vlock", type=float, default=0.85)
-    one.add_argument("--preset-error", type=float, default=0.0, help="vctrl preset less its lock value, V")
-    one.add_argument("--run-ns", type=float, default=1500)
+    behavioural_options(one, kvco=320e6, vlock=0.85)
     one.add_argument("--folder", default="build/model")
     one.set_defaults(action=model)
     arguments = parser.parse_args(argv)

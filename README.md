@@ -3,7 +3,7 @@
 bide-steady is an 800 MHz clock multiplier for the transmit lane of a die-to-die link, on SKY130.
 It is an integer-N charge-pump PLL that multiplies a 100 MHz reference by 6, 7 or 8, and its
 output is forwarded beside the data next to busy logic. Its ring oscillator's supply sensitivity
-is trimmed on chip: a compensation pull-down slows the ring as its supply rises, and a sign-only
+is trimmed on chip. A compensation pull-down slows the ring as its supply rises, and a sign-only
 binary search sets the pull-down's strength from the direction in which the frequency moves when
 the ring's supply is stepped (Wu, Mayaram and Moon, "An On-chip Calibration Technique for Reducing
 Supply Voltage Sensitivity in Ring Oscillators", section "Calibration Technique and Circuits").
@@ -19,7 +19,7 @@ The control logic, the behavioural model and the layout are not built yet (see `
           │                        │ preset gate: vctrl ─ vmid     loop_filter   vddr    vb                              │
           │                        └─ window comparators ─► cmp_hi, cmp_lo       header  trim_dac ◄─ trim[4:0]          │
           └──────────────────────────────────────── fb ◄──────────────────────────────────────────────────────────────┘
- bias: ibias_cp from a fraction of vdd across a replica of the filter's resistor; the other currents from a beta multiplier
+ bias: ibias_cp from a fraction of vdd across a replica of the filter's resistor, the other currents from a beta multiplier
 ```
 
 | block | file | function |
@@ -36,10 +36,30 @@ The control logic, the behavioural model and the layout are not built yet (see `
 | out_driver | spice/out_driver.spice | four-stage tapered driver into 200 fF |
 | pll_core | spice/pll_core.spice | analog top, every control a port |
 
+## Ports of pll_core
+
+| port | direction | function |
+|---|---|---|
+| ref | in | 100 MHz reference |
+| band0 to band2 | in | oscillator band, a higher code is faster |
+| trim0 to trim4 | in | compensation strength, 00000 turns it off |
+| sel1, sel2, sel3 | in | one-hot oscillator supply V1 (low), V2, V3 (high) |
+| ratio0, ratio1 | in | division by 6, 7 or 8 for codes 0, 1 and 2 |
+| loop_en | in | closes the loop switch from vcp to vctrl |
+| pump_reset | in | ties vcp to the follower of vctrl |
+| vctrl_preset | in | ties vctrl to vmid (0.474 vdd) |
+| ring_start | in | pulls the ring out of its latched state, held through preset |
+| cmp_hi, cmp_lo | out | vcp above or below the follower of vctrl by 100 mV |
+| fb | out | divided clock to the logic |
+| clk_out | out | output clock, for a load of 200 fF |
+| vdd, vss | supply | 1.8 V within 5% |
+
+Every control is a vdd-level input, active high.
+
 ## Results
 
 All figures are from the schematic (no block is drawn yet) at the typical corner (tt: 1.8 V,
-27 C), as printed by the named run. The rows of the specification are judged by `signoff run`;
+27 C) unless a corner is named, as printed by the named run. The rows of the specification are judged by `signoff run`;
 the block figures come from each block's first-cut testbench
 (`signoff sim signoff/pll.toml BLOCK_bench --corner tt`).
 
@@ -49,8 +69,10 @@ the block figures come from each block's first-cut testbench
 | settling to within 20 ps of the final phase error | 653 ns | loop, tt |
 | static phase error (fb behind ref) | 34 ps | loop, tt |
 | power at 800 MHz | 4.58 mW (limit 12) | loop, tt |
-| CPU time of the closed-loop transient (1.5 us) | 712 s | loop, tt |
-| detector, pump, filter and bias on transistors around the behavioural oscillator | locked, settles in 363 ns | loop_front_end, tt |
+| CPU time of the closed-loop transient (1.5 us) | 712 s alone, 1071 s beside the other corners | loop, tt |
+| the same loop at ss_hot (1.71 V, 125 C) | locked, settles in 673 ns, 3.90 mW | loop in `signoff run` |
+| the same loop at ff_cold (1.89 V, -40 C) | no result, the operating point fails and the vctrl preset is lost | loop in `signoff run` |
+| detector, pump, filter and bias on transistors around the behavioural oscillator | locked, settles in 393 ns | loop_front_end, tt |
 | behavioural loop (model/loop.sp) | locked, settles in 523 ns | `make model` |
 | Icp times R | 0.574 V (0.319 of vdd) | bias_bench, tt |
 | pump current up / down at 0.85 V | 64.03 / 64.01 uA | charge_pump_bench, tt |
