@@ -145,7 +145,7 @@ The preset of vctrl did not hold in the open-loop core
    the loop bench now fails when vctrl does not start within 1 mV of its preset.
 
 The vctrl preset is still lost at ff_cold (open)
-   In `signoff run`, the loop bench at ff_cold stopped because vctrl started at 0.14 V in place of
+   In the first whole ``signoff run``, the loop bench at ff_cold stopped because vctrl started at 0.14 V in place of
    its preset of 0.70 V, even with the shunt. The loop locked at tt and ss_hot. The operating point
    at ff_cold must be made to converge, or the preset given another way, with the corner work, and
    the lock row stays in signoff/pending until then.

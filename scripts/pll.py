@@ -60,7 +60,7 @@ def workers():
 
 
 def run_ngspice(deck, folder, name):
-    """Run one deck in folder; returns the log text. Any ngspice error or a non-zero exit fails the bench."""
+    """Run one deck in folder, and return its output and CPU seconds. An ngspice error or a non-zero exit fails."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"

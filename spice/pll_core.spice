@@ -37,4 +37,26 @@ Cw_clk_int clk_int vss 8f
 Cw_div_clk div_clk vss 8f
 * feedback back to the detector, 100 um
 Cw_fb fb vss 20f
+* pins to the blocks, 30 to 100 um
+Cw_ref ref vss 12f
+Cw_clk_out clk_out vss 10f
+Cw_cmp_hi cmp_hi vss 12f
+Cw_cmp_lo cmp_lo vss 12f
+Cw_loop_en loop_en vss 12f
+Cw_pump_reset pump_reset vss 12f
+Cw_vctrl_preset vctrl_preset vss 12f
+Cw_ring_start ring_start vss 16f
+Cw_band0 band0 vss 16f
+Cw_band1 band1 vss 16f
+Cw_band2 band2 vss 16f
+Cw_trim0 trim0 vss 10f
+Cw_trim1 trim1 vss 10f
+Cw_trim2 trim2 vss 10f
+Cw_trim3 trim3 vss 10f
+Cw_trim4 trim4 vss 10f
+Cw_sel1 sel1 vss 10f
+Cw_sel2 sel2 vss 10f
+Cw_sel3 sel3 vss 10f
+Cw_ratio0 ratio0 vss 12f
+Cw_ratio1 ratio1 vss 12f
 .ends pll_core

@@ -66,12 +66,10 @@ the block figures come from each block's first-cut testbench
 | figure | value | run |
 |---|---|---|
 | transistor loop at N = 8 from a 0.98 ns phase error, locked | 1 (lock_typical met) | loop, tt |
-| settling to within 20 ps of the final phase error | 653 ns | loop, tt |
-| static phase error (fb behind ref) | 34 ps | loop, tt |
-| power at 800 MHz | 4.58 mW (limit 12) | loop, tt |
-| CPU time of the closed-loop transient (1.5 us) | 712 s alone, 1071 s beside the other corners | loop, tt |
-| the same loop at ss_hot (1.71 V, 125 C) | locked, settles in 673 ns, 3.90 mW | loop in `signoff run` |
-| the same loop at ff_cold (1.89 V, -40 C) | no result, the operating point fails and the vctrl preset is lost | loop in `signoff run` |
+| settling to within 20 ps of the final phase error | 673 ns | loop, tt |
+| static phase error (fb behind ref) | 36 ps | loop, tt |
+| power at 800 MHz | 4.60 mW (limit 12) | loop, tt |
+| CPU time of the closed-loop transient (1.5 us, 299,000 Newton iterations) | 1240 s | loop, tt |
 | detector, pump, filter and bias on transistors around the behavioural oscillator | locked, settles in 393 ns | loop_front_end, tt |
 | behavioural loop (model/loop.sp) | locked, settles in 523 ns | `make model` |
 | Icp times R | 0.574 V (0.319 of vdd) | bias_bench, tt |
@@ -93,6 +91,12 @@ the block figures come from each block's first-cut testbench
 | divider count at 2 GHz, ratios 6, 7, 8 | 6, 7, 8 | divider_bench, tt |
 | header drop on V1 / V2 / V3 at 1.9 mA | 57.9 / 38.1 / 18.9 mV (step 39.0 mV) | header_bench, tt |
 | duty cycle of d2s / out_driver into 200 fF | 49.8% / 50.0% | d2s_bench, out_driver_bench, tt |
+
+The lock row at every corner is still open. In the first whole `signoff run` (before the wire
+estimates on the core's pins were added) the same loop bench also locked at ss_hot, in 673 ns at
+3.90 mW, while at ff_cold its operating point failed and the vctrl preset was lost, so that run
+stopped. The CPU time of the loop moves with the machine's load: the same 299,000 iterations
+once took 700 s.
 
 The lock transient is in doc/plots/lock_tt.png and the tuning curves in doc/plots/tuning_tt.png
 (both written by the Makefile targets named in their titles).
