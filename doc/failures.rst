@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each failure met while building the first closed loop is kept here with its cause and its fix.
-Figures are from the schematic at tt unless a corner is named.
+Figures are from the schematic at tt unless a corner is named, as printed by the block's own
+testbench (for example ``bias_bench``) or, for the closed loop, by the loop bench.
 
 Bias
 ----
