@@ -92,10 +92,9 @@ the block figures come from each block's first-cut testbench
 | header drop on V1 / V2 / V3 at 1.9 mA | 57.9 / 38.1 / 18.9 mV (step 39.0 mV) | header_bench, tt |
 | duty cycle of d2s / out_driver into 200 fF | 49.8% / 50.0% | d2s_bench, out_driver_bench, tt |
 
-The lock row at every corner is still open. In the first whole `signoff run` (before the wire
-estimates on the core's pins were added) the same loop bench also locked at ss_hot, in 673 ns at
-3.90 mW, while at ff_cold its operating point failed and the vctrl preset was lost, so that run
-stopped. The CPU time of the loop moves with the machine's load: the same 299,000 iterations
+The lock row at every corner is still open. In the whole `signoff run` of CI the same loop bench
+also locked at ss_hot, in 673 ns at 3.93 mW, while at ff_cold its operating point failed and the
+vctrl preset was lost, so that run stopped. The CPU time of the loop moves with the machine's load: the same 299,000 iterations
 once took 700 s.
 
 The lock transient is in doc/plots/lock_tt.png and the tuning curves in doc/plots/tuning_tt.png
