@@ -209,21 +209,45 @@ def plot_tuning(arguments):
 
 # the whole transistor loop
 
+def closing_sources(start):
+    """Reference, pump reset and loop switch for a run that closes the loop at start = (pre, first, close)."""
+    pre, first, close = start
+    half = 0.5 / REFERENCE_HZ
+    return [
+        f"vpre ref_pre 0 pulse(0 {{vdd}} {pre:.12g} 40p 40p 2n 1)",
+        f"vref ref_source ref_pre pulse(0 {{vdd}} {first:.12g} 40p 40p {half - 40e-12:.12g} {2 * half:.12g})",
+        "rref ref_source ref 200",
+        f"vreset pump_reset 0 pwl(0 {{vdd}} {close - 0.3e-9:.12g} {{vdd}} {close - 0.25e-9:.12g} 0)",
+        f"vloop loop_en 0 pwl(0 0 {close:.12g} 0 {close + 0.05e-9:.12g} {{vdd}})",
+    ]
+
+
+def loop_transient(vctrl, stop):
+    """The transient and the table of LOOP_COLUMNS that every loop run writes."""
+    return [
+        f".save v(ref) v(fb) v(clk_out) v({vctrl}) i(vsup)",
+        f".tran 25p {stop:.12g} 0 25p",
+        ".control",
+        "set wr_singlescale", "set wr_vecnames",
+        "run",
+        "let ref = v(ref)", "let fb = v(fb)", "let clk_out = v(clk_out)", f"let vctrl = v({vctrl})", "let supply = i(vsup)",
+        "wrdata loop.txt ref fb clk_out vctrl supply",
+        "rusage traniter tranpoints trantime",
+        ".endc",
+        ".end",
+    ]
+
+
 def loop_deck(where, band, vlock, ratio, start, stop):
     vdd = where["vdd"]
     controls = bits("band", band, 3) | bits("trim", TRIM_PRESET, 5) | bits("ratio", RATIO_CODES[ratio], 2)
     controls |= {f"sel{index}": int(index == SUPPLY_PRESET) for index in (1, 2, 3)} | {"vctrl_preset": 0}
-    half = 0.5 / REFERENCE_HZ
-    pre, first, close = start
     lines = [
         deck_head(where, f"whole loop, N = {ratio}, band {band}, vctrl preset {vlock:.4f} V"),
         *control_sources(controls, vdd),
-        f"vpre ref_pre 0 pulse(0 {{vdd}} {pre:.12g} 40p 40p 2n 1)",
-        f"vref ref_source ref_pre pulse(0 {{vdd}} {first:.12g} 40p 40p {half - 40e-12:.12g} {2 * half:.12g})",
-        "rref ref_source ref 200",
+        *closing_sources(start)[:3],
         "vstart ring_start 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
-        f"vreset pump_reset 0 pwl(0 {{vdd}} {close - 0.3e-9:.12g} {{vdd}} {close - 0.25e-9:.12g} 0)",
-        f"vloop loop_en 0 pwl(0 0 {close:.12g} 0 {close + 0.05e-9:.12g} {{vdd}})",
+        *closing_sources(start)[3:],
         "xcore ref band0 band1 band2 trim0 trim1 trim2 trim3 trim4 sel1 sel2 sel3 ratio0 ratio1",
         "+ loop_en pump_reset vctrl_preset ring_start cmp_hi cmp_lo fb clk_out vdd 0 pll_core",
         "* output load: 200 fF",
@@ -232,16 +256,7 @@ def loop_deck(where, band, vlock, ratio, start, stop):
         "cflag_lo cmp_lo 0 5f",
         "cfb_pin fb 0 5f",
         f".ic v(xcore.vctrl)={vlock:.5f} v(xcore.xlf.zero)={vlock:.5f}",
-        ".save v(ref) v(fb) v(clk_out) v(xcore.vctrl) i(vsup)",
-        f".tran 25p {stop:.12g} 0 25p",
-        ".control",
-        "set wr_singlescale", "set wr_vecnames",
-        "run",
-        "let ref = v(ref)", "let fb = v(fb)", "let clk_out = v(clk_out)", "let vctrl = v(xcore.vctrl)", "let supply = i(vsup)",
-        "wrdata loop.txt ref fb clk_out vctrl supply",
-        "rusage traniter tranpoints trantime",
-        ".endc",
-        ".end",
+        *loop_transient("xcore.vctrl", stop),
     ]
     return "\n".join(lines) + "\n"
 
@@ -282,8 +297,6 @@ def loop(arguments):
 
 def front_end_deck(where, options, start, stop):
     """The detector, pump, filter and bias on transistors around the behavioural oscillator and divider."""
-    pre, first, close = start
-    half = 0.5 / REFERENCE_HZ
     oscillator = ROOT / "model" / "oscillator.sp"
     lines = [
         f"* transistor front end around the behavioural oscillator, N = {options.ratio}",
@@ -292,11 +305,7 @@ def front_end_deck(where, options, start, stop):
         f'.include "{oscillator}"',
         TRAP,
         "vsup vdd 0 {vdd}",
-        f"vpre ref_pre 0 pulse(0 {{vdd}} {pre:.12g} 40p 40p 2n 1)",
-        f"vref ref_source ref_pre pulse(0 {{vdd}} {first:.12g} 40p 40p {half - 40e-12:.12g} {2 * half:.12g})",
-        "rref ref_source ref 200",
-        f"vreset pump_reset 0 pwl(0 {{vdd}} {close - 0.3e-9:.12g} {{vdd}} {close - 0.25e-9:.12g} 0)",
-        f"vloop loop_en 0 pwl(0 0 {close:.12g} 0 {close + 0.05e-9:.12g} {{vdd}})",
+        *closing_sources(start),
         "vpreset vctrl_preset 0 0",
         "xbias vdd 0 ibias_cp ibias_cmp ibias_dac ibias_vco bias",
         "xload_dac ibias_dac ibias_dac vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58",
@@ -308,15 +317,7 @@ def front_end_deck(where, options, start, stop):
         f" vlock={options.vlock:.6g} ratio={options.ratio} vdd={{vdd}}",
         *[f"cw_{net} {net} 0 {value}" for net, value in FRONT_WIRES.items()],
         f".ic v(vctrl)={options.vlock + options.preset_error:.5f} v(xlf.zero)={options.vlock + options.preset_error:.5f}",
-        ".save v(ref) v(fb) v(clk_out) v(vctrl) i(vsup)",
-        f".tran 25p {stop:.12g} 0 25p",
-        ".control",
-        "set wr_singlescale", "set wr_vecnames",
-        "run",
-        "let ref = v(ref)", "let fb = v(fb)", "let clk_out = v(clk_out)", "let vctrl = v(vctrl)", "let supply = i(vsup)",
-        "wrdata loop.txt ref fb clk_out vctrl supply",
-        ".endc",
-        ".end",
+        *loop_transient("vctrl", stop),
     ]
     return "\n".join(lines) + "\n"
 

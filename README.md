@@ -70,8 +70,8 @@ the block figures come from each block's first-cut testbench
 | static phase error (fb behind ref) | 36 ps | loop, tt |
 | power at 800 MHz | 4.60 mW (limit 12) | loop, tt |
 | CPU time of the closed-loop transient (1.5 us, 299,000 Newton iterations) | 1240 s | loop, tt |
-| detector, pump, filter and bias on transistors around the behavioural oscillator | locked, settles in 393 ns | loop_front_end, tt |
-| behavioural loop (model/loop.sp) | locked, settles in 523 ns | `make model` |
+| detector, pump, filter and bias on transistors around the behavioural oscillator | locked, settles in 393 ns | loop_front_end, tt (schematic front end, model oscillator) |
+| behavioural loop (model/loop.sp) | locked, settles in 523 ns | `make model` (model, planned gain of 320 MHz/V) |
 | Icp times R | 0.574 V (0.319 of vdd) | bias_bench, tt |
 | pump current up / down at 0.85 V | 64.03 / 64.01 uA | charge_pump_bench, tt |
 | up/down mismatch over 0.5 to 1.2 V | 1.10% | charge_pump_bench, tt |
