@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-import pll
+from pllbench import common, loop
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "pll.py"
 
@@ -62,8 +62,8 @@ def test_loop_fails_when_ngspice_exits_non_zero(tmp_path):
 
 def test_run_ngspice_catches_a_timestep_failure(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "doAnalyses: TRAN:  Timestep too small")["PATH"])
-    with pytest.raises(pll.BenchError, match="Timestep too small"):
-        pll.run_ngspice("* deck\n.end\n", tmp_path / "run", "deck")
+    with pytest.raises(common.BenchError, match="Timestep too small"):
+        common.run_ngspice("* deck\n.end\n", tmp_path / "run", "deck")
 
 
 def test_closing_point_leads_the_second_edge():
@@ -71,7 +71,7 @@ def test_closing_point_leads_the_second_edge():
     from test_measure import square
     time = np.arange(0, 80e-9, 5e-12)
     table = {"time": time, "fb": square(time, 10e-9, 3.3e-9)}
-    pre, first, close = pll.closing_point(table, 1.8, 1e-9, 30e-9)
+    pre, first, close = loop.closing_point(table, 1.8, 1e-9, 30e-9)
     assert pre == pytest.approx(34.3e-9, abs=1e-13)
     assert first == pytest.approx(42.3e-9, abs=1e-13)
     assert close == pytest.approx(39.3e-9, abs=1e-13)
@@ -80,6 +80,21 @@ def test_closing_point_leads_the_second_edge():
 def test_a_lost_preset_fails(tmp_path):
     import numpy as np
     table = {"vctrl": np.array([0.188, 0.188, 0.188])}
-    with pytest.raises(pll.BenchError, match="not at its preset 0.8500"):
-        pll.check_preset(table, 0.85, tmp_path)
-    pll.check_preset({"vctrl": np.array([0.8504, 0.86])}, 0.85, tmp_path)
+    with pytest.raises(common.BenchError, match="not at its preset 0.8500"):
+        loop.check_preset(table, 0.85, tmp_path)
+    loop.check_preset({"vctrl": np.array([0.8504, 0.86])}, 0.85, tmp_path)
+
+
+def test_run_ngspice_fails_on_a_fallen_back_operating_point(tmp_path, monkeypatch):
+    log = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nNote: Transient op started"
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, log)["PATH"])
+    with pytest.raises(common.BenchError, match="fell back"):
+        common.run_ngspice("* deck\n.end\n", tmp_path / "run", "deck")
+
+
+def test_run_ngspice_passes_a_clean_log_and_sets_one_thread(tmp_path, monkeypatch):
+    log = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nv(out) = 1.0"
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, log)["PATH"])
+    output, _ = common.run_ngspice("* deck\n.end\n", tmp_path / "run", "deck")
+    assert "v(out) = 1.0" in output
+    assert (tmp_path / "run" / ".spiceinit").read_text() == "set num_threads=1\n"
