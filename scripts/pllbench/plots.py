@@ -47,7 +47,7 @@ def plot_lock(arguments):
     top.set_ylabel("vctrl (V)")
     top.legend(fontsize=7)
     bottom.plot(times * 1e6, errors * 1e12, ".-", ms=2, lw=0.8)
-    bottom.set_ylabel("fb lag (ps)")
+    bottom.set_ylabel("phase error, fb lag (ps)")
     bottom.set_xlabel("time (us)")
     top.set_title(arguments.title, fontsize=9)
     figure.tight_layout()
