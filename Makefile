@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
 
-.PHONY: all loop model tuning test venv clean
+.PHONY: all loop model tuning test results venv clean
 all: loop
 
 venv: .venv/ready
@@ -43,6 +43,10 @@ test: venv
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 	@echo "open items (signoff/pending):"; cat signoff/pending
+
+# README's results table from the last signoff run of signoff/pll.toml
+results: venv
+	python3 scripts/results_table.py signoff/pll.toml
 
 clean:
 	rm -rf build

@@ -1,0 +1,7 @@
+# title
+
+<!-- results table: start -->
+old
+<!-- results table: end -->
+
+after
