@@ -18,16 +18,16 @@ venv: .venv/ready
 	touch $@
 
 # main job: the whole transistor loop at tt, and its lock transient
-# signoff sim exits 1 while the model_agreement row has no figure, so lock is checked from the bench's own output
+# lock is read from the bench's own output, since signoff sim exits 1 while any row of the bench is missed
 loop: venv
 	-signoff sim signoff/pll.toml loop --corner tt
 	python3 scripts/pll.py plot-lock $(LOOP_RUN)/loop.txt doc/plots/lock_tt.png \
 	  --title "transistor loop at tt, N = 8, band 5, trim 10000, V2 (schematic; make loop)"
 	grep -qx "locked = 1" $(LOOP_RUN)/command.log
 
-# behavioural loop from the same start
+# the model fitted at tt, its loop from the transistor loop's start and its ripple run
 model: venv
-	python3 scripts/pll.py model
+	signoff sim signoff/pll.toml model --corner tt
 
 # ring tuning curves of every band at tt
 tuning: venv

@@ -97,7 +97,6 @@ def settle_time(times, errors, band, tail=20):
 def lock_judgement(time, reference, feedback, output, control, level, ratio, cycles=20):
     """Whether the loop is locked over the last cycles reference periods, with the figures behind it.
 
-    The static phase error is the mean of the signed errors, positive when fb lags ref.
     Locked needs the mean feedback period within 0.1% of the reference period, the phase error under
     100 ps and moving less than 10 ps, the per-cycle mean of the control voltage moving less than 2 mV,
     and exactly ratio output edges in every reference period."""
@@ -120,7 +119,6 @@ def lock_judgement(time, reference, feedback, output, control, level, ratio, cyc
     figures = {
         "period_error_pct": 100 * abs(fb_period / ref_period - 1),
         "phase_error_ps": 1e12 * np.max(np.abs(errors)),
-        "static_phase_error_ps": 1e12 * np.mean(errors),
         "phase_wander_ps": 1e12 * (np.max(errors) - np.min(errors)),
         "control_wander_mv": 1e3 * (np.max(means) - np.min(means)),
         "edges_per_cycle_min": int(np.min(counts)),

@@ -204,9 +204,3 @@ def test_lock_point_refuses_a_falling_curve():
     with pytest.raises(measure.MeasureError, match="falls"):
         measure.lock_point(np.array([0.7, 0.85, 1.0]), np.array([900e6, 800e6, 700e6]), 800e6)
 
-
-@pytest.mark.parametrize("lag", [30e-12, -45e-12])
-def test_static_phase_error_keeps_its_sign(lag):
-    locked, figures = measure.lock_judgement(*loop_waveforms(lag=lag), VDD / 2, 8)
-    assert locked
-    assert figures["static_phase_error_ps"] == pytest.approx(lag * 1e12, abs=0.5)

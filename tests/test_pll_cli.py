@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from pllbench import common, loop
+from pllbench import common, core, loop
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "pll.py"
 
@@ -71,7 +71,7 @@ def test_closing_point_leads_the_second_edge():
     from test_measure import square
     time = np.arange(0, 80e-9, 5e-12)
     table = {"time": time, "fb": square(time, 10e-9, 3.3e-9)}
-    pre, first, close = loop.closing_point(table, 1.8, 1e-9, 30e-9)
+    pre, first, close = core.closing_point(table, 1.8, 1e-9, 30e-9)
     assert pre == pytest.approx(34.3e-9, abs=1e-13)
     assert first == pytest.approx(42.3e-9, abs=1e-13)
     assert close == pytest.approx(39.3e-9, abs=1e-13)

@@ -1,17 +1,14 @@
 """The whole transistor loop, and the front end on transistors around the behavioural oscillator."""
 
 import concurrent.futures
-from pathlib import Path
-
 import measure
 
 from .common import (RATIO_CODES, REFERENCE_HZ, ROOT, SUPPLY_PRESET, TRAP, TRIM_PRESET, BenchError, bits,
                      control_sources, report, run_ngspice, setting, workers)
-from .core import core_instance, deck_head
-from .tuning import MIDDLE, find_band
+from .core import NEVER, PHASE_LEAD_S, closing_point, closing_sources, core_instance, deck_head
+from . import model
+from .tuning import MIDDLE
 
-PHASE_LEAD_S = 1e-9
-NEVER = (1.0, 1.0, 1.0)
 LOOP_COLUMNS = ["ref", "fb", "clk_out", "vctrl", "supply"]
 FRONT_WIRES = {"up": "8f", "upb": "8f", "dn": "8f", "dnb": "8f", "vcp": "6f", "vctrl": "16f", "fb": "20f",
                "ibias_cp": "40f", "ibias_cmp": "40f"}
@@ -20,19 +17,6 @@ FRONT_WIRES = {"up": "8f", "upb": "8f", "dn": "8f", "dnb": "8f", "vcp": "6f", "v
 def check_preset(table, vctrl, folder):
     if abs(table["vctrl"][0] - vctrl) > 1e-3:
         raise BenchError(f"vctrl started at {table['vctrl'][0]:.4f} V, not at its preset {vctrl:.4f} V ({folder})")
-
-
-def closing_sources(start):
-    """Reference, pump reset and loop switch for a run that closes the loop at start = (pre, first, close)."""
-    pre, first, close = start
-    half = 0.5 / REFERENCE_HZ
-    return [
-        f"vpre ref_pre 0 pulse(0 {{vdd}} {pre:.12g} 40p 40p 2n 1)",
-        f"vref ref_source ref_pre pulse(0 {{vdd}} {first:.12g} 40p 40p {half - 40e-12:.12g} {2 * half:.12g})",
-        "rref ref_source ref 200",
-        f"vreset pump_reset 0 pwl(0 {{vdd}} {close - 0.3e-9:.12g} {{vdd}} {close - 0.25e-9:.12g} 0)",
-        f"vloop loop_en 0 pwl(0 0 {close:.12g} 0 {close + 0.05e-9:.12g} {{vdd}})",
-    ]
 
 
 def loop_transient(vctrl, stop):
@@ -89,20 +73,6 @@ def find_lock_point(where, band, ratio):
     return float(vlock), float(slope)
 
 
-def closing_point(table, vdd, lead, earliest):
-    """A reference that leads the second feedback edge after earliest by lead.
-
-    A tristate detector keeps whatever pairing of edges it starts with, so one short reference pulse just
-    after the first feedback edge clears it before the periodic reference begins. Returns the time of that
-    pulse, of the first periodic edge, and of closing the loop (3 ns before it, in a quiet interval)."""
-    edges = measure.rising_edges(table["time"], table["fb"], vdd / 2)
-    edges = edges[edges >= earliest]
-    if len(edges) < 2:
-        raise BenchError(f"the open loop gave {len(edges)} feedback edges after {earliest * 1e9:.0f} ns")
-    first = edges[1] - lead
-    return edges[0] + 1e-9, first, first - 3e-9
-
-
 def judge_loop(path, vdd, ratio, close, power=False):
     """The lock figures of a closed-loop run, from the reference edges after the loop was closed."""
     table = measure.read_table(path, LOOP_COLUMNS)
@@ -112,26 +82,37 @@ def judge_loop(path, vdd, ratio, close, power=False):
     times, errors = measure.phase_errors(ref_edges[ref_edges > close], fb_edges)
     locked, figures = measure.lock_judgement(time, table["ref"], table["fb"], table["clk_out"], table["vctrl"], vdd / 2, ratio)
     figures = {"initial_phase_error_ps": errors[0] * 1e12, **figures, "locked": int(locked)}
-    figures["settle_ns"] = (measure.settle_time(times, errors, 20e-12) - close) * 1e9
+    figures |= model.step_response(times, errors, close)
     if power:
         figures["power_mw"] = 1e3 * measure.mean_power(time, table["supply"], vdd, ref_edges[-21], ref_edges[-1])
     return figures
 
 
 def loop(arguments):
+    """The model's fit, the whole transistor loop from preset codes and vctrl with a phase error, then the
+    fitted model from the same start, compared on settling and peak phase error."""
     where = setting()
     ratio, vdd = arguments.ratio, where["vdd"]
-    band = find_band(where, ratio * REFERENCE_HZ)
+    parameters, fitted = model.fit(where)
+    model.write_parameters(parameters, where["folder"] / "model_parameters.sp")
+    band = model.pick_band(parameters, ratio * REFERENCE_HZ)
     vlock, slope = find_lock_point(where, band, ratio)
     frequency, table = open_loop(where, band, vlock, ratio, "open")
-    report({"band": band, "vctrl_preset_v": vlock, "tuning_slope_per_v": slope, "open_loop_mhz": frequency / 1e6})
+    report({"band": band, "vctrl_preset_v": vlock, "tuning_slope_per_v": slope, "open_loop_mhz": frequency / 1e6,
+            "fit_cpu_s": fitted["fit_cpu_s"]})
     start = closing_point(table, vdd, PHASE_LEAD_S, 30e-9)
 
     stop = start[2] + arguments.run_ns * 1e-9
     _, cpu = run_ngspice(loop_deck(where, band, vlock, ratio, start, stop), where["folder"], "loop")
     check_preset(measure.read_table(where["folder"] / "loop.txt", ["vctrl"]), vlock, where["folder"])
-    report(judge_loop(where["folder"] / "loop.txt", vdd, ratio, start[2], power=True))
+    transistors = judge_loop(where["folder"] / "loop.txt", vdd, ratio, start[2], power=True)
+    report(transistors)
     print(f"loop_cpu_s = {cpu:.1f}")
+
+    behaviour = model.loop_response(where, parameters, band, vlock, ratio, run_ns=arguments.run_ns)
+    report(behaviour)
+    compared = {"settle_ns": behaviour["model_settle_ns"], "peak_phase_error_ps": behaviour["model_peak_phase_error_ps"]}
+    print(f"model_error_pct = {model.model_error_pct(compared, transistors):.6g}")
 
 
 def front_end_deck(where, options, start, stop):
@@ -174,25 +155,6 @@ def front_end(arguments):
     print(f"front_end_cpu_s = {cpu:.1f}")
 
 
-def model_deck(values):
-    text = (ROOT / "model" / "loop.sp").read_text().replace(".include oscillator.sp", f'.include "{ROOT / "model" / "oscillator.sp"}"')
-    extra = ".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items())
-    return text.replace("\n.end\n", f"\n{extra}\n.end\n") if text.endswith("\n.end\n") else text + extra + "\n"
-
-
-def model(arguments):
-    """The behavioural loop from the same start as the transistor loop: preset vctrl and a phase lead."""
-    folder = Path(arguments.folder)
-    values = {"ratio": arguments.ratio, "kvco": arguments.kvco, "vlock": arguments.vlock,
-              "vstart": arguments.vlock + arguments.preset_error, "fvco0": arguments.ratio * REFERENCE_HZ}
-    run_ngspice(model_deck(values | {"stop": 60e-9}), folder / "open", "model")
-    table = measure.read_table(folder / "open" / "loop.txt", LOOP_COLUMNS)
-    pre, first, close = closing_point(table, 1.8, PHASE_LEAD_S, 30e-9)
-    values |= {"pre": pre, "ref_delay": first, "close": close, "stop": close + arguments.run_ns * 1e-9}
-    run_ngspice(model_deck(values), folder, "model")
-    report(judge_loop(folder / "loop.txt", 1.8, arguments.ratio, close))
-
-
 def behavioural_options(parser, kvco, vlock):
     parser.add_argument("--ratio", type=int, choices=sorted(RATIO_CODES), default=8)
     parser.add_argument("--kvco", type=float, default=kvco, help="oscillator gain, Hz/V")
@@ -209,7 +171,3 @@ def add_commands(commands):
     one = commands.add_parser("front-end", help="transistor detector, pump and filter around the behavioural oscillator")
     behavioural_options(one, kvco=356e6, vlock=0.86)
     one.set_defaults(action=front_end)
-    one = commands.add_parser("model", help="the behavioural loop from preset vctrl with a phase error")
-    behavioural_options(one, kvco=320e6, vlock=0.85)
-    one.add_argument("--folder", default="build/model")
-    one.set_defaults(action=model)

@@ -1,0 +1,282 @@
+import math
+import re
+import shutil
+
+import numpy as np
+import pytest
+
+from pllbench import model
+from pllbench.common import BenchError
+
+
+@pytest.fixture
+def parameters():
+    values = model.defaults()
+    values.update(sens0=0.4, sens_step=-0.02, pull=-0.005, pull_curve=0.0)
+    return values
+
+
+# parameters and numbers
+
+def test_spice_numbers_keep_milli_apart_from_mega():
+    assert model.spice_number("64u") == pytest.approx(64e-6)
+    assert model.spice_number("885meg") == pytest.approx(885e6)
+    assert model.spice_number("58m") == pytest.approx(0.058)
+    assert model.spice_number("1.3k") == pytest.approx(1300)
+    assert model.spice_number("-2e-10") == pytest.approx(-2e-10)
+
+
+def test_garbled_number_fails():
+    with pytest.raises(BenchError):
+        model.spice_number("fast")
+
+
+def test_defaults_hold_every_named_parameter():
+    values = model.defaults()
+    names = [f"f_{place}{band}" for place in ("low", "mid", "high") for band in range(8)]
+    names += ["sens0", "sens_step", "pull", "icp", "rfilter", "c1", "c2", "drop1", "drop2", "drop3", "cvcp", "reset_delay"]
+    assert not [name for name in names if name not in values]
+    assert values["icp"] == pytest.approx(64e-6)
+    assert values["rfilter"] == pytest.approx(9e3)
+    assert values["c1"] == pytest.approx(50e-12)
+    assert values["drop1"] > values["drop2"] > values["drop3"]
+
+
+def test_model_without_parameter_line_fails(tmp_path):
+    path = tmp_path / "pll_model.sp"
+    path.write_text(".subckt pll_model ref fb vdd vss\n.ends\n")
+    with pytest.raises(BenchError):
+        model.defaults(path)
+    with pytest.raises(BenchError):
+        model.defaults(tmp_path / "missing.sp")
+
+
+def test_written_parameters_read_back(parameters, tmp_path):
+    path = tmp_path / "fitted.sp"
+    model.write_parameters(parameters, path)
+    found = dict(re.findall(r"(\w+)=(\S+)", path.read_text()))
+    assert set(found) == set(parameters)
+    assert all(float(found[name]) == pytest.approx(value, rel=1e-8) for name, value in parameters.items())
+
+
+# the model's frequency
+
+def test_curve_passes_its_points_and_continues_straight():
+    volts, frequencies = (0.5, 0.85, 1.2), (400e6, 500e6, 560e6)
+    for vctrl, frequency in zip(volts, frequencies):
+        assert math.exp(model.curve_point(vctrl, volts, frequencies)) == pytest.approx(frequency, rel=1e-12)
+
+    def slope(vctrl):
+        return (model.curve_point(vctrl + 1e-6, volts, frequencies) - model.curve_point(vctrl - 1e-6, volts, frequencies)) / 2e-6
+
+    for edge, outside in ((0.5, 0.3), (1.2, 1.5)):
+        assert slope(outside) == pytest.approx(slope(edge - 1e-4 if edge > 1 else edge + 1e-4), rel=1e-3)
+        assert slope(outside) == pytest.approx(slope(outside + 0.05), rel=1e-6)
+
+
+def test_sensitivity_has_the_sign_of_the_code(parameters):
+    def sensitivity(trim):
+        low = model.model_frequency(parameters, 4, 0.9, trim, vdd=1.8 * 0.99)
+        high = model.model_frequency(parameters, 4, 0.9, trim, vdd=1.8 * 1.01)
+        return math.log(high / low) / math.log(1.01 / 0.99)
+    assert sensitivity(0b00000) == pytest.approx(0.4, abs=1e-9)
+    assert sensitivity(0b11111) == pytest.approx(0.4 - 0.02 * 31, abs=1e-9)
+
+
+def test_trim_pull_at_fixed_vctrl(parameters):
+    ratio = model.model_frequency(parameters, 4, 0.9, 0b11111) / model.model_frequency(parameters, 4, 0.9, 0b00000)
+    assert ratio == pytest.approx(math.exp(-0.005 * 31), rel=1e-9)
+
+
+def test_lock_point_reaches_the_target(parameters):
+    vlock = model.lock_vctrl(parameters, 4, 800e6)
+    assert model.model_frequency(parameters, 4, vlock) == pytest.approx(800e6, rel=1e-9)
+    with pytest.raises(BenchError):
+        model.lock_vctrl(parameters, 0, 5e9)
+
+
+@pytest.mark.parametrize("nearer", [3, 4])
+def test_band_pick_takes_the_nearer_band_either_way(parameters, nearer):
+    values = dict(parameters)
+    for band in range(8):
+        values[f"f_mid{band}"] = 300e6 * 1.5 ** band
+    values["f_mid3"], values["f_mid4"] = (790e6, 900e6) if nearer == 3 else (700e6, 810e6)
+    assert model.pick_band(values, 800e6) == nearer
+
+
+# fitting
+
+@pytest.mark.parametrize("slope", [0.3, -0.15])
+def test_sensitivity_fit_known_answer(slope):
+    scales = (-0.01, 0.01)
+    frequencies = [800e6 * (1 + scale) ** slope for scale in scales]
+    assert model.fit_sensitivity(scales, frequencies) == pytest.approx(slope, rel=1e-9)
+
+
+def test_sensitivity_fit_refuses_bad_input():
+    with pytest.raises(BenchError):
+        model.fit_sensitivity((0.01,), (800e6,))
+    with pytest.raises(BenchError):
+        model.fit_sensitivity((0.01, 0.01), (800e6, 801e6))
+    with pytest.raises(BenchError):
+        model.fit_sensitivity((-0.01, 0.01), (0.0, 801e6))
+
+
+def test_trim_line_known_answer():
+    codes = (0, 16, 31)
+    assert model.fit_trim(codes, [0.43 - 0.02 * code for code in codes]) == pytest.approx((0.43, -0.02))
+    with pytest.raises(BenchError):
+        model.fit_trim((16, 16), (0.1, 0.1))
+
+
+def test_pull_fit_known_answer():
+    codes = (0, 16, 31)
+    frequencies = [800e6 * math.exp(-0.005 * (code - 16) + 1e-4 * (code - 16) ** 2) for code in codes]
+    assert model.fit_pull(codes, frequencies) == pytest.approx((-0.005, 1e-4), rel=1e-6)
+    with pytest.raises(BenchError):
+        model.fit_pull((0, 8, 31), frequencies)
+
+
+def test_window_frequency_of_a_sine():
+    time = np.arange(0, 40e-9, 5e-12)
+    ring = np.sin(2 * np.pi * 800e6 * time + 0.3)
+    assert model.window_frequency(time, ring, 10e-9, 30e-9) == pytest.approx(800e6, rel=1e-5)
+    with pytest.raises(BenchError):
+        model.window_frequency(time, ring, 10e-9, 11.5e-9)
+
+
+def test_stepped_pwl_moves_at_segment_ends():
+    segments = [model.Segment(10e-9, 0.5), model.Segment(20e-9, 0.85)]
+    assert model.stepped_pwl(segments, lambda segment: segment.vctrl) == "pwl(0 0.5 1e-08 0.5 1.005e-08 0.85)"
+
+
+# runs
+
+def test_time_error_of_a_modulated_phase():
+    frequency, amplitude, ripple = 800e6, 30e-12, 1e6
+    time = np.arange(0, 4e-6, 100e-12)
+    phase = frequency * (time + amplitude * np.sin(2 * np.pi * ripple * time))
+    error = model.time_error(time, phase, 1e-6, 3e-6, frequency)
+    assert np.sqrt(np.mean(error ** 2)) == pytest.approx(amplitude / math.sqrt(2), rel=0.01)
+
+
+def test_time_error_refuses_bad_input():
+    time = np.arange(0, 1e-6, 100e-12)
+    with pytest.raises(BenchError):
+        model.time_error(time, 800e6 * time, 0.5e-6, 2e-6, 800e6)
+    with pytest.raises(BenchError):
+        model.time_error(time, -800e6 * time, 0.1e-6, 0.9e-6, 800e6)
+
+
+def test_closing_point_leads_the_second_feedback_edge():
+    time = np.arange(0, 60e-9, 10e-12)
+    fb = np.where((time % 10e-9) < 5e-9, 0.0, 1.8)
+    pre, first, close = model.closing_point({"time": time, "fb": fb}, 1.8, 1e-9, 30e-9)
+    assert first == pytest.approx(44e-9, abs=20e-12)
+    assert close == pytest.approx(first - 3e-9)
+    assert pre == pytest.approx(36e-9, abs=20e-12)
+    with pytest.raises(BenchError):
+        model.closing_point({"time": time, "fb": fb}, 1.8, 1e-9, 50e-9)
+
+
+def test_missing_compiler_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(BenchError):
+        model.compile_oscillator(tmp_path / "run")
+
+
+def test_oscillator_module_follows_the_python_equation(parameters, tmp_path):
+    assert shutil.which("ngspice") and shutil.which("openvaf"), "the model needs ngspice and openvaf"
+    sensitivities = {}
+    for trim in (0b00000, 0b11111):
+        low = model.open_frequency(tmp_path / f"low{trim}", parameters, 4, 0.9, 1.8 * 0.99, trim=trim)
+        high = model.open_frequency(tmp_path / f"high{trim}", parameters, 4, 0.9, 1.8 * 1.01, trim=trim)
+        assert low == pytest.approx(model.model_frequency(parameters, 4, 0.9, trim, vdd=1.8 * 0.99), rel=1e-5)
+        sensitivities[trim] = math.log(high / low) / math.log(1.01 / 0.99)
+    assert sensitivities[0b00000] == pytest.approx(0.4, abs=0.002)
+    assert sensitivities[0b11111] == pytest.approx(-0.22, abs=0.002)
+
+
+def test_final_code_reads_the_last_levels():
+    table = {f"trim{index}": np.array([0.0, 1.8 * ((0b10110 >> index) & 1)]) for index in range(5)}
+    assert model.final_code(table, "trim", 5, 1.8) == 0b10110
+    table = {f"trim{index}": np.array([0.0, 1.8 * ((0b01101 >> index) & 1)]) for index in range(5)}
+    assert model.final_code(table, "trim", 5, 1.8) == 0b01101
+
+
+def test_fast_response_known_answer():
+    base, step, amplitude, tau = 800e6, 20e-9, 0.015, 3e-9
+    time = np.arange(0, 60e-9, 1e-12)
+    excess = np.where(time > step, amplitude * np.exp(-(time - step) / tau), 0.0)
+    phase = np.cumsum(base * np.exp(excess)) * 1e-12
+    found = model.fast_response(time, np.sin(2 * np.pi * phase), step, 40e-9, base)
+    assert found[0] == pytest.approx(amplitude, rel=0.05)
+    assert found[1] == pytest.approx(tau, rel=0.05)
+
+
+def test_fast_response_refuses_a_flat_ring():
+    time = np.arange(0, 60e-9, 1e-12)
+    with pytest.raises(BenchError):
+        model.fast_response(time, np.sin(2 * np.pi * 800e6 * time), 20e-9, 40e-9, 800e6)
+
+
+def test_step_response_of_a_decaying_error():
+    times = np.arange(100) * 10e-9
+    errors = 30e-12 + 900e-12 * np.exp(-times / 100e-9)
+    found = model.step_response(times, errors, 0.0)
+    assert found["peak_phase_error_ps"] == pytest.approx(900, rel=1e-3)
+    assert found["static_phase_error_ps"] == pytest.approx(30, abs=0.5)
+    assert found["settle_ns"] == pytest.approx(380, abs=10)
+
+
+@pytest.mark.parametrize("settle, peak, expected", [(600, 900, 20), (520, 1200, 20), (480, 1000, 4), (500, 700, 30)])
+def test_model_error_takes_the_larger_difference(settle, peak, expected):
+    transistors = {"settle_ns": 500, "peak_phase_error_ps": 1000}
+    found = model.model_error_pct({"settle_ns": settle, "peak_phase_error_ps": peak}, transistors)
+    assert found == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("high_first", [True, False])
+def test_first_trip_picks_the_earlier_comparator(high_first):
+    time = np.arange(0, 1e-6, 1e-9)
+    early = np.where(time > 300e-9, 1.8, 0.0)
+    late = np.where(time > 520e-9, 1.8, 0.0)
+    high, low = (early, late) if high_first else (late, early)
+    name, cycles = model.first_trip(time, high, low, 0.9, 100e-9)
+    assert name == ("cmp_hi" if high_first else "cmp_lo")
+    assert cycles == pytest.approx(20, abs=0.2)
+
+
+def test_first_trip_without_trips_and_with_a_high_start():
+    time = np.arange(0, 1e-6, 1e-9)
+    quiet = np.zeros_like(time)
+    assert model.first_trip(time, quiet, quiet, 0.9, 100e-9)[0] == "none"
+    with pytest.raises(BenchError):
+        model.first_trip(time, quiet + 1.8, quiet, 0.9, 100e-9)
+
+
+def test_parameter_file_reads_over_the_defaults(tmp_path):
+    path = tmp_path / "fitted.sp"
+    path.write_text("* fitted\n.param icp=6.2e-05 sens0=0.5\n")
+    values = model.read_parameters(path)
+    assert values["icp"] == pytest.approx(62e-6)
+    assert values["sens0"] == pytest.approx(0.5)
+    assert values["c1"] == pytest.approx(50e-12)
+
+
+@pytest.mark.parametrize("text", [".param icp=6.2e-05 speed=3\n", "icp=6.2e-05\n", ""])
+def test_garbled_parameter_file_fails(tmp_path, text):
+    path = tmp_path / "fitted.sp"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        model.read_parameters(path)
+
+
+@pytest.mark.parametrize("lag", [30e-12, -45e-12])
+def test_static_phase_error_is_positive_when_fb_lags(lag):
+    times = np.arange(40) * 10e-9
+    errors = np.full(40, lag)
+    errors[:5] = [1e-9, 0.6e-9, 0.3e-9, 0.2e-9, 0.15e-9]
+    figures = model.step_response(times, errors, 0.0)
+    assert figures["static_phase_error_ps"] == pytest.approx(lag * 1e12)
+    assert figures["settle_ns"] == pytest.approx(50)

@@ -1,0 +1,112 @@
+# Behavioural model of pll_core
+
+`pll_model` (pll_model.sp) stands in for the analog top in long runs: cold start, calibration and
+ripple. It has exactly the ports of pll_core in the same order, so a deck swaps one for the other by the
+subcircuit name. Every control is read at half of `vdd_ref`, and fb, clk_out, cmp_hi and cmp_lo are
+vdd-level outputs. The model is noiseless, so it gives no random jitter.
+
+## Oscillator
+
+The ring is an OpenVAF module (ring_oscillator.va). Its frequency is
+
+ln f = ln f_band(vctrl) + pull (c - 16) + pull_curve (c - 16)^2 + (sens0 + sens_step c) u + sens_fast (u - u_lag) + sens_vdd ln(vdd / vdd_ref)
+
+where c is the trim code, u is ln(vddr / vddr_ref) and u_lag follows u with the time constant
+`sens_tau`. The sens_fast term is the ring's quick response to a supply step before its bias settles,
+which the settled sensitivity does not show. Each band's curve passes through three measured points at
+`v_low`, `v_mid` and `v_high` (trim 10000 on V2), quadratic in ln f between them and straight beyond.
+The bits of band and trim are read through a smooth threshold, so a code change moves f within the
+control's own edge.
+
+The module puts 1 pA per Hz into a 1 pF capacitor, so the node `phase` holds the ring's phase in
+cycles. The divider and detector read the ring through `ring = sin(2 pi phase)`. The module bounds the
+time step so that a point lands 0.5 ps after every quarter cycle, which places every ring edge within
+0.5 ps and lets clk_out (a sine between 0 and vdd) cross mid-supply at the right time under linear
+interpolation. No other element needs points at the ring's rate, so decks must not put a capacitor on
+clk_out.
+
+The ring latches at power-up (`latched=1`). It is held stopped while ring_start is high and runs once
+ring_start has been high and is released. With `latched=0` it runs from the start.
+
+## Other parts
+
+| part | model |
+|---|---|
+| detector | two XSPICE d_dff with an AND reset of `reset_delay` (200 ps), every other delay `gate_delay` (1 ps) |
+| divider | XSPICE d_fdiv by 6, 7 and 8 on the ring's edges, one picked by ratio codes 0, 1 and 2 |
+| pump | `icp` up and down, fading within 30 mV of `cp_floor` and of vdd less `cp_headroom`, into `cvcp` on vcp |
+| loop, reset and preset gates | `ron` each. The reset gate ties vcp to a follower of vctrl (offset `buffer_offset`), and the preset gate ties vctrl to `vmid_ratio` vdd through `rmid` |
+| filter | `rfilter` in series with `c1` from vctrl (inner node `zero`), and `c2` from vctrl |
+| window comparators | cmp_hi when vcp exceeds the follower by `window`, cmp_lo when it falls `window` below |
+| header | each switch a conductance that gives exactly `drop1`, `drop2` or `drop3` at `vdd_ref` into the ring, drawn as a resistor that takes `iring` on V2, with `cdec` on vddr and the selects reaching the switches through `header_tau` |
+
+The drops scale with vdd, so vddr keeps a fixed share of vdd and ripple on vdd reaches vddr in full.
+
+## Fit
+
+`pllbench.model.fit` measures the whole core with vctrl forced by a source, through the corner's
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, in four groups of runs.
+
+| runs | conditions | parameters |
+|---|---|---|
+| one per band | trim 10000, V2, vctrl stepped 0.5, 0.85 and 1.2 V, each read over its last 8 ns | f_low, f_mid and f_high of every band |
+| pump, up and down | detector outputs forced, loop switch closed, vctrl held at 0.85 V | icp |
+| one per trim 00000, 10000 and 11111 | band and vctrl of 800 MHz, V2, vdd at nominal, then 1% low, then 1% high, each read from 22 ns after its step | sens0, sens_step (vdd stepped, vddr following), pull, pull_curve, drop2 |
+| header | same point, V1 then V3 | drop1, drop3, sens_fast, sens_tau |
+
+The supply runs start at nominal vdd because the core's operating point is less robust below it.
+sens_tau is the decay of the ring's excess frequency after the header step, and sens_fast is set so
+that the model leaves the same excess phase as the transistors. That phase stays after the step and
+is read by the half-measurements of the trim search, in the direction of the step.
+
+## Parameters
+
+The band curves default to a fit at tt, and the other defaults are the planned values. The command
+benches fit the oscillator, pump and header at their own corner (`pllbench.model.fit`) and write the
+values as .param lines in their run folder.
+
+| parameter | default | meaning |
+|---|---|---|
+| f_low0 to f_low7, f_mid0 to f_mid7, f_high0 to f_high7 | measured at tt | ring frequency of each band at v_low, v_mid and v_high (Hz) |
+| v_low, v_mid, v_high | 0.5, 0.85, 1.2 | vctrl of the three points (V) |
+| vdd_ref, vddr_ref | 1.8, vdd_ref less drop2 | supplies at which the curves hold (V) |
+| sens0, sens_step | 0.43, -0.0197 | d ln f / d ln vddr at code 00000, and its step per LSB |
+| sens_vdd | 0 | d ln f / d ln vdd with vddr held |
+| sens_fast, sens_tau | 0, 3n | extra d ln f / d ln vddr just after a step, and its decay time (s) |
+| pull, pull_curve | -0.00494, 0 | ln f per LSB about code 10000, and its square term |
+| latched | 1 | 1 makes the ring wait for ring_start |
+| icp | 64u | pump current (A) |
+| rfilter, c1, c2 | 9k, 50p, 1p | loop filter |
+| cvcp | 89f | vcp with the loop switch open |
+| cp_floor, cp_headroom | 0.3, 0.4 | pump compliance (V) |
+| ron, rmid, vmid_ratio | 1.3k, 4.1k, 0.474 | gates, and the preset divider |
+| buffer_offset, window | 0, 0.1 | follower offset and comparator threshold (V) |
+| drop1, drop2, drop3 | 58m, 38m, 19m | header drops on V1, V2 and V3 at vdd_ref (V) |
+| iring, cdec, header_tau | 1.9m, 20p, 0.5n | ring current, vddr decoupling and switch delay |
+| reset_delay, gate_delay | 200p, 1p | XSPICE delays |
+
+## Use
+
+The module is compiled into the run folder by each run, never into this directory:
+
+```
+openvaf model/ring_oscillator.va -o RUN/ring_oscillator.osdi
+```
+
+and loaded before the circuit is read, with `pre_osdi RUN/ring_oscillator.osdi` at the start of the
+deck's .control section. `pllbench.model.compile_oscillator` does the first and `model_control` writes
+the second. An instance is
+
+```
+.include "model/pll_model.sp"
+xmodel ref band0 band1 band2 trim0 trim1 trim2 trim3 trim4 sel1 sel2 sel3 ratio0 ratio1
++ loop_en pump_reset vctrl_preset ring_start cmp_hi cmp_lo fb clk_out vdd 0 pll_model icp=64u
+```
+
+vss must be the deck's ground, because the XSPICE bridges read their inputs against it. A run that
+presets vctrl sets `.ic v(xmodel.vctrl)=V v(xmodel.zero)=V`. The phase is `v(xmodel.phase)` and the
+oscillator's frequency in GHz is `v(xmodel.frequency)`.
+
+A locked run costs 1 to 2 s of CPU time per microsecond of simulated time on one core (144 s for
+130 us at 800 MHz at tt, and 120 s for a cold start with the logic through calibration to lock), most
+of it in the four points of every ring cycle and the steps around each reference and feedback edge.
