@@ -2,7 +2,6 @@
 
 import os
 import re
-import resource
 import subprocess
 from pathlib import Path
 
@@ -60,20 +59,23 @@ def check_log(text, where):
 
 
 def run_ngspice(deck, folder, name):
-    """Run one deck in folder, and return its output and CPU seconds. An ngspice error or a non-zero exit fails."""
+    """Run one deck in folder, and return its output and its own CPU seconds. An ngspice error or a non-zero exit fails."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log.write_text(done.stdout)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice failed on {path} (exit {done.returncode}): see {log}")
-    check_log(done.stdout, path)
-    return done.stdout, after.ru_utime - before.ru_utime
+    # the child is reaped here, so its CPU time is its own even with other runs in other threads
+    with subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True) as process:
+        output = process.stdout.read()
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log.write_text(output)
+    if process.returncode != 0:
+        raise BenchError(f"ngspice failed on {path} (exit {process.returncode}): see {log}")
+    check_log(output, path)
+    return output, usage.ru_utime
 
 
 def control_sources(controls, vdd):

@@ -1,0 +1,70 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rtl"))
+
+import logic_bench  # noqa: E402
+from pllbench.common import BenchError  # noqa: E402
+
+BANDS = " ".join(f"f_low{band}={300 + 100 * band}meg f_mid{band}={350 + 100 * band}meg f_high{band}={400 + 100 * band}meg"
+                 for band in range(8))
+
+
+def model_file(folder, extra="sens0=0.43 sens_step=-0.0197 pull=-0.00494"):
+    path = folder / "pll_model.sp"
+    path.write_text(f"* model\n.subckt pll_model ref fb vdd vss\n+ params:\n+ {BANDS}\n+ {extra}\nr1 ref fb 1k\n.ends pll_model\n")
+    return path
+
+
+@pytest.mark.parametrize("text, value", [("784meg", 784e6), ("9.6k", 9.6e3), ("60u", 60e-6), ("1.5", 1.5),
+                                         ("-0.0197", -0.0197), ("89f", 89e-15), ("2M", 2e-3), ("1e-12", 1e-12)])
+def test_spice_numbers(text, value):
+    assert logic_bench.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "meg", "1..2", "abc"])
+def test_garbled_number_fails(text):
+    with pytest.raises(BenchError):
+        logic_bench.spice_number(text)
+
+
+def test_defaults_from_the_subckt_line(tmp_path):
+    defaults = logic_bench.model_defaults(model_file(tmp_path))
+    assert defaults["f_mid4"] == pytest.approx(750e6)
+    assert defaults["sens_step"] == pytest.approx(-0.0197)
+    assert logic_bench.null_code(defaults, {}) == pytest.approx(21.83, abs=0.01)
+    assert logic_bench.null_code(defaults, {"sens0": -0.2}) == pytest.approx(-10.15, abs=0.01)
+
+
+def test_missing_parameter_fails(tmp_path):
+    with pytest.raises(BenchError, match="sens_step"):
+        logic_bench.model_defaults(model_file(tmp_path, extra="sens0=0.43 pull=-0.00494"))
+
+
+def test_missing_subcircuit_fails(tmp_path):
+    path = tmp_path / "other.sp"
+    path.write_text("* nothing here\n")
+    with pytest.raises(BenchError):
+        logic_bench.model_defaults(path)
+
+
+def test_nearest_band_from_either_side(tmp_path):
+    defaults = logic_bench.model_defaults(model_file(tmp_path))
+    # middles at 750 and 850 MHz: 800 MHz ties, 790 MHz picks band 4 and 810 MHz band 5
+    defaults["f_mid4"], defaults["f_mid5"] = 790e6, 850e6
+    assert logic_bench.nearest_band(defaults) == 4
+    defaults["f_mid4"], defaults["f_mid5"] = 750e6, 810e6
+    assert logic_bench.nearest_band(defaults) == 5
+
+
+def test_straddle_puts_the_target_between_two_bands(tmp_path):
+    defaults = logic_bench.model_defaults(model_file(tmp_path))
+    params = logic_bench.straddle(defaults)
+    low = logic_bench.spice_number(params["f_mid4"])
+    high = logic_bench.spice_number(params["f_mid5"])
+    assert low == pytest.approx(784e6)
+    assert high == pytest.approx(828e6)
+    # each curve moves whole, so its three points keep their ratios
+    assert logic_bench.spice_number(params["f_high4"]) / low == pytest.approx(800 / 750, rel=1e-3)
