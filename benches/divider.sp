@@ -1,6 +1,7 @@
-divider ratio count at 2 GHz and power at 800 MHz
+divider count at 2 GHz at ratios 6, 7 and 8, and power at 800 MHz
 .include ../spice/divider.spice
 
+* 2 GHz lies above 1.2 times the ring's top band at every corner.
 .param tfast=0.5n
 .param tslow=1.25n
 .param edge=50p
@@ -8,7 +9,7 @@ divider ratio count at 2 GHz and power at 800 MHz
 vsup vdd 0 {vdd}
 vhigh high 0 {vdd}
 
-* 2 GHz clock through the source resistance
+* fast clock through the source resistance
 vfast fast_src 0 pulse(0 {vdd} 0 {edge} {edge} {tfast/2-edge} {tfast})
 rfast fast_src fast 200
 
@@ -51,6 +52,12 @@ c_power fb_power 0 25f
 .meas tran ratio_6_last param='fb6_last_s/tfast'
 .meas tran ratio_7_last param='fb7_last_s/tfast'
 .meas tran ratio_8_last param='fb8_last_s/tfast'
+
+* a ratio counts as wrong when its mean or its last period is off by a tenth of a clock cycle
+.meas tran error_6 param='max(abs(ratio_6-6), abs(ratio_6_last-6)) > 0.1'
+.meas tran error_7 param='max(abs(ratio_7-7), abs(ratio_7_last-7)) > 0.1'
+.meas tran error_8 param='max(abs(ratio_8-8), abs(ratio_8_last-8)) > 0.1'
+.meas tran count_errors param='error_6+error_7+error_8'
 
 * four fb periods at 800 MHz
 .meas tran power_current_a avg i(vpower) from=20n to=60n

@@ -17,6 +17,9 @@ XM9 hold clk vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 p
 * static output, small so that qb stays fast
 XM10 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 XM11 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86
+* weak feedback from q, so that qb is held while clk is low
+XM12 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XM13 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Cw_pre pre vss 1f
 Cw_x x vss 1f
 Cw_y y vss 1f
@@ -27,11 +30,15 @@ Cw_qb qb vss 1f
 
 .subckt divider clk ratio0 ratio1 fb vdd vss
 
-* clock buffer, fanout of four into about 50 fF of clock pins
+* clock buffer into about 50 fF of clock pins
+* Three stages count on the falling edge of clk. The ring is latched at the operating point with clk high,
+* so clk_int is low there, every latch node is driven and the operating point has one clean solution.
 XM1 clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
 XM2 clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 as=0.2175 ad=0.2175 ps=2.08 pd=2.08
-XM3 clk_int clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XM4 clk_int clk_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XM42 clk_mid clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
+XM43 clk_mid clk_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58
+XM3 clk_int clk_mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XM4 clk_int clk_mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * ratio decode, static and near minimum size
 * Code 11 divides by 8 like code 10.
@@ -76,6 +83,8 @@ XM34 qb0 y0 hold0 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 
 XM35 hold0 clk_int vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 XM36 q0 qb0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 XM37 q0 qb0 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 as=0.1856 ad=0.1856 ps=1.86 pd=1.86
+XM40 qb0 q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+XM41 qb0 q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * shift register
 Xflop1 q0 clk_int q1 qb1 vdd vss divider_tspc
@@ -91,6 +100,7 @@ Cw_clk clk vss 2f
 Cw_ratio0 ratio0 vss 1f
 Cw_ratio1 ratio1 vss 1f
 Cw_clk_b clk_b vss 1f
+Cw_clk_mid clk_mid vss 1f
 Cw_clk_int clk_int vss 8f
 Cw_ratio0_b ratio0_b vss 1f
 Cw_ratio1_b ratio1_b vss 1f

@@ -15,6 +15,9 @@ XM7 y q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42
 * drives the reset gate and the output pair
 XM8 q y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XM9 q y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Keeper holds x high once fired, so that x never floats while clk is high (it had no operating point at ff_cold).
+* It feeds arm, so the rst device cuts it off and the reset never fights it.
+XM10 arm y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 Cw_arm arm vss 1f
 Cw_x x vss 1f
 Cw_y y vss 1f

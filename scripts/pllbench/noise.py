@@ -1,0 +1,345 @@
+"""Random jitter estimate from .noise, the ring's impulse sensitivity and the loop's transfer functions."""
+
+import numpy as np
+
+import measure
+
+from .common import (RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRIM_PRESET, BenchError, bits, control_sources, report,
+                     run_ngspice, setting)
+from .core import core_instance, deck_head
+
+BOLTZMANN = 1.380649e-23
+TARGET_HZ = 8 * REFERENCE_HZ
+BAND_LOW_HZ = 10e3
+BAND_HIGH_HZ = 50e6
+
+# loop values of the design: pump current, filter resistor and capacitors
+PUMP_A = 64e-6
+FILTER_OHM = 9e3
+FILTER_C1 = 50e-12
+FILTER_C2 = 1e-12
+# Both pump sources conduct for the detector's reset pulse in lock. The longest pulse of the corners is used.
+RESET_S = 280e-12
+
+# impulse sensitivity run
+KICKS = 20
+KICK_CHARGE = 1e-15
+KICK_WIDTH = 10e-12
+KICK_SPACING = 4
+SETTLE = 12e-9
+VCTRL_STEP = 0.05
+
+# The reference pin's own thermal noise is taken as kT/C on its load (wire estimate and detector input, about 20 fF),
+# sampled by a 40 ps edge. The reference source itself lies outside the block.
+REFERENCE_PIN_F = 20e-15
+REFERENCE_EDGE_S = 40e-12
+
+NOISE_SWEEP = "dec 10 1k 10g"
+RING_NODES = {"outp": "outp", "outn": "outn", **{name: f"xvco.{name}" for name in ("x1p", "x1n", "x2p", "x2n", "x3p", "x3n")}}
+
+# devices on the ring's nodes, then the ring's bias chain, then the converters and the rest of the core
+RING_OWNERS = [(f"xcore.xvco.{name}", "ring") for name in ("x1.", "x2.", "x3.", "x4.", "xband", "xmc", "xmst", "xmsd")]
+RING_OWNERS += [(f"xcore.{name}", "bias") for name in ("xvco.", "xbias.", "xdac.", "xheader.")]
+RING_OWNERS += [("xcore.", "ring")]
+PUMP_OWNERS = [("xcore.xpump.", "pump"), ("xcore.xlf.", "pump"), ("xcore.xbias.", "bias"), ("xcore.", "pump")]
+
+
+# waveforms and spectra
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file, real or complex (magnitude), by name."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise measure.MeasureError(f"no noise output at {path} ({error.strerror})") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise measure.MeasureError(f"{path} is not an ngspice ASCII raw file") from None
+    numbers = " ".join(lines[values:]).split()
+    if len(numbers) != points * (count + 1):
+        raise measure.MeasureError(f"{path} holds {len(numbers)} numbers, not {points} points of {count} vectors")
+    try:
+        table = np.array([abs(complex(*map(float, text.split(",")))) if "," in text else float(text)
+                          for text in numbers]).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise measure.MeasureError(f"{path} holds a value that is not a number") from None
+    if not np.all(np.isfinite(table)):
+        raise measure.MeasureError(f"{path} holds a value that is not finite")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+# noise facets that ngspice lists beside each device's own total
+FACETS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+
+
+def device_name(vector):
+    """The instance path of a per-device noise vector (onoise.m.PATH or onoise_r.PATH), or None for a total or facet."""
+    if vector.startswith("onoise.m."):
+        path = vector[len("onoise.m."):]
+    elif vector.startswith("onoise_") and vector != "onoise_spectrum":
+        path = vector.split(".", 1)[1] if "." in vector else ""
+    else:
+        return None
+    last = path.rsplit(".", 1)[-1]
+    if not path or last in FACETS or last.endswith(("_thermal", "_1overf")):
+        return None
+    return path
+
+
+def group_power(spectra, owners):
+    """Output noise power density of each part, from ngspice's per-device densities.
+
+    owners is a list of (instance prefix, part), and the first prefix that matches takes the device. A device that
+    matches none, or parts that miss the total by more than 5%, fail."""
+    if "onoise_spectrum" not in spectra:
+        raise measure.MeasureError("the noise output holds no total output noise")
+    total = spectra["onoise_spectrum"] ** 2
+    parts = {part: np.zeros_like(total) for _, part in owners}
+    found = 0
+    for vector, values in spectra.items():
+        path = device_name(vector)
+        if path is None:
+            continue
+        part = next((part for prefix, part in owners if path.startswith(prefix)), None)
+        if part is None:
+            raise measure.MeasureError(f"noise of {path} belongs to no part")
+        parts[part] += values ** 2
+        found += 1
+    if not found:
+        raise measure.MeasureError("the noise output holds no device contributions")
+    if np.max(np.abs(sum(parts.values()) - total) / total) > 0.05:
+        raise measure.MeasureError("the device contributions do not add up to the total output noise")
+    return parts
+
+
+def kick_shifts(plain, kicked, kicks, period):
+    """Phase shift in radians that each kick leaves, from the rising edge times of an unkicked and a kicked run.
+
+    Positive means that the kick advanced the ring. Each kick's shift is read from two periods after it up to
+    the next kick, less the shift before it."""
+    plain, kicked = np.asarray(plain), np.asarray(kicked)
+    if len(plain) != len(kicked) or len(plain) < 3:
+        raise measure.MeasureError(f"the kicked run has {len(kicked)} edges and the plain run {len(plain)}")
+    advance = plain - kicked
+    if np.max(np.abs(advance)) > period / 4:
+        raise measure.MeasureError("a kick moved the ring by more than a quarter period, so the edges cannot be paired")
+    bounds = list(kicks) + [plain[-1] + period]
+    settled = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        chosen = advance[(plain > start + 2 * period) & (plain < stop)]
+        if len(chosen) == 0:
+            raise measure.MeasureError(f"no settled edge after the kick at {start * 1e9:.3f} ns")
+        settled.append(np.mean(chosen))
+    earlier = advance[(plain < kicks[0]) & (plain > kicks[0] - 4 * period)]
+    if len(earlier) == 0:
+        raise measure.MeasureError("no edge before the first kick")
+    before = [np.mean(earlier)] + settled[:-1]
+    return 2 * np.pi * (np.array(settled) - np.array(before)) / period
+
+
+def sensitivity(shifts, charge):
+    """Mean and rms of the impulse sensitivity in radians per coulomb, from kicks spread evenly over a cycle."""
+    if len(shifts) < 8 or charge == 0:
+        raise measure.MeasureError(f"{len(shifts)} kicks of {charge:g} C cannot give an impulse sensitivity")
+    gamma = np.asarray(shifts) / charge
+    return float(np.mean(gamma)), float(np.sqrt(np.mean(gamma ** 2)))
+
+
+def oscillator_phase_noise(offsets, current_density, white_density, gamma_mean, gamma_rms):
+    """One-sided phase noise (rad^2/Hz) of a free-running oscillator from its injected current noise (A^2/Hz).
+
+    Low-frequency current is weighted by the mean sensitivity, noise near the carrier by the rest of its rms."""
+    offsets = np.asarray(offsets, dtype=float)
+    weighted = gamma_mean ** 2 * np.asarray(current_density) + (gamma_rms ** 2 - gamma_mean ** 2) * white_density
+    return weighted / (2 * np.pi * offsets) ** 2
+
+
+def open_loop_gain(frequency, kvco, ratio, pump=PUMP_A, resistor=FILTER_OHM, c1=FILTER_C1, c2=FILTER_C2):
+    """Open-loop gain of the phase-domain loop, with kvco in Hz per volt."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    impedance = (1 + s * resistor * c1) / (s * (c1 + c2) * (1 + s * resistor * c1 * c2 / (c1 + c2)))
+    return pump / (2 * np.pi) * impedance * 2 * np.pi * kvco / s / ratio
+
+
+def integrated_jitter(offsets, phase_density, carrier, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
+    """Rms jitter in seconds of a one-sided phase noise density (rad^2/Hz) integrated from low to high."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets[0] > low or offsets[-1] < high or np.any(np.diff(offsets) <= 0):
+        raise measure.MeasureError(f"the offsets {offsets[0]:g} to {offsets[-1]:g} Hz do not cover {low:g} to {high:g} Hz")
+    grid = np.logspace(np.log10(low), np.log10(high), 400)
+    density = np.exp(np.interp(np.log(grid), np.log(offsets), np.log(phase_density)))
+    return float(np.sqrt(np.trapezoid(density, grid)) / (2 * np.pi * carrier))
+
+
+# decks
+
+def open_controls(band):
+    controls = bits("band", band, 3) | bits("trim", TRIM_PRESET, 5) | bits("ratio", RATIO_CODES[8], 2)
+    controls |= {f"sel{index}": int(index == SUPPLY_PRESET) for index in (1, 2, 3)}
+    return controls | {"ref": 0, "loop_en": 0, "pump_reset": 0, "vctrl_preset": 0}
+
+
+def kick_deck(where, band, vctrl, kicks, charge, stop, step=5e-12):
+    """The open core at a forced vctrl, with short current pulses that take charge from outp."""
+    height = charge / KICK_WIDTH
+    points = ["0 0"]
+    for kick in kicks:
+        points += [f"{kick:.12g} 0", f"{kick + 1e-12:.12g} {height:.6g}", f"{kick + KICK_WIDTH:.12g} {height:.6g}",
+                   f"{kick + KICK_WIDTH + 1e-12:.12g} 0"]
+    points.append(f"{stop:.12g} 0")
+    lines = [
+        deck_head(where, f"impulse sensitivity, band {band}, vctrl {vctrl:.4f}"),
+        *control_sources(open_controls(band), where["vdd"]),
+        "vstart ring_start 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
+        *core_instance(),
+        f"vtune xcore.vctrl 0 {vctrl:.5f}",
+        "ikick xcore.outp 0 pwl(" + " ".join(points) + ")",
+        ".save v(xcore.outp) v(xcore.outn)",
+        f".tran {step:.12g} {stop:.12g} 0 {step:.12g}",
+        ".control",
+        "set wr_singlescale", "set wr_vecnames",
+        "run",
+        "let ring = v(xcore.outp) - v(xcore.outn)",
+        "let common = (v(xcore.outp) + v(xcore.outn)) / 2",
+        "wrdata ring.txt ring common",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def noise_deck(where, title, sources, output, probe, extra=()):
+    """.noise of the core with the default sparse solver, written as an ASCII raw file with every device's part."""
+    lines = [
+        deck_head(where, title),
+        *sources,
+        *core_instance(),
+        *extra,
+        f".noise {output} {probe} {NOISE_SWEEP} 1",
+        ".control",
+        "set filetype=ascii",
+        "run",
+        "setplot noise1",
+        "write noise.raw all",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ring_noise(where, band, vctrl, level):
+    """Short-circuit current noise into outp with every ring node held at level, split into ring and bias.
+
+    Holding the nodes breaks the ring's loop, so the current is that of the devices on outp alone."""
+    held = [f"vheld_{node} xcore.{path} held 0" for node, path in RING_NODES.items() if node != "outp"]
+    extra = [f"vtune xcore.vctrl 0 {vctrl:.5f}", f"vlevel held 0 {level:.5f} ac 1", "vsense xcore.outp held 0",
+             "hsense sense 0 vsense 1", *held]
+    sources = control_sources(open_controls(band) | {"ring_start": 0}, where["vdd"])
+    folder = where["folder"] / "ring_noise"
+    run_ngspice(noise_deck(where, "ring noise", sources, "v(sense)", "vlevel", extra), folder, "noise")
+    spectra = read_raw(folder / "noise.raw")
+    return spectra["frequency"], group_power(spectra, RING_OWNERS)
+
+
+def pump_noise(where, band, vctrl):
+    """Short-circuit current noise of the pump into vctrl with both switches on, split into pump and bias."""
+    levels = {"up": 1, "upb": 0, "dn": 1, "dnb": 0}
+    controls = open_controls(band) | {"loop_en": 1, "ring_start": 0}
+    sources = control_sources(controls, where["vdd"])
+    extra = [f"v{name} xcore.{name} 0 {where['vdd'] if level else 0}" for name, level in levels.items()]
+    extra += [f"vhold hold 0 {vctrl:.5f} ac 1", "vsense xcore.vctrl hold 0", "hsense sense 0 vsense 1"]
+    folder = where["folder"] / "pump_noise"
+    run_ngspice(noise_deck(where, "pump noise", sources, "v(sense)", "vhold", extra), folder, "noise")
+    spectra = read_raw(folder / "noise.raw")
+    return spectra["frequency"], group_power(spectra, PUMP_OWNERS)
+
+
+def reference_phase_noise(vdd, temp):
+    """White phase noise (rad^2/Hz) of the reference pin's kT/C noise, sampled once a reference cycle."""
+    volts = np.sqrt(BOLTZMANN * (temp + 273.15) / REFERENCE_PIN_F)
+    timing = volts * REFERENCE_EDGE_S / vdd
+    return (2 * np.pi * REFERENCE_HZ * timing) ** 2 / (REFERENCE_HZ / 2)
+
+
+def ring_frequency(where, band, vctrl, name):
+    folder = where["folder"] / name
+    run_ngspice(kick_deck(where, band, vctrl, [], 0.0, 26e-9, step=10e-12), folder, "ring")
+    table = measure.read_table(folder / "ring.txt", ["ring"])
+    return measure.frequency(table["time"], table["ring"], 0.0, skip=8e-9)
+
+
+def impulse_sensitivity(where, band, vctrl):
+    """Mean and rms impulse sensitivity (rad/C) of outp from KICKS kicks spread over a cycle, the ring's frequency,
+    and the mean level of the outputs where they cross."""
+    period = 1 / TARGET_HZ
+    kicks = [SETTLE + index * (KICK_SPACING * period + period / KICKS) for index in range(KICKS)]
+    stop = kicks[-1] + (KICK_SPACING + 1) * period
+    edges = {}
+    for name, charge in (("plain", 0.0), ("kicked", KICK_CHARGE)):
+        folder = where["folder"] / f"isf_{name}"
+        run_ngspice(kick_deck(where, band, vctrl, kicks, charge, stop), folder, "kick")
+        table = measure.read_table(folder / "ring.txt", ["ring", "common"])
+        edges[name] = measure.rising_edges(table["time"], table["ring"], 0.0)
+        if name == "plain":
+            settled = edges[name][edges[name] > SETTLE / 2]
+            level = float(np.mean(np.interp(settled, table["time"], table["common"])))
+    period = float(np.median(np.diff(settled)))
+    shifts = kick_shifts(edges["plain"], edges["kicked"], kicks, period)
+    mean, rms = sensitivity(shifts, KICK_CHARGE)
+    return mean, rms, 1 / period, level
+
+
+def noise(arguments):
+    where = setting()
+    ratio = 8
+    if arguments.band is None:
+        middles = [ring_frequency(where, band, 0.85, f"band_{band}") for band in range(8)]
+        band = int(np.argmin([abs(np.log(value / TARGET_HZ)) for value in middles]))
+    else:
+        band = arguments.band
+    points = [0.85 - VCTRL_STEP, 0.85, 0.85 + VCTRL_STEP]
+    found = [ring_frequency(where, band, vctrl, f"kvco_{vctrl:.2f}") for vctrl in points]
+    vlock, slope = measure.lock_point(points, found, TARGET_HZ)
+    kvco = slope * TARGET_HZ
+
+    gamma_mean, gamma_rms, carrier, level = impulse_sensitivity(where, band, vlock)
+    offsets, ring_parts = ring_noise(where, band, vlock, level)
+    pump_offsets, pump_parts = pump_noise(where, band, vlock)
+    if not np.array_equal(offsets, pump_offsets):
+        raise BenchError("the ring and pump noise runs swept different frequencies")
+
+    gain = open_loop_gain(offsets, kvco, ratio)
+    to_output = np.abs(ratio * gain / (1 + gain)) ** 2
+    from_ring = np.abs(1 / (1 + gain)) ** 2
+    # The pump's noise is weighted by its on-time, which overstates its flicker part.
+    duty = RESET_S * REFERENCE_HZ
+    per_amp = (2 * np.pi / PUMP_A) ** 2
+    nodes = len(RING_NODES)
+    white = np.interp(np.log(carrier), np.log(offsets), ring_parts["ring"])
+    ring_phase = nodes * oscillator_phase_noise(offsets, ring_parts["ring"], white, gamma_mean, gamma_rms)
+    # The bias reaches every ring node alike, so only the mean sensitivity counts and the nodes add in amplitude.
+    bias_phase = oscillator_phase_noise(offsets, nodes ** 2 * ring_parts["bias"], 0.0, gamma_mean, abs(gamma_mean))
+    densities = {
+        "ring": ring_phase * from_ring,
+        "bias": bias_phase * from_ring + pump_parts["bias"] * duty * per_amp * to_output,
+        "pump": pump_parts["pump"] * duty * per_amp * to_output,
+        "reference": np.full_like(offsets, reference_phase_noise(where["vdd"], where["temp"])) * to_output,
+    }
+    parts = {part: integrated_jitter(offsets, values, carrier) * 1e12 for part, values in densities.items()}
+    total = integrated_jitter(offsets, sum(densities.values()), carrier) * 1e12
+    free_running = np.interp(np.log(1e6), np.log(offsets), ring_phase + bias_phase)
+    report({"band": band, "vctrl_lock_v": vlock, "kvco_mhz_per_v": kvco / 1e6, "crossing_v": level,
+            "isf_mean_per_fc": gamma_mean * 1e-15,
+            "isf_rms_per_fc": gamma_rms * 1e-15, "ring_1mhz_dbc_hz": 10 * np.log10(free_running / 2),
+            **{f"{part}_ps": value for part, value in parts.items()}, "random_jitter_ps": total})
+
+
+def add_commands(commands):
+    one = commands.add_parser("noise", help="random jitter estimate from .noise, the ring's impulse sensitivity and the loop")
+    one.add_argument("--band", type=int, choices=range(8), help="skip the band search")
+    one.set_defaults(action=noise)
