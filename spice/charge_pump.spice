@@ -19,17 +19,24 @@ XMN2 ndrain2 inn ntail vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.
 * tail, one 2.5 uA bias unit
 XMN3 ntail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * loads and output mirrors
-XMP1 ndrain1 ndrain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMP2 ndrain2 ndrain2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMP3 out ndrain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMP4 nflip ndrain2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Each lvt load is two 2 x 1 um devices in series, because the lvt model is kept at L=1
+* and a single 1 x 1 um device has about 10 mV of threshold sigma.
+XMP1a ndrain1 ndrain1 nload1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP1b nload1 ndrain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP2a ndrain2 ndrain2 nload2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP2b nload2 ndrain2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP3a out ndrain1 nload3 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP3b nload3 ndrain1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP4a nflip ndrain2 nload4 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP4b nload4 ndrain2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * L=4 keeps the output copy close to its diode despite the Vds difference
 XMN4 nflip nflip vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMN5 out nflip vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * pfet pair, 1.25 uA a side
-XMP5 pdrain1 inp ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMP6 pdrain2 inn ptail vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+* 16 um wide because it alone sets the offset below 0.6 V, and the lvt model is kept at L=1
+XMP5 pdrain1 inp ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
+XMP6 pdrain2 inn ptail vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.58 pd=32.58
 * tail, one 2.5 uA bias unit
 XMP7 ptail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 * loads and output mirrors
@@ -37,8 +44,10 @@ XMN6 pdrain1 pdrain1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=
 XMN7 pdrain2 pdrain2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMN8 out pdrain1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMN9 pflip pdrain2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMP8 pflip pflip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMP9 out pflip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMP8a pflip pflip pload8 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP8b pload8 pflip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP9a out pflip pload9 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP9b pload9 pflip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * wire estimates
 Cw_ntail ntail vss 1f
@@ -49,6 +58,12 @@ Cw_ptail ptail vss 1f
 Cw_pdrain1 pdrain1 vss 1f
 Cw_pdrain2 pdrain2 vss 1f
 Cw_pflip pflip vss 1f
+Cw_nload1 nload1 vss 1f
+Cw_nload2 nload2 vss 1f
+Cw_nload3 nload3 vss 1f
+Cw_nload4 nload4 vss 1f
+Cw_pload8 pload8 vss 1f
+Cw_pload9 pload9 vss 1f
 .ends charge_pump_ota
 
 .subckt charge_pump up upb dn dnb ibias_cp ibias_cmp loop_en pump_reset vctrl_preset vcp vctrl cmp_hi cmp_lo vdd vss
@@ -69,13 +84,18 @@ XMP2b pmirror ibias_cp pref_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 
 * 12.5 kOhm
 XRP pmirror ibias_cp vss sky130_fd_pr__res_high_po w=1.41 l=53
 
-* nmos reference, one 8 uA unit
-XMP3 pcopy_mid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMP4 ncasc ibias_cp pcopy_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-* 25 kOhm, 0.2 V cascode offset at 8 uA
-XRN ncasc nmirror vss sky130_fd_pr__res_high_po w=1.41 l=107
-XMN1 nmirror ncasc nref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMN2 nref_mid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* nmos reference, 2 units of 8 uA
+* two units rather than one halve the mismatch that the down sink and vref_lo inherit
+XMP3a pcopy_mid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP3b pcopy_mid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP4a ncasc ibias_cp pcopy_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP4b ncasc ibias_cp pcopy_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+* 12.5 kOhm, 0.2 V cascode offset at 16 uA
+XRN ncasc nmirror vss sky130_fd_pr__res_high_po w=1.41 l=53.5
+XMN1a nmirror ncasc nref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN1b nmirror ncasc nref_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN2a nref_mid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN2b nref_mid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * up source, 8 units for 64 uA
 XMP5a up_mid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
@@ -120,15 +140,34 @@ XMN5 vcp dn dn_steer vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8
 XMN6 vctrl_buf dnb dn_steer vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * comparator thresholds
-* One 8 uA unit from each reference runs through 12.8 kOhm either side of
+* Four 8 uA units from each reference run through 3.2 kOhm either side of
 * vctrl_buf, which places vref_hi and vref_lo about 100 mV away. The current
 * is a copy of ibias_cp, so the offset follows vdd but not the resistor corner.
-XMP9 shift_pmid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XMP10 vref_hi ibias_cp shift_pmid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
-XRH vref_hi vctrl_buf vss sky130_fd_pr__res_high_po w=1.41 l=54.5
-XRL vctrl_buf vref_lo vss sky130_fd_pr__res_high_po w=1.41 l=54.5
-XMN7 vref_lo ncasc shift_nmid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMN8 shift_nmid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* With one unit a side the thresholds had 5 to 7 mV sigma.
+XMP9a shift_pmid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP9b shift_pmid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP9c shift_pmid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP9d shift_pmid pmirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP10a vref_hi ibias_cp shift_pmid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP10b vref_hi ibias_cp shift_pmid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP10c vref_hi ibias_cp shift_pmid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XMP10d vref_hi ibias_cp shift_pmid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
+XRHa vref_hi vctrl_buf vss sky130_fd_pr__res_high_po w=1.41 l=53.2
+XRHb vref_hi vctrl_buf vss sky130_fd_pr__res_high_po w=1.41 l=53.2
+XRHc vref_hi vctrl_buf vss sky130_fd_pr__res_high_po w=1.41 l=53.2
+XRHd vref_hi vctrl_buf vss sky130_fd_pr__res_high_po w=1.41 l=53.2
+XRLa vctrl_buf vref_lo vss sky130_fd_pr__res_high_po w=1.41 l=53.2
+XRLb vctrl_buf vref_lo vss sky130_fd_pr__res_high_po w=1.41 l=53.2
+XRLc vctrl_buf vref_lo vss sky130_fd_pr__res_high_po w=1.41 l=53.2
+XRLd vctrl_buf vref_lo vss sky130_fd_pr__res_high_po w=1.41 l=53.2
+XMN7a vref_lo ncasc shift_nmid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN7b vref_lo ncasc shift_nmid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN7c vref_lo ncasc shift_nmid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN7d vref_lo ncasc shift_nmid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN8a shift_nmid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN8b shift_nmid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN8c shift_nmid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMN8d shift_nmid nmirror vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * amplifier bias, 2.5 uA units
 XMP11a ibias_cmp ibias_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -179,10 +218,10 @@ XRB vmid vss vss sky130_fd_pr__res_high_po w=1.41 l=33
 Cw_pmirror pmirror vss 16f
 Cw_ibias_cp ibias_cp vss 16f
 Cw_pref_mid pref_mid vss 2f
-Cw_pcopy_mid pcopy_mid vss 1f
+Cw_pcopy_mid pcopy_mid vss 2f
 Cw_ncasc ncasc vss 10f
 Cw_nmirror nmirror vss 10f
-Cw_nref_mid nref_mid vss 1f
+Cw_nref_mid nref_mid vss 2f
 Cw_up_mid up_mid vss 6f
 Cw_up_steer up_steer vss 3f
 Cw_dn_mid dn_mid vss 6f
@@ -190,10 +229,10 @@ Cw_dn_steer dn_steer vss 3f
 Cw_vcp vcp vss 10f
 Cw_vctrl vctrl vss 6f
 Cw_vctrl_buf vctrl_buf vss 10f
-Cw_shift_pmid shift_pmid vss 1f
-Cw_shift_nmid shift_nmid vss 1f
-Cw_vref_hi vref_hi vss 4f
-Cw_vref_lo vref_lo vss 4f
+Cw_shift_pmid shift_pmid vss 3f
+Cw_shift_nmid shift_nmid vss 3f
+Cw_vref_hi vref_hi vss 8f
+Cw_vref_lo vref_lo vss 8f
 Cw_ibias_cmp ibias_cmp vss 10f
 Cw_cmp_nbias cmp_nbias vss 10f
 Cw_follow_stage follow_stage vss 2f

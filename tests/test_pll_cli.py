@@ -93,8 +93,16 @@ def test_run_ngspice_fails_on_a_fallen_back_operating_point(tmp_path, monkeypatc
 
 
 def test_run_ngspice_passes_a_clean_log_and_sets_one_thread(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     log = "Warning: Dynamic gmin stepping failed\nNote: True gmin stepping completed\nv(out) = 1.0"
     monkeypatch.setenv("PATH", fake_ngspice(tmp_path, log)["PATH"])
     output, _ = common.run_ngspice("* deck\n.end\n", tmp_path / "run", "deck")
     assert "v(out) = 1.0" in output
     assert (tmp_path / "run" / ".spiceinit").read_text() == "set num_threads=1\n"
+
+
+def test_run_ngspice_keeps_signoffs_start_up_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "v(out) = 1.0")["PATH"])
+    common.run_ngspice("* deck\n.end\n", tmp_path / "run", "deck")
+    assert not (tmp_path / "run" / ".spiceinit").exists()

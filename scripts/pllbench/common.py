@@ -64,7 +64,10 @@ def run_ngspice(deck, folder, name):
     path = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     path.write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    # signoff's own start-up file (SPICE_USERINIT_DIR) sets one thread and the kit's behaviour, and a .spiceinit
+    # in the run folder would take its place, so one is written only for a run outside signoff
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text("set num_threads=1\n")
     # the child is reaped here, so its CPU time is its own even with other runs in other threads
     with subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                           text=True) as process:
