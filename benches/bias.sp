@@ -1,47 +1,32 @@
-bias currents, supply current, compliance and start-up
+bias: pump and comparator currents, supply current, compliance and start-up
 .include ../spice/bias.spice
 
-* supplies, with the oscillator loads on a vddr 40 mV below vdd
 vsup vdd 0 {vdd}
 vload vload 0 {vdd}
-vloadr vloadr 0 {vdd-0.04}
 
 * bias under receiving diodes
-x1 vdd 0 cp cmp dac vco bias
+x1 vdd 0 cp cmp bias
 xlcp lcp lcp vload vload sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xlcmp lcmp lcmp vload vload sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xldac ldac ldac vloadr vloadr sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xlvco lvco lvco vloadr vloadr sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 vmcp lcp cp 0
 vmcmp lcmp cmp 0
-vmdac ldac dac 0
-vmvco lvco vco 0
 ccp cp 0 50f
 ccmp cmp 0 50f
-cdac dac 0 50f
-cvco vco 0 50f
 
 * compliance copy, every output on one swept source
 vsup2 vdd2 0 {vdd}
-x2 vdd2 0 ccp ccmp cdac cvco bias
+x2 vdd2 0 ccp ccmp bias
 vcomp comp 0 1
 vccp comp ccp 0
 vccmp comp ccmp 0
-vcdac comp cdac 0
-vcvco comp cvco 0
 
 * start-up copy, supply ramped from 0 in 1 us
 vramp vramp 0 pwl(0 0 1u {vdd})
-vrampr vrampr 0 pwl(0 0 1u {vdd-0.04})
-x3 vramp 0 scp scmp sdac svco bias
+x3 vramp 0 scp scmp bias
 xscp lscp lscp vramp vramp sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 xscmp lscmp lscmp vramp vramp sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xsdac lsdac lsdac vrampr vrampr sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xsvco lsvco lsvco vrampr vrampr sky130_fd_pr__pfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
 vscp lscp scp 0
 vscmp lscmp scmp 0
-vsdac lsdac sdac 0
-vsvco lsvco svco 0
 
 * replica of one filter resistor unit
 vunit unit 0 0.5
@@ -53,39 +38,30 @@ xunit unit 0 0 sky130_fd_pr__res_high_po w=1.41 l=38
 op
 let ibias_cp_ua = i(vmcp)*1e6
 let ibias_cmp_ua = i(vmcmp)*1e6
-let ibias_dac_ua = i(vmdac)*1e6
-let ibias_vco_ua = i(vmvco)*1e6
 let r_unit_kohm = -0.5/i(vunit)/1e3
 let icp_r_v = 4*i(vmcp)*r_unit_kohm*1e3
 let vdd_fraction_v = 0.32*v(vdd)
 let icp_r_fraction = icp_r_v/v(vdd)
 let idd_ua = -i(vsup)*1e6
 let port_cp_v = v(cp)
-let port_vco_v = v(vco)
-print ibias_cp_ua ibias_cmp_ua ibias_dac_ua ibias_vco_ua
-print r_unit_kohm icp_r_v vdd_fraction_v icp_r_fraction idd_ua port_cp_v port_vco_v
+print ibias_cp_ua ibias_cmp_ua
+print r_unit_kohm icp_r_v vdd_fraction_v icp_r_fraction idd_ua port_cp_v
 
 dc vcomp 0.6 1.3 0.05
 let flat_cp_pct = (vecmax(i(vccp))-vecmin(i(vccp)))/mean(i(vccp))*100
 let flat_cmp_pct = (vecmax(i(vccmp))-vecmin(i(vccmp)))/mean(i(vccmp))*100
-let flat_dac_pct = (vecmax(i(vcdac))-vecmin(i(vcdac)))/mean(i(vcdac))*100
-let flat_vco_pct = (vecmax(i(vcvco))-vecmin(i(vcvco)))/mean(i(vcvco))*100
-print flat_cp_pct flat_cmp_pct flat_dac_pct flat_vco_pct
+print flat_cp_pct flat_cmp_pct
 
 tran 10n 6u 0 10n uic
 let last = length(time)-1
 let final_cp = i(vscp)[last]
 let final_cmp = i(vscmp)[last]
-let final_dac = i(vsdac)[last]
-let final_vco = i(vsvco)[last]
 let started_cp_ua = final_cp*1e6
 let started_cmp_ua = final_cmp*1e6
-let started_dac_ua = final_dac*1e6
-let started_vco_ua = final_vco*1e6
-print started_cp_ua started_cmp_ua started_dac_ua started_vco_ua
+print started_cp_ua started_cmp_ua
 
 * last time any output is more than 5% from its final value
-let late = (abs(i(vscp)-final_cp) gt 0.05*final_cp) + (abs(i(vscmp)-final_cmp) gt 0.05*final_cmp) + (abs(i(vsdac)-final_dac) gt 0.05*final_dac) + (abs(i(vsvco)-final_vco) gt 0.05*final_vco)
+let late = (abs(i(vscp)-final_cp) gt 0.05*final_cp) + (abs(i(vscmp)-final_cmp) gt 0.05*final_cmp)
 let startup_us = vecmax(time*(late gt 0))*1e6
 print startup_us
 .endc

@@ -1,128 +1,167 @@
-vco and trim_dac: range, tuning slope, supply sensitivity and start-up
-.include ../spice/vco.spice
+vco: supply sensitivity, trim pull, range and reference settling on the real ring path
+.include ../spice/header.spice
 .include ../spice/trim_dac.spice
+.include ../spice/vco.spice
+.include ../spice/d2s.spice
+.include ../spice/divider.spice
+.include ../spice/out_driver.spice
 
-* ideal current sinks stand in for the bias block, and vhdr for the header drop
 vsup vdd 0 {vdd}
-vhdr vdd vddr 0.04
-ibvco ibias_vco 0 20u
-ibdac ibias_dac 0 10u
 
-* controls
+* vddr is tied to vhold only for the runs that move vdd alone
+vhold hold 0 {vdd}
+rhold hold vddr 1e12
+
+* supply select, sel1 and sel3 are pulses so that the header step can be made before break
+vsel1 sel1_drive 0 pulse(0 0 1 40p 40p 1 2)
+vsel2 sel2_drive 0 dc {vdd}
+vsel3 sel3_drive 0 pulse(0 0 1 40p 40p 1 2)
+rsel1 sel1_drive sel1 200
+rsel2 sel2_drive sel2 200
+rsel3 sel3_drive sel3 200
+
 vctl vctrl 0 0.85
 vband0 band0 0 0
 vband1 band1 0 0
 vband2 band2 0 0
 vtrimlow trimlow 0 0
-vtrim4 trim4 0 0
-vstart start_drive 0 pulse(1.8 0 0.3n 40p 40p 1 2)
+vtrim4 trim4 0 {vdd}
+vratio0 ratio0 0 0
+vratio1 ratio1 0 {vdd}
+vstart start_drive 0 pulse({vdd} 0 2n 40p 40p 1 2)
 rstart start_drive ring_start 200
 
-xvco vctrl ibias_vco vb band0 band1 band2 ring_start outp outn vddr 0 vco
-xdac trimlow trimlow trimlow trimlow trim4 ibias_dac vb vddr 0 trim_dac
+* ring path as in pll_core
+xheader sel1 sel2 sel3 vdd vddr 0 header
+xdac trimlow trimlow trimlow trimlow trim4 ring_ref vb vddr 0 trim_dac
+xvco vctrl ring_ref vb band0 band1 band2 ring_start outp outn vddr 0 vco
+xd2s_out outp outn clk_int vdd 0 d2s
+xd2s_div outp outn div_clk vdd 0 d2s
+xdiv div_clk ratio0 ratio1 fb vdd 0 divider
+xdriver clk_int clk_out vdd 0 out_driver
+xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* two d2s inputs on each output
-cload_p outp 0 12f
-cload_n outn 0 12f
+* wire estimates of pll_core
+cw_outp outp 0 6f
+cw_outn outn 0 6f
+cw_vb vb 0 6f
+cw_ring_ref ring_ref 0 6f
+cw_vddr vddr 0 20f
+cw_clk_int clk_int 0 8f
+cw_div_clk div_clk 0 8f
+cw_fb fb 0 20f
+cw_vctrl vctrl 0 16f
 
 .option method=trap
 
 .control
-set vhi = 1.8
+set num_threads=1
+set step = 10p
+set start = 10n
+let cycles = 16
+let vnom = @vsup[dc]
+let vmid = 0.474*vnom
+set vhi = "$&vnom"
 
-* top band, V1, strongest trim
-alter vband0 dc=$vhi
-alter vband1 dc=$vhi
-alter vband2 dc=$vhi
-alter vtrimlow dc=$vhi
-alter vtrim4 dc=$vhi
-alter vctl dc=1.2
-alter vhdr dc=0.06
-tran 12p 10n 0 12p
-meas tran ta when v(outp)=v(outn) rise=2 td=3n
-meas tran tb when v(outp)=v(outn) rise=8 td=3n
-let fmax = 6/(tb-ta)/1e6
-echo "fmax_mhz = $&fmax"
+* results that outlive a run are made here, in the constant plot
+let fscan = vector(8)
+let best = 0
+let miss = 0
+let fstart = 0
+let kslope = 0
+let vlock = 0
+let ffixed = 0
+let fzero = 0
+let szero = 0
+let flow = 0
+let fhigh = 0
+let vrlow = 0
+let vrhigh = 0
+let settle = 0
+let band800 = 0
+let vlock800 = 0
+let szero_least = 1e9
+let sfull_most = -1e9
+let pull_least = 1e9
+let lsb_most = -1e9
+let vddonly_worst = 0
 
-* bottom band, trim off
-alter vband0 dc=0
-alter vband1 dc=0
-alter vband2 dc=0
-alter vtrimlow dc=0
-alter vtrim4 dc=0
-alter vctl dc=0.5
-alter vhdr dc=0.04
-tran 20p 28n 0 20p
-meas tran ta when v(outp)=v(outn) rise=2 td=4n
-meas tran tb when v(outp)=v(outn) rise=6 td=4n
-let fmin = 4/(tb-ta)/1e6
-echo "fmin_mhz = $&fmin"
-
-* band ends at trim 10000, for the least overlap
-alter vtrim4 dc=$vhi
-set overlap = 1000
-set first = 1
-foreach b2 0 $vhi
-  alter vband2 dc=$b2
-  foreach b1 0 $vhi
-    alter vband1 dc=$b1
-    foreach b0 0 $vhi
-      alter vband0 dc=$b0
-      alter vctl dc=0.5
-      tran 20p 28n 0 20p
-      meas tran ta when v(outp)=v(outn) rise=2 td=4n
-      meas tran tb when v(outp)=v(outn) rise=6 td=4n
-      let flow = 4/(tb-ta)/1e6
-      set flow = "$&flow"
-      alter vctl dc=1.2
-      tran 20p 20n 0 20p
-      meas tran ta when v(outp)=v(outn) rise=2 td=4n
-      meas tran tb when v(outp)=v(outn) rise=6 td=4n
-      let fhigh = 4/(tb-ta)/1e6
-      if $first = 0
-        let width = fhigh - $flow
-        if $prevhigh - $prevlow < width
-          let width = $prevhigh - $prevlow
-        end
-        let share = 100*($prevhigh - $flow)/width
-        if share < $overlap
-          set overlap = "$&share"
-        end
-      end
-      set first = 0
-      set prevlow = $flow
-      set prevhigh = "$&fhigh"
-    end
-  end
-end
-echo "band_overlap_pct = $overlap"
-
-* 800 MHz point: band 101 at 0.8 V
-alter vband0 dc=$vhi
-alter vband1 dc=0
-alter vband2 dc=$vhi
-alter vctl dc=0.75
-tran 20p 18n 0 20p
-meas tran ta when v(outp)=v(outn) rise=2 td=4n
-meas tran tb when v(outp)=v(outn) rise=6 td=4n
-let fslow = 4/(tb-ta)/1e6
-set fslow = "$&fslow"
-alter vctl dc=0.85
-tran 20p 18n 0 20p
-meas tran ta when v(outp)=v(outn) rise=2 td=4n
-meas tran tb when v(outp)=v(outn) rise=6 td=4n
-let ffast = 4/(tb-ta)/1e6
-set ffast = "$&ffast"
-alter vctl dc=0.8
-
-* supply steps V1 to V3 at trim 00000, 10000 and 11111
-foreach point 800 600
-  if $point = 600
+* band scan at the preset, trim 10000 on V2
+let band = 0
+while band < 8
+  if band - 2*floor(band/2) = 1
     alter vband0 dc=$vhi
-    alter vband1 dc=$vhi
-    alter vband2 dc=0
-    alter vctl dc=0.85
+  else
+    alter vband0 dc=0
   end
+  if floor(band/2) - 2*floor(band/4) = 1
+    alter vband1 dc=$vhi
+  else
+    alter vband1 dc=0
+  end
+  if band >= 4
+    alter vband2 dc=$vhi
+  else
+    alter vband2 dc=0
+  end
+  alter vctl dc=$&vmid
+  tran 20p 20n 0 20p
+  meas tran ta when v(outp)=v(outn) rise=1 td=6n > /dev/null
+  meas tran tb when v(outp)=v(outn) rise=5 td=6n > /dev/null
+  let fscan[band] = 4/(tb-ta)/1e6
+  let band = band + 1
+end
+
+* each target on the band that the band search would pick
+foreach target 800 600
+  let best = 0
+  let miss = 1e9
+  let band = 0
+  while band < 8
+    let error = abs(ln(fscan[band]/$target))
+    if error < miss
+      let miss = error
+      let best = band
+    end
+    let band = band + 1
+  end
+  if best - 2*floor(best/2) = 1
+    alter vband0 dc=$vhi
+  else
+    alter vband0 dc=0
+  end
+  if floor(best/2) - 2*floor(best/4) = 1
+    alter vband1 dc=$vhi
+  else
+    alter vband1 dc=0
+  end
+  if best >= 4
+    alter vband2 dc=$vhi
+  else
+    alter vband2 dc=0
+  end
+  echo "band_{$target} = $&best"
+  let fstart = fscan[best]
+  let stop = 10n + 19/($target*1e6)
+  set stop = "$&stop"
+
+  * local slope from a second point 0.1 V up, then vctrl for the target at 10000
+  alter vtrim4 dc=$vhi
+  alter vtrimlow dc=0
+  let vup = vmid + 0.1
+  alter vctl dc=$&vup
+  tran $step $stop 0 $step
+  meas tran ta when v(outp)=v(outn) rise=1 td=$start > /dev/null
+  meas tran tb when v(outp)=v(outn) rise=17 td=$start > /dev/null
+  let fup = cycles/(tb-ta)/1e6
+  let kslope = ln(fup/fstart)/0.1
+  let vlock = vmid + ln($target/fstart)/kslope
+  echo "k_{$target}_per_v = $&kslope"
+  if $target = 800
+    let band800 = best
+    let vlock800 = vlock
+  end
+
   foreach code 00000 10000 11111
     if $code = 00000
       alter vtrim4 dc=0
@@ -136,61 +175,198 @@ foreach point 800 600
       alter vtrim4 dc=$vhi
       alter vtrimlow dc=$vhi
     end
-    alter vhdr dc=0.06
-    tran 20p 18n 0 20p
-    meas tran ta when v(outp)=v(outn) rise=2 td=4n
-    meas tran tb when v(outp)=v(outn) rise=6 td=4n
-    let fv1 = 4/(tb-ta)/1e6
-    let vv1 = v(vddr)[0]
-    set fv1 = "$&fv1"
-    set vv1 = "$&vv1"
-    alter vhdr dc=0.02
-    tran 20p 18n 0 20p
-    meas tran ta when v(outp)=v(outn) rise=2 td=4n
-    meas tran tb when v(outp)=v(outn) rise=6 td=4n
-    meas tran ivddr avg i(vhdr) from=4n to=18n
-    let fv3 = 4/(tb-ta)/1e6
-    let vv3 = v(vddr)[0]
-    let fmid = (fv3 + $fv1)/2
-    let sens = ((fv3 - $fv1)/fmid)/((vv3 - $vv1)/((vv3 + $vv1)/2))
-    echo "sens_{$point}_trim{$code} = $&sens"
+
+    * frequency at the 10000 lock point, for the pull
+    alter vctl dc=$&vlock
+    tran $step $stop 0 $step
+    meas tran ta when v(outp)=v(outn) rise=1 td=$start > /dev/null
+    meas tran tb when v(outp)=v(outn) rise=17 td=$start > /dev/null
+    let ffixed = cycles/(tb-ta)/1e6
     if $code = 00000
-      set fzero = "$&fmid"
-      set szero = "$&sens"
+      let fzero = ffixed
     end
-    if $code = 10000
-      if $point = 800
-        let kslope = ($ffast - $fslow)/0.1/fmid
-        let ima = 1000*ivddr
-        echo "freq_800_trim10000_mhz = $&fmid"
-        echo "k_800_per_v = $&kslope"
-        echo "ivddr_800_ma = $&ima"
+    if $code = 11111
+      let pull = ffixed/fzero
+      echo "pull_{$target}_ratio = $&pull"
+      if pull < pull_least
+        let pull_least = pull
+      end
+    end
+
+    * this code's own lock point, then vdd 1% down and up with vddr following
+    let vcode = vlock + ln($target/ffixed)/kslope
+    alter vctl dc=$&vcode
+    foreach scale 0.99 1.01
+      let vstep = $scale*vnom
+      alter vsup dc=$&vstep
+      tran $step $stop 0 $step
+      meas tran ta when v(outp)=v(outn) rise=1 td=$start > /dev/null
+      meas tran tb when v(outp)=v(outn) rise=17 td=$start > /dev/null
+      meas tran vr avg v(vddr) from=$start to=$stop > /dev/null
+      if $scale = 0.99
+        let flow = cycles/(tb-ta)/1e6
+        let vrlow = vr
+      else
+        let fhigh = cycles/(tb-ta)/1e6
+        let vrhigh = vr
+      end
+    end
+    let fmid = (fhigh + flow)/2
+    let sens = (fhigh - flow)/fmid/0.02
+    echo "freq_{$target}_trim{$code}_mhz = $&fmid"
+    echo "sens_{$target}_trim{$code} = $&sens"
+    if $code = 00000
+      let szero = sens
+      if sens < szero_least
+        let szero_least = sens
       end
     end
     if $code = 11111
-      let pull = fmid/$fzero
-      let step = ($szero - sens)/31
-      echo "pull_{$point}_ratio = $&pull"
-      echo "trim_step_{$point}_per_lsb = $&step"
+      let lsb = (szero - sens)/31
+      echo "trim_step_{$target}_per_lsb = $&lsb"
+      if sens > sfull_most
+        let sfull_most = sens
+      end
+      if lsb > lsb_most
+        let lsb_most = lsb
+      end
     end
+
+    * vdd alone, vddr held at the mean of the two runs above
+    let vheld = (vrhigh + vrlow)/2
+    alter vhold dc=$&vheld
+    alter rhold 1m
+    foreach scale 0.99 1.01
+      let vstep = $scale*vnom
+      alter vsup dc=$&vstep
+      tran $step $stop 0 $step
+      meas tran ta when v(outp)=v(outn) rise=1 td=$start > /dev/null
+      meas tran tb when v(outp)=v(outn) rise=17 td=$start > /dev/null
+      if $scale = 0.99
+        let flow = cycles/(tb-ta)/1e6
+      else
+        let fhigh = cycles/(tb-ta)/1e6
+      end
+    end
+    let fmid = (fhigh + flow)/2
+    let vddonly = (fhigh - flow)/fmid/0.02
+    echo "sens_vdd_only_{$target}_trim{$code} = $&vddonly"
+    if abs(vddonly) > vddonly_worst
+      let vddonly_worst = abs(vddonly)
+    end
+    alter rhold 1e12
+    alter vsup dc=$vhi
   end
 end
-alter vhdr dc=0.04
 
-* start-up from every node at 0 V, ring_start pulsed at 15 ns
-alter vband0 dc=$vhi
-alter vband1 dc=0
-alter vband2 dc=$vhi
+* worst of both targets
+echo "sens_trim00000_least = $&szero_least"
+echo "sens_trim11111_most = $&sfull_most"
+echo "pull_least_ratio = $&pull_least"
+echo "trim_step_most_per_lsb = $&lsb_most"
+echo "sens_vdd_only_worst = $&vddonly_worst"
+
+* reference settling after a header step from V3 to V1 at 800 MHz, made before break
 alter vtrim4 dc=$vhi
 alter vtrimlow dc=0
-alter @vstart[pulse] [ 0 1.8 15n 40p 40p 2n 100n ]
-tran 20p 30n 0 20p uic
-meas tran swing_before pp v(outp) from=8n to=14n
-meas tran ta when v(outp)=v(outn) rise=2 td=19n
-meas tran tb when v(outp)=v(outn) rise=6 td=19n
+if band800 - 2*floor(band800/2) = 1
+  alter vband0 dc=$vhi
+else
+  alter vband0 dc=0
+end
+if floor(band800/2) - 2*floor(band800/4) = 1
+  alter vband1 dc=$vhi
+else
+  alter vband1 dc=0
+end
+if band800 >= 4
+  alter vband2 dc=$vhi
+else
+  alter vband2 dc=0
+end
+alter vctl dc=$&vlock800
+alter vsel2 dc=0
+alter @vsel3[pulse] [ $vhi 0 16n 40p 40p 1 2 ]
+alter @vsel1[pulse] [ 0 $vhi 15n 40p 40p 1 2 ]
+tran $step 60n 0 $step
+meas tran offset_end avg v(xvco.offset_source) from=50n to=60n > /dev/null
+meas tran vg_end avg v(xdac.vg) from=50n to=60n > /dev/null
+meas tran offset_before avg v(xvco.offset_source) from=10n to=15n > /dev/null
+meas tran vg_before avg v(xdac.vg) from=10n to=15n > /dev/null
+* two ring periods a window, and a window counts to its centre while the offset current is 0.1% or more
+* from its final value or vg is 0.2 mV or more from its own (about 0.15% of the dac's unit current)
+let settle = 0
+let tw = 16n
+while tw < 48n
+  let tnext = tw + 2.5n
+  meas tran offset_w avg v(xvco.offset_source) from=$&tw to=$&tnext > /dev/null
+  meas tran vg_w avg v(xdac.vg) from=$&tw to=$&tnext > /dev/null
+  if abs(offset_w - offset_end) > 0.001*offset_end
+    let settle = tw + 1.25n - 16n
+  end
+  if abs(vg_w - vg_end) > 0.2m
+    let settle = tw + 1.25n - 16n
+  end
+  let tw = tw + 0.5n
+end
+let offset_step = 100*(offset_end - offset_before)/offset_before
+let vg_step = 1000*(vg_end - vg_before)
+let settle_ns = settle*1e9
+echo "offset_step_pct = $&offset_step"
+echo "vg_step_mv = $&vg_step"
+echo "reference_settle_ns = $&settle_ns"
+alter @vsel3[pulse] [ 0 0 1 40p 40p 1 2 ]
+alter @vsel1[pulse] [ 0 0 1 40p 40p 1 2 ]
+
+* fmax: top band, V1, trim 11111, vctrl 1.2 V
+alter @vsel1[pulse] [ $vhi $vhi 1 40p 40p 1 2 ]
+alter vtrimlow dc=$vhi
+alter vband0 dc=$vhi
+alter vband1 dc=$vhi
+alter vband2 dc=$vhi
+alter vctl dc=1.2
+tran 10p 22n 0 10p
+meas tran ta when v(outp)=v(outn) rise=1 td=$start > /dev/null
+meas tran tb when v(outp)=v(outn) rise=13 td=$start > /dev/null
+let fmax = 12/(tb-ta)/1e6
+echo "fmax_v1_trim11111_mhz = $&fmax"
+
+* fmin: bottom band, V2, trim 00000, vctrl 0.5 V
+alter @vsel1[pulse] [ 0 0 1 40p 40p 1 2 ]
+alter vsel2 dc=$vhi
+alter vtrimlow dc=0
+alter vtrim4 dc=0
+alter vband0 dc=0
+alter vband1 dc=0
+alter vband2 dc=0
+alter vctl dc=0.5
+tran 20p 46n 0 20p
+meas tran ta when v(outp)=v(outn) rise=1 td=$start > /dev/null
+meas tran tb when v(outp)=v(outn) rise=11 td=$start > /dev/null
+let fmin = 10/(tb-ta)/1e6
+echo "fmin_v2_trim00000_mhz = $&fmin"
+
+* start-up from every node at 0 V at the 800 MHz point, ring_start pulsed at 150 ns
+* the local reference needs 40 to 140 ns to start from 0 V behind its gate capacitors, so the pulse waits for it
+alter vtrim4 dc=$vhi
+if band800 - 2*floor(band800/2) = 1
+  alter vband0 dc=$vhi
+end
+if floor(band800/2) - 2*floor(band800/4) = 1
+  alter vband1 dc=$vhi
+end
+if band800 >= 4
+  alter vband2 dc=$vhi
+end
+alter vctl dc=$&vlock800
+alter @vstart[pulse] [ 0 $vhi 150n 40p 40p 2n 1u ]
+tran 20p 175n 0 20p uic
+meas tran swing_before pp v(outp) from=140n to=149n > /dev/null
+meas tran ta when v(outp)=v(outn) rise=2 td=154n > /dev/null
+meas tran tb when v(outp)=v(outn) rise=8 td=154n > /dev/null
 let swing_mv = 1000*swing_before
-let fstart = 4/(tb-ta)/1e6
+let fkick = 6/(tb-ta)/1e6
 echo "startup_swing_before_mv = $&swing_mv"
-echo "startup_freq_mhz = $&fstart"
+echo "startup_freq_mhz = $&fkick"
 .endc
 .end

@@ -1,5 +1,5 @@
-* bias currents for pump, comparators, trim dac and oscillator
-.subckt bias vdd vss ibias_cp ibias_cmp ibias_dac ibias_vco
+* bias currents for pump and comparators
+.subckt bias vdd vss ibias_cp ibias_cmp
 
 * beta multiplier core, 5 uA a branch
 * 1:4 nmos pair, 4 x 4 um against mismatch
@@ -39,22 +39,6 @@ XMCMP1 cmp_mid beta_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.
 XMCMP2 cmp_mid beta_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
 XMCMPC1 ibias_cmp cascode_bias cmp_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMCMPC2 ibias_cmp cascode_bias cmp_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* ibias_dac, 2 units of 5 uA, 2 x 1 um cascodes
-XMDAC1 dac_mid beta_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMDAC2 dac_mid beta_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMDACC1 ibias_dac cascode_bias dac_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMDACC2 ibias_dac cascode_bias dac_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-
-* ibias_vco, 4 units of 5 uA, 2 x 1 um cascodes
-XMVCO1 vco_mid beta_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMVCO2 vco_mid beta_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMVCO3 vco_mid beta_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMVCO4 vco_mid beta_mirror vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMVCOC1 ibias_vco cascode_bias vco_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMVCOC2 ibias_vco cascode_bias vco_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMVCOC3 ibias_vco cascode_bias vco_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMVCOC4 ibias_vco cascode_bias vco_mid vss sky130_fd_pr__nfet_01v8 w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * vdd fraction, 8 of 25 units
 XRD1 vdd divider1 vss sky130_fd_pr__res_high_po w=1.41 l=38
@@ -132,8 +116,6 @@ Cw_cascode_bias cascode_bias vss 10f
 Cw_beta_mirror beta_mirror vss 8f
 Cw_beta_mirror_source beta_mirror_source vss 1f
 Cw_cmp_mid cmp_mid vss 2f
-Cw_dac_mid dac_mid vss 2f
-Cw_vco_mid vco_mid vss 3f
 Cw_fraction fraction vss 4f
 Cw_replica replica vss 5f
 Cw_replica1 replica1 vss 2f
@@ -170,6 +152,4 @@ Cw_divider23 divider23 vss 2f
 Cw_divider24 divider24 vss 2f
 Cw_ibias_cp ibias_cp vss 20f
 Cw_ibias_cmp ibias_cmp vss 20f
-Cw_ibias_dac ibias_dac vss 40f
-Cw_ibias_vco ibias_vco vss 40f
 .ends bias

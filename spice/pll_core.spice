@@ -2,13 +2,13 @@
 .subckt pll_core ref band0 band1 band2 trim0 trim1 trim2 trim3 trim4 sel1 sel2 sel3 ratio0 ratio1
 + loop_en pump_reset vctrl_preset ring_start cmp_hi cmp_lo fb clk_out vdd vss
 
-xbias vdd vss ibias_cp ibias_cmp ibias_dac ibias_vco bias
+xbias vdd vss ibias_cp ibias_cmp bias
 xpfd ref fb up upb dn dnb vdd vss pfd
 xpump up upb dn dnb ibias_cp ibias_cmp loop_en pump_reset vctrl_preset vcp vctrl cmp_hi cmp_lo vdd vss charge_pump
 xlf vctrl vss loop_filter
 xheader sel1 sel2 sel3 vdd vddr vss header
-xdac trim0 trim1 trim2 trim3 trim4 ibias_dac vb vddr vss trim_dac
-xvco vctrl ibias_vco vb band0 band1 band2 ring_start outp outn vddr vss vco
+xdac trim0 trim1 trim2 trim3 trim4 ring_ref vb vddr vss trim_dac
+xvco vctrl ring_ref vb band0 band1 band2 ring_start outp outn vddr vss vco
 xd2s_out outp outn clk_int vdd vss d2s
 xd2s_div outp outn div_clk vdd vss d2s
 xdiv div_clk ratio0 ratio1 fb vdd vss divider
@@ -26,12 +26,11 @@ Cw_vctrl vctrl vss 16f
 * bias lines across the macro, 200 um
 Cw_ibias_cp ibias_cp vss 40f
 Cw_ibias_cmp ibias_cmp vss 40f
-Cw_ibias_dac ibias_dac vss 30f
-Cw_ibias_vco ibias_vco vss 30f
 * ring taps to both converters, 30 um
 Cw_outp outp vss 6f
 Cw_outn outn vss 6f
 Cw_vb vb vss 6f
+Cw_ring_ref ring_ref vss 6f
 Cw_vddr vddr vss 20f
 Cw_clk_int clk_int vss 8f
 Cw_div_clk div_clk vss 8f

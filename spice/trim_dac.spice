@@ -1,10 +1,9 @@
 * trim_dac
 
-.subckt trim_dac trim0 trim1 trim2 trim3 trim4 ibias_dac vb vddr vss
+.subckt trim_dac trim0 trim1 trim2 trim3 trim4 ring_ref vb vddr vss
 
-* gate reference from ibias_dac
-XMpb ibias_dac ibias_dac vddr vddr sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMpc vg ibias_dac vddr vddr sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* gate reference, one unit of the ring's local reference
+XMpc vg ring_ref vddr vddr sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
 * long diode puts vg near 1 V
 XMng vg vg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
@@ -45,7 +44,6 @@ XMz4 zero trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.121
 XMoff vb zero vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * wire estimates
-Cw_ibias_dac ibias_dac vss 4f
 Cw_vg vg vss 4f
 Cw_degen degen vss 2f
 Cw_unit unit vss 10f
