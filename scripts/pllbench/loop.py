@@ -19,11 +19,11 @@ def check_preset(table, vctrl, folder):
         raise BenchError(f"vctrl started at {table['vctrl'][0]:.4f} V, not at its preset {vctrl:.4f} V ({folder})")
 
 
-def loop_transient(vctrl, stop):
+def loop_transient(vctrl, stop, step=25e-12):
     """The transient and the table of LOOP_COLUMNS that every loop run writes."""
     return [
         f".save v(ref) v(fb) v(clk_out) v({vctrl}) i(vsup)",
-        f".tran 25p {stop:.12g} 0 25p",
+        f".tran {step:.6g} {stop:.12g} 0 {step:.6g}",
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         "run",
@@ -35,7 +35,7 @@ def loop_transient(vctrl, stop):
     ]
 
 
-def loop_deck(where, band, vlock, ratio, start, stop):
+def loop_deck(where, band, vlock, ratio, start, stop, step=25e-12):
     vdd = where["vdd"]
     controls = bits("band", band, 3) | bits("trim", TRIM_PRESET, 5) | bits("ratio", RATIO_CODES[ratio], 2)
     controls |= {f"sel{index}": int(index == SUPPLY_PRESET) for index in (1, 2, 3)} | {"vctrl_preset": 0}
@@ -47,7 +47,7 @@ def loop_deck(where, band, vlock, ratio, start, stop):
         *closing_sources(start)[3:],
         *core_instance(),
         f".ic v(xcore.vctrl)={vlock:.5f} v(xcore.xlf.zero)={vlock:.5f}",
-        *loop_transient("xcore.vctrl", stop),
+        *loop_transient("xcore.vctrl", stop, step),
     ]
     return "\n".join(lines) + "\n"
 
@@ -103,7 +103,7 @@ def loop(arguments):
     start = closing_point(table, vdd, PHASE_LEAD_S, 30e-9)
 
     stop = start[2] + arguments.run_ns * 1e-9
-    _, cpu = run_ngspice(loop_deck(where, band, vlock, ratio, start, stop), where["folder"], "loop")
+    _, cpu = run_ngspice(loop_deck(where, band, vlock, ratio, start, stop, arguments.step_ps * 1e-12), where["folder"], "loop")
     check_preset(measure.read_table(where["folder"] / "loop.txt", ["vctrl"]), vlock, where["folder"])
     transistors = judge_loop(where["folder"] / "loop.txt", vdd, ratio, start[2], power=True)
     report(transistors)
@@ -165,6 +165,7 @@ def add_commands(commands):
     one = commands.add_parser("loop", help="the whole transistor loop from preset codes and vctrl with a phase error")
     one.add_argument("--ratio", type=int, choices=sorted(RATIO_CODES), default=8)
     one.add_argument("--run-ns", type=float, default=1500)
+    one.add_argument("--step-ps", type=float, default=25, help="largest time step of the closed-loop run")
     one.set_defaults(action=loop)
     one = commands.add_parser("front-end", help="transistor detector, pump and filter around the behavioural oscillator")
     behavioural_options(one, kvco=356e6, vlock=0.86)
