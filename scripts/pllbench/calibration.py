@@ -2,123 +2,92 @@
 
 import concurrent.futures
 import math
+import threading
 
 import numpy as np
 
+import measure
+
 from .common import REFERENCE_HZ, RATIO_CODES, TRIM_PRESET, BenchError, bits, control_sources, report, run_ngspice, setting, workers
 from .core import core_instance, deck_head
+from .loop import closing_point
 
 SUPPLY_STEPS = (-0.01, 0.0, 0.01)
-STEP_S = 25e-12
+# searches for band and vctrl run at 25 ps, while the figures need 12.5 ps
+# because 25 ps moved the 800 MHz sensitivity by 0.014% per % against 12.5 ps at tt
+SEARCH_STEP_S = 25e-12
+STEP_S = 12.5e-12
 SETTLE_S = 15e-9
 MEASURE_S = 40e-9
-SEARCH_S = 16e-9
 VMID_SHARE = 0.474
 WINDOW = (0.5, 1.2)
+# first guess of d(ln f)/d(vctrl), replaced by the secant after one step
 TUNING_SLOPE = 0.42
 FREQUENCY_TOLERANCE = 1e-3
-ZERO = 0b00000
-FULL = 0b11111
+# the search reads only a sign, which 0.5% of frequency does not move
+SEARCH_TOLERANCE = 5e-3
+LOCK_TOLERANCE = 3e-4
+LOCK_CYCLES = 16
+# the logic's controls follow ref's falling edge by a flip-flop delay
+# a change placed exactly on that edge sets two breakpoints a rounding error apart, and the run stops with a time step too small
+LOGIC_DELAY = 0.2e-9
+ZERO, FULL = 0b00000, 0b11111
 V1, V2, V3 = 1, 2, 3
-
-
-class Table:
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-
-    def __init__(self, path, names):
-        try:
-            lines = path.read_text().splitlines()
-        except OSError as error:
-            raise BenchError(f"no simulation output at {path} ({error.strerror})") from None
-        rows = [line.split() for line in lines if line.strip()]
-        if len(rows) < 4:
-            raise BenchError(f"{path} holds no table")
-        head = rows[0]
-        missing = [name for name in names if name not in head]
-        if missing:
-            raise BenchError(f"{path} has no column {', '.join(missing)} (it has {', '.join(head)})")
-        if any(len(row) != len(head) for row in rows[1:]):
-            raise BenchError(f"{path} has rows of unequal width")
-        try:
-            data = np.array(rows[1:], dtype=float)
-        except ValueError:
-            raise BenchError(f"{path} holds a value that is not a number") from None
-        if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-            raise BenchError(f"{path} holds a value that is not finite, or time that does not advance")
-        self.time = data[:, 0]
-        self.columns = {name: data[:, head.index(name)] for name in names}
-
-    def __getitem__(self, name):
-        return self.columns[name]
+PERIOD = 1 / REFERENCE_HZ
 
 
 # measurement
-
-def rising_edges(time, signal, level):
-    """Interpolated times at which signal rises through level."""
-    index = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
-    share = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
 
 def fitted_frequency(edges, least=8):
     """Frequency from a straight-line fit of edge number against edge time."""
     if len(edges) < least:
         raise BenchError(f"only {len(edges)} rising edges, fewer than the {least} that a frequency needs")
     period = np.polyfit(np.arange(len(edges)), edges, 1)[0]
-    return 1 / period
+    if not period > 0:
+        raise BenchError("edge times do not advance")
+    return float(1 / period)
 
 
 def sensitivity(supplies, frequencies):
-    """Relative frequency change per relative supply change (0.01 is 1% per %), about the middle point."""
+    """Relative frequency change per relative supply change about the middle point, a plain ratio (0.43 is +0.43% per %)."""
     supplies, frequencies = np.asarray(supplies, float), np.asarray(frequencies, float)
     if len(supplies) < 2 or len(supplies) != len(frequencies) or np.ptp(supplies) <= 0:
         raise BenchError("a sensitivity needs two or more distinct supply points, each with a frequency")
-    if np.any(frequencies <= 0) or not np.all(np.isfinite(frequencies)):
+    if not (np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
         raise BenchError("a sensitivity needs positive, finite frequencies")
     middle = np.argsort(supplies)[len(supplies) // 2]
-    relative_supply = supplies / supplies[middle] - 1
-    relative_frequency = frequencies / frequencies[middle] - 1
-    return float(np.polyfit(relative_supply, relative_frequency, 1)[0])
+    return float(np.polyfit(supplies / supplies[middle] - 1, frequencies / frequencies[middle] - 1, 1)[0])
 
 
 def successive_search(under_compensated, width=5):
-    """The code that a sign-only binary search keeps: each bit from the top is set on trial and kept
-    while the ring is still under-compensated there (frequency rising with supply)."""
+    """The code that the sign-only search keeps. Each bit from the top is set on trial and kept where
+    the ring is still under-compensated (frequency rising with supply)."""
     code = 0
-    trials = []
     for bit in reversed(range(width)):
-        trial = code | (1 << bit)
-        under = under_compensated(trial)
-        trials.append((trial, under))
-        if under:
-            code = trial
-    return code, trials
+        if under_compensated(code | (1 << bit)):
+            code |= 1 << bit
+    return code
 
 
 def first_trip(time, high, low, level, start, stop):
-    """The comparator that trips first between start and stop ("hi", "lo" or None) and its time."""
+    """The comparator that trips first after start, +1 for cmp_hi, -1 for cmp_lo and 0 for none by stop, and its time."""
     trips = []
-    for name, signal in (("hi", high), ("lo", low)):
-        edges = rising_edges(time, signal, level)
-        edges = edges[(edges >= start) & (edges <= stop)]
+    for sign, signal in ((1, high), (-1, low)):
+        if np.interp(start, time, signal) >= level:
+            raise BenchError(f"{'cmp_hi' if sign > 0 else 'cmp_lo'} was already high when the watch began")
+        edges = measure.rising_edges(time, signal, level)
+        edges = edges[(edges > start) & (edges <= stop)]
         if len(edges):
-            trips.append((edges[0], name))
-        elif signal[np.searchsorted(time, start)] >= level:
-            trips.append((start, name))
+            trips.append((edges[0], sign))
     if not trips:
-        return None, None
-    moment, name = min(trips)
-    return name, moment
+        return 0, None
+    moment, sign = min(trips)
+    return sign, moment
 
 
-def decision(down_trip, up_trip):
-    """The search's reading of two halves: under, over, or None where they agree or one timed out."""
-    if (down_trip, up_trip) == ("hi", "lo"):
-        return "under"
-    if (down_trip, up_trip) == ("lo", "hi"):
-        return "over"
-    return None
+def expected_trip(step, under):
+    """The comparator that a step down (-1) or up (+1) trips on an under-compensated or over-compensated ring."""
+    return -step if under else step
 
 
 # open loop on the whole core
@@ -127,24 +96,24 @@ def supply_selects(supply):
     return {f"sel{index}": int(index == supply) for index in (V1, V2, V3)}
 
 
-def open_loop_deck(where, point, scale=0.0, hold=None, step=STEP_S, stop=SETTLE_S + MEASURE_S):
+def open_loop_deck(where, point, scale=0.0, hold=None, step=SEARCH_STEP_S):
     """The core with its loop switch open and vctrl forced, on a supply moved by scale (0.01 is +1%).
-    hold forces vddr, so that vdd reaches the ring only through the bias block."""
+    hold forces vddr, so that vdd then reaches the ring through the bias block alone."""
     vdd = where["vdd"] * (1 + scale)
     controls = (bits("band", point["band"], 3) | bits("trim", point["trim"], 5) | bits("ratio", RATIO_CODES[point["ratio"]], 2)
-                | supply_selects(point.get("supply", V2)) | {"loop_en": 0, "pump_reset": 0, "vctrl_preset": 0})
-    half = 0.5 / REFERENCE_HZ
+                | supply_selects(point["supply"]) | {"loop_en": 0, "pump_reset": 0, "vctrl_preset": 0})
     lines = [
-        deck_head(where, f"open loop, band {point['band']}, trim {point['trim']:05b}, vctrl {point['vctrl']:.4f} V, supply {scale:+.3f}"),
+        deck_head(where, f"open loop, band {point['band']}, trim {point['trim']:05b}, V{point['supply']},"
+                         f" vctrl {point['vctrl']:.4f} V, supply {100 * scale:+.1f}%"),
         *control_sources(controls, vdd),
-        f"vref ref_source 0 pulse(0 {vdd:.6g} {half:.6g} 40p 40p {half - 40e-12:.6g} {2 * half:.6g})",
+        f"vref ref_source 0 pulse(0 {vdd:.6g} {PERIOD / 2:.6g} 40p 40p {PERIOD / 2 - 40e-12:.6g} {PERIOD:.6g})",
         "rref ref_source ref 200",
         f"vstart ring_start 0 pwl(0 {vdd:.6g} 2n {vdd:.6g} 2.05n 0)",
         f"vtune xcore.vctrl 0 {point['vctrl']:.6f}",
         *([f"vhold xcore.vddr 0 {hold:.6f}"] if hold is not None else []),
         *core_instance(),
         ".save v(clk_out) v(xcore.vddr)",
-        f".tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        f".tran {step:.6g} {SETTLE_S + MEASURE_S:.6g} 0 {step:.6g}",
         ".control",
         f"alter vsup dc={vdd:.6f}",
         "set wr_singlescale", "set wr_vecnames",
@@ -157,14 +126,260 @@ def open_loop_deck(where, point, scale=0.0, hold=None, step=STEP_S, stop=SETTLE_
     return "\n".join(lines) + "\n"
 
 
-def run_open_loop(where, point, name, **options):
-    """Output frequency of one open-loop run after its settling time, and the mean vddr there."""
-    folder = where["folder"] / name
-    vdd = where["vdd"] * (1 + options.get("scale", 0.0))
-    run_ngspice(open_loop_deck(where, point, **options), folder, "open")
-    table = Table(folder / "open.txt", ["clk_out", "vddr"])
-    edges = rising_edges(table.time, table["clk_out"], vdd / 2)
+def read_open_loop(path, vdd):
+    """Output frequency after the settling time, from a fit of every edge, and the mean vddr there."""
+    table = measure.read_table(path, ["clk_out", "vddr"])
+    edges = measure.rising_edges(table["time"], table["clk_out"], vdd / 2)
     frequency = fitted_frequency(edges[edges >= SETTLE_S])
-    inside = table.time >= SETTLE_S
-    vddr = np.trapezoid(table["vddr"][inside], table.time[inside]) / np.ptp(table.time[inside])
+    inside = table["time"] >= SETTLE_S
+    vddr = np.trapezoid(table["vddr"][inside], table["time"][inside]) / np.ptp(table["time"][inside])
     return frequency, float(vddr)
+
+
+class Core:
+    """Open-loop runs of the core at one corner, at most limit ngspice at a time, each run made once."""
+
+    def __init__(self, where, limit):
+        self.where = where
+        self.gate = threading.Semaphore(limit)
+        self.lock = threading.Lock()
+        self.done = {}
+
+    def frequency(self, point, scale=0.0, hold=None, step=SEARCH_STEP_S):
+        name = (f"r{point['ratio']}_t{point['trim']:05b}_v{point['supply']}_b{point['band']}_c{point['vctrl']:.5f}"
+                f"_s{100 * scale:+.1f}" + ("" if hold is None else f"_h{hold:.5f}") + f"_d{step * 1e12:g}")
+        with self.lock:
+            if name in self.done:
+                return self.done[name]
+        with self.gate:
+            folder = self.where["folder"] / "open" / name
+            run_ngspice(open_loop_deck(self.where, point, scale, hold, step), folder, "open")
+        found = read_open_loop(folder / "open.txt", self.where["vdd"] * (1 + scale))
+        with self.lock:
+            self.done[name] = found
+        return found
+
+    def find_band(self, ratio, trim, supply):
+        """The logic's band search with vctrl at vmid: the least band that reaches the target, or the one below if nearer."""
+        target = ratio * REFERENCE_HZ
+        vmid = VMID_SHARE * self.where["vdd"]
+
+        def at(band):
+            return self.frequency({"ratio": ratio, "trim": trim, "supply": supply, "band": band, "vctrl": vmid})[0]
+
+        low, high = 0, 7
+        while low < high:
+            middle = (low + high) // 2
+            if at(middle) >= target:
+                high = middle
+            else:
+                low = middle + 1
+        candidates = [band for band in (low - 1, low) if band >= 0]
+        return min(candidates, key=lambda band: abs(math.log(at(band) / target)))
+
+    def lock_point(self, ratio, trim, supply=V2, band=None, tolerance=FREQUENCY_TOLERANCE):
+        """Band and forced vctrl that put the output within tolerance of ratio times the reference.
+        Without a band the band search runs first, and it runs once more if vctrl leaves the window."""
+        target = ratio * REFERENCE_HZ
+        searched = band is None
+        point = {"ratio": ratio, "trim": trim, "supply": supply,
+                 "band": self.find_band(ratio, trim, supply) if searched else band, "vctrl": VMID_SHARE * self.where["vdd"]}
+        frequency, slope = self.frequency(point)[0], TUNING_SLOPE
+        for _ in range(6):
+            if abs(math.log(frequency / target)) < tolerance:
+                return point, frequency
+            vctrl = point["vctrl"] + math.log(target / frequency) / slope
+            if not WINDOW[0] <= vctrl <= WINDOW[1]:
+                if searched:
+                    raise BenchError(f"trim {trim:05b} on V{supply}: band {point['band']} needs vctrl {vctrl:.3f} V for"
+                                     f" {target / 1e6:.0f} MHz, outside {WINDOW[0]} to {WINDOW[1]} V")
+                return self.lock_point(ratio, trim, supply, None, tolerance)
+            found = self.frequency(point | {"vctrl": vctrl})[0]
+            if abs(vctrl - point["vctrl"]) > 1e-3 and found != frequency:
+                slope = max(math.log(found / frequency) / (vctrl - point["vctrl"]), 0.05)
+            point, frequency = point | {"vctrl": vctrl}, found
+        raise BenchError(f"trim {trim:05b} on V{supply}: vctrl did not settle on {target / 1e6:.0f} MHz (last {frequency / 1e6:.2f} MHz)")
+
+    def sensitivity(self, point, hold=None, step=STEP_S):
+        """Sensitivity at a point over SUPPLY_STEPS, with the frequencies and the nominal run's vddr."""
+        with concurrent.futures.ThreadPoolExecutor(len(SUPPLY_STEPS)) as pool:
+            found = list(pool.map(lambda scale: self.frequency(point, scale, hold, step), SUPPLY_STEPS))
+        frequencies = [frequency for frequency, _ in found]
+        return sensitivity([1 + scale for scale in SUPPLY_STEPS], frequencies), frequencies, found[SUPPLY_STEPS.index(0.0)][1]
+
+
+# figures of one ratio
+
+def code_figures(core, ratio, trim, label, band=None):
+    """Signed sensitivity at the lock point of one code, with its band, vctrl and frequency."""
+    point, _ = core.lock_point(ratio, trim, band=band)
+    signed, frequencies, vddr = core.sensitivity(point)
+    figures = {f"sens_{ratio}00_{label}_pct": signed, f"band_{ratio}00_{label}": point["band"],
+               f"vctrl_{ratio}00_{label}_v": point["vctrl"], f"freq_{ratio}00_{label}_mhz": frequencies[1] / 1e6}
+    return figures, point, signed, vddr
+
+
+def ratio_figures(core, ratio, picked=None, step_check=False):
+    """Figures at 00000, 10000 and the picked code of one ratio, or at the transistor null where no code is given."""
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(code_figures, core, ratio, trim, label) for trim, label in ((ZERO, "trim00000"), (TRIM_PRESET, "trim10000"))]
+        figures = {name: value for job in jobs for name, value in job.result()[0].items()}
+    preset_band = figures[f"band_{ratio}00_trim10000"]
+
+    if picked is None:
+        code = successive_search(
+            lambda trim: core.sensitivity(core.lock_point(ratio, trim, band=preset_band, tolerance=SEARCH_TOLERANCE)[0])[0] > 0)
+        label, prefix = "null", "null"
+    else:
+        code, label, prefix = picked, "picked", "trim"
+    found, point, signed, vddr = code_figures(core, ratio, code, label)
+    figures |= found | {f"{prefix}_{ratio}00_code": code, f"sens_{prefix}_{ratio}00_pct": abs(signed)}
+
+    vdd_only, _, _ = core.sensitivity(point, hold=vddr)
+    figures |= {f"vddr_{ratio}00_v": vddr, f"sens_vdd_only_{ratio}00_pct": abs(vdd_only), f"sens_vdd_only_{ratio}00_signed_pct": vdd_only}
+    if step_check:
+        halved, _, _ = core.sensitivity(point, step=STEP_S / 2)
+        figures[f"sens_{ratio}00_step_change_pct"] = abs(halved - signed)
+    return figures
+
+
+def calibration(arguments):
+    where = setting()
+    core = Core(where, arguments.workers or workers())
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        jobs = {ratio: pool.submit(ratio_figures, core, ratio, None, ratio == 8) for ratio in (6, 8)}
+        figures = {name: value for ratio in (6, 8) for name, value in jobs[ratio].result().items()}
+    report(figures)
+    if arguments.halves:
+        report(half_figures(core, ZERO, steps=(-1,), watch=arguments.watch, signed=figures["sens_800_trim00000_pct"]))
+
+
+# half-measurements on the closed loop
+
+def half_deck(where, point, start, step, watch, stop=None):
+    """The core locked on the supply before the step, then the loop switch opened, the reset gate closed,
+    the supply stepped, the reset gate released and the comparators watched for watch reference cycles.
+
+    Every control changes just after ref's falling edge, away from the detector's pulses.
+    The run stops at the first trip after release, and stop=None runs the open-loop prerun alone."""
+    pre, first, close = start
+    vdd = where["vdd"]
+    opened = first + LOCK_CYCLES * PERIOD + PERIOD / 2 + LOGIC_DELAY
+    reset, stepped = opened + PERIOD, opened + 2 * PERIOD
+    released = stepped + 2 * PERIOD
+    end = released + watch * PERIOD if stop is None else stop
+    before, after = (V3, V1) if step < 0 else (V1, V3)
+    edge = 50e-12
+
+    def pwl(*pairs):
+        return "pwl(" + " ".join(f"{time:.12g} {level:.6g}" for time, level in pairs) + ")"
+
+    controls = bits("band", point["band"], 3) | bits("trim", point["trim"], 5) | bits("ratio", RATIO_CODES[point["ratio"]], 2)
+    controls |= {f"sel{V2}": 0, "vctrl_preset": 0}
+    half = PERIOD / 2
+    lines = [
+        deck_head(where, f"half-measurement, trim {point['trim']:05b}, V{before} to V{after}, band {point['band']},"
+                         f" vctrl preset {point['vctrl']:.4f} V"),
+        *control_sources(controls, vdd),
+        f"vpre ref_pre 0 pulse(0 {vdd} {pre:.12g} 40p 40p 2n 1)",
+        f"vref ref_source ref_pre pulse(0 {vdd} {first:.12g} 40p 40p {half - 40e-12:.12g} {PERIOD:.12g})",
+        "rref ref_source ref 200",
+        f"vstart ring_start 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
+        f"vreset pump_reset 0 {pwl((0, vdd), (close - 0.3e-9, vdd), (close - 0.25e-9, 0), (reset, 0), (reset + edge, vdd), (released, vdd), (released + edge, 0))}",
+        f"vloop loop_en 0 {pwl((0, 0), (close, 0), (close + edge, vdd), (opened, vdd), (opened + edge, 0))}",
+        # make before break: the new switch is on before the old one turns off
+        f"vsel_after sel{after} 0 {pwl((0, 0), (stepped, 0), (stepped + edge, vdd))}",
+        f"vsel_before sel{before} 0 {pwl((0, vdd), (stepped + 0.5e-9, vdd), (stepped + 0.5e-9 + edge, 0))}",
+        *core_instance(),
+        f".ic v(xcore.vctrl)={point['vctrl']:.5f} v(xcore.xlf.zero)={point['vctrl']:.5f}",
+        ".save v(ref) v(fb) v(cmp_hi) v(cmp_lo) v(xcore.vctrl) v(xcore.vcp) v(xcore.vddr)",
+        f".tran {SEARCH_STEP_S:.6g} {end:.12g} 0 {SEARCH_STEP_S:.6g}",
+        ".control",
+        "set wr_singlescale", "set wr_vecnames",
+        f"stop when v(cmp_hi) > {vdd / 2:.4f} when time > {released:.12g}",
+        f"stop when v(cmp_lo) > {vdd / 2:.4f} when time > {released:.12g}",
+        "run",
+        "let ref = v(ref)", "let fb = v(fb)", "let cmp_hi = v(cmp_hi)", "let cmp_lo = v(cmp_lo)",
+        "let vctrl = v(xcore.vctrl)", "let vcp = v(xcore.vcp)", "let vddr = v(xcore.vddr)",
+        "wrdata half.txt ref fb cmp_hi cmp_lo vctrl vcp vddr",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", {"opened": opened, "released": released, "end": end}
+
+
+HALF_COLUMNS = ["ref", "fb", "cmp_hi", "cmp_lo", "vctrl", "vcp", "vddr"]
+
+
+def half_measurement(core, point, step, watch):
+    """One half on the core locked at point: the comparator that trips (+1 cmp_hi, -1 cmp_lo, 0 none), and after how many reference cycles."""
+    where, vdd = core.where, core.where["vdd"]
+    name = f"half_t{point['trim']:05b}_{'down' if step < 0 else 'up'}"
+    folder = where["folder"] / name
+    never = (1.0, 1.0, 1.0)
+    with core.gate:
+        deck, _ = half_deck(where, point, never, step, watch, stop=60e-9)
+        run_ngspice(deck, folder / "prerun", "half")
+    start = closing_point(measure.read_table(folder / "prerun" / "half.txt", HALF_COLUMNS), vdd, 0.0, 30e-9)
+    deck, times = half_deck(where, point, start, step, watch)
+    released = times["released"]
+    with core.gate:
+        run_ngspice(deck, folder, "half")
+    table = measure.read_table(folder / "half.txt", HALF_COLUMNS)
+    if abs(table["vctrl"][0] - point["vctrl"]) > 1e-3:
+        raise BenchError(f"vctrl started at {table['vctrl'][0]:.4f} V, not at its preset {point['vctrl']:.4f} V ({folder})")
+    if table["time"][-1] < released:
+        raise BenchError(f"the run in {folder} ended before the watch began")
+    sign, moment = first_trip(table["time"], table["cmp_hi"], table["cmp_lo"], vdd / 2, released, times["end"])
+    ref_edges = measure.rising_edges(table["time"], table["ref"], vdd / 2)
+    edges, lags = measure.phase_errors(ref_edges[ref_edges > start[1] - PERIOD / 2], measure.rising_edges(table["time"], table["fb"], vdd / 2))
+    if not np.any(edges < times["opened"]):
+        raise BenchError(f"no phase error before the loop opened in {folder}")
+    return sign, (moment - released) / PERIOD if sign else float(watch), float(lags[edges < times["opened"]][-1])
+
+
+def half_figures(core, trim, steps=(-1, 1), watch=64, signed=None):
+    """Half-measurements at one code on the core locked at 800 MHz on the supply before each step, checked
+    against the sign of the sensitivity measured with vdd stepped on the same transistors."""
+    label = f"trim{trim:05b}"
+    if signed is None:
+        signed = core.sensitivity(core.lock_point(8, trim)[0])[0]
+    band = core.lock_point(8, trim)[0]["band"]
+
+    def half(step):
+        before = V3 if step < 0 else V1
+        point, _ = core.lock_point(8, trim, supply=before, band=band, tolerance=LOCK_TOLERANCE)
+        return point, half_measurement(core, point, step, watch)
+
+    with concurrent.futures.ThreadPoolExecutor(len(steps)) as pool:
+        results = list(pool.map(half, steps))
+    figures = {f"sens_800_{label}_pct": signed}
+    agree = 1
+    for step, (point, (sign, cycles, lag)) in zip(steps, results):
+        direction = "down" if step < 0 else "up"
+        figures |= {f"half_{direction}_{label}_vctrl_v": point["vctrl"], f"half_{direction}_{label}_trip": sign,
+                    f"half_{direction}_{label}_cycles": cycles, f"half_{direction}_{label}_lag_ps": lag * 1e12}
+        agree &= int(sign == expected_trip(step, signed > 0))
+    figures[f"half_{label}_agrees"] = agree
+    return figures
+
+
+def half_measurements(arguments):
+    where = setting()
+    core = Core(where, arguments.workers or workers())
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(half_figures, core, trim, (-1, 1), arguments.watch) for trim in (ZERO, FULL)]
+        for job in jobs:
+            report(job.result())
+
+
+def add_commands(commands):
+    one = commands.add_parser("calibration", help="supply sensitivity on the whole core at 00000, 10000 and the picked code")
+    one.add_argument("--workers", type=int, default=0, help="ngspice runs at a time (default: a third of the cores)")
+    one.add_argument("--no-halves", dest="halves", action="store_false", help="leave out the step-down half at 00000")
+    one.add_argument("--watch", type=int, default=16, help="reference cycles that the half watches the comparators")
+    one.set_defaults(action=calibration)
+    one = commands.add_parser("half-measurements", help="both half-measurements at 00000 and 11111 on the locked core")
+    one.add_argument("--workers", type=int, default=0, help="ngspice runs at a time (default: a third of the cores)")
+    one.add_argument("--watch", type=int, default=64, help="reference cycles that each half watches the comparators")
+    one.set_defaults(action=half_measurements)

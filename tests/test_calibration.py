@@ -1,0 +1,295 @@
+import math
+import os
+import re
+import stat
+import sys
+
+import numpy as np
+import pytest
+
+import measure
+from pllbench import calibration
+from pllbench.common import BenchError
+
+VDD = 1.8
+
+
+def clock_wave(frequency, stop, step=5e-12, vdd=VDD):
+    time = np.arange(0, stop, step)
+    return time, vdd / 2 * (1 + np.sin(2 * np.pi * frequency * time))
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = zip(*columns.values())
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
+
+
+def where(folder):
+    return {"header": folder / "header.spice", "netlist": folder / "cells.spice", "folder": folder, "vdd": VDD,
+            "corner": "tt", "temp": 27.0, "seed": 1}
+
+
+# frequency and sensitivity
+
+def test_fitted_frequency_of_known_edges():
+    edges = 3e-9 + np.arange(40) / 800e6 + 1e-13 * np.sin(np.arange(40))
+    assert calibration.fitted_frequency(edges) == pytest.approx(800e6, rel=1e-5)
+
+
+def test_fitted_frequency_needs_edges():
+    with pytest.raises(BenchError):
+        calibration.fitted_frequency(np.arange(3) / 800e6)
+
+
+@pytest.mark.parametrize("signed", [0.43, -0.18, 0.02])
+def test_sensitivity_keeps_size_and_sign(signed):
+    supplies = [0.99, 1.0, 1.01]
+    frequencies = [800e6 * (1 + signed * (supply - 1)) for supply in supplies]
+    assert calibration.sensitivity(supplies, frequencies) == pytest.approx(signed, abs=1e-6)
+
+
+def test_sensitivity_does_not_depend_on_the_order_of_points():
+    supplies = [1.01, 0.99, 1.0]
+    frequencies = [600e6 * (1 + 0.3 * (supply - 1)) for supply in supplies]
+    assert calibration.sensitivity(supplies, frequencies) == pytest.approx(0.3, abs=1e-6)
+
+
+@pytest.mark.parametrize("supplies, frequencies", [
+    ([1.0], [800e6]),
+    ([1.0, 1.0, 1.0], [799e6, 800e6, 801e6]),
+    ([0.99, 1.0, 1.01], [799e6, 800e6]),
+    ([0.99, 1.0, 1.01], [799e6, 0.0, 801e6]),
+    ([0.99, 1.0, 1.01], [799e6, float("nan"), 801e6]),
+])
+def test_sensitivity_refuses_incomplete_points(supplies, frequencies):
+    with pytest.raises(BenchError):
+        calibration.sensitivity(supplies, frequencies)
+
+
+# open-loop tables
+
+def test_open_loop_table_gives_frequency_and_vddr(tmp_path):
+    time, clock = clock_wave(812.5e6, 55e-9)
+    write_table(tmp_path / "open.txt", {"time": time, "clk_out": clock, "vddr": np.full(len(time), 1.7625)})
+    frequency, vddr = calibration.read_open_loop(tmp_path / "open.txt", VDD)
+    assert frequency == pytest.approx(812.5e6, rel=1e-5)
+    assert vddr == pytest.approx(1.7625, abs=1e-6)
+
+
+def test_open_loop_table_without_a_running_ring_fails(tmp_path):
+    time = np.arange(0, 55e-9, 5e-12)
+    write_table(tmp_path / "open.txt", {"time": time, "clk_out": np.zeros(len(time)), "vddr": np.full(len(time), 1.76)})
+    with pytest.raises(BenchError):
+        calibration.read_open_loop(tmp_path / "open.txt", VDD)
+
+
+def test_missing_or_garbled_open_loop_tables_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        calibration.read_open_loop(tmp_path / "open.txt", VDD)
+    time, clock = clock_wave(800e6, 55e-9)
+    write_table(tmp_path / "open.txt", {"time": time, "clk_out": clock})
+    with pytest.raises(measure.MeasureError):
+        calibration.read_open_loop(tmp_path / "open.txt", VDD)
+    text = (tmp_path / "open.txt").read_text().replace("\n5.0", "\n5.0x", 1)
+    (tmp_path / "open.txt").write_text(text.replace("clk_out", "clk_out vddr"))
+    with pytest.raises(measure.MeasureError):
+        calibration.read_open_loop(tmp_path / "open.txt", VDD)
+
+
+# search for the null
+
+@pytest.mark.parametrize("null, code", [(12.5, 12), (8.2, 8), (40, 31), (-3, 0), (0.5, 0), (30.5, 30)])
+def test_successive_search_keeps_the_last_under_compensated_code(null, code):
+    assert calibration.successive_search(lambda trial: trial < null) == code
+
+
+def test_successive_search_tries_five_codes_from_the_top():
+    trials = []
+    calibration.successive_search(lambda trial: trials.append(trial) or trial < 9)
+    assert trials == [0b10000, 0b01000, 0b01100, 0b01010, 0b01001]
+
+
+# half-measurements
+
+def comparators(hi_at, lo_at, stop=400e-9):
+    time = np.arange(0, stop, 25e-12)
+    high = np.where(time >= hi_at, VDD, 0.0) if hi_at else np.zeros(len(time))
+    low = np.where(time >= lo_at, VDD, 0.0) if lo_at else np.zeros(len(time))
+    return time, high, low
+
+
+@pytest.mark.parametrize("hi_at, lo_at, sign", [(130e-9, 210e-9, 1), (210e-9, 130e-9, -1), (130e-9, None, 1), (None, 130e-9, -1)])
+def test_first_trip_names_the_earlier_comparator(hi_at, lo_at, sign):
+    time, high, low = comparators(hi_at, lo_at)
+    found, moment = calibration.first_trip(time, high, low, VDD / 2, 100e-9, 390e-9)
+    assert found == sign
+    assert moment == pytest.approx(130e-9, abs=30e-12)
+
+
+def test_first_trip_after_the_watch_is_a_timeout():
+    time, high, low = comparators(395e-9, None)
+    assert calibration.first_trip(time, high, low, VDD / 2, 100e-9, 390e-9) == (0, None)
+
+
+def test_comparator_high_before_the_watch_fails():
+    time, high, low = comparators(50e-9, None)
+    with pytest.raises(BenchError):
+        calibration.first_trip(time, high, low, VDD / 2, 100e-9, 390e-9)
+
+
+def test_expected_trips_follow_the_decision_rule():
+    # under-compensated: cmp_hi on the step down and cmp_lo on the step up
+    assert calibration.expected_trip(-1, under=True) == 1
+    assert calibration.expected_trip(1, under=True) == -1
+    assert calibration.expected_trip(-1, under=False) == -1
+    assert calibration.expected_trip(1, under=False) == 1
+
+
+def pwl_times(deck, source):
+    line = next(line for line in deck.splitlines() if line.startswith(source + " "))
+    values = [float(value) for value in re.search(r"pwl\((.*)\)", line).group(1).split()]
+    return list(zip(values[0::2], values[1::2]))
+
+
+def change(pairs, rising):
+    """Time at which a pwl first moves up (rising) or down after its start."""
+    for (time, level), (_, following) in zip(pairs, pairs[1:]):
+        if (following > level) if rising else (following < level):
+            return time
+    raise AssertionError("no such change")
+
+
+@pytest.mark.parametrize("step, before, after", [(-1, 3, 1), (1, 1, 3)])
+def test_half_deck_sequence(tmp_path, step, before, after):
+    point = {"ratio": 8, "band": 5, "trim": 0, "supply": before, "vctrl": 0.9}
+    start = (31e-9, 40e-9, 37e-9)
+    deck, times = calibration.half_deck(where(tmp_path), point, start, step, watch=64)
+    released, end = times["released"], times["end"]
+    loop = pwl_times(deck, "vloop")
+    reset = pwl_times(deck, "vreset")
+    opened = change(loop[2:], rising=False)
+    closed = change(reset[3:], rising=True)
+    moved = change(pwl_times(deck, "vsel_after"), rising=True)
+    dropped = change(pwl_times(deck, "vsel_before"), rising=False)
+    assert f"vsel_after sel{after} " in deck and f"vsel_before sel{before} " in deck
+    period = 1e-8
+    assert times["opened"] == pytest.approx(opened)
+    assert (opened - 40e-9) / period % 1 == pytest.approx(0.5 + calibration.LOGIC_DELAY / period)
+    assert closed == pytest.approx(opened + period)
+    assert closed <= moved < dropped
+    assert released == pytest.approx(moved + 2 * period)
+    assert change(reset[5:], rising=False) == pytest.approx(released)
+    assert end == pytest.approx(released + 64 * period)
+
+
+# the whole chain on a stand-in ngspice
+
+FAKE_NGSPICE = r'''#!{python}
+import re, sys
+import numpy as np
+deck = open(sys.argv[-1]).read()
+vdd = float(re.search(r"alter vsup dc=([0-9.e+-]+)", deck).group(1))
+hold = re.search(r"^vhold \S+ 0 ([0-9.e+-]+)", deck, re.M)
+vctrl = float(re.search(r"^vtune \S+ 0 ([0-9.e+-]+)", deck, re.M).group(1))
+band = sum(int(float(re.search(rf"^vband{{b}} band{{b}} 0 (\S+)", deck, re.M).group(1)) > 0) << b for b in range(3))
+vddr = float(hold.group(1)) if hold else vdd - 0.04
+frequency = {base} * 1.2 ** band * np.exp(0.42 * (vctrl - 0.85)) * (1 + {ring} * (vddr / 1.76 - 1) + {bias} * (vdd / 1.8 - 1))
+time = np.arange(0, 55e-9, 5e-12)
+clock = vdd / 2 * (1 + np.sin(2 * np.pi * frequency * time))
+with open("open.txt", "w") as stream:
+    stream.write("time clk_out vddr\n")
+    for row in zip(time, clock, np.full(len(time), vddr)):
+        stream.write(" ".join(f"{{value:.12e}}" for value in row) + "\n")
+print("Note: fake")
+'''
+
+
+@pytest.fixture
+def fake_core(tmp_path, monkeypatch):
+    def make(ring, bias, base=500e6):
+        binaries = tmp_path / "bin"
+        binaries.mkdir(exist_ok=True)
+        path = binaries / "ngspice"
+        path.write_text(FAKE_NGSPICE.format(python=sys.executable, ring=ring, bias=bias, base=base))
+        path.chmod(path.stat().st_mode | stat.S_IEXEC)
+        monkeypatch.setenv("PATH", f"{binaries}{os.pathsep}{os.environ['PATH']}")
+        (tmp_path / "header.spice").write_text("* header\n")
+        (tmp_path / "cells.spice").write_text("* cells\n")
+        return calibration.Core(where(tmp_path), 2)
+    return make
+
+
+@pytest.mark.parametrize("ring, bias", [(0.43, 0.0), (-0.18, 0.05), (0.08, -0.03)])
+def test_known_supply_paths_give_known_sensitivities(fake_core, ring, bias):
+    core = fake_core(ring, bias)
+    point, frequency = core.lock_point(8, 0b10000)
+    assert frequency == pytest.approx(800e6, rel=calibration.FREQUENCY_TOLERANCE)
+    assert calibration.WINDOW[0] <= point["vctrl"] <= calibration.WINDOW[1]
+    signed, _, vddr = core.sensitivity(point)
+    # vddr follows vdd less a fixed 40 mV drop, so the ring sees a slightly larger relative step
+    assert signed == pytest.approx(ring * VDD / 1.76 + bias, abs=2e-3)
+    vdd_only, _, _ = core.sensitivity(point, hold=vddr)
+    assert vdd_only == pytest.approx(bias, abs=2e-3)
+
+
+@pytest.mark.parametrize("base, ratio, band", [(520e6, 8, 2), (500e6, 8, 3), (520e6, 6, 1), (470e6, 6, 1), (430e6, 6, 2)])
+def test_band_search_keeps_the_nearer_band(fake_core, base, ratio, band):
+    middle = base * math.exp(0.42 * (calibration.VMID_SHARE * VDD - 0.85))
+    nearest = min(range(8), key=lambda candidate: abs(math.log(ratio * 100e6 / (middle * 1.2 ** candidate))))
+    assert nearest == band
+    assert fake_core(0.0, 0.0, base).find_band(ratio, 0b10000, 2) == band
+
+
+def test_a_failed_run_fails_the_bench(tmp_path, monkeypatch):
+    binaries = tmp_path / "bin"
+    binaries.mkdir()
+    path = binaries / "ngspice"
+    path.write_text("#!/bin/sh\necho 'Error: unknown subckt: xcore pll_core'\n")
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{binaries}{os.pathsep}{os.environ['PATH']}")
+    core = calibration.Core(where(tmp_path), 1)
+    with pytest.raises(BenchError):
+        core.lock_point(8, 0b10000)
+
+
+class StandInCore:
+    """Lock points and halves that record what they were asked for."""
+
+    def __init__(self, trips):
+        self.trips = trips
+        self.supplies = {}
+
+    def lock_point(self, ratio, trim, supply=2, band=None, tolerance=None):
+        return {"ratio": ratio, "trim": trim, "supply": supply, "band": 4, "vctrl": 0.8 + 0.01 * supply}, ratio * 100e6
+
+    def sensitivity(self, point):
+        raise AssertionError("the sign was given")
+
+
+@pytest.mark.parametrize("signed, trips, agrees", [(0.3, {-1: 1, 1: -1}, 1), (-0.2, {-1: -1, 1: 1}, 1),
+                                                   (-0.2, {-1: -1, 1: -1}, 0), (0.3, {-1: 0, 1: -1}, 0)])
+def test_each_half_locks_on_the_supply_before_its_step(monkeypatch, signed, trips, agrees):
+    core = StandInCore(trips)
+
+    def half(core, point, step, watch):
+        core.supplies[step] = point["supply"]
+        return trips[step], 2.5, -40e-12
+
+    monkeypatch.setattr(calibration, "half_measurement", half)
+    figures = calibration.half_figures(core, 0b11111, signed=signed)
+    assert core.supplies == {-1: 3, 1: 1}
+    assert figures["half_trim11111_agrees"] == agrees
+    assert figures["half_down_trim11111_trip"] == trips[-1] and figures["half_up_trim11111_trip"] == trips[1]
+
+
+@pytest.mark.parametrize("picked, prefix", [(0b10011, "trim"), (None, "null")])
+def test_row_figures_are_magnitudes_with_the_signed_value_beside(fake_core, picked, prefix):
+    core = fake_core(-0.2, 0.01)
+    figures = calibration.ratio_figures(core, 8, picked)
+    label = "picked" if picked else "null"
+    assert figures[f"sens_{prefix}_800_pct"] == pytest.approx(abs(figures[f"sens_800_{label}_pct"]))
+    assert figures[f"sens_800_{label}_pct"] == pytest.approx(-0.2 * VDD / 1.76 + 0.01, abs=2e-3)
+    assert figures["sens_vdd_only_800_signed_pct"] == pytest.approx(0.01, abs=2e-3)
+    assert figures[f"{prefix}_800_code"] == (picked if picked else 0)
+    assert {"sens_800_trim00000_pct", "sens_800_trim10000_pct"} <= set(figures)
