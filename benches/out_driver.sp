@@ -7,8 +7,9 @@ vsup vdd 0 {vdd}
 vsupo vddo 0 {vdd}
 
 * 800 MHz ring outputs through a d2s
-vringp ringp 0 sin(0.9 0.75 800meg 0 0 0)
-vringn ringn 0 sin(0.9 0.75 800meg 0 0 180)
+* a sine pair with the swing of the ring's outputs, so the d2s works as in the core
+vringp ringp 0 sin(0.84 0.78 800meg 0 0 0)
+vringn ringn 0 sin(0.84 0.78 800meg 0 0 180)
 rringp ringp inp 1k
 rringn ringn inn 1k
 xd2s inp inn clk vdd 0 d2s
@@ -16,8 +17,8 @@ xdrv clk clk_out vddo 0 out_driver
 cload clk_out 0 200f
 
 * the same path at 1 GHz
-vfastp fastp 0 sin(0.9 0.75 1g 0 0 0)
-vfastn fastn 0 sin(0.9 0.75 1g 0 0 180)
+vfastp fastp 0 sin(0.84 0.78 1g 0 0 0)
+vfastn fastn 0 sin(0.84 0.78 1g 0 0 180)
 rfastp fastp inp_fast 1k
 rfastn fastn inn_fast 1k
 xd2s_fast inp_fast inn_fast clk_fast vdd 0 d2s
@@ -58,6 +59,12 @@ meas tran fast_fall_a when v(out_fast)=$&half fall=1 td=$&fast_rise_a > /dev/nul
 meas tran fast_rise_b when v(out_fast)=$&half rise=1 td=$&fast_fall_a > /dev/null
 let duty_1ghz_pct = (fast_fall_a - fast_rise_a) / (fast_rise_b - fast_rise_a) * 100
 
-print duty_pct input_duty_pct rise_ps fall_ps power_mw duty_1ghz_pct
+* input charge of the d2s over one rising half cycle of each ring output
+meas tran charge_p integ i(vringp) from=13.4375n to=14.0625n > /dev/null
+meas tran charge_n integ i(vringn) from=12.8125n to=13.4375n > /dev/null
+let cin_p_ff = -charge_p / 1.56 * 1e15
+let cin_n_ff = -charge_n / 1.56 * 1e15
+
+print duty_pct input_duty_pct rise_ps fall_ps power_mw duty_1ghz_pct cin_p_ff cin_n_ff
 .endc
 .end

@@ -2,12 +2,12 @@
 .subckt out_driver in out vdd vss
 
 * Four stages are used, so the p/n skew of a corner cancels between stages.
-* The first two are 1.5 times a plain taper because their mismatch sets most of
+* The first two are about twice a plain taper because their mismatch sets much of
 * the duty cycle spread.
-XP1 stage1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 as=0.696 ad=0.696 ps=5.38 pd=5.38
-XN1 stage1 in vss vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 as=0.261 ad=0.261 ps=2.38 pd=2.38
-XP2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=6.9 l=0.15 as=2.001 ad=2.001 ps=14.38 pd=14.38
-XN2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=2.7 l=0.15 as=0.783 ad=0.783 ps=5.98 pd=5.98
+XP1 stage1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 as=1.044 ad=1.044 ps=7.78 pd=7.78
+XN1 stage1 in vss vss sky130_fd_pr__nfet_01v8 w=1.35 l=0.15 as=0.3915 ad=0.3915 ps=3.28 pd=3.28
+XP2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 as=2.61 ad=2.61 ps=18.58 pd=18.58
+XN2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 as=1.015 ad=1.015 ps=7.58 pd=7.58
 * third stage
 XP3 stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=2 as=3.77 ad=3.77 ps=14.16 pd=14.16
 XN3 stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=4.7 l=0.15 as=1.363 ad=1.363 ps=9.98 pd=9.98
