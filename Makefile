@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
 
-.PHONY: all loop model tuning test results venv clean
+.PHONY: all loop model tuning halves lint test results venv clean
 all: loop
 
 venv: .venv/ready
@@ -37,12 +37,20 @@ tuning: venv
 
 test: venv
 	mkdir -p build
+	bash rtl/lint.sh
 	python3 -m pytest -q tests
 	@set -o pipefail; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/$$(basename $$config .toml).signoff.log || exit 1; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 	@echo "open items (signoff/pending):"; cat signoff/pending
+
+# both half-measurements at 00000 and 11111 on the locked transistor core, outside CI
+halves: venv
+	signoff sim signoff/pll.toml calibration_halves --corner tt
+
+lint:
+	bash rtl/lint.sh
 
 # README's results table from the last signoff run of signoff/pll.toml
 results: venv

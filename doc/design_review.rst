@@ -2,12 +2,15 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had only the specification and
-the plan. Each fault below was shown with a concrete failing case and fixed in the plan. The last
-column names the run or test that covers the fix, or the part that will carry it where that part
-is not built yet. A second set of cases (C1 to C5) was found later by reading the plan and the
-specification, with no simulation. C1 and C4 were then shown and fixed by simulation at tt. C2,
-C3 and C5 need parts that are not built yet, so they were not simulated, and each stands in
-signoff/pending.
+the plan. Each fault below was shown with a concrete failing case and fixed in the plan. A second
+set of cases (C1 to C5) was found later by reading the plan and the specification. The first
+transistor loop was then read netlist by netlist, its sign-off run repeated and a few short
+simulations run at tt, which gave the findings L1 to L12.
+
+The last column of each table names the row, bench or test that covers the fix. Figures are not
+repeated here: a row's figures at every corner are in the results table of README.md, and a
+bench's other figures are in its log under build/signoff. A row that is still missed stands in
+signoff/pending with its reason.
 
 Findings of the first review
 ----------------------------
@@ -27,60 +30,62 @@ Findings of the first review
      - Blocks bandwidth and peaking rows
      - ibias_cp is 0.32 vdd across four copies of the filter's resistor unit, mirrored 1:4 in
        the pump.
-     - ``bias_bench``: icp_r_v, and icp_r_v / vdd (0.574 V at tt, 0.319 of vdd; the same bench gave 0.546 V at ss_hot and 0.603 V at ff_cold, 0.319 of vdd at each, so Icp times R moves only with vdd). The bandwidth rows come with
-       the model.
+     - Rows bandwidth_low, bandwidth_high and peaking (tuning bench, with Icp, R, C1 and C2
+       measured at each corner). ``bias_bench`` prints icp_r_v.
    * - R2
      - No single input pair covers 0.4 to 1.3 V on 1.71 V, so cmp_lo never fires near a lock
        point of 0.85 V and every step-up half times out.
      - Breaks the trim search at half the lock points
      - Complementary nfet_01v8 and pfet_01v8_lvt input pairs in the follower and both
        comparators.
-     - ``charge_pump_bench``: follower error and trip points at 0.4, 0.85 and 1.3 V
-       (3.7 mV and trips within 2.8 mV of 100 mV at tt; 4.6 mV and 8 mV at ss_hot, 3.7 mV and 7.7 mV at ff_cold).
+     - Rows comparator_offset_hi and comparator_offset_lo at vctrl 0.5, 0.85 and 1.2 V, every
+       corner, 30 mismatch samples. ``charge_pump_bench`` prints the trips over 0.4 to 1.3 V.
    * - R3
      - The trim pulls the ring out of its band (f(01000) = 1.235 f(10000) at fixed vctrl), so
        the trial can't lock on V3 and the search ends at 00000.
      - Breaks the trim search
      - Budget f(11111)/f(00000) >= 0.85, band search again after a lock phase that ends off
        by more than two counts, and again at the final code.
-     - ``vco_bench`` prints the pull (0.858 at tt and 0.879 at ss_hot, but 0.822 at ff_cold, which misses the budget and is listed as trim_range_ff_cold). The search rules are not built yet (logic).
+     - Logic bench cases trim_pulls_band and band_midpoint. The pull is printed by the model
+       fit and by ``vco_bench``.
    * - R4
      - A search that ends at 00000 has never measured 00000 and always sets cal_fail.
      - Blocks the sensitivity rows
      - Measure 00000 once more as the last decision. Budget s(00000) >= +0.1% per %.
-     - ``vco_bench`` prints s(00000) (+0.43% per % at 800 MHz at tt, +0.23 at ss_hot and +0.56 at ff_cold). The rule is not built yet (logic).
+     - Logic bench cases over_compensated and under_compensated (cal_fail set, 10000
+       restored).
    * - R5
      - Both gates on for a logic cycle let the follower's offset drive the held filter.
      - Eats the sensitivity margin
-     - Break before make: the loop switch opens a cycle before the reset gate closes.
-     - Not built yet (logic). The loop bench releases the reset gate before it closes the
-       loop switch.
+     - Break before make: the loop switch opens a cycle before the reset gate closes, and the
+       reset gate is released before the loop switch closes.
+     - A rule that the logic bench checks in every case.
    * - R6
      - 1000 MHz on the schematic at ss_hot leaves 667 MHz after extraction, with V1 and the
        trim losses on top.
      - Blocks range_high after extraction
      - Top band at least 1100 MHz at ss_hot on V1 at trim 11111 on the schematic with wire
        loads, 880 MHz extracted.
-     - ``vco_bench`` at ss_hot (1335 MHz at tt and 1158 MHz at ss_hot). The extracted figure comes with the layout.
+     - ``vco_bench`` (fmax at V1, trim 11111, top band, vctrl 1.2 V). The extracted figure
+       comes with the layout.
    * - R7
      - A 45 kOhm vmid divider and a 16-cycle preset leave vctrl 374 mV low over the first
        count window, so the band search ends a band high.
      - Breaks the band search
      - vmid from a gated res_high_po divider under 5 kOhm Thevenin, and a preset of 400 logic
        cycles (8 us).
-     - ``charge_pump_bench``: preset_error_mv after 8 us from vctrl = 0 through the filter
-       (-0.001 mV at tt, with vmid at 0.854 V from about 4.1 kOhm).
+     - ``charge_pump_bench`` (preset_error_mv after 8 us from vctrl = 0 through the filter).
    * - R8
      - A loss-of-lock test of three counts per window misses a 0.5% slow loop that slips a
        cycle every 2 us.
      - Breaks the lock flag
      - Signed running sum of (count - 256).
-     - Not built yet (logic).
+     - Logic bench case slow_drift.
    * - R9
      - After a reference outage the frozen lock register reads 1 while the loop reacquires.
      - Breaks the lock flag
      - An fb-clocked watchdog clears lock and sets lol, and lock needs four fresh windows.
-     - Not built yet (logic).
+     - Logic bench case reference_outage.
    * - R10
      - The 3 mV of ripple that the spur budget allows breaks a 2 mV limit on vctrl itself.
      - Blocks lock_typical and lock
@@ -104,35 +109,144 @@ Cases of the second reading
      - An even ring of tail-less Lee-Kim cells has a latched state (stage outputs low-low,
        high-high, ...), and a power-up with every ring node at 0 V can settle there.
      - Dead oscillator, every band counts 0
-     - A start-up NMOS pulls one first-stage output low while ring_start is high, with a
-       matched dummy on its partner. The logic must release it before band search.
-     - ``vco_bench`` starts from every ring node at 0 V (26 mV of swing before the pulse and 819 MHz after it, at tt). The loop bench starts the
-       ring with a ring_start pulse.
+     - Start-up NMOS devices pull the first two stages low while ring_start is high, with
+       matched dummies. The logic holds ring_start through preset and releases it before band
+       search.
+     - ``vco_bench`` starts from every ring node at 0 V. A rule of the logic bench, checked in
+       every case, and the Icarus reset test.
    * - C2
      - With the band frozen after start-up, about 4% of tuning is left for the drift from
        -40 to 125 C, and no budget limits it.
      - Loss of lock while warming
      - A drift budget at frozen codes, and lock runs with codes chosen at the other
        temperature.
-     - Not built yet (listed as frozen_band_drift in signoff/pending).
+     - Not built yet (frozen_band_drift in signoff/pending).
    * - C3
      - Swapped comparator outputs, a follower dead zone or excess reset charge pass every row,
        because no bench makes a half-measurement on transistors.
      - Trim inverted in silicon
      - Both half-measurements on transistors at trim 00000 and 11111 at every corner, checked
        against the measured sign.
-     - Not built yet (listed as calibration_on_transistors).
+     - CALIBRATION_C3
    * - C4
      - Ratios 6 and 7 are never run on transistors, and locked accepts a divider that divides
        by 7 at ratio 8, since fb still matches the reference.
      - Wrong output frequency in silicon
-     - locked also needs exactly N clk_out edges in every reference cycle. A short divider run
-       counts ratios 6, 7 and 8 at the budgeted maximum frequency.
-     - tests/test_measure.py (a run with 7 edges per cycle is not locked), and
-       ``divider_bench`` at tt. The corners are listed as divider_ratio_corners.
+     - locked also needs exactly N clk_out edges in every reference cycle. The divider counts
+       ratios 6, 7 and 8 from a 2 GHz clock, above 1.2 times the ring's top band.
+     - tests/test_measure.py (a run with 7 edges per cycle is not locked), and row
+       divider_count at every corner.
    * - C5
      - The final band search can move to a band where the trimmed code no longer compensates,
        by nearly 0.3% per % against a limit of 0.15%.
      - Blocks the sensitivity rows
      - When the final band search changes the band, repeat the trim search in the new band.
-     - Not built yet (logic; listed as band_change_retrim).
+     - Logic bench case band_midpoint.
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ff_cold the loop deck's operating point fails, ngspice falls back to a transient
+       start that drops the .ic, and vctrl starts at 0.14 V. With the ring latched, the
+       divider's clock is high and its latch nodes and the detector's internal node float
+       between off devices.
+     - Blocks the lock row
+     - The divider counts on the falling edge of its clock, so every latch node is driven at
+       the operating point, each output latch has weak feedback, and the detector has a keeper
+       on its arm node, where it does not fight the reset.
+     - Every command bench fails on a fallen-back operating point (tests/test_pll_cli.py). Rows
+       lock and divider_count at every corner.
+   * - L2
+     - The supply sensitivities came from ``vco_bench``, with ideal current sinks, an ideal
+       header drop and four to six cycles.
+     - The sensitivity rows read the wrong circuit
+     - The rows are read on the whole core (bias, header, trim DAC, ring and both converters)
+       with vdd stepped and vddr following, over enough cycles that halving the time step moves
+       the figure by less than 0.005% per %. The row is the magnitude and the signed value is
+       printed beside it.
+     - CALIBRATION_L2
+   * - L3
+     - At ff_cold s(11111) is -0.08% per % and f(11111)/f(00000) is 0.82, short of -0.1 and
+       0.85.
+     - Zero can fall outside the trim range
+     - RING_L3
+     - RING_L3_COVER
+   * - L4
+     - The follower of vctrl sinks about 10 uA while the steering pump sends 64 uA into
+       vctrl_buf during a down pulse, and vctrl_buf is the comparators' reference.
+     - Can turn a watch's trip
+     - No change yet. The reference moves toward the trip already under way, equally in both
+       halves, and no watch has ended on the wrong flag. A stronger sink would not help,
+       because the late case drifts down, where the output PMOS sources. The limit is the
+       follower's Miller loop.
+     - Row watch_wrong_trips at every corner; the watch bench prints the reference's shift.
+   * - L5
+     - The static phase error was given as fb behind ref in one document and ahead in another.
+     - Sets the spur and the charge on vcp in a half-measurement
+     - The sign is defined once: positive when fb lags ref. The pump bench finds the net charge
+       per reference cycle at zero phase error, which causes the offset. Its sign differs
+       between corners and between mismatch samples, which explains the two signs.
+     - The loop bench's static_phase_error_ps, the pump bench's charge_zero_error_fc and
+       static_phase_error_ps, and tests/test_model.py for the sign.
+   * - L6
+     - Results were typed by hand in README.md and here, and repeated each other.
+     - Documents that stop being true at three corners
+     - README's results table is generated from what ``signoff run`` leaves, and this table
+       cites rows instead of repeating figures.
+     - scripts/results_table.py (``make results``) and tests/test_results_table.py.
+   * - L7
+     - One script held every bench, and the tuning deck wrote the core's instances and wire
+       estimates a second time. vco.spice repeated its band capacitors 24 times, and band
+       overlap had two definitions.
+     - Blocks and wire loads that drift apart
+     - The benches are a package, scripts/pllbench, split by bench, whose core.py is the one
+       writer of the core's instance. Every deck that needs the ring drives pll_core's own
+       vctrl. One subcircuit holds a node's band capacitors, and the tuning bench alone
+       measures band overlap.
+     - Row band_overlap (tuning bench).
+   * - L8
+     - The output's duty cycle was 54.2% at tt with no mismatch when the converters were
+       driven by the ring itself, because the converter compared each output with mid-supply
+       while the ring's outputs rise slowly, fall fast and cross near 0.5 V.
+     - Blocks duty_cycle
+     - D2S_L8
+     - D2S_L8_COVER
+   * - L9
+     - With vddr held, vdd alone moved the ring by +0.086% per % at tt, mostly through the
+       bias currents of the ring and the trim DAC from the vdd-based bias block, a path the
+       trim cannot see.
+     - Eats the sensitivity rows' margin
+     - RING_L9
+     - RING_L9_COVER
+   * - L10
+     - Comparator loads of w = 1, l = 1 um gave about 11 mV sigma each, beyond the 25 mV
+       3-sigma budget.
+     - Upsets the trip symmetry of the half-measurements
+     - Series lvt loads, a wider PMOS input pair, threshold mirrors of four units and a
+       two-unit NMOS reference.
+     - Rows comparator_offset_hi and comparator_offset_lo at three vctrl levels, every corner,
+       30 samples.
+   * - L11
+     - A logic clocked from ref's rising edge changed loop_en, pump_reset and supply_sel inside
+       the detector's pulses.
+     - The opening of the loop and the reset catch a pulse in flight
+     - clk_logic toggles on ref's falling edge, so every control changes half a reference
+       period after ref rises.
+     - A rule that the logic bench checks in every case.
+   * - L12
+     - In lock, fb's edges coincide with ref's, so a watchdog that samples ref on fb reads the
+       same level every cycle and clears lock while locked.
+     - Endless relock
+     - The watchdog samples clk_logic through two fb flip-flops and counts fb cycles since it
+       last changed.
+     - Logic bench case long_lock_aligned.

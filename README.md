@@ -8,33 +8,39 @@ binary search sets the pull-down's strength from the direction in which the freq
 the ring's supply is stepped (Wu, Mayaram and Moon, "An On-chip Calibration Technique for Reducing
 Supply Voltage Sensitivity in Ring Oscillators", section "Calibration Technique and Circuits").
 
-The analog blocks are hand-written SPICE on the kit's devices, one block a file in `spice/`.
-The control logic, the behavioural model and the layout are not built yet (see `signoff/pending`).
+The analog blocks are hand-written SPICE on the kit's devices, one block a file in `spice/`. The
+control logic is SystemVerilog in `rtl/`, and the behavioural model of the analog top, used for
+cold start, calibration and long runs, is in `model/`. The ring and header are not drawn yet, and
+the logic has not been through the OpenROAD flow (see `signoff/pending`).
 
 ## Block diagram
 
 ```
  ref ──► pfd ── up,upb,dn,dnb ──► charge_pump ── vcp ─[loop switch]─ vctrl ──► vco ── outp,outn ─┬─► d2s ─► out_driver ─► clk_out (200 fF)
-          ▲                        │ reset gate: vcp ─ vctrl_buf        │          ▲      ▲        └─► d2s ─► divider ─┐
-          │                        │ preset gate: vctrl ─ vmid     loop_filter   vddr    vb                              │
-          │                        └─ window comparators ─► cmp_hi, cmp_lo       header  trim_dac ◄─ trim[4:0]          │
-          └──────────────────────────────────────── fb ◄──────────────────────────────────────────────────────────────┘
- bias: ibias_cp from a fraction of vdd across a replica of the filter's resistor, the other currents from a beta multiplier
+  │       ▲                        │ reset gate: vcp ─ vctrl_buf        │          ▲      ▲        └─► d2s ─► divider ─┐
+  │       │                        │ preset gate: vctrl ─ vmid     loop_filter   vddr  ring_ref, vb                    │
+  │       │                        └─ window comparators ─► cmp_hi, cmp_lo       header  trim_dac ◄─ trim[4:0]          │
+  │       └──────────────────────────────────────── fb ◄──────────────────────────────────────────────────────────────┘
+  └──► pll_ctrl (rtl, clk_logic = ref / 2): sequencer, band search, trim search, lock detection, registers
+ bias: ibias_cp from a fraction of vdd across a replica of the filter's resistor, ibias_cmp from a beta multiplier;
+       the ring and the trim DAC take their bias from a local reference on vddr inside vco
 ```
 
 | block | file | function |
 |---|---|---|
-| bias | spice/bias.spice | ibias_cp (16 uA) as 0.32 vdd over four copies of the filter's resistor unit, and 10, 10 and 20 uA from a beta multiplier with a start-up leg |
-| pfd | spice/pfd.spice | tristate detector of two resettable flip-flops, reset path about 210 ps |
+| bias | spice/bias.spice | ibias_cp (16 uA) as 0.32 vdd over four copies of the filter's resistor unit, and ibias_cmp (10 uA) from a beta multiplier with a start-up leg |
+| pfd | spice/pfd.spice | tristate detector of two resettable flip-flops with a keeper on each arm node, reset path about 210 ps |
 | charge_pump | spice/charge_pump.spice | cascoded 64 uA pump with current steering, loop switch, reset gate to a follower of vctrl, preset gate to a gated vmid divider, window comparators at +-100 mV |
 | loop_filter | spice/loop_filter.spice | 9 kOhm in series with 50 pF, and 1 pF |
-| vco | spice/vco.spice | V-to-I converter with offset current, four Lee-Kim cells, 3-bit switched-capacitor bands, compensation NMOS on every output, start-up pull-down |
-| trim_dac | spice/trim_dac.spice | 5-bit current DAC into the diode-connected NMOS that sets vb |
+| vco | spice/vco.spice | local beta-multiplier reference on vddr, V-to-I converter with offset current, four Lee-Kim cells, 3-bit switched-capacitor bands, compensation NMOS on every output, start-up pull-downs |
+| trim_dac | spice/trim_dac.spice | 5-bit current DAC from the ring's reference into the diode-connected NMOS that sets vb |
 | header | spice/header.spice | three PMOS switches of 30, 20 and 10 Ohm from vdd to vddr, 20 pF decoupling |
-| d2s | spice/d2s.spice | differential-to-single converter (two instances load the ring alike) |
-| divider | spice/divider.spice | TSPC counter dividing by 6, 7 or 8 |
+| d2s | spice/d2s.spice | differential-to-single converter: a pfet_01v8_lvt pair at the ring's differential crossing, crossed NMOS mirrors and equal gate counts on both edges (two instances load the ring alike) |
+| divider | spice/divider.spice | TSPC counter dividing by 6, 7 or 8, counting on the falling edge of its clock |
 | out_driver | spice/out_driver.spice | four-stage tapered driver into 200 fF |
 | pll_core | spice/pll_core.spice | analog top, every control a port |
+| pll_ctrl | rtl/pll_ctrl.sv | control logic, described in rtl/README.md |
+| pll_model | model/pll_model.sp | behavioural model of pll_core, described in model/README.md |
 
 ## Ports of pll_core
 
@@ -54,51 +60,24 @@ The control logic, the behavioural model and the layout are not built yet (see `
 | clk_out | out | output clock, for a load of 200 fF |
 | vdd, vss | supply | 1.8 V within 5% |
 
-Every control is a vdd-level input, active high.
+Every control is a vdd-level input, active high. The logic's ports and registers are in
+rtl/README.md.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) at the typical corner (tt: 1.8 V,
-27 C) unless a corner is named, as printed by the named run. The rows of the specification are judged by `signoff run`;
-the block figures come from each block's first-cut testbench
-(`signoff sim signoff/pll.toml BLOCK_bench --corner tt`).
+The table below holds every row of signoff/pll.toml at the three corners (tt: 1.8 V, 27 C;
+ss_hot: 1.71 V, 125 C; ff_cold: 1.89 V, -40 C). The rows of the specification are locked, and the
+rows below them are the project's own budgets for single blocks. Nothing is drawn yet, so every
+transistor figure comes from the schematic with junction areas and estimated wire loads. Rows
+marked model come from the behavioural model fitted to the schematic at the same corner. A
+missed row stands in signoff/pending with its reason.
 
-| figure | value | run |
-|---|---|---|
-| transistor loop at N = 8 from a 0.98 ns phase error, locked | 1 (lock_typical met) | loop, tt |
-| settling to within 20 ps of the final phase error | 673 ns | loop, tt |
-| static phase error (fb behind ref) | 36 ps | loop, tt |
-| power at 800 MHz | 4.60 mW (limit 12) | loop, tt |
-| CPU time of the closed-loop transient (1.5 us, 299,000 Newton iterations) | 1240 s | loop, tt |
-| detector, pump, filter and bias on transistors around the behavioural oscillator | locked, settles in 393 ns | loop_front_end, tt (schematic front end, model oscillator) |
-| behavioural loop (model/loop.sp) | locked, settles in 523 ns | `make model` (model, planned gain of 320 MHz/V) |
-| Icp times R | 0.574 V (0.319 of vdd) | bias_bench, tt |
-| pump current up / down at 0.85 V | 64.03 / 64.01 uA | charge_pump_bench, tt |
-| up/down mismatch over 0.5 to 1.2 V | 1.10% | charge_pump_bench, tt |
-| follower error over 0.4 to 1.3 V | 3.7 mV | charge_pump_bench, tt |
-| comparator trips over 0.4 to 1.3 V | +100.8 to +102.5 mV, -97.2 to -103.5 mV | charge_pump_bench, tt |
-| vctrl preset error after 8 us from 0 V | -0.001 mV | charge_pump_bench, tt |
-| ring range over vctrl 0.5 to 1.2 V, trim 10000, V2 | 358 to 1372 MHz | tuning_curves, tt |
-| least band overlap | 35.4% | tuning_curves, tt |
-| tuning slope k over the window | 0.40 to 0.45 per volt | tuning_curves, tt |
-| top band at V1, trim 11111, vctrl 1.2 V | 1335 MHz | vco_bench, tt |
-| supply sensitivity at 800 MHz, trim 00000 / 10000 / 11111 | +0.43 / +0.08 / -0.18% per % | vco_bench, tt |
-| supply sensitivity at 600 MHz, trim 00000 / 10000 / 11111 | +0.41 / +0.07 / -0.17% per % | vco_bench, tt |
-| frequency pull of the trim, f(11111) / f(00000) | 0.858 | vco_bench, tt |
-| ring started from every node at 0 V | oscillates at 819 MHz only after ring_start | vco_bench, tt |
-| detector reset pulse | 212 ps | pfd_bench, tt |
-| detector net output at +20 / -20 ps | +22.4 / -21.5 ps (no dead zone) | pfd_bench, tt |
-| divider count at 2 GHz, ratios 6, 7, 8 | 6, 7, 8 | divider_bench, tt |
-| header drop on V1 / V2 / V3 at 1.9 mA | 57.9 / 38.1 / 18.9 mV (step 39.0 mV) | header_bench, tt |
-| duty cycle of d2s / out_driver into 200 fF | 49.8% / 50.0% | d2s_bench, out_driver_bench, tt |
+<!-- results table: start -->
+<!-- results table: end -->
 
-The lock row at every corner is still open. In the whole `signoff run` of CI the same loop bench
-also locked at ss_hot, in 673 ns at 3.93 mW, while at ff_cold its operating point failed and the
-vctrl preset was lost, so that run stopped. The CPU time of the loop moves with the machine's load: the same 299,000 iterations
-once took 700 s.
-
-The lock transient is in doc/plots/lock_tt.png and the tuning curves in doc/plots/tuning_tt.png
-(both written by the Makefile targets named in their titles).
+The phase error is positive when fb lags ref. The lock transient is in doc/plots/lock_tt.png and
+the tuning curves in doc/plots/tuning_tt.png (both written by the Makefile targets named in their
+titles).
 
 ![lock transient](doc/plots/lock_tt.png)
 ![tuning curves](doc/plots/tuning_tt.png)
@@ -109,20 +88,29 @@ Two commands do all the set-up on a new machine:
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the whole transistor loop at tt, and its lock transient in doc/plots/lock_tt.png |
+| `make loop` | the main job: the model's fit and the whole transistor loop at tt, and its lock transient in doc/plots/lock_tt.png |
 | `make test` | the tests and `signoff run` on every configuration in signoff/, then prints signoff/pending (this is what `.ci/run` runs) |
 
-`make model` runs the behavioural loop from the same start, and `make tuning` plots the ring's tuning
-curves at tt into doc/plots/tuning_tt.png. A block's first-cut testbench runs with
-`signoff sim signoff/pll.toml BLOCK_bench --corner tt`.
+| command | what it does |
+|---|---|
+| `make model` | the model fitted at tt, its loop from the transistor loop's start and its ripple run |
+| `make tuning` | the tuning bench at tt, and the tuning curves in doc/plots/tuning_tt.png |
+| `make halves` | both half-measurements of the trim search on the locked transistor core at trim 00000 and 11111, at tt (outside CI) |
+| `make lint` | Verilator's lint of the logic |
+| `make results` | this README's results table, from the last `signoff run signoff/pll.toml` |
 
-The project needs these tools on the machine: ngspice, Python 3 with venv, make, and `signoff`,
-the project's sign-off command. `signoff run signoff/pll.toml` judges the specification's rows;
-only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
-the list of open items, `signoff/pending`.
+A block's testbench runs with `signoff sim signoff/pll.toml BENCH --corner tt`.
+
+The project needs these tools on the machine: ngspice (with XSPICE and d_cosim), OpenVAF,
+Verilator, Icarus Verilog, Python 3 with venv, make, and `signoff`, the project's sign-off
+command. `signoff run signoff/pll.toml` judges the rows; only a last line of SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item is on the list of open items, `signoff/pending`.
 
 ## Documents
 
-- doc/design_review.rst: faults found in the plan, their fixes and the run or test that covers each.
+- doc/design_review.rst: faults found in the plan and in the first loop, their fixes and the row,
+  bench or test that covers each.
 - doc/failures.rst: design failures met on the way, with cause and fix.
+- rtl/README.md: the logic's ports, sequence, lock detection, registers and bench.
+- model/README.md: the behavioural model, its parameters and its fit.
 - doc/plots/: lock transient and tuning curves at tt.
