@@ -29,11 +29,11 @@ loop: venv
 model: venv
 	signoff sim signoff/pll.toml model --corner tt
 
-# ring tuning curves of every band at tt
+# the tuning bench at tt, and the tuning curves of every band over the measured window
 tuning: venv
-	signoff sim signoff/pll.toml tuning_curves --corner tt
-	python3 scripts/pll.py plot-tuning build/signoff/pll.sim.tuning_curves/spec/tuning_curves/tt/tuning.txt \
-	  doc/plots/tuning_tt.png --title "ring tuning at tt, trim 10000, V2 (schematic; make tuning)"
+	-signoff sim signoff/pll.toml tuning --corner tt
+	python3 scripts/pll.py plot-tuning build/signoff/pll.sim.tuning/spec/tuning/tt/tuning.txt \
+	  doc/plots/tuning_tt.png --title "tuning at tt, trim 10000, V2 (schematic; make tuning)"
 
 test: venv
 	mkdir -p build

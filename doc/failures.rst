@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each failure met while building the first closed loop is kept here with its cause and its fix.
-Figures are from the schematic at tt unless a corner is named, as printed by the block's own
-testbench (for example ``bias_bench``) or, for the closed loop, by the loop bench.
+Each failure met while building the blocks, the loop, the logic and the model is kept here with
+its cause and its fix. Figures are from the schematic at tt unless a corner is named, as printed
+by the block's own testbench (for example ``bias_bench``), by a command bench (for example the
+loop bench), or by the logic bench around the model.
 
 Bias
 ----
@@ -145,8 +146,128 @@ The preset of vctrl did not hold in the open-loop core
    out negative. A shunt of 1 TOhm on every node (rshunt) lets true gmin stepping converge, and
    the loop bench now fails when vctrl does not start within 1 mV of its preset.
 
-The vctrl preset is still lost at ff_cold (open)
-   In the first whole ``signoff run``, the loop bench at ff_cold stopped because vctrl started at 0.14 V in place of
-   its preset of 0.70 V, even with the shunt. The loop locked at tt and ss_hot. The operating point
-   at ff_cold must be made to converge, or the preset given another way, with the corner work, and
-   the lock row stays in signoff/pending until then.
+The vctrl preset was lost at ff_cold
+   vctrl started at 0.14 V in place of its preset of 0.70 V, because the operating point fell
+   back to a transient start. With the ring latched, the divider's clock is high, and the
+   divider's latch nodes and the detector's internal node float between off devices, whose
+   leakage at -40 C falls below the shunt's current. Keepers on those nodes alone made tt fall
+   back in turn. The divider now counts on the falling edge of its clock, so every latch node is
+   driven at the operating point, each output latch has weak feedback, and the detector has a
+   keeper on its arm node, where the reset device cuts it off. A first detector keeper placed on
+   the internal node lengthened the reset pulse to 228 ps. Every command bench now fails on a
+   fallen-back operating point.
+
+Supply, reference and trim
+--------------------------
+
+Model error "Pclm is not positive" at ss_hot
+   Every whole-core deck at ss_hot stopped on the bias block's long start-up PMOS. The command
+   benches wrote a .spiceinit of their own into each run folder, which took the place of
+   signoff's start-up file and dropped its kit settings (ngbehavior=hsa, ng_nomodcheck). The
+   benches now write one only when they run outside signoff.
+
+Local reference on vddr settled in 23 ns
+   Moving the ring's and the trim DAC's bias onto vddr (review item L9) put a beta multiplier on
+   the stepped supply. The header step kicked it through its PMOS gates, and its loop has a slow
+   mode. 200 fF from ring_ref to vddr brought the settling to 3.25 ns at tt. At ss_hot it is still
+   12 to 15 ns (listed in signoff/pending).
+
+The local reference raised the untrimmed sensitivity
+   Its own vddr sensitivity raised s(00000) from 0.43 to 0.53% per % at tt. A degenerated offset
+   device brings the offset current's sensitivity down to 0.25. That device then coupled vbp's
+   step into ref_n and slowed the settling to 12.75 ns, which 200 fF from ref_n to vss cured.
+
+Trim range at ff_cold (open)
+   At ff_cold the trim still pulls the ring to 0.82 to 0.83 of its untrimmed frequency and leaves
+   s(11111) at -0.08% per % at 600 MHz, against 0.85 and -0.1. Six changes of the reference and
+   the offset path were tried (recorded in the ring's rows in signoff/pending). The remaining gap
+   comes from the trim DAC's larger current and lower supply gain at ff_cold.
+
+vdd-only path after the move to vddr (open)
+   With vddr held, vdd still moves the ring by 0.036 to 0.044% per % (``vco_bench``), now mostly
+   through the converters' PMOS input capacitance, which follows vdd. It is listed in
+   signoff/pending.
+
+Sensitivity figures moved with the time step
+   At a 25 ps step, halving the step moved a sensitivity by 0.014% per %, about one trim step.
+   The sensitivity runs use 12.5 ps (calibration bench) and 10 ps (``vco_bench``), where halving
+   moves them by under 0.001.
+
+ngspice gave different results on identical runs
+   Until every run was held to one thread, repeated runs of the ring bench differed.
+
+Output path
+-----------
+
+Converter duty of 54% from the ring's own outputs
+   The converter compared each ring output with mid-supply, while the ring's outputs rise slowly,
+   fall fast and cross near 0.5 V. A PMOS pair into a cross-coupled latch first stuck, and with a
+   weaker latch gave 77 to 81%, because the falling node lagged. Crossed NMOS mirrors, so that
+   each sense node is both pushed and pulled, gave 51.2% with no mismatch but 44 to 62% over 30
+   samples. A wider tail, a larger second stage and wider driver stages brought the sigma to
+   0.56%.
+
+A wider converter pair stopped the ring at ss_hot
+   With a 2 um input pair the ring's oscillation died within 5 ns at ss_hot (band 5, trim 00000),
+   both outputs settling near 0.1 V. The pair is 1.4 um, and a load of about 20 fF per ring
+   output is the limit found on the ring bench.
+
+Converter power over its share
+   The new converter draws about 0.32 mA a copy at tt, about 1.15 mW for both against 0.5 mW in
+   the power plan. The power row keeps its margin.
+
+Pump, comparators and logic
+---------------------------
+
+Comparator offset of 7 to 8 mV sigma
+   Single 1 x 1 um lvt loads. Series loads, a 16 um PMOS input pair, threshold mirrors of four
+   units and a two-unit NMOS reference bring the sigma to 4 to 7 mV. cmp_lo at vctrl 0.5 V still
+   reaches 25.0 to 26.4 mV at mean plus 3 sigma at ss_hot and ff_cold (listed in signoff/pending).
+   Removing the vref_lo cascode made it worse and was undone.
+
+A DC sweep of the comparators ran for over 10 minutes
+   Every point went into gmin stepping. The trips come from slow ramps up and down, averaged.
+
+The pump's gain near zero phase error is 85 to 122 uA per unit of phase
+   Charge per cycle against fb delay is steeper than 64 uA near zero and falls to 71 uA between
+   40 and 100 ps. The cause (detector or pump) is not found yet.
+
+Half-measurement stopped with "Timestep too small"
+   loop_en fell on ref's falling edge, which put two breakpoints about 1e-19 s apart. The bench's
+   controls follow that edge by 0.2 ns, as the logic's flip-flops do.
+
+Asynchronous set and reset on one flip-flop
+   Yosys rejected the watchdog's hold flip-flop. It has one asynchronous clear, and lock and lol
+   are gated by a registered arm bit.
+
+Reset never fired under Verilator
+   Verilator starts every flip-flop at 0, so the synchronised reset had no edge. The logic bench
+   pulses rst_n high before holding it low.
+
+Logic bench over its time
+   Each case drives the whole model at about 2 s of CPU per simulated microsecond. Cases now stop
+   at their own event, cases not about the band search use manual codes, and the cases run side by
+   side, about 17 CPU-minutes in all.
+
+Model
+-----
+
+A parameter sum inside a B-source expression
+   ``/{ron+rmid}`` expanded to ``/(1300)+(4100)`` and drove vctrl to -1e7 V. It is bracketed.
+
+ddt() inside the oscillator module
+   It gave a singular matrix on the phase node. The phase capacitor is outside the module, and
+   the phase is held at 0 in the operating point.
+
+A capacitor on the model's clk_out
+   It tripled the time points of a locked run. The model's pins are left unloaded.
+
+The model's fit read the ring before it settled
+   The ring takes about 8 ns to follow a vctrl step and 4 ns to settle after a supply step. Each
+   point is read 22 ns after its step.
+
+The ring overshoots after a header step (open)
+   After a step its frequency overshoots and settles with a 4 ns time constant, which leaves about
+   100 ps of phase that both half-measurements read as under-compensation. Around the model fitted
+   at tt, the trim search ends about 3 LSB toward over-compensation. The model carries the effect
+   (sens_fast, sens_tau), and it is listed in signoff/pending.

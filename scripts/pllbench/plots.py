@@ -4,6 +4,7 @@ import numpy as np
 
 import measure
 
+from . import tuning
 from .loop import LOOP_COLUMNS
 
 
@@ -15,21 +16,7 @@ def pyplot():
 
 
 def plot_tuning(arguments):
-    plt = pyplot()
-    rows = np.loadtxt(arguments.table, skiprows=1)
-    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=90)
-    for band in range(8):
-        chosen = rows[rows[:, 0] == band]
-        axes.plot(chosen[:, 1], chosen[:, 2] / 1e6, ".-", label=f"band {band}")
-    axes.axvspan(0.5, 1.2, color="0.93", zorder=0)
-    axes.axhline(800, color="0.5", lw=0.6, ls="--")
-    axes.axhline(600, color="0.5", lw=0.6, ls="--")
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("ring frequency (MHz)")
-    axes.set_title(arguments.title, fontsize=9)
-    axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
-    figure.savefig(arguments.output)
+    tuning.plot_curves(arguments.table, arguments.output, arguments.title)
 
 
 def plot_lock(arguments):
