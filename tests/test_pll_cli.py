@@ -1,5 +1,4 @@
 import os
-import stat
 import subprocess
 import sys
 from pathlib import Path
@@ -7,23 +6,9 @@ from pathlib import Path
 import pytest
 
 from pllbench import common, core, loop
+from stand_ins import fake_ngspice, signoff_environment
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "pll.py"
-
-
-def fake_ngspice(folder, text, code=0):
-    """An ngspice stand-in on PATH that prints text and exits with code."""
-    path = folder / "ngspice"
-    path.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {code}\n")
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    return {**os.environ, "PATH": f"{folder}{os.pathsep}{os.environ['PATH']}"}
-
-
-def signoff_environment(folder):
-    (folder / "header.spice").write_text("* header\n")
-    (folder / "cells.spice").write_text("* cells\n")
-    return {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
-            "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
 
 
 def run(arguments, environment):

@@ -1,5 +1,3 @@
-import os
-import stat
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +7,7 @@ import pytest
 
 import measure
 from pllbench import tuning
+from stand_ins import fake_ngspice, signoff_environment
 
 SCRIPT = Path(__file__).resolve().parent.parent / "scripts" / "pll.py"
 SWEEP = np.round(np.arange(0, 1.801, 0.01), 4)
@@ -243,19 +242,8 @@ def test_plot_needs_the_window_line(tmp_path):
 
 # the command
 
-def fake_ngspice(folder, text):
-    path = folder / "ngspice"
-    path.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\n")
-    path.chmod(path.stat().st_mode | stat.S_IEXEC)
-    return {**os.environ, "PATH": f"{folder}{os.pathsep}{os.environ['PATH']}"}
-
-
 def test_tuning_fails_when_the_pump_sweep_writes_nothing(tmp_path):
-    (tmp_path / "header.spice").write_text("* header\n")
-    (tmp_path / "cells.spice").write_text("* cells\n")
-    environment = fake_ngspice(tmp_path, "Note: no errors") | {
-        "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
-        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": "1"}
+    environment = fake_ngspice(tmp_path, "Note: no errors") | signoff_environment(tmp_path)
     done = subprocess.run([sys.executable, str(SCRIPT), "tuning"], env=environment, capture_output=True, text=True)
     assert done.returncode == 1
     assert "no simulation output" in done.stderr
