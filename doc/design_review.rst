@@ -127,7 +127,9 @@ Cases of the second reading
      - Trim inverted in silicon
      - Both half-measurements on transistors at trim 00000 and 11111 at every corner, checked
        against the measured sign.
-     - CALIBRATION_C3
+     - ``make halves`` (calibration_halves bench) at tt: every half-measurement tripped the
+       comparator that the measured sign predicts. ss_hot and ff_cold were not run
+       (calibration_on_transistors in signoff/pending).
    * - C4
      - Ratios 6 and 7 are never run on transistors, and locked accepts a divider that divides
        by 7 at ratio 8, since fb still matches the reference.
@@ -174,13 +176,19 @@ Review of the first transistor loop
        with vdd stepped and vddr following, over enough cycles that halving the time step moves
        the figure by less than 0.005% per %. The row is the magnitude and the signed value is
        printed beside it.
-     - CALIBRATION_L2
+     - Calibration bench (sens_800_step_change_pct, the change when the step is halved) and
+       tests/test_calibration.py (known supply paths give known sensitivities with their sign).
    * - L3
      - At ff_cold s(11111) is -0.08% per % and f(11111)/f(00000) is 0.82, short of -0.1 and
        0.85.
      - Zero can fall outside the trim range
-     - RING_L3
-     - RING_L3_COVER
+     - Partly fixed. The ring's offset current now comes from a degenerated device on the local
+       reference, which lowers the untrimmed sensitivity, and the reference's settling was
+       restored with MIM capacitors. At ff_cold the pull and s(11111) at 600 MHz still miss
+       (listed in signoff/pending), because the trim DAC's current is larger and its supply gain
+       lower there.
+     - Rows ring_sens_untrimmed, ring_sens_full_trim, ring_trim_pull and ring_trim_step
+       (``vco_bench`` on the real supply path, every corner).
    * - L4
      - The follower of vctrl sinks about 10 uA while the steering pump sends 64 uA into
        vctrl_buf during a down pulse, and vctrl_buf is the comparators' reference.
@@ -219,15 +227,24 @@ Review of the first transistor loop
        driven by the ring itself, because the converter compared each output with mid-supply
        while the ring's outputs rise slowly, fall fast and cross near 0.5 V.
      - Blocks duty_cycle
-     - D2S_L8
-     - D2S_L8_COVER
+     - A pfet_01v8_lvt pair compares outp with outn at their differential crossing, crossed
+       NMOS mirrors push and pull each sense node, and both edges of clk_out pass the same
+       gates (L8a: no latch on single-ended edges). The converter's bench is driven by the ring
+       itself through pll_core at 600 and 800 MHz over band and trim.
+     - Rows d2s_duty_low and d2s_duty_high (every corner, no mismatch) and duty_cycle (buffer
+       bench, 30 samples a corner).
    * - L9
      - With vddr held, vdd alone moved the ring by +0.086% per % at tt, mostly through the
        bias currents of the ring and the trim DAC from the vdd-based bias block, a path the
        trim cannot see.
      - Eats the sensitivity rows' margin
-     - RING_L9
-     - RING_L9_COVER
+     - The ring's offset current and the trim DAC's unit now come from a local beta-multiplier
+       reference on vddr inside the ring, held by MIM capacitors so that it settles after a
+       header step. What is left, about 0.04% per %, comes through the converters' input
+       capacitance, which follows vdd (listed in signoff/pending). At ss_hot the reference
+       settles in 12 to 15 ns against 10 ns (L9a, listed).
+     - Rows ring_vdd_only and ring_reference_settle (``vco_bench``), and the calibration bench,
+       which prints the vdd-only part beside the sensitivity rows.
    * - L10
      - Comparator loads of w = 1, l = 1 um gave about 11 mV sigma each, beyond the 25 mV
        3-sigma budget.
