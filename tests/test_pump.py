@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import measure  # noqa: E402
 from pllbench import pump  # noqa: E402
 from pllbench.common import BenchError  # noqa: E402
 
@@ -86,37 +87,64 @@ def test_gain_needs_a_bracket_and_a_rising_curve():
         pump.gain_at([0.9, 1.0], [820e6, 780e6], 800e6)
 
 
-def test_frequency_of_a_clock():
-    time = np.arange(0, 20e-9, 2e-12)
-    clock = 0.9 + 0.9 * np.sin(2 * math.pi * 800e6 * time)
-    assert pump.frequency(time, clock, 0.9, 6e-9) == pytest.approx(800e6, rel=1e-4)
+def stepped_clock(first_hz, second_hz, step_at, creep_s=4e-9, stop=None):
+    """A clock at first_hz until step_at, then at second_hz after a creep that starts 3% short of it."""
+    stop = stop or pump.hold_starts(3)[-1]
+    time = np.linspace(0, stop, round(stop / 2e-12) + 1)
+    after = np.clip(time - step_at, 0, None)
+    rate = np.where(time < step_at, first_hz, second_hz * (1 - 0.03 * np.clip(1 - after / creep_s, 0, 1)))
+    phase = np.concatenate(([0], np.cumsum(rate[:-1] * np.diff(time))))
+    return time, 0.9 + 0.9 * np.sin(2 * math.pi * phase)
 
 
-def test_frequency_of_a_dead_ring_fails():
-    time = np.arange(0, 20e-9, 2e-12)
-    with pytest.raises(BenchError, match="did not run"):
-        pump.frequency(time, np.full_like(time, 0.3), 0.9, 6e-9)
+def test_hold_frequencies_read_each_hold_after_its_creep():
+    step_at = pump.hold_starts(2)[1]
+    time, clock = stepped_clock(780e6, 815e6, step_at)
+    first, second = pump.hold_frequencies(time, clock, 0.9, 2)
+    assert first == pytest.approx(780e6, rel=2e-4)
+    assert second == pytest.approx(815e6, rel=2e-4)
 
 
-def test_read_columns(tmp_path):
-    path = tmp_path / "pump.txt"
-    path.write_text("time vctrl\n0 0.9\n1e-9 0.91\n2e-9 0.92\n")
-    table = pump.read_columns(path, ["vctrl"])
-    assert table["vctrl"] == pytest.approx([0.9, 0.91, 0.92])
+def test_hold_frequencies_of_a_falling_step():
+    time, clock = stepped_clock(815e6, 780e6, pump.hold_starts(2)[1])
+    assert pump.hold_frequencies(time, clock, 0.9, 2) == pytest.approx([815e6, 780e6], rel=2e-4)
 
 
-@pytest.mark.parametrize("text", ["", "time vctrl\n", "time other\n0 1\n1 2\n", "time vctrl\n0 0.9\n1e-9 nan\n",
-                                  "time vctrl\n0 0.9\n1e-9 x\n", "time vctrl\n1e-9 0.9\n0 0.91\n", "time vctrl\n0 0.9\n1e-9\n"])
-def test_read_columns_refuses_a_garbled_table(tmp_path, text):
-    path = tmp_path / "pump.txt"
-    path.write_text(text)
-    with pytest.raises(BenchError):
-        pump.read_columns(path, ["vctrl"])
+def test_hold_frequencies_of_one_hold():
+    time = np.linspace(0, pump.hold_starts(2)[-1], 7001)
+    clock = 0.9 + 0.9 * np.sin(2 * math.pi * 600e6 * time)
+    assert pump.hold_frequencies(time, clock, 0.9, 1) == pytest.approx([600e6], rel=2e-4)
 
 
-def test_read_columns_needs_the_file(tmp_path):
-    with pytest.raises(BenchError, match="no simulation output"):
-        pump.read_columns(tmp_path / "absent.txt", ["vctrl"])
+def test_hold_frequencies_of_a_ring_that_stops_fail():
+    time, clock = stepped_clock(780e6, 815e6, pump.hold_starts(2)[1])
+    clock = np.where(time < pump.hold_starts(2)[1], clock, 0.3)
+    with pytest.raises(measure.MeasureError, match="only 0 rising edges"):
+        pump.hold_frequencies(time, clock, 0.9, 2)
+
+
+def test_hold_frequencies_of_a_short_run_fail():
+    time, clock = stepped_clock(780e6, 815e6, pump.hold_starts(2)[1], stop=pump.hold_starts(2)[1] + 3e-9)
+    with pytest.raises(BenchError, match="stops at"):
+        pump.hold_frequencies(time, clock, 0.9, 2)
+
+
+def test_stepped_source_holds_each_value_until_its_change():
+    assert pump.stepped([0.8, 0.8], [14e-9]) == "0.80000"
+    assert pump.stepped([0.78, 0.88], [14e-9]) == "pwl(0 0.78000 1.4e-08 0.78000 1.405e-08 0.88000)"
+    assert pump.stepped([1.8, 0.0, 1.8], [14e-9, 26e-9]) == \
+        "pwl(0 1.80000 1.4e-08 1.80000 1.405e-08 0.00000 2.6e-08 0.00000 2.605e-08 1.80000)"
+
+
+def test_ring_deck_steps_band_and_vctrl_together(tmp_path):
+    where = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "vdd": 1.8}
+    deck = pump.ring_deck(where, [(5, 0.78), (4, 0.88)], "10p")
+    change, stop = pump.RING_FIRST_S, pump.RING_FIRST_S + pump.RING_HOLD_S
+    assert f"vband0 band0 0 pwl(0 1.80000 {change:.12g} 1.80000 {change + 50e-12:.12g} 0.00000)" in deck
+    assert "vband1 band1 0 0.00000" in deck
+    assert "vband2 band2 0 1.80000" in deck
+    assert f"vvctrl xcore.vctrl 0 pwl(0 0.78000 {change:.12g} 0.78000 {change + 50e-12:.12g} 0.88000)" in deck
+    assert f".tran 10p {stop:.12g} 0 10p" in deck
 
 
 def watch_waveforms(trip_flag="hi", trip_at=36e-9, bump=8e-3, drift_per_cycle=0.5e-3):
@@ -155,3 +183,51 @@ def test_watch_without_a_trip_fails():
     flat = np.zeros_like(time)
     with pytest.raises(BenchError, match="neither comparator"):
         pump.watch_figures(time, buffer, flat, flat, reference, 17e-9, 0.9, PERIOD)
+
+
+LOCK = {"band": 5, "vlock": 0.83, "gain": 350e6, "offsets": [0.0, 20e-12, 5.7e-12], "charges": [-0.7e-15, 1.72e-15, 0.001e-15],
+        "amplitude": 6e-6}
+
+
+def figures(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.strip().splitlines())}
+
+
+def test_pump_reports_the_shared_lock_point(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(pump, "setting", lambda: {"folder": tmp_path, "vdd": 1.8})
+    monkeypatch.setattr(pump, "lock_balance", lambda where: LOCK)
+    pump.pump(None)
+    printed = figures(capsys.readouterr().out)
+    # 2.42 fC over a 20 ps probe is 121 uA, and 350 MHz/V times 6 uV over 200 MHz is -99.6 dBc
+    assert printed["charge_slope_ua"] == pytest.approx(121.0, rel=1e-4)
+    assert printed["charge_zero_error_fc"] == pytest.approx(-0.7, rel=1e-4)
+    assert printed["static_phase_error_ps"] == pytest.approx(5.7, rel=1e-4)
+    assert printed["ref_spur_dbc"] == pytest.approx(20 * math.log10(350e6 * 6e-6 / 200e6), abs=1e-3)
+    assert printed["kvco_mhz_per_v"] == pytest.approx(350.0, rel=1e-4)
+
+
+def fake_watch(flags):
+    """A simulator stand-in that writes each watch's table with the flag named in flags rising 20 ns after the release."""
+    def simulate(where, deck, folder, name):
+        folder.mkdir(parents=True, exist_ok=True)
+        release = 2e-9 + (pump.RESET_CYCLES + 0.5) * PERIOD
+        time = np.arange(0, release + pump.WATCH_CYCLES * PERIOD, 5e-12)
+        reference = np.where(np.mod(time - 2e-9, PERIOD) < PERIOD / 2, 1.8, 0.0)
+        rising = np.where(time >= release + 20e-9, 1.8, 0.0)
+        high, low = (rising, 0 * time) if flags[folder.name] == "hi" else (0 * time, rising)
+        buffer = 0.85 + 1e-3 * (time > release)
+        rows = "\n".join(" ".join(f"{value:.6g}" for value in row) for row in zip(time, buffer, high, low, reference))
+        (folder / "watch.txt").write_text("time buffer cmp_hi cmp_lo ref\n" + rows + "\n")
+    return simulate
+
+
+@pytest.mark.parametrize("late, early, wrong", [("hi", "lo", 0), ("lo", "hi", 2), ("hi", "hi", 1), ("lo", "lo", 1)])
+def test_watch_counts_wrong_trips(monkeypatch, capsys, tmp_path, late, early, wrong):
+    monkeypatch.setattr(pump, "setting", lambda: {"folder": tmp_path, "vdd": 1.8, "header": tmp_path, "netlist": tmp_path})
+    monkeypatch.setattr(pump, "lock_balance", lambda where: LOCK)
+    monkeypatch.setattr(pump, "simulate", fake_watch({"watch_late": late, "watch_early": early}))
+    pump.watch(None)
+    printed = figures(capsys.readouterr().out)
+    assert printed["watch_wrong_trips"] == wrong
+    assert printed["watch_late_cycles"] == pytest.approx(2.0, abs=1e-3)
+    assert printed["watch_reference_peak_mv"] == pytest.approx(1.0, abs=1e-3)

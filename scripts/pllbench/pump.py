@@ -1,8 +1,11 @@
-"""The reference spur: detector, pump and filter at lock, through the oscillator's gain at 800 MHz."""
+"""The reference spur: detector, pump and filter at lock, through the oscillator's gain at 800 MHz,
+and the watch of a half-measurement from the same lock point."""
 
 import math
 
 import numpy as np
+
+import measure
 
 from .common import (RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRAP, TRIM_PRESET, BenchError, bits, control_sources, report,
                      run_ngspice, setting)
@@ -11,53 +14,26 @@ from .core import core_instance, deck_head
 RATIO = 8
 EDGE_S = 40e-12
 SOURCE_OHMS = 200
-RING_STOP_S = 20e-9
-RING_SKIP_S = 6e-9
+RING_FIRST_S = 11e-9
+RING_SKIP_S = 5e-9
+RING_HOLD_S = 12e-9
+RING_SETTLE_S = 6e-9
+SEARCH_MAX_STEP = "25p"
+GAIN_MAX_STEP = "10p"
 GAIN_STEP_V = 0.05
 SLOPE_GUESS_PER_V = 0.42
 BALANCE_PROBE_S = 20e-12
 BALANCE_TOLERANCE_C = 0.02e-15
 BALANCE_TRIES = 4
-PUMP_CYCLES = 8
-JUDGED_CYCLES = 5
+SETTLE_CYCLES = 1
+JUDGED_CYCLES = 3
+PROBE_MAX_STEP = "10p"
+FINE_MAX_STEP = "5p"
 RESET_CYCLES = 3
 WATCH_CYCLES = 8
 WATCH_DRIFT_S = 30e-12
 PUMP_WIRES = {"ref": "12f", "fb": "20f", "up": "8f", "upb": "8f", "dn": "8f", "dnb": "8f", "vcp": "6f", "vctrl": "16f",
               "ibias_cp": "40f", "ibias_cmp": "40f", "cmp_hi": "12f", "cmp_lo": "12f"}
-
-
-def read_columns(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, time first."""
-    try:
-        lines = path.read_text().split("\n")
-    except OSError as error:
-        raise BenchError(f"no simulation output at {path} ({error.strerror})") from None
-    head, rows = lines[0].split(), [line.split() for line in lines[1:] if line.strip()]
-    if not rows or any(name not in head for name in names):
-        raise BenchError(f"{path} lacks rows or one of the columns {', '.join(names)}")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise BenchError(f"{path} holds a row that is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(head) or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise BenchError(f"{path} holds a ragged, non-finite or unordered table")
-    return {name: data[:, head.index(name)] for name in [head[0], *names]}
-
-
-def rising_crossings(time, signal, level):
-    below = signal[:-1] < level
-    index = np.nonzero(below & (signal[1:] >= level))[0]
-    share = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
-def frequency(time, signal, level, skip):
-    edges = rising_crossings(time, signal, level)
-    edges = edges[edges >= skip]
-    if len(edges) < 4:
-        raise BenchError(f"only {len(edges)} rising edges after {skip * 1e9:.0f} ns, so the ring did not run")
-    return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 def integral(time, signal, start, stop):
@@ -118,20 +94,25 @@ def gain_at(points, frequencies, target):
     return low_v + share * (high_v - low_v), (high_f - low_f) / (high_v - low_v)
 
 
-def ring_deck(where, band, vctrl):
-    controls = bits("band", band, 3) | bits("trim", TRIM_PRESET, 5) | bits("ratio", RATIO_CODES[RATIO], 2)
+def ring_deck(where, holds, step):
+    """The core with vctrl forced, through holds of (band, vctrl) in turn, the first one from the ring's start."""
+    controls = bits("trim", TRIM_PRESET, 5) | bits("ratio", RATIO_CODES[RATIO], 2)
     controls |= {f"sel{index}": int(index == SUPPLY_PRESET) for index in (1, 2, 3)}
     controls |= {"loop_en": 0, "pump_reset": 0, "vctrl_preset": 0}
+    changes = hold_starts(len(holds))[1:]
+    levels = {f"band{index}": [where["vdd"] * ((band >> index) & 1) for band, _ in holds] for index in range(3)}
+    levels["xcore.vctrl"] = [vctrl for _, vctrl in holds]
+    stop = hold_starts(len(holds) + 1)[-1]
     lines = [
-        deck_head(where, f"core with vctrl held at {vctrl:.4f} V, band {band}"),
+        deck_head(where, f"core with vctrl forced, holds {', '.join(f'band {band} at {vctrl:.4f} V' for band, vctrl in holds)}"),
         *control_sources(controls, where["vdd"]),
+        *[f"v{name.split('.')[-1]} {name} 0 {stepped(values, changes)}" for name, values in levels.items()],
         "vref_source ref_source 0 0",
         f"rref ref_source ref {SOURCE_OHMS}",
         "vstart ring_start 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
-        f"vtune xcore.vctrl 0 {vctrl:.5f}",
         *core_instance(),
         ".save v(clk_out)",
-        f".tran 10p {RING_STOP_S:g} 0 10p",
+        f".tran {step} {stop:.12g} 0 {step}",
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         "run",
@@ -143,33 +124,63 @@ def ring_deck(where, band, vctrl):
     return "\n".join(lines) + "\n"
 
 
-def ring_frequency(where, band, vctrl):
-    folder = where["folder"] / f"ring_b{band}_{vctrl:.4f}"
-    run_ngspice(ring_deck(where, band, vctrl), folder, "ring")
-    table = read_columns(folder / "ring.txt", ["clk_out"])
-    return frequency(table["time"], table["clk_out"], where["vdd"] / 2, RING_SKIP_S)
+def hold_starts(count):
+    return [0.0] + [RING_FIRST_S + index * RING_HOLD_S for index in range(count - 1)]
+
+
+def stepped(values, changes):
+    """A source that steps through values at the given times, with 50 ps edges."""
+    if len(set(values)) == 1:
+        return f"{values[0]:.5f}"
+    points = [f"0 {values[0]:.5f}"]
+    for before, after, time in zip(values, values[1:], changes):
+        points += [f"{time:.12g} {before:.5f}", f"{time + 50e-12:.12g} {after:.5f}"]
+    return f"pwl({' '.join(points)})"
+
+
+def hold_frequencies(time, signal, level, count):
+    """The mean frequency in each hold, from its settled part: after the ring's start in the first, after the step in the others."""
+    starts = hold_starts(count + 1)
+    windows = [(RING_SKIP_S, starts[1])] + [(begin + RING_SETTLE_S, end) for begin, end in zip(starts[1:-1], starts[2:])]
+    if time[-1] < windows[-1][1] * (1 - 1e-9):
+        raise BenchError(f"the ring run stops at {time[-1] * 1e9:.2f} ns, before its last hold ends at {windows[-1][1] * 1e9:.2f} ns")
+    found = []
+    for begin, end in windows:
+        inside = time <= end
+        found.append(measure.frequency(time[inside], signal[inside], level, begin))
+    return found
+
+
+def ring_frequencies(where, holds, name, step=GAIN_MAX_STEP):
+    folder = where["folder"] / name
+    simulate(where, ring_deck(where, holds, step), folder, "ring")
+    table = measure.read_table(folder / "ring.txt", ["clk_out"])
+    return hold_frequencies(table["time"], table["clk_out"], where["vdd"] / 2, len(holds))
 
 
 def oscillator_gain(where):
     """The band that the band search would keep, and the lock point and gain at 800 MHz in it."""
     target, middle = RATIO * REFERENCE_HZ, 0.474 * where["vdd"]
+    # a 25 ps step is enough to rank the bands, but the gain needs 10 ps
     low, high, found = 0, 7, {}
     while low <= high:
         band = (low + high) // 2
-        found[band] = ring_frequency(where, band, middle)
+        found[band] = ring_frequencies(where, [(band, middle)], f"ring_b{band}", SEARCH_MAX_STEP)[0]
         low, high = (band + 1, high) if found[band] < target else (low, band - 1)
     band = min(found, key=lambda one: abs(math.log(found[one] / target)))
 
+    # both gain points come from one run, and the second is read 6 ns after the step in vctrl,
+    # because the ring's frequency creeps on for about 5 ns after such a step
     guess = middle + math.log(target / found[band]) / SLOPE_GUESS_PER_V
     points = [guess - GAIN_STEP_V, guess + GAIN_STEP_V]
-    frequencies = [ring_frequency(where, band, vctrl) for vctrl in points]
+    frequencies = ring_frequencies(where, [(band, vctrl) for vctrl in points], f"gain_b{band}")
     for _ in range(3):
         if frequencies[0] > target:
             points, frequencies = [points[0] - 2 * GAIN_STEP_V, points[0]], [None, frequencies[0]]
-            frequencies[0] = ring_frequency(where, band, points[0])
+            frequencies[0] = ring_frequencies(where, [(band, points[0])], f"gain_b{band}_{points[0]:.4f}")[0]
         elif frequencies[1] < target:
             points, frequencies = [points[1], points[1] + 2 * GAIN_STEP_V], [frequencies[1], None]
-            frequencies[1] = ring_frequency(where, band, points[1])
+            frequencies[1] = ring_frequencies(where, [(band, points[1])], f"gain_b{band}_{points[1]:.4f}")[0]
         else:
             break
     vlock, gain = gain_at(points, frequencies, target)
@@ -210,9 +221,9 @@ def front_end(where, vlock, title, ref_line, fb_line, controls, probes):
     ]
 
 
-def table_writer(stop, probes, name):
+def table_writer(stop, probes, name, step):
     return [
-        f".tran 2p {stop:.12g} 0 5p",
+        f".tran 2p {stop:.12g} 0 {step}",
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         "run",
@@ -223,10 +234,10 @@ def table_writer(stop, probes, name):
     ]
 
 
-def pump_deck(where, vlock, delay):
+def pump_deck(where, vlock, delay, step):
     period = 1 / REFERENCE_HZ
     start = 2e-9
-    stop = start + (PUMP_CYCLES + 0.5) * period
+    stop = start + (SETTLE_CYCLES + JUDGED_CYCLES) * period
     high = period / 2 - EDGE_S
     probes = {"vctrl": "v(vctrl)", "charge_current": "i(vsense)", "ref": "v(ref)"}
     lines = front_end(
@@ -234,7 +245,7 @@ def pump_deck(where, vlock, delay):
         f"vref_source ref_source 0 pulse(0 {{vdd}} {start:.12g} {EDGE_S:g} {EDGE_S:g} {high:.12g} {period:.12g})",
         f"vfb_source fb_source 0 pulse(0 {{vdd}} {start + delay:.12g} {EDGE_S:g} {EDGE_S:g} {high:.12g} {period:.12g})",
         control_sources({"loop_en": 1, "pump_reset": 0, "vctrl_preset": 0}, where["vdd"]), probes)
-    return "\n".join(lines + table_writer(stop, probes, "pump.txt")) + "\n", start
+    return "\n".join(lines + table_writer(stop, probes, "pump.txt", step)) + "\n", start
 
 
 def watch_deck(where, vlock, delay, drift):
@@ -251,14 +262,14 @@ def watch_deck(where, vlock, delay, drift):
         f"vfb_source fb_source 0 pulse(0 {{vdd}} {fb_start:.12g} {EDGE_S:g} {EDGE_S:g} {fb_period / 2 - EDGE_S:.12g} {fb_period:.12g})",
         [*control_sources({"loop_en": 0, "vctrl_preset": 0}, where["vdd"]),
          f"vreset pump_reset 0 pwl(0 {{vdd}} {release:.12g} {{vdd}} {release + 50e-12:.12g} 0)"], probes)
-    return "\n".join(lines + table_writer(stop, probes, "watch.txt")) + "\n", release
+    return "\n".join(lines + table_writer(stop, probes, "watch.txt", FINE_MAX_STEP)) + "\n", release
 
 
 def watch_figures(time, buffer, high, low, reference, release, level, period):
     """The flag that rose first, the cycles to it, and how far the reference (vctrl_buf) moved before it.
 
     The settled shift is read a quarter period before each ref edge, when the pulses are over. The peak takes every point."""
-    rises = {"hi": rising_crossings(time, high, level), "lo": rising_crossings(time, low, level)}
+    rises = {"hi": measure.rising_edges(time, high, level), "lo": measure.rising_edges(time, low, level)}
     rises = {flag: edges[edges > release] for flag, edges in rises.items()}
     firsts = {flag: edges[0] for flag, edges in rises.items() if len(edges)}
     if not firsts:
@@ -266,7 +277,7 @@ def watch_figures(time, buffer, high, low, reference, release, level, period):
     flag = min(firsts, key=firsts.get)
     trip = firsts[flag]
     held = np.interp(release, time, buffer)
-    edges = rising_crossings(time, reference, level)
+    edges = measure.rising_edges(time, reference, level)
     quiet = edges[(edges > release + period / 4) & (edges <= trip + period / 4)] - period / 4
     settled = np.interp(quiet, time, buffer) - held if len(quiet) else np.zeros(1)
     inside = (time > release) & (time < trip)
@@ -274,35 +285,38 @@ def watch_figures(time, buffer, high, low, reference, release, level, period):
     return flag, (trip - release) / period, float(np.max(np.abs(settled))), float(peak)
 
 
-def pump_run(where, vlock, delay, name):
+def pump_run(where, vlock, delay, name, step=FINE_MAX_STEP):
     """Net charge into the filter per reference cycle, and the 100 MHz amplitude of vctrl, over the judged cycles."""
-    deck, start = pump_deck(where, vlock, delay)
+    deck, start = pump_deck(where, vlock, delay, step)
     folder = where["folder"] / name
-    run_ngspice(deck, folder, "pump")
-    table = read_columns(folder / "pump.txt", ["vctrl", "charge_current", "ref"])
+    simulate(where, deck, folder, "pump")
+    table = measure.read_table(folder / "pump.txt", ["vctrl", "charge_current", "ref"])
     period = 1 / REFERENCE_HZ
-    edges = rising_crossings(table["time"], table["ref"], where["vdd"] / 2)
-    if len(edges) < PUMP_CYCLES:
+    edges = measure.rising_edges(table["time"], table["ref"], where["vdd"] / 2)
+    if len(edges) <= SETTLE_CYCLES:
         raise BenchError(f"only {len(edges)} reference edges reached the detector in {folder}")
     # whole cycles that begin a quarter period before a reference edge, so that no pulse is cut
-    begin = edges[PUMP_CYCLES - JUDGED_CYCLES - 1] - period / 4
+    begin = edges[SETTLE_CYCLES] - period / 4
     # ngspice gives a source's current flowing from its + node through it, here from the pump into the filter
     charge = charge_per_cycle(table["time"], table["charge_current"], begin, period, JUDGED_CYCLES)
     amplitude = tone_amplitude(table["time"], table["vctrl"], begin, period, JUDGED_CYCLES)
     return charge, amplitude
 
 
-def pump(arguments):
-    where = setting()
-    band, vlock, gain = oscillator_gain(where)
-    report({"band": band, "vlock_v": vlock, "kvco_mhz_per_v": gain / 1e6})
+def simulate(where, deck, folder, name):
+    _, cpu = run_ngspice(deck, folder, name)
+    where["cpu_s"] += cpu
 
+
+def lock_balance(where):
+    """The band and lock point at 800 MHz, the gain there, and the fb delay at which the pump's charge per cycle is zero.
+
+    The delay is the static phase error, positive when fb lags ref."""
+    band, vlock, gain = oscillator_gain(where)
+    # the probes only aim the search and run at 10 ps, while the judged runs use 5 ps
     offsets, charges = [0.0, BALANCE_PROBE_S], []
     for index, delay in enumerate(offsets):
-        charges.append(pump_run(where, vlock, delay, f"pump_{index}")[0])
-    report({"charge_zero_error_fc": charges[0] * 1e15, "charge_slope_ua": (charges[1] - charges[0]) / BALANCE_PROBE_S * 1e6})
-
-    # the fb delay that balances the charge is the static phase error, positive when fb lags ref
+        charges.append(pump_run(where, vlock, delay, f"pump_{index}", PROBE_MAX_STEP)[0])
     for _ in range(BALANCE_TRIES):
         offsets.append(next_offset(offsets, charges))
         charge, amplitude = pump_run(where, vlock, offsets[-1], f"pump_{len(offsets) - 1}")
@@ -311,25 +325,42 @@ def pump(arguments):
             break
     else:
         raise BenchError(f"no balancing fb delay within {BALANCE_TRIES} tries: {charges[-1] * 1e15:.3f} fC a cycle at {offsets[-1] * 1e12:.2f} ps")
+    return {"band": band, "vlock": vlock, "gain": gain, "offsets": offsets, "charges": charges, "amplitude": amplitude}
 
-    report({"static_phase_error_ps": offsets[-1] * 1e12, "charge_balanced_fc": charges[-1] * 1e15,
-            "ripple_mv": amplitude * 1e3, "ref_spur_dbc": spur_dbc(gain, amplitude)})
 
-    # the watch starts from the lock phase, fb drifting late (ring slowed) and then early
+def pump(arguments):
+    where = setting() | {"cpu_s": 0.0}
+    lock = lock_balance(where)
+    charges, gain, amplitude = lock["charges"], lock["gain"], lock["amplitude"]
+    report({"band": lock["band"], "vlock_v": lock["vlock"], "kvco_mhz_per_v": gain / 1e6,
+            "charge_zero_error_fc": charges[0] * 1e15, "charge_slope_ua": (charges[1] - charges[0]) / BALANCE_PROBE_S * 1e6,
+            "static_phase_error_ps": lock["offsets"][-1] * 1e12, "charge_balanced_fc": charges[-1] * 1e15,
+            "ripple_mv": amplitude * 1e3, "ref_spur_dbc": spur_dbc(gain, amplitude), "pump_cpu_s": where["cpu_s"]})
+
+
+def watch(arguments):
+    """Both watches from the lock phase: fb drifting late (ring slowed), then early."""
+    where = setting() | {"cpu_s": 0.0}
+    lock = lock_balance(where)
+    report({"band": lock["band"], "vlock_v": lock["vlock"], "static_phase_error_ps": lock["offsets"][-1] * 1e12})
+
     wrong, worst_settled, worst_peak = 0, 0.0, 0.0
     for name, drift, expected in (("late", WATCH_DRIFT_S, "hi"), ("early", -WATCH_DRIFT_S, "lo")):
-        deck, release = watch_deck(where, vlock, offsets[-1], drift)
+        deck, release = watch_deck(where, lock["vlock"], lock["offsets"][-1], drift)
         folder = where["folder"] / f"watch_{name}"
-        run_ngspice(deck, folder, "watch")
-        table = read_columns(folder / "watch.txt", ["buffer", "cmp_hi", "cmp_lo", "ref"])
+        simulate(where, deck, folder, "watch")
+        table = measure.read_table(folder / "watch.txt", ["buffer", "cmp_hi", "cmp_lo", "ref"])
         flag, cycles, settled, peak = watch_figures(table["time"], table["buffer"], table["cmp_hi"], table["cmp_lo"], table["ref"],
                                                     release, where["vdd"] / 2, 1 / REFERENCE_HZ)
         wrong += flag != expected
         worst_settled, worst_peak = max(worst_settled, settled), max(worst_peak, peak)
         report({f"watch_{name}_cycles": cycles})
-    report({"watch_wrong_trips": wrong, "watch_reference_shift_mv": worst_settled * 1e3, "watch_reference_peak_mv": worst_peak * 1e3})
+    report({"watch_wrong_trips": wrong, "watch_reference_shift_mv": worst_settled * 1e3, "watch_reference_peak_mv": worst_peak * 1e3,
+            "watch_cpu_s": where["cpu_s"]})
 
 
 def add_commands(commands):
     one = commands.add_parser("pump", help="reference spur of the detector, pump and filter at lock, at the ring's gain")
     one.set_defaults(action=pump)
+    one = commands.add_parser("watch", help="the comparators and the follower's reference in both watches from the lock phase")
+    one.set_defaults(action=watch)
