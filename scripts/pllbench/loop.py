@@ -10,6 +10,9 @@ from . import model
 from .tuning import MIDDLE
 
 LOOP_COLUMNS = ["ref", "fb", "clk_out", "vctrl", "supply"]
+# At 25 ps the feedback edges of the ff_cold loop scattered by 12 ps from cycle to cycle, more than lock allows.
+CLOSED_STEP_S = 10e-12
+OPEN_STEP_S = 25e-12
 FRONT_WIRES = {"up": "8f", "upb": "8f", "dn": "8f", "dnb": "8f", "vcp": "6f", "vctrl": "16f", "fb": "20f",
                "ibias_cp": "40f", "ibias_cmp": "40f"}
 
@@ -19,7 +22,7 @@ def check_preset(table, vctrl, folder):
         raise BenchError(f"vctrl started at {table['vctrl'][0]:.4f} V, not at its preset {vctrl:.4f} V ({folder})")
 
 
-def loop_transient(vctrl, stop, step=25e-12):
+def loop_transient(vctrl, stop, step):
     """The transient and the table of LOOP_COLUMNS that every loop run writes."""
     return [
         f".save v(ref) v(fb) v(clk_out) v({vctrl}) i(vsup)",
@@ -35,7 +38,7 @@ def loop_transient(vctrl, stop, step=25e-12):
     ]
 
 
-def loop_deck(where, band, vlock, ratio, start, stop, step=25e-12):
+def loop_deck(where, band, vlock, ratio, start, stop, step=CLOSED_STEP_S):
     vdd = where["vdd"]
     controls = bits("band", band, 3) | bits("trim", TRIM_PRESET, 5) | bits("ratio", RATIO_CODES[ratio], 2)
     controls |= {f"sel{index}": int(index == SUPPLY_PRESET) for index in (1, 2, 3)} | {"vctrl_preset": 0}
@@ -55,7 +58,7 @@ def loop_deck(where, band, vlock, ratio, start, stop, step=25e-12):
 def open_loop(where, band, vctrl, ratio, name, stop=60e-9):
     """The whole core with the loop open and vctrl held on the filter: its output frequency and feedback edges."""
     folder = where["folder"] / name
-    run_ngspice(loop_deck(where, band, vctrl, ratio, NEVER, stop), folder, "open")
+    run_ngspice(loop_deck(where, band, vctrl, ratio, NEVER, stop, OPEN_STEP_S), folder, "open")
     table = measure.read_table(folder / "loop.txt", LOOP_COLUMNS)
     check_preset(table, vctrl, folder)
     return measure.frequency(table["time"], table["clk_out"], where["vdd"] / 2, skip=20e-9), table
@@ -135,7 +138,7 @@ def front_end_deck(where, options, start, stop):
         f" vlock={options.vlock:.6g} ratio={options.ratio} vdd={{vdd}}",
         *[f"cw_{net} {net} 0 {value}" for net, value in FRONT_WIRES.items()],
         f".ic v(vctrl)={options.vlock + options.preset_error:.5f} v(xlf.zero)={options.vlock + options.preset_error:.5f}",
-        *loop_transient("vctrl", stop),
+        *loop_transient("vctrl", stop, CLOSED_STEP_S),
     ]
     return "\n".join(lines) + "\n"
 
@@ -165,7 +168,7 @@ def add_commands(commands):
     one = commands.add_parser("loop", help="the whole transistor loop from preset codes and vctrl with a phase error")
     one.add_argument("--ratio", type=int, choices=sorted(RATIO_CODES), default=8)
     one.add_argument("--run-ns", type=float, default=1500)
-    one.add_argument("--step-ps", type=float, default=25, help="largest time step of the closed-loop run")
+    one.add_argument("--step-ps", type=float, default=CLOSED_STEP_S * 1e12, help="largest time step of the closed-loop run")
     one.set_defaults(action=loop)
     one = commands.add_parser("front-end", help="transistor detector, pump and filter around the behavioural oscillator")
     behavioural_options(one, kvco=356e6, vlock=0.86)
