@@ -157,6 +157,25 @@ The vctrl preset was lost at ff_cold
    the internal node lengthened the reset pulse to 228 ps. Every command bench now fails on a
    fallen-back operating point.
 
+The ff_cold loop wandered 12 ps in lock
+   With the operating point mended, the loop at ff_cold ran to its end but its feedback edges
+   scattered by 12 ps from cycle to cycle, more than the 10 ps that lock allows. The closed-loop
+   run's largest step was 25 ps. At 10 ps the same loop locked with under 1 ps of wander (loop
+   bench at ff_cold, schematic), so the loop bench steps by 10 ps once the loop is closed.
+
+Model and transistors differ by 31% in settling at ff_cold (open)
+   The model settled in 683 ns and the transistors in 523 ns from the same start (loop bench at
+   ff_cold, 10 ps steps). Near zero phase error the detector and pump deliver 95 to 136 uA per
+   unit of phase (the pump bench's charge_slope_ua) against the 64 uA of their DC current, while
+   the model's pump is ideal. The cause in the detector or pump is not found yet. The same gain
+   bears on the bandwidth rows, which take Icp from the pump's DC current.
+
+The ring stops at high vctrl at ss_hot (open)
+   At ss_hot, band 7 gives no edges from vctrl 0.95 V, band 6 from 0.95 V and band 5 from about
+   1.25 V, inside the measured control window (tuning bench, and a short run of the tuning deck
+   with the final converter). The outputs sit low, which is a latched state of the ring. The
+   tuning bench fails at ss_hot, so the range, overlap, bandwidth and peaking rows stay open there.
+
 Supply, reference and trim
 --------------------------
 
