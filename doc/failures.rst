@@ -207,6 +207,15 @@ vdd-only path after the move to vddr (open)
    through the converters' PMOS input capacitance, which follows vdd. It is listed in
    signoff/pending.
 
+Random jitter estimate of 19 ps at tt and 25 ps at ff_cold (open)
+   The noise bench puts almost all of it on the ring's local reference, a 9 uA beta multiplier
+   with 1 um2 gates, whose noise reaches vbp. Gate area alone (16 times) brought the bias part to
+   10.4 ps at tt, and with the flicker noise gone its thermal noise dominated. A reference of
+   45 uA with 16/4 NMOS and 48/6 PMOS devices and a 48/1 offset device brought the estimate to
+   7.1 ps at tt and 9.4 ps at ff_cold, and kept the ring's rows at tt. At ss_hot, though, the
+   ring bench then lost the ring at trim 00000, and no fix was found in the time, so that
+   reference was not kept and the row stays in signoff/pending.
+
 Sensitivity figures moved with the time step
    At a 25 ps step, halving the step moved a sensitivity by 0.014% per %, about one trim step.
    The sensitivity runs use 12.5 ps (calibration bench) and 10 ps (``vco_bench``), where halving
