@@ -513,6 +513,35 @@ def longest(timings):
     return max(timings, key=lambda item: item[1])
 
 
+def calibration_case(ratio, params, vdd=1.8, stop=160 * US):
+    """A cold start at ratio around the model with params, ended when cal_done rises, for benches that
+    measure the analog top at the codes that the logic picks."""
+    writes = [] if ratio == 8 else [(200 * NS, 0, RATIO_CODES[ratio] | AUTO_RELOCK)]
+    return Case(f"calibration_ratio_{ratio}", stop, vdd=vdd, params=params, writes=writes, until="(v(cal_done) > 0.9)")
+
+
+def ended_codes(path):
+    """Trim, band and ratio codes and the four flags at the end of a trace, each None where a bit is unknown."""
+    try:
+        trace = read_vcd(Path(path).read_text(), {f"d_{name}": name for name in INPUTS + OUTPUTS})
+        codes = {"trim": trace.bus(TRIM, trace.end), "band": trace.bus(BAND, trace.end),
+                 "ratio": trace.bus(("ratio1", "ratio0"), trace.end)}
+        for name in ("cal_done", "cal_fail", "lock", "lol"):
+            codes[name] = trace.bus((name,), trace.end)
+    except (TraceError, OSError) as error:
+        raise BenchError(f"no codes from {path}: {error}") from None
+    return codes
+
+
+def calibrate(case, folder, library, osdi):
+    """Run a calibration case in its own folder under folder, and return the codes that it ends with and its CPU seconds."""
+    where = folder / case.name
+    if where.exists():
+        shutil.rmtree(where)
+    _, cpu = run_ngspice(deck(case, library, osdi), where, case.name)
+    return ended_codes(where / "trace.vcd"), cpu
+
+
 def reset_rules(case):
     return [(low - 1 * NS, high + 200 * NS) for low, high in case.resets]
 

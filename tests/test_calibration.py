@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -193,8 +194,10 @@ vdd = float(re.search(r"alter vsup dc=([0-9.e+-]+)", deck).group(1))
 hold = re.search(r"^vhold \S+ 0 ([0-9.e+-]+)", deck, re.M)
 vctrl = float(re.search(r"^vtune \S+ 0 ([0-9.e+-]+)", deck, re.M).group(1))
 band = sum(int(float(re.search(rf"^vband{{b}} band{{b}} 0 (\S+)", deck, re.M).group(1)) > 0) << b for b in range(3))
+trim = sum(int(float(re.search(rf"^vtrim{{b}} trim{{b}} 0 (\S+)", deck, re.M).group(1)) > 0) << b for b in range(5))
 vddr = float(hold.group(1)) if hold else vdd - 0.04
-frequency = {base} * 1.2 ** band * np.exp(0.42 * (vctrl - 0.85)) * (1 + {ring} * (vddr / 1.76 - 1) + {bias} * (vdd / 1.8 - 1))
+ring = {ring} + {slope} * (trim - 16)
+frequency = {base} * 1.2 ** band * np.exp(0.42 * (vctrl - 0.85)) * (1 + ring * (vddr / 1.76 - 1) + {bias} * (vdd / 1.8 - 1))
 time = np.arange(0, 55e-9, 5e-12)
 clock = vdd / 2 * (1 + np.sin(2 * np.pi * frequency * time))
 with open("open.txt", "w") as stream:
@@ -207,11 +210,11 @@ print("Note: fake")
 
 @pytest.fixture
 def fake_core(tmp_path, monkeypatch):
-    def make(ring, bias, base=500e6):
+    def make(ring, bias, base=500e6, slope=0.0):
         binaries = tmp_path / "bin"
         binaries.mkdir(exist_ok=True)
         path = binaries / "ngspice"
-        path.write_text(FAKE_NGSPICE.format(python=sys.executable, ring=ring, bias=bias, base=base))
+        path.write_text(FAKE_NGSPICE.format(python=sys.executable, ring=ring, bias=bias, base=base, slope=slope))
         path.chmod(path.stat().st_mode | stat.S_IEXEC)
         monkeypatch.setenv("PATH", f"{binaries}{os.pathsep}{os.environ['PATH']}")
         (tmp_path / "header.spice").write_text("* header\n")
@@ -283,13 +286,122 @@ def test_each_half_locks_on_the_supply_before_its_step(monkeypatch, signed, trip
     assert figures["half_down_trim11111_trip"] == trips[-1] and figures["half_up_trim11111_trip"] == trips[1]
 
 
-@pytest.mark.parametrize("picked, prefix", [(0b10011, "trim"), (None, "null")])
-def test_row_figures_are_magnitudes_with_the_signed_value_beside(fake_core, picked, prefix):
+def test_row_figure_is_a_magnitude_with_the_signed_value_beside(fake_core):
     core = fake_core(-0.2, 0.01)
-    figures = calibration.ratio_figures(core, 8, picked)
-    label = "picked" if picked else "null"
-    assert figures[f"sens_{prefix}_800_pct"] == pytest.approx(abs(figures[f"sens_800_{label}_pct"]))
-    assert figures[f"sens_800_{label}_pct"] == pytest.approx(-0.2 * VDD / 1.76 + 0.01, abs=2e-3)
+    figures = calibration.trimmed_figures(core, 8, 0b10011, step_check=True)
+    assert figures["sens_800_picked_pct"] == pytest.approx(-0.2 * VDD / 1.76 + 0.01, abs=2e-3)
+    assert figures["sens_trim_800_pct"] == pytest.approx(abs(figures["sens_800_picked_pct"]))
     assert figures["sens_vdd_only_800_signed_pct"] == pytest.approx(0.01, abs=2e-3)
-    assert figures[f"{prefix}_800_code"] == (picked if picked else 0)
-    assert {"sens_800_trim00000_pct", "sens_800_trim10000_pct"} <= set(figures)
+    assert figures["sens_vdd_only_800_pct"] == pytest.approx(0.01, abs=2e-3)
+    assert figures["trim_800_code"] == 0b10011
+    assert figures["sens_800_step_change_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_untrimmed_figures_and_the_null(fake_core):
+    core = fake_core(0.1, 0.0, slope=-0.01)
+    figures = calibration.fixed_figures(core, 6)
+    assert figures["sens_600_trim00000_pct"] == pytest.approx(0.26 * VDD / 1.76, abs=2e-3)
+    assert figures["sens_600_trim10000_pct"] == pytest.approx(0.1 * VDD / 1.76, abs=2e-3)
+    null = calibration.null_figures(core, 6, figures["band_600_trim10000"])
+    assert null["null_600_code"] == 25
+    assert null["sens_null_600_pct"] == pytest.approx(abs(null["sens_600_null_pct"]))
+
+
+# codes that the model's calibration picks
+
+SIGNALS = ["ref", "trim0", "trim1", "trim2", "trim3", "trim4", "band0", "band1", "band2", "ratio0", "ratio1",
+           "cal_done", "cal_fail", "lock", "lol"]
+
+
+def trace_file(path, ending, late=None):
+    """A VCD as eprvcd writes it (d_ names, ps), reset values at 0 and the ending codes from 50 us."""
+    reset = {"trim4": "1", "band2": "1", "ratio1": "1"}
+    codes = {name: chr(33 + index) for index, name in enumerate(SIGNALS)}
+    lines = ["$timescale 1 ps $end", *[f"$var wire 1 {code} d_{name} $end" for name, code in codes.items()],
+             "$enddefinitions $end", "$dumpvars", *[f"{reset.get(name, '0')}{code}" for name, code in codes.items()], "$end"]
+    lines += ["#50000000", *[f"{value}{codes[name]}" for name, value in ending.items()]]
+    if late:
+        lines += ["#60000000", *[f"{value}{codes[name]}" for name, value in late.items()]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def bus(prefix, value, width):
+    return {f"{prefix}{index}": str((value >> index) & 1) for index in range(width)}
+
+
+def test_codes_at_the_end_of_a_trace(tmp_path):
+    ending = bus("trim", 0b10011, 5) | bus("band", 5, 3)
+    path = trace_file(tmp_path / "trace.vcd", ending, late={"cal_done": "1", "trim1": "0"})
+    codes = calibration.logic_bench.ended_codes(path)
+    assert codes == {"trim": 0b10001, "band": 5, "ratio": 2, "cal_done": 1, "cal_fail": 0, "lock": 0, "lol": 0}
+    assert calibration.picked_code(codes, 8) == 0b10001
+
+
+def test_missing_or_garbled_trace_fails(tmp_path):
+    with pytest.raises(BenchError):
+        calibration.logic_bench.ended_codes(tmp_path / "trace.vcd")
+    path = trace_file(tmp_path / "trace.vcd", {"cal_done": "1"})
+    path.write_text(path.read_text().replace("#50000000", "#50us"))
+    with pytest.raises(BenchError):
+        calibration.logic_bench.ended_codes(path)
+
+
+def codes(**changes):
+    return {"trim": 0b10110, "band": 5, "ratio": 2, "cal_done": 1, "cal_fail": 0, "lock": 1, "lol": 0} | changes
+
+
+@pytest.mark.parametrize("ended, ratio, code", [(codes(), 8, 0b10110), (codes(trim=0b01001), 8, 0b01001),
+                                                (codes(cal_fail=1, trim=0b10000), 8, 0b10000), (codes(cal_fail=1, trim=0), 8, 0b10000),
+                                                (codes(ratio=0, trim=0b00011), 6, 0b00011)])
+def test_picked_code_is_the_restored_one_after_cal_fail(ended, ratio, code):
+    assert calibration.picked_code(ended, ratio) == code
+
+
+@pytest.mark.parametrize("ended, ratio", [(codes(cal_done=0), 8), (codes(trim=None), 8), (codes(cal_fail=None), 8),
+                                          (codes(), 6), (codes(band=None), 8)])
+def test_unfinished_calibration_fails(ended, ratio):
+    with pytest.raises(BenchError):
+        calibration.picked_code(ended, ratio)
+
+
+@pytest.mark.parametrize("ended, used", [({6: 0b11001, 8: 0b11100}, {6: 0b11001, 8: 0b11100}),
+                                         ({6: None, 8: 0b01100}, {6: 0b10000, 8: 0b01100}),
+                                         ({6: 0b00100, 8: None}, {6: 0b00100, 8: 0b10000})])
+def test_whole_bench_reads_rows_at_the_picked_codes(fake_core, monkeypatch, capsys, ended, used):
+    """ended holds each ratio's final code, None for a calibration that set cal_fail and restored 10000."""
+    core = fake_core(0.3, -0.02, slope=-0.02)
+    ripple = {}
+
+    def calibrate(case, folder, library, osdi):
+        ratio = int(case.name[-1])
+        fail = ended[ratio] is None
+        cpu = 40.0 if ratio == 6 else 30.0
+        return codes(trim=0b10000 if fail else ended[ratio], cal_fail=int(fail), ratio=calibration.RATIO_CODES[ratio], band=4), cpu
+
+    def ripple_jitter(where, parameters, trim, band=None):
+        ripple.update(trim=trim, band=band)
+        return 12e-12, 9.0
+
+    monkeypatch.setattr(calibration, "setting", lambda: core.where)
+    monkeypatch.setattr(calibration.model, "fit", lambda where: ({"sens0": 0.3}, {"fit_band": 5}))
+    monkeypatch.setattr(calibration.model, "ripple_jitter", ripple_jitter)
+    monkeypatch.setattr(calibration.logic_bench, "build_library", lambda folder: ("library", "osdi"))
+    monkeypatch.setattr(calibration.logic_bench, "calibrate", calibrate)
+    arguments = argparse.Namespace(workers=2, halves=False, step_check=False, null=False, watch=16)
+    calibration.calibration(arguments)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    figures = {name: float(value) for name, value in printed.items()}
+
+    for ratio in (6, 8):
+        signed = ((0.3 - 0.02 * (used[ratio] - 16)) * VDD / 1.76 - 0.02)
+        assert figures[f"trim_{ratio}00_code"] == used[ratio]
+        assert figures[f"cal_fail_{ratio}00"] == int(ended[ratio] is None)
+        assert figures[f"sens_{ratio}00_picked_pct"] == pytest.approx(signed, abs=2e-3)
+        assert figures[f"sens_trim_{ratio}00_pct"] == pytest.approx(abs(signed), abs=2e-3)
+        assert figures[f"sens_vdd_only_{ratio}00_signed_pct"] == pytest.approx(-0.02, abs=2e-3)
+        assert figures[f"sens_{ratio}00_trim00000_pct"] == pytest.approx(0.62 * VDD / 1.76 - 0.02, abs=2e-3)
+    assert ripple == {"trim": used[8], "band": 4}
+    assert figures["ripple_jitter_ps"] == pytest.approx(12)
+    assert figures["model_longest_cpu_s"] == pytest.approx(40)
+    assert (core.where["folder"] / "model_parameters.sp").read_text().count("sens0=0.3") == 1

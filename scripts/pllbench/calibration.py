@@ -1,16 +1,22 @@
-"""Supply sensitivity of the ring on the whole core, and the half-measurements of the trim search on transistors."""
+"""Supply sensitivity of the ring on the whole core at the codes that the model's calibration picks, the ripple jitter
+after trim, and the half-measurements of the trim search on transistors."""
 
 import concurrent.futures
 import math
+import sys
 import threading
 
 import numpy as np
 
 import measure
 
-from .common import REFERENCE_HZ, RATIO_CODES, TRIM_PRESET, BenchError, bits, control_sources, report, run_ngspice, setting, workers
+from . import model
+from .common import REFERENCE_HZ, RATIO_CODES, ROOT, TRIM_PRESET, BenchError, bits, control_sources, report, run_ngspice, setting, workers
 from .core import core_instance, deck_head
 from .loop import closing_point
+
+sys.path.insert(0, str(ROOT / "rtl"))
+import logic_bench  # noqa: E402
 
 SUPPLY_STEPS = (-0.01, 0.0, 0.01)
 # searches for band and vctrl run at 25 ps, while the figures need 12.5 ps
@@ -148,15 +154,23 @@ class Core:
     def frequency(self, point, scale=0.0, hold=None, step=SEARCH_STEP_S):
         name = (f"r{point['ratio']}_t{point['trim']:05b}_v{point['supply']}_b{point['band']}_c{point['vctrl']:.5f}"
                 f"_s{100 * scale:+.1f}" + ("" if hold is None else f"_h{hold:.5f}") + f"_d{step * 1e12:g}")
+        # two threads can ask for the same run at once, and the second waits for the first one's folder
         with self.lock:
-            if name in self.done:
-                return self.done[name]
-        with self.gate:
-            folder = self.where["folder"] / "open" / name
-            run_ngspice(open_loop_deck(self.where, point, scale, hold, step), folder, "open")
-        found = read_open_loop(folder / "open.txt", self.where["vdd"] * (1 + scale))
-        with self.lock:
-            self.done[name] = found
+            job, owner = self.done.get(name), False
+            if job is None:
+                job, owner = concurrent.futures.Future(), True
+                self.done[name] = job
+        if not owner:
+            return job.result()
+        try:
+            with self.gate:
+                folder = self.where["folder"] / "open" / name
+                run_ngspice(open_loop_deck(self.where, point, scale, hold, step), folder, "open")
+            found = read_open_loop(folder / "open.txt", self.where["vdd"] * (1 + scale))
+        except BaseException as error:
+            job.set_exception(error)
+            raise
+        job.set_result(found)
         return found
 
     def find_band(self, ratio, trim, supply):
@@ -219,22 +233,17 @@ def code_figures(core, ratio, trim, label, band=None):
     return figures, point, signed, vddr
 
 
-def ratio_figures(core, ratio, picked=None, step_check=False):
-    """Figures at 00000, 10000 and the picked code of one ratio, or at the transistor null where no code is given."""
+def fixed_figures(core, ratio):
+    """Figures at 00000 and 10000 of one ratio."""
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         jobs = [pool.submit(code_figures, core, ratio, trim, label) for trim, label in ((ZERO, "trim00000"), (TRIM_PRESET, "trim10000"))]
-        figures = {name: value for job in jobs for name, value in job.result()[0].items()}
-    preset_band = figures[f"band_{ratio}00_trim10000"]
+        return {name: value for job in jobs for name, value in job.result()[0].items()}
 
-    if picked is None:
-        code = successive_search(
-            lambda trim: core.sensitivity(core.lock_point(ratio, trim, band=preset_band, tolerance=SEARCH_TOLERANCE)[0])[0] > 0)
-        label, prefix = "null", "null"
-    else:
-        code, label, prefix = picked, "picked", "trim"
-    found, point, signed, vddr = code_figures(core, ratio, code, label)
-    figures |= found | {f"{prefix}_{ratio}00_code": code, f"sens_{prefix}_{ratio}00_pct": abs(signed)}
 
+def trimmed_figures(core, ratio, code, band=None, step_check=False):
+    """The row figure at the picked code as a magnitude, its signed value, and the part with vddr held."""
+    found, point, signed, vddr = code_figures(core, ratio, code, "picked", band)
+    figures = found | {f"trim_{ratio}00_code": code, f"sens_trim_{ratio}00_pct": abs(signed)}
     vdd_only, _, _ = core.sensitivity(point, hold=vddr)
     figures |= {f"vddr_{ratio}00_v": vddr, f"sens_vdd_only_{ratio}00_pct": abs(vdd_only), f"sens_vdd_only_{ratio}00_signed_pct": vdd_only}
     if step_check:
@@ -243,13 +252,74 @@ def ratio_figures(core, ratio, picked=None, step_check=False):
     return figures
 
 
+def null_figures(core, ratio, band):
+    """The transistor null: the code that the sign-only search keeps on the sensitivity with vdd stepped."""
+    code = successive_search(
+        lambda trim: core.sensitivity(core.lock_point(ratio, trim, band=band, tolerance=SEARCH_TOLERANCE)[0])[0] > 0)
+    found, _, signed, _ = code_figures(core, ratio, code, "null")
+    return found | {f"null_{ratio}00_code": code, f"sens_null_{ratio}00_pct": abs(signed)}
+
+
+# the model's calibration
+
+def picked_code(codes, ratio):
+    """The code that the rows are read at: the one that the search ended with, or 10000 after cal_fail."""
+    unknown = [name for name in ("trim", "band", "ratio", "cal_done", "cal_fail") if codes.get(name) is None]
+    if unknown:
+        raise BenchError(f"the calibration at ratio {ratio} ended with {', '.join(unknown)} unknown")
+    if codes["cal_done"] != 1:
+        raise BenchError(f"the calibration at ratio {ratio} ended without cal_done")
+    if codes["ratio"] != RATIO_CODES[ratio]:
+        raise BenchError(f"the calibration at ratio {ratio} ended with ratio code {codes['ratio']}")
+    return TRIM_PRESET if codes["cal_fail"] else codes["trim"]
+
+
+def model_calibration(core, parameters, ratio, library, osdi):
+    """The codes that the logic picks around the fitted model from a cold start at ratio, and the run's CPU seconds."""
+    values = {name: f"{value:.9g}" for name, value in sorted(parameters.items())}
+    case = logic_bench.calibration_case(ratio, values, core.where["vdd"])
+    with core.gate:
+        return logic_bench.calibrate(case, core.where["folder"] / "logic", library, osdi)
+
+
 def calibration(arguments):
     where = setting()
     core = Core(where, arguments.workers or workers())
-    with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        jobs = {ratio: pool.submit(ratio_figures, core, ratio, None, ratio == 8) for ratio in (6, 8)}
-        figures = {name: value for ratio in (6, 8) for name, value in jobs[ratio].result().items()}
-    report(figures)
+
+    # fit, with the logic built beside it
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        built = pool.submit(logic_bench.build_library, where["folder"] / "logic")
+        parameters, fitted = model.fit(where)
+        library, osdi = built.result()
+    model.write_parameters(parameters, where["folder"] / "model_parameters.sp")
+
+    def picked(ratio):
+        codes, cpu = starts[ratio].result()
+        code = picked_code(codes, ratio)
+        figures = {f"cal_fail_{ratio}00": codes["cal_fail"], f"band_{ratio}00_model": codes["band"], f"model_calibration_{ratio}00_cpu_s": cpu}
+        return figures | trimmed_figures(core, ratio, code, codes["band"], ratio == 8 and arguments.step_check)
+
+    def ripple():
+        codes, cpu = starts[8].result()
+        with core.gate:
+            jitter, ripple_cpu = model.ripple_jitter(where, parameters, picked_code(codes, 8), band=codes["band"])
+        return {"ripple_jitter_ps": jitter * 1e12, "ripple_cpu_s": ripple_cpu,
+                "model_longest_cpu_s": max(ripple_cpu, *(starts[ratio].result()[1] for ratio in (6, 8)))}
+
+    # cold starts first, so that they hold the gate before the transistor runs queue behind it
+    with concurrent.futures.ThreadPoolExecutor(8) as pool:
+        starts = {ratio: pool.submit(model_calibration, core, parameters, ratio, library, osdi) for ratio in (6, 8)}
+        fixed = {ratio: pool.submit(fixed_figures, core, ratio) for ratio in (6, 8)}
+        trimmed = {ratio: pool.submit(picked, ratio) for ratio in (6, 8)}
+        jitter = pool.submit(ripple)
+        figures = {name: value for ratio in (6, 8) for job in (fixed[ratio], trimmed[ratio]) for name, value in job.result().items()}
+        figures |= jitter.result()
+    report(fitted | figures)
+
+    if arguments.null:
+        with concurrent.futures.ThreadPoolExecutor(2) as pool:
+            jobs = [pool.submit(null_figures, core, ratio, figures[f"band_{ratio}00_trim10000"]) for ratio in (6, 8)]
+            report({name: value for job in jobs for name, value in job.result().items()})
     if arguments.halves:
         report(half_figures(core, ZERO, steps=(-1,), watch=arguments.watch, signed=figures["sens_800_trim00000_pct"]))
 
@@ -374,9 +444,12 @@ def half_measurements(arguments):
 
 
 def add_commands(commands):
-    one = commands.add_parser("calibration", help="supply sensitivity on the whole core at 00000, 10000 and the picked code")
+    one = commands.add_parser("calibration", help="the model's calibration at ratios 6 and 8, supply sensitivity on the whole core"
+                                                     " at 00000, 10000 and the picked codes, and the ripple jitter")
     one.add_argument("--workers", type=int, default=0, help="ngspice runs at a time (default: a third of the cores)")
     one.add_argument("--no-halves", dest="halves", action="store_false", help="leave out the step-down half at 00000")
+    one.add_argument("--no-step-check", dest="step_check", action="store_false", help="leave out the 800 MHz run at half the time step")
+    one.add_argument("--null", action="store_true", help="also search the transistor null at both ratios")
     one.add_argument("--watch", type=int, default=16, help="reference cycles that the half watches the comparators")
     one.set_defaults(action=calibration)
     one = commands.add_parser("half-measurements", help="both half-measurements at 00000 and 11111 on the locked core")

@@ -505,13 +505,14 @@ def time_error(time, phase, start, stop, frequency):
     return error - np.mean(error)
 
 
-def ripple_jitter(where, parameters, trim, ratio=8, settle_s=3e-6, periods=4, folder=None):
+def ripple_jitter(where, parameters, trim, ratio=8, settle_s=3e-6, periods=4, folder=None, band=None):
     """Output jitter in s rms of the model locked at ratio times the reference with a sinusoid of RIPPLE_VOLTS at
-    RIPPLE_HZ on vdd, which reaches vddr through the header. Returns the jitter and the CPU time of the run."""
+    RIPPLE_HZ on vdd, which reaches vddr through the header. Returns the jitter and the CPU time of the run.
+    Without a band, the band nearest the target at mid window is used."""
     folder = folder or where["folder"] / f"ripple_{trim:05b}"
     vdd = where["vdd"]
     target = ratio * REFERENCE_HZ
-    band = pick_band(parameters, target)
+    band = pick_band(parameters, target) if band is None else band
     vlock = lock_vctrl(parameters, band, target, trim=trim)
     library = compile_oscillator(folder)
     stop = settle_s + periods / RIPPLE_HZ
