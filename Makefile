@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
 
-.PHONY: all loop model tuning halves lint test results venv clean
+.PHONY: all loop model tuning halves noise lint test results venv clean
 all: loop
 
 venv: .venv/ready
@@ -48,6 +48,10 @@ test: venv
 # both half-measurements at 00000 and 11111 on the locked transistor core, outside CI
 halves: venv
 	signoff sim signoff/pll.toml calibration_halves --corner tt
+
+# the random jitter estimate at every corner, outside CI
+noise: venv
+	for corner in tt ss_hot ff_cold; do signoff sim signoff/pll.toml noise_estimate --corner $$corner; done
 
 lint:
 	bash rtl/lint.sh

@@ -95,6 +95,7 @@ Two commands do all the set-up on a new machine:
 |---|---|
 | `make model` | the model fitted at tt, its loop from the transistor loop's start and its ripple run |
 | `make tuning` | the tuning bench at tt, and the tuning curves in doc/plots/tuning_tt.png |
+| `make noise` | the random jitter estimate at every corner (outside CI, because it takes over an hour a corner under CI's load) |
 | `make halves` | both half-measurements of the trim search on the locked transistor core at trim 00000 and 11111, at tt (outside CI) |
 | `make lint` | Verilator's lint of the logic |
 | `make results` | this README's results table, from the last `signoff run signoff/pll.toml` |
