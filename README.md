@@ -70,7 +70,8 @@ ss_hot: 1.71 V, 125 C; ff_cold: 1.89 V, -40 C). The rows of the specification ar
 rows below them are the project's own budgets for single blocks. Nothing is drawn yet, so every
 transistor figure comes from the schematic with junction areas and estimated wire loads. Rows
 marked model come from the behavioural model fitted to the schematic at the same corner. A
-missed row stands in signoff/pending with its reason.
+missed row stands in signoff/pending with its reason. The block below is written by `make results`
+from the last run of `signoff run signoff/pll.toml`, and is empty until such a run has finished.
 
 <!-- results table: start -->
 <!-- results table: end -->
