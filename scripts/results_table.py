@@ -42,9 +42,9 @@ def values_of(spec_folder):
             number = float(record["value"])
         except ValueError:
             raise TableError(f"{path}: {record['row']} at {record['where']} is not a number") from None
-        corner = record["where"].split("/")[0]
+        corner = record["where"].replace(",", " ").split()[0]
         values.setdefault((record["row"], corner), []).append((number, record["netlist"]))
-    status = {}
+    status = []
     table = spec_folder / "table.md"
     try:
         lines = table.read_text().splitlines()
@@ -54,7 +54,7 @@ def values_of(spec_folder):
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
         if len(cells) != 8:
             raise TableError(f"{table}: unexpected line {line!r}")
-        status[cells[0]] = cells[7]
+        status.append((cells[0], cells[7]))
     return values, status
 
 
@@ -69,10 +69,9 @@ def limit_text(row):
 
 def cell(found):
     if not found:
-        return "not run"
+        return "no value"
     numbers = sorted(number for number, _ in found)
-    text = f"{numbers[0]:.4g}" if len(numbers) == 1 else f"{numbers[0]:.4g} to {numbers[-1]:.4g} ({len(numbers)} samples)"
-    return text
+    return f"{numbers[0]:.4g}" if len(numbers) == 1 else f"{numbers[0]:.4g} to {numbers[-1]:.4g} ({len(numbers)} values)"
 
 
 def source(row, found):
@@ -85,12 +84,15 @@ def source(row, found):
 def table(config, spec_folder):
     rows, corners = rows_of(config)
     values, status = values_of(spec_folder)
+    if len(status) != len(rows):
+        raise TableError(f"table.md has {len(status)} rows and the configuration {len(rows)}")
     head = ["row", "limit", *corners, "unit", "from", "bench", "status"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    for row in rows:
+    for row, (label, state) in zip(rows, status):
+        if label not in (row.get("about"), row["name"]):
+            raise TableError(f"table.md row {label!r} is not the configuration's row {row['name']}")
         judged = row.get("corners", corners)
         found = [values.get((row["name"], corner), []) for corner in corners]
-        state = status.get(row.get("about", row["name"]), status.get(row["name"], "not judged"))
         figures = [cell(each) if corner in judged else "-" for corner, each in zip(corners, found)]
         lines.append("| " + " | ".join([row["name"], limit_text(row), *figures, row.get("unit", ""),
                                         source(row, sum(found, [])), row["figure"].split(".")[0], state]) + " |")
