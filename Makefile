@@ -5,10 +5,14 @@ export PATH := $(CURDIR)/.venv/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 export TMPDIR := /tmp
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the crossings of the ranges run outside CI (make crossings)
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
+CROSSINGS := ss_cold,ff_hot_low,ff_cold_rc_high,ss_hot_rc_low
+CROSSING_BENCHES := bias_bench pfd_bench charge_pump_bench loop_filter_bench trim_dac_bench header_bench \
+  divider_bench out_driver_bench comparator_offset vco_bench d2s_bench buffer
 LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
 
-.PHONY: all loop model tuning halves noise lint test results venv clean
+.PHONY: all loop model tuning halves noise crossings drift lint test results venv clean
 all: loop
 
 venv: .venv/ready
@@ -47,11 +51,29 @@ test: venv
 
 # both half-measurements at 00000 and 11111 on the locked transistor core, outside CI
 halves: venv
-	signoff sim signoff/pll.toml calibration_halves --corner tt
+	for corner in tt ss_hot ff_cold; do \
+	  signoff sim signoff/pll.toml calibration_halves --corner $$corner --out build/signoff/pll.halves.$$corner; \
+	done
 
 # the random jitter estimate at every corner, outside CI
 noise: venv
 	for corner in tt ss_hot ff_cold; do signoff sim signoff/pll.toml noise_estimate --corner $$corner; done
+
+# the ring's drift from -40 to 125 C at frozen codes, and lock held at the other end, outside CI
+# each corner keeps its own run folder
+drift: venv
+	for corner in tt ss_hot ff_cold; do \
+	  signoff sim signoff/pll.toml drift --corner $$corner --out build/signoff/pll.drift.$$corner; \
+	done
+
+# each block's shortest bench once at the crossings of the ranges, outside CI
+# a bench that misses a row exits non-zero, so every bench runs and its exit status is printed
+crossings: venv
+	mkdir -p build
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 > build/crossings.$$bench.log 2>&1; \
+	  echo "$$bench: exit $$?"; \
+	done
 
 lint:
 	bash rtl/lint.sh

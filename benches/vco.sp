@@ -35,8 +35,8 @@ rstart start_drive ring_start 200
 xheader sel1 sel2 sel3 vdd vddr 0 header
 xdac trimlow trimlow trimlow trimlow trim4 ring_ref vb vddr 0 trim_dac
 xvco vctrl ring_ref vb band0 band1 band2 ring_start outp outn vddr 0 vco
-xd2s_out outp outn clk_int vdd 0 d2s
-xd2s_div outp outn div_clk vdd 0 d2s
+xd2s_out outp outn clk_int vddr 0 d2s
+xd2s_div outp outn div_clk vddr 0 d2s
 xdiv div_clk ratio0 ratio1 fb vdd 0 divider
 xdriver clk_int clk_out vdd 0 out_driver
 xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -325,7 +325,8 @@ alter vband0 dc=$vhi
 alter vband1 dc=$vhi
 alter vband2 dc=$vhi
 alter vctl dc=1.2
-tran 10p 22n 0 10p
+* 22 ns from the start, so that a ring below the limit still gives its twelve periods and a figure
+tran 10p 32n 0 10p
 meas tran ta when v(outp)=v(outn) rise=1 td=$start > /dev/null
 meas tran tb when v(outp)=v(outn) rise=13 td=$start > /dev/null
 let fmax = 12/(tb-ta)/1e6

@@ -119,17 +119,23 @@ Cases of the second reading
        -40 to 125 C, and no budget limits it.
      - Loss of lock while warming
      - A drift budget at frozen codes, and lock runs with codes chosen at the other
-       temperature.
-     - Not built yet (frozen_band_drift in signoff/pending).
+       temperature. The drift bench finds the ring 27 to 34% faster at 125 C than at -40 C at
+       fixed vctrl, so frozen codes leave the window in six of nine cases. Open: a ring
+       reference with a smaller temperature coefficient, or a band step while locked when
+       vctrl nears a window edge.
+     - ``make drift`` (drift bench, outside CI), frozen_band_drift in signoff/pending.
    * - C3
      - Swapped comparator outputs, a follower dead zone or excess reset charge pass every row,
        because no bench makes a half-measurement on transistors.
      - Trim inverted in silicon
      - Both half-measurements on transistors at trim 00000 and 11111 at every corner, checked
        against the measured sign.
-     - ``make halves`` (calibration_halves bench) at tt: every half-measurement tripped the
-       comparator that the measured sign predicts. ss_hot and ff_cold were not run
-       (calibration_on_transistors in signoff/pending).
+     - Rows half_sign_match_00000 and half_sign_match_11111 (one half at each end of the trim
+       on the locked core, every corner), and ``make halves`` (both halves at each end, outside
+       CI), in which every half at tt, ss_hot and ff_cold tripped the comparator that the
+       measured sign predicts. The trim search driven by transistor halves, whose code must
+       null the sensitivity within one LSB, was not run (calibration_on_transistors in
+       signoff/pending).
    * - C4
      - Ratios 6 and 7 are never run on transistors, and locked accepts a divider that divides
        by 7 at ratio 8, since fb still matches the reference.
@@ -182,11 +188,10 @@ Review of the first transistor loop
      - At ff_cold s(11111) is -0.08% per % and f(11111)/f(00000) is 0.82, short of -0.1 and
        0.85.
      - Zero can fall outside the trim range
-     - Partly fixed. The ring's offset current now comes from a degenerated device on the local
-       reference, which lowers the untrimmed sensitivity, and the reference's settling was
-       restored with MIM capacitors. At ff_cold the pull and s(11111) at 600 MHz still miss
-       (listed in signoff/pending), because the trim DAC's current is larger and its supply gain
-       lower there.
+     - Partly fixed. The ring's offset current now comes from a degenerated device on a 45 uA
+       local reference with large gates, and the converters draw from vddr. s(11111) is met at
+       every corner. At ff_cold the pull still misses (listed in signoff/pending), because the
+       trim DAC's current is larger and its supply gain lower there.
      - Rows ring_sens_untrimmed, ring_sens_full_trim, ring_trim_pull and ring_trim_step
        (``vco_bench`` on the real supply path, every corner).
    * - L4
@@ -240,11 +245,10 @@ Review of the first transistor loop
      - Eats the sensitivity rows' margin
      - The ring's offset current and the trim DAC's unit now come from a local beta-multiplier
        reference on vddr inside the ring, held by MIM capacitors so that it settles after a
-       header step. What is left, about 0.04% per %, comes through the converters' input
-       capacitance, which follows vdd (listed in signoff/pending). At ss_hot the reference
-       settles in 12 to 15 ns against 10 ns (L9a, listed).
-     - Rows ring_vdd_only and ring_reference_settle (``vco_bench``), and the calibration bench,
-       which prints the vdd-only part beside the sensitivity rows.
+       header step. The converters, whose input capacitance followed vdd, now draw from vddr,
+       and out_driver shifts the level to vdd.
+     - Rows ring_vdd_only and ring_reference_settle (``vco_bench``), and
+       sensitivity_vdd_only_600 and sensitivity_vdd_only_800 (calibration bench).
    * - L10
      - Comparator loads of w = 1, l = 1 um gave about 11 mV sigma each, beyond the 25 mV
        3-sigma budget.
@@ -267,3 +271,55 @@ Review of the first transistor loop
      - The watchdog samples clk_logic through two fb flip-flops and counts fb cycles since it
        last changed.
      - Logic bench case long_lock_aligned.
+   * - L13
+     - At ss_hot bands 5 to 7 latched from vctrl 0.95 to 1.25 V. The ring's eight inverting
+       stages carry two edges, and the converters loaded only one parity of stage, so one edge
+       gained on the other every turn until they met.
+     - Blocks the tuning, model and ring rows at ss_hot
+     - Half a copy of the converters' input gates on x3p and x3n balances the two parities.
+     - The tuning bench at ss_hot (every band over the measured window), and rows range_high,
+       band_overlap and ring_fmax_v1.
+   * - L14
+     - Near zero phase error the detector and pump deliver 1.8 to 2.1 times their DC current per
+       unit of phase, while the model's pump was ideal and the bandwidth rows took the DC
+       current. The transistor loop also locked 7 mV off its open-loop lock point at ff_cold.
+     - model_agreement missed, bandwidth understated by half
+     - The model's pump delivers a charge per cycle fitted against lead at each corner, the
+       model starts with the transistors' offset from lock, and the tuning bench takes the
+       small-signal gain. The wider bandwidth that this shows is open (bandwidth_high in
+       signoff/pending).
+     - Rows model_agreement (loop bench) and bandwidth_low, bandwidth_high and peaking (tuning
+       bench), and tests/test_model.py (the charge fit and its subcircuit).
+   * - L15
+     - The random jitter estimate was 19 ps at tt, almost all noise of the ring's 9 uA local
+       reference.
+     - Blocks random_jitter
+     - A 45 uA reference with 16/4 NMOS and 48/6 PMOS devices and a 48/1 offset device.
+     - ``make noise`` (noise estimate, outside CI).
+
+Planted faults
+--------------
+
+Each fault is a patch that ``signoff run`` applies to a copy of the project. It must turn a met
+row into a missed one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - logic_keep_clear_swapped
+     - The trim decision keeps the bit on the mirror pair of comparator trips.
+     - Row logic_bench.
+   * - loop_filter_sheet_resistance
+     - The filter resistor is drawn in res_high_po with its length worked out from another
+       resistor's sheet, about 1.7 kOhm instead of 9 kOhm. The pump current does not follow,
+       because the bias replica keeps its own units.
+     - Row bandwidth_low (tuning bench, from the fitted loop on the measured filter).
+   * - divider_clock_device_on_top
+     - The clock PMOS of the counter's first flip-flop is placed at vdd above the logic
+       pull-up, and the counter skips states (ratio 6 counts 3 at tt in a patched copy).
+     - Row divider_count.
+

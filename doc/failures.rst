@@ -163,18 +163,40 @@ The ff_cold loop wandered 12 ps in lock
    run's largest step was 25 ps. At 10 ps the same loop locked with under 1 ps of wander (loop
    bench at ff_cold, schematic), so the loop bench steps by 10 ps once the loop is closed.
 
-Model and transistors differ by 31% in settling at ff_cold (open)
+Model and transistors differed by 31% in settling at ff_cold
    The model settled in 683 ns and the transistors in 523 ns from the same start (loop bench at
-   ff_cold, 10 ps steps). Near zero phase error the detector and pump deliver 95 to 136 uA per
-   unit of phase (the pump bench's charge_slope_ua) against the 64 uA of their DC current, while
-   the model's pump is ideal. The cause in the detector or pump is not found yet. The same gain
-   bears on the bandwidth rows, which take Icp from the pump's DC current.
+   ff_cold, 10 ps steps). Near zero phase error the detector and pump deliver 1.8 to 2.1 times
+   their DC current per unit of phase. Their pulses last about 200 ps with 150 ps edges, the
+   later flip-flop's pulse is cut shorter when the edges arrive close together (the width
+   difference grows 1.3 ps per ps of lead), and the current into vcp at the end of such a pulse
+   reaches 100 to 140 uA while the steering node swings. The model's pump now delivers a charge
+   per reference cycle fitted against the lead at each corner. The transistor loop also locked
+   7 mV below its open-loop lock point at ff_cold, so its run was a frequency step that the model
+   did not see, and the model now starts with the same offset from its own lock point. With both,
+   the same transistor run and fit give 3.4% at ff_cold (25.7% with an ideal pump), computed from
+   that run's data after the bench had printed 44.9% without the matched start.
 
-The ring stops at high vctrl at ss_hot (open)
-   At ss_hot, band 7 gives no edges from vctrl 0.95 V, band 6 from 0.95 V and band 5 from about
-   1.25 V, inside the measured control window (tuning bench, and a short run of the tuning deck
-   with the final converter). The outputs sit low, which is a latched state of the ring. The
-   tuning bench fails at ss_hot, so the range, overlap, bandwidth and peaking rows stay open there.
+Loop bandwidth over its limit with the pump's real gain (open)
+   The tuning bench took Icp from the pump's DC current, which gave 4.1 to 5.4 MHz at tt. With the
+   small-signal gain of the detector and pump (2.08 times the DC current at tt), the fitted loop's
+   bandwidth is 9.1 to 11.4 MHz at tt, over the 8 MHz limit, with 0.45 dB of peaking. Halving the
+   pump current would bring it to about 4.3 to 5.6 MHz with 0.74 dB, if the gain ratio holds, but
+   it also halves the charge of a half-measurement and slows the watch, so the logic's windows
+   must be checked with it. The alternative is a shorter reset pulse or sharper switch drive,
+   which lowers the ratio itself. Neither was tried yet.
+
+The ring latched at high vctrl at ss_hot
+   At ss_hot, band 7 gave no edges from vctrl 0.95 V, band 6 from 0.95 V and band 5 from about
+   1.25 V, inside the measured control window, with the stage outputs alternately both high and
+   both low. The four differential stages form an eight-inverter ring that carries two edges, and
+   only the weak cross-coupled pairs keep them half a period apart. Both converters load outp and
+   outn, whose stage has the same parity as the second, so one edge was slowed at two stages every
+   turn. At high current the cross pairs no longer held the spacing and the edges met. A wider
+   cross pair raised s(00000) to 0.62% per % at tt and cut k, and a 5 um input pair still
+   latched. Half a copy of the converters' input gates on x3p and x3n balances the parities, and
+   every band now runs over the whole window at ss_hot (tuning bench at ss_hot, 0.261 to 1.374 V),
+   at a cost of about 4% of the top band's speed. A quarter copy also ran at the worst case, so
+   the half copy keeps margin.
 
 Supply, reference and trim
 --------------------------
@@ -188,33 +210,53 @@ Model error "Pclm is not positive" at ss_hot
 Local reference on vddr settled in 23 ns
    Moving the ring's and the trim DAC's bias onto vddr (review item L9) put a beta multiplier on
    the stepped supply. The header step kicked it through its PMOS gates, and its loop has a slow
-   mode. 200 fF from ring_ref to vddr brought the settling to 3.25 ns at tt. At ss_hot it is still
-   12 to 15 ns (listed in signoff/pending).
+   mode. 200 fF from ring_ref to vddr brought the settling to 3.25 ns at tt, but it stayed at 12
+   to 15 ns at ss_hot, and 20 ns once the converters drew from vddr. The 45 uA reference with
+   large gates (below) settles in 4.25 to 5.25 ns at every corner (``vco_bench``).
 
 The local reference raised the untrimmed sensitivity
    Its own vddr sensitivity raised s(00000) from 0.43 to 0.53% per % at tt. A degenerated offset
    device brings the offset current's sensitivity down to 0.25. That device then coupled vbp's
    step into ref_n and slowed the settling to 12.75 ns, which 200 fF from ref_n to vss cured.
 
+Frozen codes leave the window over temperature (open)
+   At fixed vctrl and frozen band and trim, the ring runs 27 to 34% faster at 125 C than at
+   -40 C, about 0.15% per degree (drift bench, tt, ss and ff models, run on the ring with the
+   balancing load and the converters on vddr, before the 45 uA reference). That is more than the
+   tuning left at the lock point, so codes picked at one end leave the control window at the
+   other in six of the nine cases measured, and the model held lock in none of seven runs. A trim
+   frozen at 125 C also leaves +0.26% per % at -40 C at tt (model). The cause inside the ring
+   was not isolated. The ss fit at -40 C failed because the bottom bands run near 260 MHz, below
+   what its reading windows hold.
+
 Trim range at ff_cold (open)
-   At ff_cold the trim still pulls the ring to 0.82 to 0.83 of its untrimmed frequency and leaves
+   At ff_cold the trim pulled the ring to 0.82 to 0.83 of its untrimmed frequency and left
    s(11111) at -0.08% per % at 600 MHz, against 0.85 and -0.1. Six changes of the reference and
-   the offset path were tried (recorded in the ring's rows in signoff/pending). The remaining gap
-   comes from the trim DAC's larger current and lower supply gain at ff_cold.
+   the offset path were tried. With the 45 uA reference and the converters on vddr, s(11111) is
+   -0.159% per % at ff_cold and met, while the pull is still 0.823 (``vco_bench``). The remaining
+   gap comes from the trim DAC's larger current and lower supply gain at ff_cold.
 
-vdd-only path after the move to vddr (open)
-   With vddr held, vdd still moves the ring by 0.036 to 0.044% per % (``vco_bench``), now mostly
-   through the converters' PMOS input capacitance, which follows vdd. It is listed in
-   signoff/pending.
+vdd-only path through the converters
+   With vddr held, vdd still moved the ring by 0.036 to 0.044% per % after the bias moved to
+   vddr, through the converters' PMOS input capacitance, whose n-well and load followed vdd. The
+   converters now draw from vddr and out_driver shifts the level to vdd, so the ring's load follows
+   the supply that the trim sees. The vdd-only part is now under 0.0004% per % at every corner
+   (``vco_bench``).
 
-Random jitter estimate of 19 ps at tt and 25 ps at ff_cold (open)
-   The noise bench puts almost all of it on the ring's local reference, a 9 uA beta multiplier
+Random jitter estimate of 19 ps at tt and 25 ps at ff_cold
+   The noise bench put almost all of it on the ring's local reference, a 9 uA beta multiplier
    with 1 um2 gates, whose noise reaches vbp. Gate area alone (16 times) brought the bias part to
    10.4 ps at tt, and with the flicker noise gone its thermal noise dominated. A reference of
    45 uA with 16/4 NMOS and 48/6 PMOS devices and a 48/1 offset device brought the estimate to
-   7.1 ps at tt and 9.4 ps at ff_cold, and kept the ring's rows at tt. At ss_hot, though, the
-   ring bench then lost the ring at trim 00000, and no fix was found in the time, so that
-   reference was not kept and the row stays in signoff/pending.
+   7.1 ps at tt and 9.4 ps at ff_cold. It first lost the ring at ss_hot at trim 00000, which was
+   the latch above, and it is kept now that the ring is balanced. The trim DAC's gate reference
+   grew with it (10/6 um). From 0 V this reference starts more slowly, so 4 to 10 ns after the
+   start-up kick the ring is still 2 to 20% slow, which the logic's preset time covers.
+
+Noise bench's pump deck fell back to a transient operating point
+   The pump-noise deck let the ring run, and the solver found no operating point of the
+   oscillating core. The deck now holds the ring with ring_start, as the pump noise does not
+   involve it.
 
 Sensitivity figures moved with the time step
    At a 25 ps step, halving the step moved a sensitivity by 0.014% per %, about one trim step.

@@ -7,7 +7,8 @@
 + f_high0=482.4meg f_high1=533.7meg f_high2=599.0meg f_high3=678.1meg f_high4=789.0meg f_high5=925.8meg f_high6=1122.2meg f_high7=1369.1meg
 + v_low=0.5 v_mid=0.85 v_high=1.2 vdd_ref=1.8 vddr_ref=1.762
 + sens0=0.43 sens_step=-0.0197 sens_vdd=0 sens_fast=0 sens_tau=3n pull=-0.00494 pull_curve=0 latched=1
-+ icp=64u rfilter=9k c1=50p c2=1p cvcp=89f cp_floor=0.3 cp_headroom=0.4
++ icp=64u pulse_ratio=1 charge_offset=0 charge_excess=0 charge_centre=0 charge_width=10p
++ rfilter=9k c1=50p c2=1p cvcp=89f cp_floor=0.3 cp_headroom=0.4
 + ron=1.3k rmid=4.1k vmid_ratio=0.474 buffer_offset=0 window=0.1
 + drop1=58m drop2=38m drop3=19m iring=1.9m cdec=20p header_tau=0.5n
 + reset_delay=200p gate_delay=1p
@@ -49,10 +50,11 @@ aup_ff one ref_d NULL reset up upb detector_ff
 adn_ff one fb_d NULL reset dn dnb detector_ff
 aboth [up dn] reset reset_gate
 
-* pump with its compliance at both ends
+* pump
 apump [up dn] [up_a dn_a] pump_drive
-bpump vss vcp i={icp}*(v(up_a)*0.5*(1+tanh((v(vdd)-{cp_headroom}-v(vcp))/0.03))
-+ - v(dn_a)*0.5*(1+tanh((v(vcp)-{cp_floor})/0.03)))
+xpump up_a dn_a vcp vdd vss pump_charge icp={icp} pulse_ratio={pulse_ratio} charge_offset={charge_offset}
++ charge_excess={charge_excess} charge_centre={charge_centre} charge_width={charge_width}
++ overlap={reset_delay+gate_delay} cp_floor={cp_floor} cp_headroom={cp_headroom}
 cpump vcp vss {cvcp}
 
 * loop, reset and preset gates
@@ -104,3 +106,25 @@ bclock clk_out vss v=v(vdd)*0.5*(1+v(ring))
 .model and_gate d_and(rise_delay={gate_delay} fall_delay={gate_delay})
 .model or_gate d_or(rise_delay={gate_delay} fall_delay={gate_delay})
 .ends pll_model
+
+* Charge per reference cycle, with up leading dn by lead (s):
+*   Q = charge_offset + pulse_ratio icp lead + charge_excess tanh((lead - charge_centre) / charge_width)
+* pulse_ratio icp is the current of a long pulse. The offset and the tanh step are the excess charge
+* of the short pulses near zero error, and they flow while up and dn are both high.
+.subckt pump_charge up_a dn_a vcp vdd vss
++ params: icp=64u pulse_ratio=1 charge_offset=0 charge_excess=0 charge_centre=0 charge_width=10p overlap=201p
++ cp_floor=0.3 cp_headroom=0.4
+
+* lead in ns on span
+* span integrates up less dn, holds while both are high and clears in 50 ps once both are low
+bspan vss span i=1m*(v(up_a)-v(dn_a)) - 20m*v(span)*(1-v(up_a))*(1-v(dn_a))
+cspan span vss 1p
+
+* compliance at both ends
+bheadroom headroom vss v=0.5*(1+tanh((v(vdd)-{cp_headroom}-v(vcp))/0.03))
+bfloor floor vss v=0.5*(1+tanh((v(vcp)-{cp_floor})/0.03))
+
+bpulse vss vcp i={icp*pulse_ratio}*(v(up_a)*v(headroom) - v(dn_a)*v(floor))
+bexcess vss vcp i=v(up_a)*v(dn_a)*v(headroom)*v(floor)/{overlap}
++ *({charge_offset} + {charge_excess}*tanh((1e-9*v(span)-{charge_centre})/{charge_width}))
+.ends pump_charge

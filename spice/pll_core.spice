@@ -9,8 +9,10 @@ xlf vctrl vss loop_filter
 xheader sel1 sel2 sel3 vdd vddr vss header
 xdac trim0 trim1 trim2 trim3 trim4 ring_ref vb vddr vss trim_dac
 xvco vctrl ring_ref vb band0 band1 band2 ring_start outp outn vddr vss vco
-xd2s_out outp outn clk_int vdd vss d2s
-xd2s_div outp outn div_clk vdd vss d2s
+* the converters sit on vddr, so their load on the ring moves with the supply that the trim sees
+* and out_driver and the divider take their vddr-level outputs on vdd
+xd2s_out outp outn clk_int vddr vss d2s
+xd2s_div outp outn div_clk vddr vss d2s
 xdiv div_clk ratio0 ratio1 fb vdd vss divider
 xdriver clk_int clk_out vdd vss out_driver
 

@@ -2,8 +2,8 @@
 
 .subckt trim_dac trim0 trim1 trim2 trim3 trim4 ring_ref vb vddr vss
 
-* gate reference, one unit of the ring's local reference
-XMpc vg ring_ref vddr vddr sky130_fd_pr__pfet_01v8_lvt w=4 l=2 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* gate reference, about 9 uA from the ring's local reference
+XMpc vg ring_ref vddr vddr sky130_fd_pr__pfet_01v8_lvt w=10 l=6 as=2.9 ad=2.9 ps=20.58 pd=20.58
 * long diode puts vg near 1 V
 XMng vg vg vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 

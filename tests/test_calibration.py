@@ -184,6 +184,86 @@ def test_half_deck_sequence(tmp_path, step, before, after):
     assert end == pytest.approx(released + 64 * period)
 
 
+
+# reading a half and its sign
+
+HALF_POINT = {"ratio": 8, "band": 5, "trim": 0, "supply": 3, "vctrl": 0.9}
+HALF_START = (31e-9, 40e-9, 37e-9)
+
+
+def pulse_train(time, first, period=1e-8, rise=100e-12):
+    phase = np.mod(time - first, period)
+    return VDD * np.clip(phase / rise, 0, 1) * (phase < period / 2)
+
+
+def half_table(path, times, hi_cycles, lo_cycles, lead=50e-12, vctrl=0.9, stop=None):
+    """A half's table with fb leading ref by lead and each comparator rising the given reference cycles after release."""
+    time = np.arange(0, stop or times["released"] + 100e-9, 25e-12)
+    columns = {"time": time, "ref": pulse_train(time, HALF_START[1]), "fb": pulse_train(time, HALF_START[1] - lead)}
+    for name, cycles in (("cmp_hi", hi_cycles), ("cmp_lo", lo_cycles)):
+        columns[name] = np.zeros(len(time)) if cycles is None else np.where(time >= times["released"] + cycles * 1e-8, VDD, 0.0)
+    columns |= {"vctrl": np.full(len(time), vctrl), "vcp": np.full(len(time), vctrl), "vddr": np.full(len(time), 1.76)}
+    write_table(path, columns)
+    return path
+
+
+def half_times(tmp_path):
+    return calibration.half_deck(where(tmp_path), HALF_POINT, HALF_START, -1, watch=64)[1]
+
+
+@pytest.mark.parametrize("hi_cycles, lo_cycles, trip", [(3.5, 7.0, 1), (7.0, 3.5, -1), (3.5, None, 1), (None, 3.5, -1)])
+def test_half_reads_the_earlier_comparator_and_the_lock_phase(tmp_path, hi_cycles, lo_cycles, trip):
+    times = half_times(tmp_path)
+    path = half_table(tmp_path / "half.txt", times, hi_cycles, lo_cycles)
+    sign, cycles, lag = calibration.read_half(path, HALF_POINT, HALF_START, times, VDD)
+    assert sign == trip
+    assert cycles == pytest.approx(3.5, abs=0.01)
+    assert lag == pytest.approx(-50e-12, abs=1e-12)
+
+
+def test_half_without_a_trip_is_a_timeout_of_the_whole_watch(tmp_path):
+    times = half_times(tmp_path)
+    path = half_table(tmp_path / "half.txt", times, None, None, stop=times["end"] + 1e-9)
+    assert calibration.read_half(path, HALF_POINT, HALF_START, times, VDD)[:2] == (0, pytest.approx(64))
+
+
+@pytest.mark.parametrize("step, trip, signed, match", [
+    (-1, 1, 0.33, 1), (-1, 1, -0.22, 0), (-1, -1, -0.22, 1), (-1, -1, 0.33, 0),
+    (1, -1, 0.33, 1), (1, 1, -0.22, 1), (1, 1, 0.33, 0), (-1, 0, 0.33, 0), (-1, 0, -0.22, 0), (-1, 1, 0.0, 0)])
+def test_sign_match_follows_the_decision_rule(step, trip, signed, match):
+    assert calibration.sign_match(step, trip, signed) == match
+
+
+def test_missing_or_garbled_half_tables_fail(tmp_path):
+    times = half_times(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        calibration.read_half(tmp_path / "half.txt", HALF_POINT, HALF_START, times, VDD)
+    path = half_table(tmp_path / "half.txt", times, 3.5, None)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0].replace(" cmp_lo", "")] + [" ".join(line.split()[:3] + line.split()[4:]) for line in lines[1:]]))
+    with pytest.raises(measure.MeasureError):
+        calibration.read_half(path, HALF_POINT, HALF_START, times, VDD)
+    path = half_table(tmp_path / "half.txt", times, 3.5, None)
+    lines = path.read_text().splitlines()
+    lines[200] = lines[200].replace(" ", " garbled ", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(measure.MeasureError):
+        calibration.read_half(path, HALF_POINT, HALF_START, times, VDD)
+
+
+@pytest.mark.parametrize("change", ["vctrl", "short", "early"])
+def test_half_from_the_wrong_start_fails(tmp_path, change):
+    times = half_times(tmp_path)
+    if change == "vctrl":
+        path = half_table(tmp_path / "half.txt", times, 3.5, None, vctrl=0.95)
+    elif change == "short":
+        path = half_table(tmp_path / "half.txt", times, 3.5, None, stop=times["released"] - 5e-9)
+    else:
+        path = half_table(tmp_path / "half.txt", times, -2.0, None)
+    with pytest.raises(BenchError):
+        calibration.read_half(path, HALF_POINT, HALF_START, times, VDD)
+
+
 # the whole chain on a stand-in ngspice
 
 FAKE_NGSPICE = r'''#!{python}
@@ -405,3 +485,34 @@ def test_whole_bench_reads_rows_at_the_picked_codes(fake_core, monkeypatch, caps
     assert figures["ripple_jitter_ps"] == pytest.approx(12)
     assert figures["model_longest_cpu_s"] == pytest.approx(40)
     assert (core.where["folder"] / "model_parameters.sp").read_text().count("sens0=0.3") == 1
+
+
+# short transistor row: one half at each end of the trim
+
+@pytest.mark.parametrize("step, trips, matches", [
+    ("down", {0: 1, 31: -1}, {0: 1, 31: 1}), ("up", {0: -1, 31: 1}, {0: 1, 31: 1}),
+    ("down", {0: 1, 31: 1}, {0: 1, 31: 0})])
+def test_half_sign_checks_each_end_against_its_own_sensitivity(fake_core, monkeypatch, capsys, step, trips, matches):
+    core = fake_core(0.3, 0.0, slope=-0.04)
+    asked = {}
+
+    def half(core, point, direction, watch):
+        asked[point["trim"]] = (point["supply"], point["band"], direction, watch)
+        return trips[point["trim"]], 2.5, -40e-12
+
+    monkeypatch.setattr(calibration, "setting", lambda: core.where)
+    monkeypatch.setattr(calibration, "half_measurement", half)
+    calibration.half_sign(argparse.Namespace(workers=2, step=step, watch=64))
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+    direction = -1 if step == "down" else 1
+    for trim, label in ((0, "00000"), (31, "11111")):
+        supply, band, moved, _ = asked[trim]
+        assert (supply, moved) == (3 if step == "down" else 1, direction)
+        assert band == figures[f"half_sign_band_{label}"]
+        assert figures[f"half_sign_trip_{label}"] == trips[trim]
+        assert figures[f"half_sign_match_{label}"] == matches[trim]
+    # ring 0.94 at 00000 and -0.3 at 11111, with vddr 40 mV under vdd
+    assert figures["half_sign_sens_00000_pct"] == pytest.approx(0.94 * VDD / 1.76, abs=3e-3)
+    assert figures["half_sign_sens_11111_pct"] == pytest.approx(-0.3 * VDD / 1.76, abs=3e-3)
+    assert figures["half_sign_cpu_s"] > 0

@@ -1,6 +1,7 @@
 import math
 import re
 import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -280,3 +281,118 @@ def test_static_phase_error_is_positive_when_fb_lags(lag):
     figures = model.step_response(times, errors, 0.0)
     assert figures["static_phase_error_ps"] == pytest.approx(lag * 1e12)
     assert figures["settle_ns"] == pytest.approx(50)
+
+
+# pump charge per cycle
+
+LAW = {"icp": 64e-6, "pulse_ratio": 0.9, "charge_offset": -0.4e-15, "charge_excess": 2.5e-15, "charge_centre": 6e-12,
+       "charge_width": 35e-12}
+LEADS = np.array([1000, 300, 100, 50, 30, 20, 10, 0, -10, -20, -30, -50, -100, -300, -1000]) * 1e-12
+
+
+def test_charge_fit_recovers_a_known_law():
+    fitted, rms = model.fit_charge(LEADS, model.charge_law(LAW, LEADS), LAW["icp"])
+    assert rms < 0.02e-15
+    for name in ("pulse_ratio", "charge_offset", "charge_excess"):
+        assert fitted[name] == pytest.approx(LAW[name], rel=0.02)
+    assert fitted["charge_centre"] == pytest.approx(LAW["charge_centre"], abs=1e-12)
+    assert fitted["charge_width"] == pytest.approx(LAW["charge_width"], rel=0.05)
+
+
+def test_charge_fit_of_a_linear_pump_has_no_excess():
+    fitted, _ = model.fit_charge(LEADS, 2e-15 + 64e-6 * LEADS, 32e-6)
+    assert fitted["pulse_ratio"] == pytest.approx(2.0, rel=1e-6)
+    assert fitted["charge_excess"] == pytest.approx(0.0, abs=1e-19)
+
+
+@pytest.mark.parametrize("leads, charges, icp", [
+    (LEADS[:4], model.charge_law(LAW, LEADS[:4]), 64e-6),
+    (np.abs(LEADS), model.charge_law(LAW, np.abs(LEADS)), 64e-6),
+    (LEADS, np.where(LEADS == 0, np.nan, model.charge_law(LAW, LEADS)), 64e-6),
+    (LEADS, model.charge_law(LAW, LEADS), 0.0),
+    (LEADS, -model.charge_law(LAW, LEADS), 64e-6),
+])
+def test_charge_fit_refuses_bad_input(leads, charges, icp):
+    with pytest.raises(BenchError):
+        model.fit_charge(leads, charges, icp)
+
+
+def test_small_signal_gain_of_the_law():
+    gain, balance = model.charge_gain(LAW)
+    assert abs(model.charge_law(LAW, balance)) < 1e-22
+    step = 0.01e-12
+    numeric = (model.charge_law(LAW, balance + step) - model.charge_law(LAW, balance - step)) / (2 * step)
+    assert gain == pytest.approx(numeric, rel=1e-4)
+    assert 0.9 * 64e-6 + 2.5e-15 / 35e-12 * 0.9 < gain < 0.9 * 64e-6 + 2.5e-15 / 35e-12
+    linear = LAW | {"charge_excess": 0.0, "charge_offset": 64e-6 * 5e-12}
+    assert model.charge_gain(linear) == pytest.approx((0.9 * 64e-6, -5e-12 / 0.9), rel=1e-6)
+
+
+def test_small_signal_gain_needs_a_zero_crossing():
+    with pytest.raises(BenchError):
+        model.charge_gain(LAW | {"charge_offset": 1e-12})
+
+
+def test_cycle_charges_of_a_known_current():
+    period = 10e-9
+    time = np.arange(0, 50e-9, 1e-12)
+    edges = 3e-9 + period * np.arange(4)
+    current = np.where((time % period > 3e-9) & (time % period < 3.2e-9), 50e-6, 0.0) * (1 + (time // period))
+    found = model.cycle_charges(time, current, edges, 3)
+    assert found == pytest.approx([10e-15, 20e-15, 30e-15], rel=0.02)
+    with pytest.raises(BenchError):
+        model.cycle_charges(time, current, edges, 5)
+
+
+def test_charge_wave_places_fb_at_each_lead():
+    wave = model.charge_wave([0, 25, -40], 2e-9)
+    points = [float(value) for value in wave[4:-1].split()[0::2]]
+    levels = wave[4:-1].split()[1::2]
+    rises = [time for time, level, after in zip(points, levels, levels[1:]) if level == "0" and after == "{vdd}"]
+    assert rises == pytest.approx([2e-9, 12.025e-9, 21.96e-9])
+
+
+@pytest.mark.parametrize("lead", [60e-12, -45e-12])
+def test_pump_charge_subcircuit_follows_the_law(lead, tmp_path):
+    assert shutil.which("ngspice"), "the model needs ngspice"
+    up_start, down_start = (1e-9, 1e-9 + lead) if lead > 0 else (1e-9 - lead, 1e-9)
+    settings = " ".join(f"{name}={value:.9g}" for name, value in LAW.items())
+    deck = "\n".join([
+        "* pump charge law",
+        f'.include "{model.MODEL}"',
+        "vdd vdd 0 1.8",
+        f"vup up_a 0 pulse(0 1 {up_start:.12g} 1p 1p {200e-12 + max(lead, 0):.12g} 10n)",
+        f"vdn dn_a 0 pulse(0 1 {down_start:.12g} 1p 1p {200e-12 + max(-lead, 0):.12g} 10n)",
+        "vcp vcp 0 0.85",
+        f"xpump up_a dn_a vcp vdd 0 pump_charge {settings} overlap=201p",
+        ".tran 1p 20n 0 5p",
+        ".control", "run", "meas tran charge integ i(vcp) from=10n to=20n", ".endc", ".end"]) + "\n"
+    (tmp_path / "law.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "law.sp"], cwd=tmp_path, capture_output=True, text=True)
+    found = re.search(r"^charge\s*=\s*(\S+)", done.stdout, re.MULTILINE)
+    assert found, done.stdout[-400:]
+    assert float(found.group(1)) == pytest.approx(model.charge_law(LAW, lead), rel=0.01)
+
+
+def test_charge_sequence_holds_each_lead_and_fits_its_last_cycle():
+    sequence, fitted = model.charge_sequence((500, -20))
+    assert sequence == [0] * model.CHARGE_SETTLE_CYCLES + [500] * model.CHARGE_HOLD_CYCLES + [-20] * model.CHARGE_HOLD_CYCLES
+    assert [sequence[index] for index in fitted] == [500, -20]
+    assert fitted[-1] == len(sequence) - 1
+    assert fitted[0] == model.CHARGE_SETTLE_CYCLES + model.CHARGE_HOLD_CYCLES - 1
+
+
+def test_final_control_averages_the_last_cycles():
+    time = np.arange(0, 400e-9, 10e-12)
+    reference = 0.9 + 0.9 * np.sin(2 * np.pi * 100e6 * time - np.pi / 2 + 0.1)
+    control = 0.80 + 0.05 * np.exp(-time / 40e-9) + 0.01 * np.sin(2 * np.pi * 100e6 * time)
+    assert model.final_control(time, reference, control, 0.9) == pytest.approx(0.80, abs=2e-4)
+    with pytest.raises(BenchError):
+        model.final_control(time[:3000], reference[:3000], control[:3000], 0.9)
+
+
+@pytest.mark.parametrize("preset, final", [(0.854, 0.847), (0.716, 0.720)])
+def test_matched_preset_keeps_the_transistors_offset(parameters, preset, final):
+    band = model.pick_band(parameters, 800e6)
+    found = model.matched_preset(parameters, band, 800e6, preset, final)
+    assert found - model.lock_vctrl(parameters, band, 800e6) == pytest.approx(preset - final, abs=1e-9)

@@ -248,3 +248,18 @@ def test_tuning_fails_when_the_pump_sweep_writes_nothing(tmp_path):
     assert done.returncode == 1
     assert "no simulation output" in done.stderr
     assert "fmin_mhz" not in done.stdout
+
+
+def test_loop_points_take_the_small_signal_pump_gain():
+    vctrl = np.linspace(0.25, 1.45, 6)
+    frequencies = np.array([(420e6 + 110e6 * band) * np.exp(0.45 * (vctrl - 0.25)) for band in range(8)])
+    pump = (SWEEP, np.full_like(SWEEP, 64e-6), np.full_like(SWEEP, 62e-6))
+    filters = np.array([[9e3, 50e-12, 1.2e-12]] * 3)
+    plain = tuning.loop_points((vctrl, frequencies), pump, filters)
+    doubled = tuning.loop_points((vctrl, frequencies), pump, filters, pump_gain=1.9)
+    assert all(point["icp"] == pytest.approx(1.9 * 63e-6) for point in doubled)
+    for before, after in zip(plain, doubled):
+        expected = tuning.loop_response(1.9 * 63e-6, before["kvco"], before["ratio"], *before["filter"])
+        assert (after["bandwidth"], after["peaking"]) == pytest.approx(expected)
+        assert after["bandwidth"] > 1.5 * before["bandwidth"]
+        assert after["peaking"] < before["peaking"]

@@ -150,6 +150,11 @@ class Core:
         self.gate = threading.Semaphore(limit)
         self.lock = threading.Lock()
         self.done = {}
+        self.cpu = 0.0
+
+    def spent(self, seconds):
+        with self.lock:
+            self.cpu += seconds
 
     def frequency(self, point, scale=0.0, hold=None, step=SEARCH_STEP_S):
         name = (f"r{point['ratio']}_t{point['trim']:05b}_v{point['supply']}_b{point['band']}_c{point['vctrl']:.5f}"
@@ -165,7 +170,8 @@ class Core:
         try:
             with self.gate:
                 folder = self.where["folder"] / "open" / name
-                run_ngspice(open_loop_deck(self.where, point, scale, hold, step), folder, "open")
+                _, cpu = run_ngspice(open_loop_deck(self.where, point, scale, hold, step), folder, "open")
+            self.spent(cpu)
             found = read_open_loop(folder / "open.txt", self.where["vdd"] * (1 + scale))
         except BaseException as error:
             job.set_exception(error)
@@ -381,31 +387,47 @@ def half_deck(where, point, start, step, watch, stop=None):
 HALF_COLUMNS = ["ref", "fb", "cmp_hi", "cmp_lo", "vctrl", "vcp", "vddr"]
 
 
+def read_half(path, point, start, times, vdd):
+    """The comparator that trips first after release (+1 cmp_hi, -1 cmp_lo, 0 none), the reference cycles until
+    it, and the last phase error before the loop opened."""
+    table = measure.read_table(path, HALF_COLUMNS)
+    released, end = times["released"], times["end"]
+    if abs(table["vctrl"][0] - point["vctrl"]) > 1e-3:
+        raise BenchError(f"vctrl started at {table['vctrl'][0]:.4f} V, not at its preset {point['vctrl']:.4f} V ({path})")
+    if table["time"][-1] < released:
+        raise BenchError(f"the run in {path} ended before the watch began")
+    sign, moment = first_trip(table["time"], table["cmp_hi"], table["cmp_lo"], vdd / 2, released, end)
+    ref_edges = measure.rising_edges(table["time"], table["ref"], vdd / 2)
+    edges, lags = measure.phase_errors(ref_edges[ref_edges > start[1] - PERIOD / 2], measure.rising_edges(table["time"], table["fb"], vdd / 2))
+    if not np.any(edges < times["opened"]):
+        raise BenchError(f"no phase error before the loop opened in {path}")
+    cycles = (moment - released) / PERIOD if sign else (end - released) / PERIOD
+    return sign, float(cycles), float(lags[edges < times["opened"]][-1])
+
+
 def half_measurement(core, point, step, watch):
-    """One half on the core locked at point: the comparator that trips (+1 cmp_hi, -1 cmp_lo, 0 none), and after how many reference cycles."""
+    """One half on the core locked at point: the comparator that trips, after how many reference cycles, and the lock phase."""
     where, vdd = core.where, core.where["vdd"]
     name = f"half_t{point['trim']:05b}_{'down' if step < 0 else 'up'}"
     folder = where["folder"] / name
     never = (1.0, 1.0, 1.0)
     with core.gate:
         deck, _ = half_deck(where, point, never, step, watch, stop=60e-9)
-        run_ngspice(deck, folder / "prerun", "half")
+        _, cpu = run_ngspice(deck, folder / "prerun", "half")
+    core.spent(cpu)
     start = closing_point(measure.read_table(folder / "prerun" / "half.txt", HALF_COLUMNS), vdd, 0.0, 30e-9)
     deck, times = half_deck(where, point, start, step, watch)
-    released = times["released"]
     with core.gate:
-        run_ngspice(deck, folder, "half")
-    table = measure.read_table(folder / "half.txt", HALF_COLUMNS)
-    if abs(table["vctrl"][0] - point["vctrl"]) > 1e-3:
-        raise BenchError(f"vctrl started at {table['vctrl'][0]:.4f} V, not at its preset {point['vctrl']:.4f} V ({folder})")
-    if table["time"][-1] < released:
-        raise BenchError(f"the run in {folder} ended before the watch began")
-    sign, moment = first_trip(table["time"], table["cmp_hi"], table["cmp_lo"], vdd / 2, released, times["end"])
-    ref_edges = measure.rising_edges(table["time"], table["ref"], vdd / 2)
-    edges, lags = measure.phase_errors(ref_edges[ref_edges > start[1] - PERIOD / 2], measure.rising_edges(table["time"], table["fb"], vdd / 2))
-    if not np.any(edges < times["opened"]):
-        raise BenchError(f"no phase error before the loop opened in {folder}")
-    return sign, (moment - released) / PERIOD if sign else float(watch), float(lags[edges < times["opened"]][-1])
+        _, cpu = run_ngspice(deck, folder, "half")
+    core.spent(cpu)
+    return read_half(folder / "half.txt", point, start, times, vdd)
+
+
+def sign_match(step, trip, signed):
+    """1 where the comparator that tripped is the one that the sign of the measured sensitivity calls for."""
+    if signed == 0:
+        return 0
+    return int(trip == expected_trip(step, signed > 0))
 
 
 def half_figures(core, trim, steps=(-1, 1), watch=64, signed=None):
@@ -429,7 +451,7 @@ def half_figures(core, trim, steps=(-1, 1), watch=64, signed=None):
         direction = "down" if step < 0 else "up"
         figures |= {f"half_{direction}_{label}_vctrl_v": point["vctrl"], f"half_{direction}_{label}_trip": sign,
                     f"half_{direction}_{label}_cycles": cycles, f"half_{direction}_{label}_lag_ps": lag * 1e12}
-        agree &= int(sign == expected_trip(step, signed > 0))
+        agree &= sign_match(step, sign, signed)
     figures[f"half_{label}_agrees"] = agree
     return figures
 
@@ -441,6 +463,34 @@ def half_measurements(arguments):
         jobs = [pool.submit(half_figures, core, trim, (-1, 1), arguments.watch) for trim in (ZERO, FULL)]
         for job in jobs:
             report(job.result())
+
+
+def sign_figures(core, trim, step, watch):
+    """One half at trim on the core locked at 800 MHz, beside the sign of the sensitivity with vdd stepped at the V2 lock point."""
+    label = f"{trim:05b}"
+    point, _ = core.lock_point(8, trim)
+    before = V3 if step < 0 else V1
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        # a sign needs no more than the search's time step, which also reuses the lock point's own run
+        measured = pool.submit(core.sensitivity, point, step=SEARCH_STEP_S)
+        locked, _ = core.lock_point(8, trim, supply=before, band=point["band"], tolerance=LOCK_TOLERANCE)
+        trip, cycles, lag = half_measurement(core, locked, step, watch)
+        signed = measured.result()[0]
+    return {f"half_sign_sens_{label}_pct": signed, f"half_sign_trip_{label}": trip, f"half_sign_cycles_{label}": cycles,
+            f"half_sign_lag_{label}_ps": lag * 1e12, f"half_sign_vctrl_{label}_v": locked["vctrl"], f"half_sign_band_{label}": point["band"],
+            f"half_sign_match_{label}": sign_match(step, trip, signed)}
+
+
+def half_sign(arguments):
+    where = setting()
+    core = Core(where, arguments.workers or workers())
+    step = -1 if arguments.step == "down" else 1
+    # both codes take the same step, so that where the trim spans the null their expected trips are
+    # opposite comparators, and a comparator that always wins fails one of the two
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(sign_figures, core, trim, step, arguments.watch) for trim in (ZERO, FULL)]
+        figures = {name: value for job in jobs for name, value in job.result().items()}
+    report(figures | {"half_sign_cpu_s": core.cpu})
 
 
 def add_commands(commands):
@@ -456,3 +506,9 @@ def add_commands(commands):
     one.add_argument("--workers", type=int, default=0, help="ngspice runs at a time (default: a third of the cores)")
     one.add_argument("--watch", type=int, default=64, help="reference cycles that each half watches the comparators")
     one.set_defaults(action=half_measurements)
+    one = commands.add_parser("half-sign", help="one half at 00000 and one at 11111 on the locked core, each beside the sign"
+                                                 " of the sensitivity measured on the same transistors")
+    one.add_argument("--workers", type=int, default=0, help="ngspice runs at a time (default: a third of the cores)")
+    one.add_argument("--step", choices=("down", "up"), default="down", help="supply step of both halves (default: down, V3 to V1)")
+    one.add_argument("--watch", type=int, default=64, help="reference cycles that each half watches the comparators")
+    one.set_defaults(action=half_sign)

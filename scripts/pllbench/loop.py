@@ -93,7 +93,7 @@ def judge_loop(path, vdd, ratio, close, power=False):
 
 def loop(arguments):
     """The model's fit, the whole transistor loop from preset codes and vctrl with a phase error, then the
-    fitted model from the same start, compared on settling and peak phase error."""
+    fitted model from the same phase and frequency error, compared on settling and peak phase error."""
     where = setting()
     ratio, vdd = arguments.ratio, where["vdd"]
     parameters, fitted = model.fit(where)
@@ -101,8 +101,9 @@ def loop(arguments):
     band = model.pick_band(parameters, ratio * REFERENCE_HZ)
     vlock, slope = find_lock_point(where, band, ratio)
     frequency, table = open_loop(where, band, vlock, ratio, "open")
+    charge = ("fit_small_signal_ua", "fit_pulse_ua", "fit_balance_lead_ps", "fit_charge_rms_fc", "fit_charge_cpu_s")
     report({"band": band, "vctrl_preset_v": vlock, "tuning_slope_per_v": slope, "open_loop_mhz": frequency / 1e6,
-            "fit_cpu_s": fitted["fit_cpu_s"]})
+            "fit_icp_ua": fitted["fit_icp_ua"], **{name: fitted[name] for name in charge}, "fit_cpu_s": fitted["fit_cpu_s"]})
     start = closing_point(table, vdd, PHASE_LEAD_S, 30e-9)
 
     stop = start[2] + arguments.run_ns * 1e-9
@@ -112,7 +113,13 @@ def loop(arguments):
     report(transistors)
     print(f"loop_cpu_s = {cpu:.1f}")
 
-    behaviour = model.loop_response(where, parameters, band, vlock, ratio, run_ns=arguments.run_ns)
+    # The transistors lock a few mV away from their open-loop lock point (7 mV at ff_cold), so their run is
+    # a frequency step as well as a phase step. The model starts with the same offset from its own lock point.
+    table = measure.read_table(where["folder"] / "loop.txt", ["ref", "vctrl"])
+    final = model.final_control(table["time"], table["ref"], table["vctrl"], vdd / 2)
+    vstart = model.matched_preset(parameters, band, ratio * REFERENCE_HZ, vlock, final)
+    report({"final_vctrl_v": final, "model_vctrl_preset_v": vstart})
+    behaviour = model.loop_response(where, parameters, band, vstart, ratio, run_ns=arguments.run_ns)
     report(behaviour)
     compared = {"settle_ns": behaviour["model_settle_ns"], "peak_phase_error_ps": behaviour["model_peak_phase_error_ps"]}
     print(f"model_error_pct = {model.model_error_pct(compared, transistors):.6g}")

@@ -11,6 +11,7 @@ import numpy as np
 
 import measure
 
+from . import pump
 from .common import (RATIO_CODES, REFERENCE_HZ, ROOT, SUPPLY_PRESET, TRIM_PRESET, BenchError, bits, control_sources,
                      report, run_ngspice, setting, workers)
 from .core import NEVER, PHASE_LEAD_S, closing_point, closing_sources, core_instance, deck_head
@@ -25,6 +26,16 @@ SENSITIVITY_CODES = (0b00000, 0b10000, 0b11111)
 SUPPLY_STEP = 0.01
 RIPPLE_VOLTS = 0.01
 RIPPLE_HZ = 1e6
+# The pump's charge in a cycle depends on the pulses before it, because the follower and the steering nodes
+# recover over several cycles. Each lead is held for two cycles and only the second is fitted, and the leads
+# fall from 1 ns as they do while the loop settles. Three cycles at zero lead let the bias settle first.
+CHARGE_LEADS_PS = (1000, 300, 100, 50, 30, 20, 10, 0, -10, -20, -30, -50, -100, -300, -1000)
+CHARGE_HOLD_CYCLES = 2
+CHARGE_SETTLE_CYCLES = 3
+CHARGE_STEP = "10p"
+CHARGE_WIDTHS = np.geomspace(3e-12, 300e-12, 93)
+CHARGE_CENTRES = np.arange(-60e-12, 60.5e-12, 1e-12)
+CHARGE_SCALE = 50e-12
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
 
@@ -239,6 +250,114 @@ def pump_current(where, direction):
     return float(np.mean(table["pump"][inside])), cpu
 
 
+def charge_law(parameters, lead):
+    """The model's pump charge per reference cycle in C, with up leading dn by lead (s)."""
+    return (parameters["charge_offset"] + parameters["pulse_ratio"] * parameters["icp"] * lead
+            + parameters["charge_excess"] * np.tanh((lead - parameters["charge_centre"]) / parameters["charge_width"]))
+
+
+def charge_gain(parameters):
+    """d charge / d lead in A at the lead where the charge per cycle is zero, and that lead in s."""
+    low, high = -2e-9, 2e-9
+    if not charge_law(parameters, low) < 0 < charge_law(parameters, high):
+        raise BenchError("the pump's charge law does not cross zero between -2 and 2 ns of lead")
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (middle, high) if charge_law(parameters, middle) < 0 else (low, middle)
+    lead = (low + high) / 2
+    gain = (parameters["pulse_ratio"] * parameters["icp"]
+            + parameters["charge_excess"] / parameters["charge_width"] / np.cosh((lead - parameters["charge_centre"]) / parameters["charge_width"]) ** 2)
+    return float(gain), float(lead)
+
+
+def fit_charge(leads, charges, icp):
+    """pulse_ratio, charge_offset, charge_excess, charge_centre and charge_width from the charge per cycle at
+    each lead, and the rms error in C. The law is linear in the first three, so they come from weighted least
+    squares on a grid of centre and width. The weight falls as 1 / (|lead| + 50 ps), so that the points near
+    zero error, which set the settling, count as much as the long pulses."""
+    leads, charges = np.asarray(leads, dtype=float), np.asarray(charges, dtype=float)
+    if len(leads) != len(charges) or len(leads) < 6 or len(set(np.sign(leads))) < 3:
+        raise BenchError("the charge law needs six or more leads on both sides of zero, each with its charge")
+    if icp <= 0 or not np.all(np.isfinite(charges)):
+        raise BenchError("the charge law needs a positive pump current and finite charges")
+    weights = 1 / (np.abs(leads) + CHARGE_SCALE)
+    best = None
+    for width in CHARGE_WIDTHS:
+        for centre in CHARGE_CENTRES:
+            basis = np.column_stack([np.ones_like(leads), leads, np.tanh((leads - centre) / width)])
+            solution, *_ = np.linalg.lstsq(basis * weights[:, None], charges * weights, rcond=None)
+            error = float(np.sum(((basis @ solution - charges) * weights) ** 2))
+            if best is None or error < best[0]:
+                best = (error, centre, width, solution)
+    _, centre, width, (offset, slope, excess) = best
+    if slope <= 0:
+        raise BenchError(f"the pump's charge falls with lead at long pulses ({slope * 1e6:.1f} uA)")
+    if excess < 0:
+        excess, centre = 0.0, 0.0
+    fitted = {"pulse_ratio": float(slope / icp), "charge_offset": float(offset), "charge_excess": float(excess),
+              "charge_centre": float(centre), "charge_width": float(width)}
+    residual = charges - charge_law(fitted | {"icp": icp}, leads)
+    return fitted, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def charge_wave(leads_ps, start, period=1 / REFERENCE_HZ):
+    """fb as a pwl source whose rising edge lags ref's by the given lead in every cycle."""
+    points = [(0.0, "0")]
+    for index, lead in enumerate(leads_ps):
+        rise = start + index * period + lead * 1e-12
+        fall = rise + period / 2 - pump.EDGE_S
+        points += [(rise, "0"), (rise + pump.EDGE_S, "{vdd}"), (fall, "{vdd}"), (fall + pump.EDGE_S, "0")]
+    return "pwl(" + " ".join(f"{time:.12g} {level}" for time, level in points) + ")"
+
+
+def charge_sequence(leads_ps=CHARGE_LEADS_PS):
+    """The lead of every cycle of the charge run, and the indices of the cycles that are fitted."""
+    sequence = [0] * CHARGE_SETTLE_CYCLES + [lead for lead in leads_ps for _ in range(CHARGE_HOLD_CYCLES)]
+    fitted = [CHARGE_SETTLE_CYCLES + (index + 1) * CHARGE_HOLD_CYCLES - 1 for index in range(len(leads_ps))]
+    return sequence, fitted
+
+
+def charge_deck(where, vlock, leads_ps, start=3e-9):
+    """The pump bench's detector, pump and filter with fb stepped through a lead a cycle."""
+    period = 1 / REFERENCE_HZ
+    probes = {"charge_current": "i(vsense)", "ref": "v(ref)"}
+    lines = pump.front_end(
+        where, vlock, f"pump charge per cycle against lead, {len(leads_ps)} cycles",
+        f"vref_source ref_source 0 pulse(0 {{vdd}} {start:.12g} {pump.EDGE_S:g} {pump.EDGE_S:g} {period / 2 - pump.EDGE_S:.12g} {period:.12g})",
+        f"vfb_source fb_source 0 {charge_wave(leads_ps, start)}",
+        control_sources({"loop_en": 1, "pump_reset": 0, "vctrl_preset": 0}, where["vdd"]), probes)
+    stop = start + len(leads_ps) * period
+    return "\n".join(lines + pump.table_writer(stop, probes, "charge.txt", CHARGE_STEP)) + "\n"
+
+
+def cycle_charges(time, current, edges, count, period=1 / REFERENCE_HZ):
+    """Charge in each of count cycles that begin a quarter period before the reference edges."""
+    if len(edges) < count:
+        raise BenchError(f"only {len(edges)} reference edges for {count} cycles of charge")
+    return [pump.integral(time, current, edge - period / 4, edge + 3 * period / 4) for edge in edges[:count]]
+
+
+def pump_charge(where, vlock, leads_ps=CHARGE_LEADS_PS):
+    """The pump's charge into the filter in the fitted cycle of each lead, and the run's CPU seconds."""
+    folder = where["folder"] / "fit_charge"
+    sequence, fitted = charge_sequence(leads_ps)
+    _, cpu = run_ngspice(charge_deck(where, vlock, sequence), folder, "charge")
+    table = measure.read_table(folder / "charge.txt", ["charge_current", "ref"])
+    edges = measure.rising_edges(table["time"], table["ref"], where["vdd"] / 2)
+    charges = cycle_charges(table["time"], table["charge_current"], edges, len(sequence))
+    return [charges[index] for index in fitted], cpu
+
+
+def fit_pump_charge(where, vlock, icp):
+    """The charge law's parameters at vlock, with the fit's figures."""
+    charges, cpu = pump_charge(where, vlock)
+    leads = np.asarray(CHARGE_LEADS_PS, dtype=float) * 1e-12
+    fitted, rms = fit_charge(leads, charges, icp)
+    gain, balance = charge_gain(fitted | {"icp": icp})
+    return fitted, {"fit_charge_rms_fc": rms * 1e15, "fit_pulse_ua": fitted["pulse_ratio"] * icp * 1e6,
+                    "fit_small_signal_ua": gain * 1e6, "fit_balance_lead_ps": balance * 1e12, "fit_charge_cpu_s": cpu}
+
+
 def fit_sensitivity(scales, frequencies):
     """d ln f / d ln vdd from runs on supplies moved by scales, by a straight line through all of them."""
     if len(scales) != len(frequencies) or len(scales) < 2 or len(set(scales)) < 2:
@@ -268,7 +387,7 @@ def fit_pull(codes, frequencies):
 
 def fit(where, target=8 * REFERENCE_HZ):
     """The model's parameters from simulations of the core's blocks at the corner, and the fit's figures.
-    Every run is the whole core with vctrl forced, so wiring and loads are the core's own."""
+    Every run but the pump charge is the whole core with vctrl forced, so wiring and loads are the core's own."""
     parameters = defaults()
     vdd = where["vdd"]
     # The ring takes about 8 ns to follow a vctrl step. Each point is read over its last 8 ns or more, which
@@ -306,8 +425,10 @@ def fit(where, target=8 * REFERENCE_HZ):
         steps = {trim: pool.submit(ring_segments, where, f"fit_trim{trim:05b}", band, stepped, trim, 20e-12)
                  for trim in SENSITIVITY_CODES}
         supplies = pool.submit(ring_segments, where, "fit_header", band, header, step=20e-12)
+        charge = pool.submit(fit_pump_charge, where, vlock, parameters["icp"])
         steps = {trim: job.result() for trim, job in steps.items()}
         supplies = supplies.result()
+        charge, charge_figures = charge.result()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     scales = (-SUPPLY_STEP, SUPPLY_STEP)
@@ -323,9 +444,10 @@ def fit(where, target=8 * REFERENCE_HZ):
         parameters[f"drop{supply}"] = vdd - vddr
     parameters["drop2"] = vdd - float(np.mean([steps[trim][0][0][1] for trim in SENSITIVITY_CODES]))
     parameters["vddr_ref"] = vdd - parameters["drop2"]
+    parameters |= charge
 
     figures = {"fit_band": band, "fit_vctrl_v": vlock, "fit_icp_ua": parameters["icp"] * 1e6,
-               "fit_pump_mismatch_pct": 100 * (pumps["up"][0] + pumps["down"][0]) / parameters["icp"],
+               "fit_pump_mismatch_pct": 100 * (pumps["up"][0] + pumps["down"][0]) / parameters["icp"], **charge_figures,
                **{f"fit_sens_{trim:05b}": value for trim, value in zip(SENSITIVITY_CODES, sensitivities)},
                "fit_pull_ratio": centres[-1] / centres[0], "fit_sens_fast": parameters["sens_fast"],
                "fit_sens_tau_ns": parameters["sens_tau"] * 1e9,
@@ -463,6 +585,20 @@ def loop_response(where, parameters, band, vstart, ratio=8, run_ns=1500, folder=
     start = closing_point(table, vdd, lead, 30e-9)
     _, cpu = run_ngspice(loop_deck(library, parameters, vdd, band, vstart, ratio, start, start[2] + run_ns * 1e-9), folder, "model")
     return judge_response(folder / "loop.txt", vdd, ratio, start[2]) | {"model_loop_cpu_s": cpu}
+
+
+def final_control(time, reference, control, level, cycles=20):
+    """The mean control voltage over the last cycles reference periods of a run."""
+    edges = measure.rising_edges(time, reference, level)
+    if len(edges) < cycles + 1:
+        raise BenchError(f"only {len(edges)} reference edges, fewer than {cycles + 1}")
+    return float(np.mean(measure.cycle_means(time, control, edges[-(cycles + 1):])))
+
+
+def matched_preset(parameters, band, target, preset, final):
+    """The model's vctrl preset that starts it with the frequency error of a transistor run, which was preset
+    to preset and locked at final: the model's own lock point plus the same offset."""
+    return lock_vctrl(parameters, band, target) + preset - final
 
 
 def step_response(times, errors, close):

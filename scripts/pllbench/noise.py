@@ -249,7 +249,8 @@ def ring_noise(where, band, vctrl, level):
 def pump_noise(where, band, vctrl):
     """Short-circuit current noise of the pump into vctrl with both switches on, split into pump and bias."""
     levels = {"up": 1, "upb": 0, "dn": 1, "dnb": 0}
-    controls = open_controls(band) | {"loop_en": 1, "ring_start": 0}
+    # the ring is held, because its operating point as an oscillator is not a point the solver can find
+    controls = open_controls(band) | {"loop_en": 1, "ring_start": 1}
     sources = control_sources(controls, where["vdd"])
     extra = [f"v{name} xcore.{name} 0 {where['vdd'] if level else 0}" for name, level in levels.items()]
     extra += [f"vhold hold 0 {vctrl:.5f} ac 1", "vsense xcore.vctrl hold 0", "hsense sense 0 vsense 1"]

@@ -6,6 +6,7 @@ import numpy as np
 
 import measure
 
+from . import model
 from .common import (RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRIM_PRESET, bits, control_sources, report, run_ngspice,
                      setting, workers)
 from .core import core_instance, deck_head
@@ -322,10 +323,12 @@ def extremes(points):
             max(points, key=lambda point: point["peaking"]))
 
 
-def loop_points(curves, pump, filters):
+def loop_points(curves, pump, filters, pump_gain=1.0):
     """Every band, ratio and lock point with its fitted model and response.
 
-    curves: (vctrl, frequencies of every band), pump: (vcp, up, down), filters: R, C1, C2 at FILTER_BIASES."""
+    curves: (vctrl, frequencies of every band), pump: (vcp, up, down), filters: R, C1, C2 at FILTER_BIASES.
+    Icp is the pump's DC current at the lock point times pump_gain, the detector and pump's charge per unit
+    of lead near zero error over their DC current."""
     vctrl, frequencies = curves
     points = []
     for ratio in sorted(RATIO_CODES):
@@ -336,7 +339,7 @@ def loop_points(curves, pump, filters):
             if point is None:
                 continue
             vlock, kvco = point
-            icp = 0.5 * (np.interp(vlock, pump[0], pump[1]) + np.interp(vlock, pump[0], pump[2]))
+            icp = pump_gain * 0.5 * (np.interp(vlock, pump[0], pump[1]) + np.interp(vlock, pump[0], pump[2]))
             values = [float(np.interp(vlock, FILTER_BIASES, filters[:, column])) for column in range(3)]
             bandwidth, peaking = loop_response(icp, kvco, ratio, *values)
             points.append({"ratio": ratio, "band": band, "vlock": vlock, "kvco": kvco, "icp": icp, "filter": values,
@@ -364,10 +367,19 @@ def tuning(arguments):
     window = control_window(*pump)
     filters = read_filter(folder / "pump")
     middle = 0.5 * (window[0] + window[1])
+    icp_middle = 0.5 * (np.interp(middle, pump[0], pump[1]) + np.interp(middle, pump[0], pump[2]))
+
+    # small-signal pump gain, by the model's own charge fit
+    charge, charge_figures = model.fit_pump_charge(where, middle, icp_middle)
+    cpu += charge_figures["fit_charge_cpu_s"]
+    pump_gain = model.charge_gain(charge | {"icp": icp_middle})[0] / icp_middle
     report({
         "window_low_v": window[0],
         "window_high_v": window[1],
-        "icp_middle_ua": 0.5e6 * (np.interp(middle, pump[0], pump[1]) + np.interp(middle, pump[0], pump[2])),
+        "icp_middle_ua": icp_middle * 1e6,
+        "icp_small_signal_ua": pump_gain * icp_middle * 1e6,
+        "pump_gain_ratio": pump_gain,
+        "charge_rms_fc": charge_figures["fit_charge_rms_fc"],
         "filter_r_kohm": filters[1, 0] / 1e3,
         "filter_c1_pf": filters[1, 1] * 1e12,
         "filter_c2_pf": filters[1, 2] * 1e12,
@@ -390,7 +402,7 @@ def tuning(arguments):
     }
     report(figures)
 
-    points = loop_points((vctrl, frequencies), pump, filters)
+    points = loop_points((vctrl, frequencies), pump, filters, pump_gain)
     lines = ["ratio band vlock kvco_mhz_per_v slope_per_v icp_ua r_kohm c1_pf c2_pf bandwidth_mhz peaking_db"]
     for point in points:
         lines.append(f"{point['ratio']} {point['band']} {point['vlock']:.4f} {point['kvco'] / 1e6:.2f}"

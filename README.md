@@ -152,8 +152,10 @@ Two commands do all the set-up on a new machine:
 |---|---|
 | `make model` | the model fitted at tt, its loop from the transistor loop's start and its ripple run |
 | `make tuning` | the tuning bench at tt, and the tuning curves in doc/plots/tuning_tt.png |
-| `make noise` | the random jitter estimate at every corner (outside CI, because it takes over an hour a corner under CI's load) |
-| `make halves` | both half-measurements of the trim search on the locked transistor core at trim 00000 and 11111, at tt (outside CI) |
+| `make noise` | the random jitter estimate at every corner (outside CI, because of its run time) |
+| `make halves` | both half-measurements of the trim search on the locked transistor core at trim 00000 and 11111, at every corner (outside CI) |
+| `make drift` | the ring's drift from -40 to 125 C at frozen codes, and the model's lock with codes picked at the other end (outside CI) |
+| `make crossings` | each block's shortest testbench at the crossings of the ranges, through signoff/crossings.toml (outside CI) |
 | `make lint` | Verilator's lint of the logic |
 | `make results` | this README's results table, from the last `signoff run signoff/pll.toml` |
 
@@ -169,6 +171,7 @@ off. SIGNOFF OPEN means that every failing item is on the list of open items, `s
 - doc/design_review.rst: faults found in the plan and in the first loop, their fixes and the row,
   bench or test that covers each.
 - doc/failures.rst: design failures met on the way, with cause and fix.
+- doc/crossings.rst: the blocks' testbenches at the crossings of the ranges.
 - rtl/README.md: the logic's ports, sequence, lock detection, registers and bench.
 - model/README.md: the behavioural model, its parameters and its fit.
 - doc/plots/: lock transient and tuning curves at tt.

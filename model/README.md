@@ -34,7 +34,7 @@ ring_start has been high and is released. With `latched=0` it runs from the star
 |---|---|
 | detector | two XSPICE d_dff with an AND reset of `reset_delay` (200 ps), every other delay `gate_delay` (1 ps) |
 | divider | XSPICE d_fdiv by 6, 7 and 8 on the ring's edges, one picked by ratio codes 0, 1 and 2 |
-| pump | `icp` up and down, fading within 30 mV of `cp_floor` and of vdd less `cp_headroom`, into `cvcp` on vcp |
+| pump | the charge law below, fading within 30 mV of `cp_floor` and of vdd less `cp_headroom`, into `cvcp` on vcp |
 | loop, reset and preset gates | `ron` each. The reset gate ties vcp to a follower of vctrl (offset `buffer_offset`), and the preset gate ties vctrl to `vmid_ratio` vdd through `rmid` |
 | filter | `rfilter` in series with `c1` from vctrl (inner node `zero`), and `c2` from vctrl |
 | window comparators | cmp_hi when vcp exceeds the follower by `window`, cmp_lo when it falls `window` below |
@@ -42,17 +42,45 @@ ring_start has been high and is released. With `latched=0` it runs from the star
 
 The drops scale with vdd, so vddr keeps a fixed share of vdd and ripple on vdd reaches vddr in full.
 
+## Pump charge
+
+Near zero phase error the detector and pump deliver 1.7 to 2 times their DC current per unit of phase.
+Their pulses last about 200 ps with edges of about 150 ps, so neither settles. The later flip-flop's
+pulse is cut shorter when the two edges arrive close together, which makes the difference of the up
+and dn widths grow by about 1.3 ps per ps of phase near zero. The steering switches also never reach
+their settled state, and the current into vcp at the end of such a pulse is 90 to 140 uA (tt) as the
+switch's source node swings. Long pulses deliver about 0.9 times the DC current.
+
+The model's pump (subcircuit `pump_charge`) delivers, per reference cycle in which up leads dn by
+lead,
+
+Q = charge_offset + pulse_ratio icp lead + charge_excess tanh((lead - charge_centre) / charge_width)
+
+The pulse term flows while up or dn is high alone. The offset and the tanh step flow while both are
+high, over `reset_delay` plus `gate_delay`, and the node `span` holds the lead (1 V per ns) during that
+time. The slope of Q where it crosses zero is the loop's small-signal pump gain, which
+`pllbench.model.charge_gain` returns and the tuning bench uses as Icp.
+
 ## Fit
 
-`pllbench.model.fit` measures the whole core with vctrl forced by a source, through the corner's
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST, in four groups of runs.
+`pllbench.model.fit` measures the core's blocks through the corner's $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST in five groups of runs. Every run but the pump charge is the whole core with vctrl
+forced by a source.
 
 | runs | conditions | parameters |
 |---|---|---|
 | one per band | trim 10000, V2, vctrl stepped 0.5, 0.85 and 1.2 V, each read over its last 8 ns | f_low, f_mid and f_high of every band |
 | pump, up and down | detector outputs forced, loop switch closed, vctrl held at 0.85 V | icp |
+| pump charge | the pump bench's detector, pump and filter at the lock point, fb lagging ref by 15 leads from 1 ns down to -1 ns, two cycles each | pulse_ratio, charge_offset, charge_excess, charge_centre, charge_width |
 | one per trim 00000, 10000 and 11111 | band and vctrl of 800 MHz, V2, vdd at nominal, then 1% low, then 1% high, each read from 22 ns after its step | sens0, sens_step (vdd stepped, vddr following), pull, pull_curve, drop2 |
 | header | same point, V1 then V3 | drop1, drop3, sens_fast, sens_tau |
+
+The pump's charge in a cycle depends on the pulses of the cycles before it, because the follower and
+the steering nodes recover over several cycles. Each lead is therefore held for two cycles and only the
+second is fitted, and the leads fall from 1 ns through zero as they do while the loop settles. The law
+is fitted by least squares weighted by 1 / (|lead| + 50 ps), so that the leads near zero, which set the
+settling, count as much as the long pulses. The fit prints its rms error, the small-signal gain and the
+CPU time of its run (`fit_charge_cpu_s`, about 2 minutes at tt).
 
 The supply runs start at nominal vdd because the core's operating point is less robust below it.
 sens_tau is the decay of the ring's excess frequency after the header step, and sens_fast is set so
@@ -75,7 +103,10 @@ values as .param lines in their run folder.
 | sens_fast, sens_tau | 0, 3n | extra d ln f / d ln vddr just after a step, and its decay time (s) |
 | pull, pull_curve | -0.00494, 0 | ln f per LSB about code 10000, and its square term |
 | latched | 1 | 1 makes the ring wait for ring_start |
-| icp | 64u | pump current (A) |
+| icp | 64u | pump DC current (A) |
+| pulse_ratio | 1 | current of a long detector pulse over icp |
+| charge_offset, charge_excess | 0, 0 | charge per cycle at zero lead, and the height of its step (C) |
+| charge_centre, charge_width | 0, 10p | lead at the middle of the step, and its width (s) |
 | rfilter, c1, c2 | 9k, 50p, 1p | loop filter |
 | cvcp | 89f | vcp with the loop switch open |
 | cp_floor, cp_headroom | 0.3, 0.4 | pump compliance (V) |
