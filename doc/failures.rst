@@ -251,7 +251,10 @@ Random jitter estimate of 19 ps at tt and 25 ps at ff_cold
    7.1 ps at tt and 9.4 ps at ff_cold. It first lost the ring at ss_hot at trim 00000, which was
    the latch above, and it is kept now that the ring is balanced. The trim DAC's gate reference
    grew with it (10/6 um). From 0 V this reference starts more slowly, so 4 to 10 ns after the
-   start-up kick the ring is still 2 to 20% slow, which the logic's preset time covers.
+   start-up kick the ring is still 2 to 20% slow. No row checks yet that the logic's preset
+   time allows for it. With the balanced ring the estimate is 8.5 ps at tt, 6.2 ps at ss_hot and
+   8.6 ps at ff_cold (``make noise``, with the plan's pump current and filter in the loop's
+   transfer).
 
 Noise bench's pump deck fell back to a transient operating point
    The pump-noise deck let the ring run, and the solver found no operating point of the
@@ -288,6 +291,12 @@ Converter power over its share
 
 Pump, comparators and logic
 ---------------------------
+
+One pump sample gives no ring at ss_hot (open)
+   At ss_hot, mismatch sample 8 of the pump bench stops in its band search, because its ring
+   deck gives only 2 rising edges after 5 ns. It did so before and after the ring was balanced,
+   and the other 29 samples give -48.5 to -106 dBc (CI's run of the balanced ring). The cause was
+   not looked for yet.
 
 Comparator offset of 7 to 8 mV sigma
    Single 1 x 1 um lvt loads. Series loads, a 16 um PMOS input pair, threshold mirrors of four

@@ -1,0 +1,175 @@
+Crossings of the ranges
+=======================
+
+The locked corners put process, supply, temperature and the passives at matched extremes
+(tt, ss_hot and ff_cold). Each block's shortest testbench was also run once at four crossings,
+each of which keeps the nearest locked extreme and changes one thing. They are defined in
+signoff/crossings.toml and run by ``make crossings``, outside CI. The kit moves res_high_po and
+cap_mim_m3_1 together (both high or both low), so the passives are crossed with the
+transistors as a pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - vdd (V)
+     - Temperature (C)
+     - Resistors and capacitors
+     - Changed from
+   * - ss_cold
+     - ss
+     - 1.71
+     - -40
+     - high
+     - ss_hot, temperature
+   * - ff_hot_low
+     - ff
+     - 1.71
+     - 125
+     - low
+     - ff_cold, temperature and supply
+   * - ff_cold_rc_high
+     - ff
+     - 1.89
+     - -40
+     - high
+     - ff_cold, passives
+   * - ss_hot_rc_low
+     - ss
+     - 1.71
+     - 125
+     - low
+     - ss_hot, passives
+
+Every figure below is from the schematic with junction areas and wire estimates, with no
+mismatch. A figure is judged against the row of signoff/pll.toml that the bench prints, or
+otherwise on whether the block does its job in the loop. The bias, detector, pump, filter,
+header, divider, output driver and comparator benches ran on the netlists of commit b1afc81. The
+ring, trim DAC, converter and buffer benches ran again on the netlists of commit bd927f2 (the
+balanced ring, its 45 uA reference and the converters on vddr), and their figures are given here.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 48 20
+
+   * - Testbench
+     - Crossing
+     - Figures
+     - Verdict
+   * - bias_bench
+     - every crossing
+     - Icp times R within 0.7% of 0.32 vdd. ibias_cmp 6.7 uA at ss_cold and ff_cold_rc_high,
+       16.3 to 16.8 uA at ff_hot_low and ss_hot_rc_low, against 10.1 to 10.5 uA at the locked
+       corners. Start-up 1.24 to 2.33 us.
+     - met
+   * - pfd_bench
+     - every crossing
+     - Reset pulse 167 to 278 ps, output skew under 6 ps, net charge signs as at the locked
+       corners.
+     - met
+   * - charge_pump_bench
+     - ff_hot_low
+     - Up 67.81 uA, down 67.44 uA, mismatch 3.15% (up falls to 65.6 uA at vcp 1.2 V),
+       follower offset 18.6 mV at 0.4 V.
+     - over the 3% mismatch budget
+   * - charge_pump_bench
+     - ss_cold, ff_cold_rc_high, ss_hot_rc_low
+     - Mismatch 0.68 to 2.90%, follower offset under 3.6 mV.
+     - met
+   * - loop_filter_bench
+     - every crossing
+     - R 8.10 to 10.07 kOhm, C1 45.5 to 57.5 pF, C2 0.92 to 1.17 pF.
+     - met
+   * - trim_dac_bench
+     - every crossing
+     - vb at 11111 873 to 1162 mV, supply gain at 10000 0.46 (ff_cold_rc_high) to 0.67
+       (ss_cold), settling 6.1 to 20.1 ns.
+     - met
+   * - header_bench
+     - every crossing
+     - V3 to V1 step 32.6 to 46.4 mV, settling under 3.6 ns.
+     - met
+   * - divider_bench
+     - every crossing
+     - No count errors at ratios 6, 7 and 8 from 2 GHz.
+     - met
+   * - out_driver_bench
+     - every crossing
+     - Duty 49.72 to 50.18%.
+     - met
+   * - comparator_offset
+     - every crossing
+     - Trip errors within 7.5 mV without mismatch. cmp_lo at 0.5 V at ss_hot_rc_low is 1 mV
+       further out than at ss_hot.
+     - met
+   * - vco_bench
+     - ss_cold
+     - s(00000) least 0.52, s(11111) most -0.31, pull 0.912, step 0.030 per LSB, reference
+       settling 6.75 ns, k 0.62 per V. fmax on V1 887.5 MHz. The bottom bands run below what
+       the bench's fmin window can time.
+     - ring_fmax_v1 missed, run void
+   * - vco_bench
+     - ff_hot_low
+     - The ring reaches 800 MHz in band 0, and at the bench's lowest vctrl it still runs at 652
+       to 712 MHz in band 0, so 600 MHz is out of range. s(11111) at 600 MHz +0.065, reference
+       settling 32.75 ns, fmin 743.6 MHz.
+     - ring_fmin, ring_sens_full_trim and ring_reference_settle missed, range_low lost
+   * - vco_bench
+     - ff_cold_rc_high
+     - s(00000) least 0.75, s(11111) most +0.080, pull 0.768, fmax on V1 1050 MHz.
+     - ring_sens_full_trim, ring_trim_pull and ring_fmax_v1 missed
+   * - vco_bench
+     - ss_hot_rc_low
+     - s(11111) at 800 MHz -0.0005, reference settling 33.25 ns, fmin 622.6 MHz. On V1 at trim
+       11111 and vctrl 1.2 V the top band gives no edges.
+     - ring_fmax_v1 (ring latched), ring_fmin, ring_sens_full_trim and ring_reference_settle
+       missed
+   * - d2s_bench
+     - ss_cold
+     - Duty 48.90% (low) to 49.26% (high) from the ring's own outputs.
+     - d2s_duty_low missed
+   * - d2s_bench
+     - ff_cold_rc_high
+     - Duty 49.45 to 49.68%.
+     - met
+   * - d2s_bench
+     - ff_hot_low, ss_hot_rc_low
+     - No figure. Both runs passed signoff's 30-minute limit while a CI run shared the
+       machine (an earlier run on the ring before its 45 uA reference gave 49.40 to 49.95%).
+     - not judged
+   * - buffer
+     - every crossing
+     - Duty 48.91% (ss_cold), 49.39% (ff_hot_low), 49.50% (ff_cold_rc_high) and 49.81%
+       (ss_hot_rc_low) at 800 MHz, no mismatch.
+     - met without mismatch, 1.9% left for mismatch at ss_cold
+
+What failed
+-----------
+
+The ring's bias is the common cause of most failures. Its local beta-multiplier reference gives
+a current that rises with temperature, and the ring runs faster when hot at fixed vctrl, by 27 to
+34% from -40 to 125 C (drift bench). At ff_hot_low the bottom band can no longer reach 600 MHz,
+so range_low would be missed there, and at ss_cold the top band on V1 stays under 1100 MHz. The
+same coefficient moves the frozen codes out of the window (case C2 in the design review), so
+both are open in signoff/pending under one cause.
+
+The trim cannot over-compensate the ring at ff_hot_low, ff_cold_rc_high and ss_hot_rc_low. At
+ff_cold_rc_high the untrimmed sensitivity is 0.75% per %, and the trim DAC's supply gain falls to
+0.46 (0.53 at ff_cold), so the full trim removes too little and pulls the ring to 0.768. The
+search would end at 11111 with cal_fail and restore 10000.
+
+When hot with low passives, the ring's reference settles in 33 ns after a header step, so part
+of its move falls inside a half-measurement. At ss_hot_rc_low the top band latched on V1 at trim
+11111 and vctrl 1.2 V, which is the failure that the balancing load on the third stage cured at
+ss_hot. A larger share of that load would hold it, at the cost of top speed.
+
+The pump's up current falls at the top of the window at ff_hot_low, for 3.15% of mismatch
+against a 3% budget. The reference spur row keeps a wide margin at the locked corners, so this
+is not expected to move a row.
+
+The tuning, calibration, loop, pump and watch benches were not run at the crossings, and no
+mismatch samples were run there.
