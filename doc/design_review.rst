@@ -318,7 +318,8 @@ row into a missed one.
        resistor's sheet, about 1.7 kOhm instead of 9 kOhm. The pump current does not follow,
        because the bias replica keeps its own units.
      - Row bandwidth_low (tuning bench, from the fitted loop on the measured filter). It runs
-       only with ``signoff run --release``, because it adds about 40 minutes to a CI run. In
+       only with ``signoff run --release``, because it would add an estimated 30 to 45 minutes
+       to a CI run. In
        patched copies, before the tuning bench took the pump's small-signal gain, it gave
        1.77 MHz at tt and 2.01 MHz at ff_cold. It was not run on the final design.
    * - divider_clock_device_on_top
