@@ -319,8 +319,9 @@ row into a missed one.
        because the bias replica keeps its own units.
      - Row bandwidth_low (tuning bench, from the fitted loop on the measured filter). It runs
        only with ``signoff run --release``, because it would add an estimated 30 to 45 minutes
-       to a CI run. In patched copies, before the tuning bench took the pump's small-signal
-       gain, it gave 1.77 MHz at tt and 2.01 MHz at ff_cold. It was not run on the final design.
+       to a CI run. In the clean-clone run of commit bd927f2, where it still ran in CI, it was
+       caught with 2.55 MHz at tt, 1.37 MHz at ss_hot and 2.70 MHz at ff_cold, and the fault
+       check took 1360 s.
    * - divider_clock_device_on_top
      - The clock PMOS of the counter's first flip-flop is placed at vdd above the logic
        pull-up, and the counter skips states (ratio 6 counts 3 at tt in a patched copy).
