@@ -170,10 +170,15 @@ def test_command_outside_signoff_fails(monkeypatch):
         drift.drift(argparse.Namespace())
 
 
-def test_top_point_is_restored_after_a_failed_fit():
+def test_end_fit_moves_only_the_top_point(monkeypatch):
+    seen = {}
+
+    def fake_fit(where, tuning_volts=None):
+        seen.update(tuning_volts)
+        return {"icp": 1.0}, {}
+
     saved = dict(drift.model.TUNING_VOLTS)
-    with pytest.raises(BenchError):
-        with drift.top_point(0.9):
-            assert drift.model.TUNING_VOLTS["high"] == 0.9
-            raise BenchError("fit failed")
+    monkeypatch.setattr(drift.model, "fit", fake_fit)
+    assert drift.end_fit({}) == {"icp": 1.0}
+    assert seen == saved | {"high": drift.TOP_POINT_V}
     assert drift.model.TUNING_VOLTS == saved

@@ -219,11 +219,17 @@ def test_extremes_in_both_orders():
         tuning.extremes([])
 
 
-def test_loop_points_cover_every_ratio_and_band_that_holds_it():
+def synthetic_loop():
+    """Eight bands of a ring with k = 0.45 per V, a 63 uA pump and a flat filter."""
     vctrl = np.linspace(0.25, 1.45, 6)
     frequencies = np.array([(420e6 + 110e6 * band) * np.exp(0.45 * (vctrl - 0.25)) for band in range(8)])
     pump = (SWEEP, np.full_like(SWEEP, 64e-6), np.full_like(SWEEP, 62e-6))
     filters = np.array([[9e3, 50e-12, 1.2e-12]] * 3)
+    return vctrl, frequencies, pump, filters
+
+
+def test_loop_points_cover_every_ratio_and_band_that_holds_it():
+    vctrl, frequencies, pump, filters = synthetic_loop()
     points = tuning.loop_points((vctrl, frequencies), pump, filters)
     expected = [(ratio, band) for ratio in (6, 7, 8) for band in range(8)
                 if frequencies[band, 0] <= ratio * 100e6 <= frequencies[band, -1]]
@@ -251,10 +257,7 @@ def test_tuning_fails_when_the_pump_sweep_writes_nothing(tmp_path):
 
 
 def test_loop_points_take_the_small_signal_pump_gain():
-    vctrl = np.linspace(0.25, 1.45, 6)
-    frequencies = np.array([(420e6 + 110e6 * band) * np.exp(0.45 * (vctrl - 0.25)) for band in range(8)])
-    pump = (SWEEP, np.full_like(SWEEP, 64e-6), np.full_like(SWEEP, 62e-6))
-    filters = np.array([[9e3, 50e-12, 1.2e-12]] * 3)
+    vctrl, frequencies, pump, filters = synthetic_loop()
     plain = tuning.loop_points((vctrl, frequencies), pump, filters)
     doubled = tuning.loop_points((vctrl, frequencies), pump, filters, pump_gain=1.9)
     assert all(point["icp"] == pytest.approx(1.9 * 63e-6) for point in doubled)

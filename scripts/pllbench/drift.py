@@ -1,7 +1,6 @@
 """Ring drift from -40 to 125 C at the band and trim codes frozen at one end, and the model loop held at the other."""
 
 import concurrent.futures
-import contextlib
 import math
 import re
 import sys
@@ -184,21 +183,8 @@ def judge_hold(path, vdd, ratio):
 
 # the command
 
-@contextlib.contextmanager
-def top_point(volts):
-    """The fit reads its three tuning points from model.TUNING_VOLTS when it runs, so the top one is moved for one fit."""
-    saved = dict(model.TUNING_VOLTS)
-    model.TUNING_VOLTS["high"] = volts
-    try:
-        yield
-    finally:
-        model.TUNING_VOLTS.clear()
-        model.TUNING_VOLTS.update(saved)
-
-
 def end_fit(where):
-    with top_point(TOP_POINT_V):
-        return model.fit(where)[0]
+    return model.fit(where, tuning_volts=model.TUNING_VOLTS | {"high": TOP_POINT_V})[0]
 
 
 class Failures:

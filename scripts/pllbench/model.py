@@ -385,15 +385,15 @@ def fit_pull(codes, frequencies):
     return float(slope), float(curve)
 
 
-def fit(where, target=8 * REFERENCE_HZ):
+def fit(where, target=8 * REFERENCE_HZ, tuning_volts=TUNING_VOLTS):
     """The model's parameters from simulations of the core's blocks at the corner, and the fit's figures.
     Every run but the pump charge is the whole core with vctrl forced, so wiring and loads are the core's own."""
     parameters = defaults()
     vdd = where["vdd"]
     # The ring takes about 8 ns to follow a vctrl step. Each point is read over its last 8 ns or more, which
     # holds three edges of the bottom band.
-    tuning = [Segment(18e-9, TUNING_VOLTS["low"], settle=6e-9), Segment(34e-9, TUNING_VOLTS["mid"], settle=8e-9),
-              Segment(50e-9, TUNING_VOLTS["high"], settle=8e-9)]
+    tuning = [Segment(18e-9, tuning_volts["low"], settle=6e-9), Segment(34e-9, tuning_volts["mid"], settle=8e-9),
+              Segment(50e-9, tuning_volts["high"], settle=8e-9)]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
@@ -403,9 +403,9 @@ def fit(where, target=8 * REFERENCE_HZ):
         pumps = {direction: job.result() for direction, job in pumps.items()}
 
     for band, (found, _) in curves.items():
-        for place, (frequency, _) in zip(TUNING_VOLTS, found):
+        for place, (frequency, _) in zip(tuning_volts, found):
             parameters[f"f_{place}{band}"] = frequency
-    for place, volts in TUNING_VOLTS.items():
+    for place, volts in tuning_volts.items():
         parameters[f"v_{place}"] = volts
     parameters["icp"] = (pumps["up"][0] - pumps["down"][0]) / 2
     parameters["vdd_ref"] = vdd
