@@ -179,7 +179,7 @@ Model and transistors differed by 31% in settling at ff_cold
 Loop bandwidth over its limit with the pump's real gain (open)
    The tuning bench took Icp from the pump's DC current, which gave 4.1 to 5.4 MHz at tt. With the
    small-signal gain of the detector and pump (2.08 times the DC current at tt), the fitted loop's
-   bandwidth is 9.1 to 11.4 MHz at tt, over the 8 MHz limit, with 0.45 dB of peaking. Halving the
+   bandwidth (model, tuning bench in the clean-clone run of commit bd927f2) is 9.1 to 11.4 MHz at tt, over the 8 MHz limit, with 0.45 dB of peaking. Halving the
    pump current would bring it to about 4.3 to 5.6 MHz with 0.74 dB, if the gain ratio holds, but
    it also halves the charge of a half-measurement and slows the watch, so the logic's windows
    must be checked with it. The alternative is a shorter reset pulse or sharper switch drive,
