@@ -12,7 +12,7 @@ CROSSING_BENCHES := bias_bench pfd_bench charge_pump_bench loop_filter_bench tri
   divider_bench out_driver_bench comparator_offset vco_bench d2s_bench buffer
 LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
 
-.PHONY: all loop model tuning halves noise crossings drift lint test results venv clean
+.PHONY: all loop model tuning halves trim-search noise crossings drift lint test results venv clean
 all: loop
 
 venv: .venv/ready
@@ -54,6 +54,14 @@ halves: venv
 	for corner in tt ss_hot ff_cold; do \
 	  signoff sim signoff/pll.toml calibration_halves --corner $$corner --out build/signoff/pll.halves.$$corner; \
 	done
+
+# the trim search decided by transistor halves, beside the transistor null, at every corner side by side, outside CI
+trim-search: venv
+	mkdir -p build
+	pids=""; for corner in tt ss_hot ff_cold; do \
+	  signoff sim signoff/pll.toml calibration_search --corner $$corner --out build/signoff/pll.search.$$corner \
+	    > build/search.$$corner.log 2>&1 & pids="$$pids $$!"; \
+	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
 
 # the random jitter estimate at every corner, outside CI
 noise: venv

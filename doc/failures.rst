@@ -185,6 +185,20 @@ Loop bandwidth over its limit with the pump's real gain (open)
    must be checked with it. The alternative is a shorter reset pulse or sharper switch drive,
    which lowers the ratio itself. Neither was tried yet.
 
+   A change of pump current alone can't meet the row, by arithmetic on the same run's figures.
+   The least bandwidth there is 3.85 MHz (ss_hot, band 6 at ratio 7, lock point 0.325 V) and the
+   greatest 11.4 MHz (tt, band 5 at ratio 7); their ratio, 2.97, is larger than the row's 8 / 3 =
+   2.67, and the bandwidth scales close to linearly with Icp here, so a current low enough for
+   8 MHz at tt puts ss_hot under the 3 MHz of bandwidth_low. The tuning bench's phase-domain
+   model at the ss_hot point, with that run's filter and gain, gives 3.94 MHz at the fitted Icp,
+   2.67 MHz at 0.7 times it and 1.89 MHz at half (computed here from the printed figures, not a
+   bench run). Two things spread it: the pump's DC current follows the process (50.8 uA at
+   ss_hot, 63.8 uA at tt and 80.2 uA at ff_cold in mid-window) while the filter's resistor does
+   not, and within ss_hot the ring's gain changes 2.6 times between lock points, the lowest at
+   0.325 V near the bottom of the window. The fix needs both: a pump current set by a resistor of
+   the filter's kind, so that Icp times R holds over the corners, and lock points kept away from
+   the ends of the window (band overlap is 53.5% or more, so the band search has room to do it).
+
 The ring latched at high vctrl at ss_hot
    At ss_hot, band 7 gave no edges from vctrl 0.95 V, band 6 from 0.95 V and band 5 from about
    1.25 V, inside the measured control window, with the stage outputs alternately both high and

@@ -324,6 +324,41 @@ def test_band_search_keeps_the_nearer_band(fake_core, base, ratio, band):
     assert fake_core(0.0, 0.0, base).find_band(ratio, 0b10000, 2) == band
 
 
+def fake_parameters(base, sens0=0.3):
+    """Model parameters whose frequency at nominal supply follows the stand-in core of base."""
+    volts = {"low": 0.5, "mid": 0.85, "high": 1.2}
+    parameters = {"vdd_ref": VDD, "vddr_ref": VDD - 0.04, "drop1": 0.02, "drop2": 0.04, "drop3": 0.06,
+                  "pull": 0.0, "pull_curve": 0.0, "sens0": sens0, "sens_step": 0.0, "sens_vdd": 0.0}
+    parameters |= {f"v_{place}": volt for place, volt in volts.items()}
+    parameters |= {f"f_{place}{band}": base * 1.2 ** band * math.exp(0.42 * (volt - 0.85))
+                   for place, volt in volts.items() for band in range(8)}
+    return parameters
+
+
+@pytest.mark.parametrize("error", [1.0, 1.03, 0.97])
+def test_lock_point_starts_from_the_model(fake_core, error):
+    core = fake_core(0.1, 0.0)
+    core.parameters = fake_parameters(500e6 * error)
+    point, frequency = core.lock_point(8, 0b10000)
+    assert frequency == pytest.approx(800e6, rel=calibration.FREQUENCY_TOLERANCE)
+    assert calibration.WINDOW[0] <= point["vctrl"] <= calibration.WINDOW[1]
+    # the band is the one that the logic's search rule keeps on the model, which a 3% error may move by one
+    assert point["band"] == core.model_start(8, 0b10000, 2, None)[0]
+    if error == 1.0:
+        assert point["band"] == fake_core(0.1, 0.0).find_band(8, 0b10000, 2)
+    # the model's band and vctrl leave at most the secant's steps on the transistors, with no band search there
+    assert len(core.done) <= (1 if error == 1.0 else 3)
+
+
+def test_lock_point_falls_back_to_the_transistors_when_the_model_is_far_off(fake_core):
+    core = fake_core(0.1, 0.0)
+    # two bands off: the model's band needs vctrl outside the window on the transistors
+    core.parameters = fake_parameters(500e6 * 1.2 ** 2)
+    point, frequency = core.lock_point(8, 0b10000)
+    assert frequency == pytest.approx(800e6, rel=calibration.FREQUENCY_TOLERANCE)
+    assert point["band"] == fake_core(0.1, 0.0).find_band(8, 0b10000, 2)
+
+
 def test_a_failed_run_fails_the_bench(tmp_path, monkeypatch):
     binaries = tmp_path / "bin"
     binaries.mkdir()
@@ -364,6 +399,25 @@ def test_each_half_locks_on_the_supply_before_its_step(monkeypatch, signed, trip
     assert core.supplies == {-1: 3, 1: 1}
     assert figures["half_trim11111_agrees"] == agrees
     assert figures["half_down_trim11111_trip"] == trips[-1] and figures["half_up_trim11111_trip"] == trips[1]
+
+
+@pytest.mark.parametrize("null, wrong", [(13, None), (0, None), (31, None), (20, "up"), (20, "down")])
+def test_search_on_halves_keeps_a_bit_only_where_both_halves_agree(monkeypatch, null, wrong):
+    """A ring under-compensated below the null trips cmp_hi on the step down and cmp_lo on the step up. wrong names a
+    half that always trips the comparator of an over-compensated ring, which clears every trial bit."""
+    core = StandInCore({})
+
+    def half(core, point, step, watch):
+        assert point["supply"] == (3 if step < 0 else 1)
+        if wrong == ("up" if step > 0 else "down"):
+            return calibration.expected_trip(step, False), 4.0, 0.0
+        return calibration.expected_trip(step, point["trim"] < null), 4.0, 0.0
+
+    monkeypatch.setattr(calibration, "half_measurement", half)
+    code, trials = calibration.halves_search(core, 4, 64)
+    expected = calibration.successive_search(lambda trim: trim < null) if wrong is None else 0
+    assert code == expected
+    assert [trim for trim, *_ in trials][0] == 0b10000 and len(trials) == 5
 
 
 def test_row_figure_is_a_magnitude_with_the_signed_value_beside(fake_core):
@@ -464,7 +518,7 @@ def test_whole_bench_reads_rows_at_the_picked_codes(fake_core, monkeypatch, caps
         return 12e-12, 9.0
 
     monkeypatch.setattr(calibration, "setting", lambda: core.where)
-    monkeypatch.setattr(calibration.model, "fit", lambda where: ({"sens0": 0.3}, {"fit_band": 5}))
+    monkeypatch.setattr(calibration.model, "fit", lambda where: (fake_parameters(500e6), {"fit_band": 5}))
     monkeypatch.setattr(calibration.model, "ripple_jitter", ripple_jitter)
     monkeypatch.setattr(calibration.logic_bench, "build_library", lambda folder: ("library", "osdi"))
     monkeypatch.setattr(calibration.logic_bench, "calibrate", calibrate)

@@ -18,13 +18,17 @@ from .loop import closing_point
 sys.path.insert(0, str(ROOT / "rtl"))
 import logic_bench  # noqa: E402
 
-SUPPLY_STEPS = (-0.01, 0.0, 0.01)
+# the least-squares slope over -1%, 0 and +1% is the central difference of the two outer points,
+# so the nominal run adds nothing to a sensitivity, and its frequency and vddr come from the lock point's run
+SUPPLY_STEPS = (-0.01, 0.01)
 # searches for band and vctrl run at 25 ps, while the figures need 12.5 ps
 # because 25 ps moved the 800 MHz sensitivity by 0.014% per % against 12.5 ps at tt
 SEARCH_STEP_S = 25e-12
 STEP_S = 12.5e-12
 SETTLE_S = 15e-9
 MEASURE_S = 40e-9
+# a search compares the frequency with a 0.1% tolerance, which 16 cycles at 800 MHz resolve
+SEARCH_MEASURE_S = 20e-9
 VMID_SHARE = 0.474
 WINDOW = (0.5, 1.2)
 # first guess of d(ln f)/d(vctrl), replaced by the secant after one step
@@ -55,14 +59,13 @@ def fitted_frequency(edges, least=8):
 
 
 def sensitivity(supplies, frequencies):
-    """Relative frequency change per relative supply change about the middle point, a plain ratio (0.43 is +0.43% per %)."""
+    """Relative frequency change per relative supply change about the mean point, a plain ratio (0.43 is +0.43% per %)."""
     supplies, frequencies = np.asarray(supplies, float), np.asarray(frequencies, float)
     if len(supplies) < 2 or len(supplies) != len(frequencies) or np.ptp(supplies) <= 0:
         raise BenchError("a sensitivity needs two or more distinct supply points, each with a frequency")
     if not (np.all(np.isfinite(frequencies)) and np.all(frequencies > 0)):
         raise BenchError("a sensitivity needs positive, finite frequencies")
-    middle = np.argsort(supplies)[len(supplies) // 2]
-    return float(np.polyfit(supplies / supplies[middle] - 1, frequencies / frequencies[middle] - 1, 1)[0])
+    return float(np.polyfit(supplies / supplies.mean() - 1, frequencies / frequencies.mean() - 1, 1)[0])
 
 
 def successive_search(under_compensated, width=5):
@@ -102,9 +105,9 @@ def supply_selects(supply):
     return {f"sel{index}": int(index == supply) for index in (V1, V2, V3)}
 
 
-def open_loop_deck(where, point, scale=0.0, hold=None, step=SEARCH_STEP_S):
-    """The core with its loop switch open and vctrl forced, on a supply moved by scale (0.01 is +1%).
-    hold forces vddr, so that vdd then reaches the ring through the bias block alone."""
+def open_loop_deck(where, point, scale=0.0, hold=None, step=SEARCH_STEP_S, measure=MEASURE_S):
+    """The core with its loop switch open and vctrl forced, on a supply moved by scale (0.01 is +1%), measured for
+    measure seconds after SETTLE_S. hold forces vddr, so that vdd then reaches the ring through the bias block alone."""
     vdd = where["vdd"] * (1 + scale)
     controls = (bits("band", point["band"], 3) | bits("trim", point["trim"], 5) | bits("ratio", RATIO_CODES[point["ratio"]], 2)
                 | supply_selects(point["supply"]) | {"loop_en": 0, "pump_reset": 0, "vctrl_preset": 0})
@@ -119,7 +122,7 @@ def open_loop_deck(where, point, scale=0.0, hold=None, step=SEARCH_STEP_S):
         *([f"vhold xcore.vddr 0 {hold:.6f}"] if hold is not None else []),
         *core_instance(),
         ".save v(clk_out) v(xcore.vddr)",
-        f".tran {step:.6g} {SETTLE_S + MEASURE_S:.6g} 0 {step:.6g}",
+        f".tran {step:.6g} {SETTLE_S + measure:.6g} 0 {step:.6g}",
         ".control",
         f"alter vsup dc={vdd:.6f}",
         "set wr_singlescale", "set wr_vecnames",
@@ -143,10 +146,12 @@ def read_open_loop(path, vdd):
 
 
 class Core:
-    """Open-loop runs of the core at one corner, at most limit ngspice at a time, each run made once."""
+    """Open-loop runs of the core at one corner, at most limit ngspice at a time, each run made once.
+    With the model's parameters fitted at this corner, a lock point starts from the model's band and vctrl."""
 
-    def __init__(self, where, limit):
+    def __init__(self, where, limit, parameters=None):
         self.where = where
+        self.parameters = parameters
         self.gate = threading.Semaphore(limit)
         self.lock = threading.Lock()
         self.done = {}
@@ -156,9 +161,10 @@ class Core:
         with self.lock:
             self.cpu += seconds
 
-    def frequency(self, point, scale=0.0, hold=None, step=SEARCH_STEP_S):
+    def frequency(self, point, scale=0.0, hold=None, step=SEARCH_STEP_S, measure=MEASURE_S):
         name = (f"r{point['ratio']}_t{point['trim']:05b}_v{point['supply']}_b{point['band']}_c{point['vctrl']:.5f}"
-                f"_s{100 * scale:+.1f}" + ("" if hold is None else f"_h{hold:.5f}") + f"_d{step * 1e12:g}")
+                f"_s{100 * scale:+.1f}" + ("" if hold is None else f"_h{hold:.5f}") + f"_d{step * 1e12:g}"
+                + ("" if measure == MEASURE_S else f"_m{measure * 1e9:g}"))
         # two threads can ask for the same run at once, and the second waits for the first one's folder
         with self.lock:
             job, owner = self.done.get(name), False
@@ -170,7 +176,7 @@ class Core:
         try:
             with self.gate:
                 folder = self.where["folder"] / "open" / name
-                _, cpu = run_ngspice(open_loop_deck(self.where, point, scale, hold, step), folder, "open")
+                _, cpu = run_ngspice(open_loop_deck(self.where, point, scale, hold, step, measure), folder, "open")
             self.spent(cpu)
             found = read_open_loop(folder / "open.txt", self.where["vdd"] * (1 + scale))
         except BaseException as error:
@@ -179,13 +185,18 @@ class Core:
         job.set_result(found)
         return found
 
-    def find_band(self, ratio, trim, supply):
-        """The logic's band search with vctrl at vmid: the least band that reaches the target, or the one below if nearer."""
+    def search(self, point):
+        """Frequency and vddr of a search run."""
+        return self.frequency(point, measure=SEARCH_MEASURE_S)
+
+    def find_band(self, ratio, trim, supply, at=None):
+        """The logic's band search with vctrl at vmid: the least band that reaches the target, or the one below if nearer.
+        at gives a band's frequency at vmid; without it each band is run on the transistors."""
         target = ratio * REFERENCE_HZ
         vmid = VMID_SHARE * self.where["vdd"]
-
-        def at(band):
-            return self.frequency({"ratio": ratio, "trim": trim, "supply": supply, "band": band, "vctrl": vmid})[0]
+        if at is None:
+            def at(band):
+                return self.search({"ratio": ratio, "trim": trim, "supply": supply, "band": band, "vctrl": vmid})[0]
 
         low, high = 0, 7
         while low < high:
@@ -197,35 +208,60 @@ class Core:
         candidates = [band for band in (low - 1, low) if band >= 0]
         return min(candidates, key=lambda band: abs(math.log(at(band) / target)))
 
-    def lock_point(self, ratio, trim, supply=V2, band=None, tolerance=FREQUENCY_TOLERANCE):
-        """Band and forced vctrl that put the output within tolerance of ratio times the reference.
-        Without a band the band search runs first, and it runs once more if vctrl leaves the window."""
+    def model_start(self, ratio, trim, supply, band):
+        """The model's band (the logic's search rule on the model's frequencies) when band is None, and the model's vctrl
+        and tuning slope there; the vctrl is None where the model does not reach the target inside the window."""
+        target, vdd = ratio * REFERENCE_HZ, self.where["vdd"]
+
+        def at(one, vctrl=VMID_SHARE * vdd):
+            return model.model_frequency(self.parameters, one, vctrl, trim, supply, vdd)
+
+        band = self.find_band(ratio, trim, supply, at) if band is None else band
+        try:
+            vctrl = model.lock_vctrl(self.parameters, band, target, trim, supply, vdd)
+        except BenchError:
+            return band, None, TUNING_SLOPE
+        if not WINDOW[0] <= vctrl <= WINDOW[1]:
+            return band, None, TUNING_SLOPE
+        slope = math.log(at(band, vctrl + 0.01) / at(band, vctrl - 0.01)) / 0.02
+        return band, vctrl, max(slope, 0.05)
+
+    def lock_point(self, ratio, trim, supply=V2, band=None, tolerance=FREQUENCY_TOLERANCE, origin=None):
+        """Band and forced vctrl that put the output within tolerance of ratio times the reference, from the search runs.
+        Without a band the band search runs first: on the model where the core has one, then on the transistors if
+        vctrl leaves the window in the model's band. A given band that needs vctrl outside the window falls back the same way."""
         target = ratio * REFERENCE_HZ
-        searched = band is None
-        point = {"ratio": ratio, "trim": trim, "supply": supply,
-                 "band": self.find_band(ratio, trim, supply) if searched else band, "vctrl": VMID_SHARE * self.where["vdd"]}
-        frequency, slope = self.frequency(point)[0], TUNING_SLOPE
+        origin = origin or ("given" if band is not None else "model" if self.parameters is not None else "transistors")
+        vctrl, slope = VMID_SHARE * self.where["vdd"], TUNING_SLOPE
+        if origin in ("given", "model") and self.parameters is not None:
+            band, start, slope = self.model_start(ratio, trim, supply, band)
+            vctrl = vctrl if start is None else start
+        elif origin == "transistors":
+            band = self.find_band(ratio, trim, supply)
+        point = {"ratio": ratio, "trim": trim, "supply": supply, "band": band, "vctrl": vctrl}
+        frequency = self.search(point)[0]
         for _ in range(6):
             if abs(math.log(frequency / target)) < tolerance:
                 return point, frequency
             vctrl = point["vctrl"] + math.log(target / frequency) / slope
             if not WINDOW[0] <= vctrl <= WINDOW[1]:
-                if searched:
+                if origin == "transistors":
                     raise BenchError(f"trim {trim:05b} on V{supply}: band {point['band']} needs vctrl {vctrl:.3f} V for"
                                      f" {target / 1e6:.0f} MHz, outside {WINDOW[0]} to {WINDOW[1]} V")
-                return self.lock_point(ratio, trim, supply, None, tolerance)
-            found = self.frequency(point | {"vctrl": vctrl})[0]
+                following = "model" if origin == "given" and self.parameters is not None else "transistors"
+                return self.lock_point(ratio, trim, supply, None, tolerance, following)
+            found = self.search(point | {"vctrl": vctrl})[0]
             if abs(vctrl - point["vctrl"]) > 1e-3 and found != frequency:
                 slope = max(math.log(found / frequency) / (vctrl - point["vctrl"]), 0.05)
             point, frequency = point | {"vctrl": vctrl}, found
         raise BenchError(f"trim {trim:05b} on V{supply}: vctrl did not settle on {target / 1e6:.0f} MHz (last {frequency / 1e6:.2f} MHz)")
 
     def sensitivity(self, point, hold=None, step=STEP_S):
-        """Sensitivity at a point over SUPPLY_STEPS, with the frequencies and the nominal run's vddr."""
+        """Sensitivity at a point over SUPPLY_STEPS, with the frequency and vddr of the point's nominal search run."""
         with concurrent.futures.ThreadPoolExecutor(len(SUPPLY_STEPS)) as pool:
             found = list(pool.map(lambda scale: self.frequency(point, scale, hold, step), SUPPLY_STEPS))
-        frequencies = [frequency for frequency, _ in found]
-        return sensitivity([1 + scale for scale in SUPPLY_STEPS], frequencies), frequencies, found[SUPPLY_STEPS.index(0.0)][1]
+        frequency, vddr = self.search(point)
+        return sensitivity([1 + scale for scale in SUPPLY_STEPS], [one for one, _ in found]), frequency, vddr
 
 
 # figures of one ratio
@@ -233,9 +269,9 @@ class Core:
 def code_figures(core, ratio, trim, label, band=None):
     """Signed sensitivity at the lock point of one code, with its band, vctrl and frequency."""
     point, _ = core.lock_point(ratio, trim, band=band)
-    signed, frequencies, vddr = core.sensitivity(point)
+    signed, frequency, vddr = core.sensitivity(point)
     figures = {f"sens_{ratio}00_{label}_pct": signed, f"band_{ratio}00_{label}": point["band"],
-               f"vctrl_{ratio}00_{label}_v": point["vctrl"], f"freq_{ratio}00_{label}_mhz": frequencies[1] / 1e6}
+               f"vctrl_{ratio}00_{label}_v": point["vctrl"], f"freq_{ratio}00_{label}_mhz": frequency / 1e6}
     return figures, point, signed, vddr
 
 
@@ -262,7 +298,7 @@ def null_figures(core, ratio, band):
     """The transistor null: the code that the sign-only search keeps on the sensitivity with vdd stepped."""
     code = successive_search(
         lambda trim: core.sensitivity(core.lock_point(ratio, trim, band=band, tolerance=SEARCH_TOLERANCE)[0])[0] > 0)
-    found, _, signed, _ = code_figures(core, ratio, code, "null")
+    found, _, signed, _ = code_figures(core, ratio, code, "null", band)
     return found | {f"null_{ratio}00_code": code, f"sens_null_{ratio}00_pct": abs(signed)}
 
 
@@ -290,7 +326,6 @@ def model_calibration(core, parameters, ratio, library, osdi):
 
 def calibration(arguments):
     where = setting()
-    core = Core(where, arguments.workers or workers())
 
     # fit, with the logic built beside it
     with concurrent.futures.ThreadPoolExecutor(1) as pool:
@@ -298,6 +333,7 @@ def calibration(arguments):
         parameters, fitted = model.fit(where)
         library, osdi = built.result()
     model.write_parameters(parameters, where["folder"] / "model_parameters.sp")
+    core = Core(where, arguments.workers or workers(), parameters)
 
     def picked(ratio):
         codes, cpu = starts[ratio].result()
@@ -493,6 +529,52 @@ def half_sign(arguments):
     report(figures | {"half_sign_cpu_s": core.cpu})
 
 
+# the trim search driven by transistor halves (C3), beside the null of the sensitivity with vdd stepped
+
+def halves_keep(core, trim, band, watch):
+    """Both halves at trim on the core locked at 800 MHz in band, and whether the logic keeps the trial bit:
+    it keeps it where the step down trips cmp_hi and the step up trips cmp_lo (an under-compensated ring).
+    Any other pair clears the bit; the logic's retry would repeat the same deterministic run, so it is not run."""
+    def half(step):
+        before = V3 if step < 0 else V1
+        point, _ = core.lock_point(8, trim, supply=before, band=band, tolerance=LOCK_TOLERANCE)
+        return half_measurement(core, point, step, watch)[0]
+
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        down, up = pool.map(half, (-1, 1))
+    return down == expected_trip(-1, True) and up == expected_trip(1, True), down, up
+
+
+def halves_search(core, band, watch):
+    """The code that the sign-only search keeps when each trial bit is decided by transistor halves, and each trial."""
+    trials = []
+
+    def under(trim):
+        keep, down, up = halves_keep(core, trim, band, watch)
+        trials.append((trim, down, up, keep))
+        return keep
+
+    return successive_search(under), trials
+
+
+def transistor_search(arguments):
+    """The trim search at 800 MHz driven by transistor halves, and the transistor null with vdd stepped, in the band that
+    the band search keeps at 10000. The row that C3 asks for: the two codes within one LSB."""
+    where = setting()
+    core = Core(where, arguments.workers or workers())
+    band = core.lock_point(8, TRIM_PRESET)[0]["band"]
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        searched = pool.submit(halves_search, core, band, arguments.watch)
+        null = pool.submit(null_figures, core, 8, band)
+        (code, trials), null = searched.result(), null.result()
+    figures = {"search_band": band, "halves_800_code": code, **null, "halves_minus_null_lsb": code - null["null_800_code"],
+               "halves_within_one_lsb": int(abs(code - null["null_800_code"]) <= 1)}
+    for trim, down, up, keep in trials:
+        figures |= {f"trial_{trim:05b}_down_trip": down, f"trial_{trim:05b}_up_trip": up, f"trial_{trim:05b}_kept": int(keep)}
+    found, _, signed, _ = code_figures(core, 8, code, "halves", band)
+    report(figures | found | {"sens_halves_800_pct": abs(signed), "transistor_search_cpu_s": core.cpu})
+
+
 def add_commands(commands):
     one = commands.add_parser("calibration", help="the model's calibration at ratios 6 and 8, supply sensitivity on the whole core"
                                                      " at 00000, 10000 and the picked codes, and the ripple jitter")
@@ -512,3 +594,8 @@ def add_commands(commands):
     one.add_argument("--step", choices=("down", "up"), default="down", help="supply step of both halves (default: down, V3 to V1)")
     one.add_argument("--watch", type=int, default=64, help="reference cycles that each half watches the comparators")
     one.set_defaults(action=half_sign)
+    one = commands.add_parser("trim-search", help="the trim search at 800 MHz decided by transistor halves, beside the"
+                                                   " transistor null of the sensitivity with vdd stepped")
+    one.add_argument("--workers", type=int, default=0, help="ngspice runs at a time (default: a third of the cores)")
+    one.add_argument("--watch", type=int, default=64, help="reference cycles that each half watches the comparators")
+    one.set_defaults(action=transistor_search)

@@ -11,7 +11,10 @@ from .tuning import MIDDLE
 
 LOOP_COLUMNS = ["ref", "fb", "clk_out", "vctrl", "supply"]
 # At 25 ps the feedback edges of the ff_cold loop scattered by 12 ps from cycle to cycle, more than lock allows.
-CLOSED_STEP_S = 10e-12
+# At 20 ps they scatter by 4.1 ps at ff_cold and 2.7 ps at tt, and against 10 ps the settling time moved by 0 ns at
+# ff_cold and 30 ns at tt, and the peak phase error by 5.3% and 3.7% (the loop decks of the clean-clone run of commit
+# bd927f2, rerun at 20 ps on a lightly loaded machine in 704 s and 539 s of CPU).
+CLOSED_STEP_S = 20e-12
 OPEN_STEP_S = 25e-12
 FRONT_WIRES = {"up": "8f", "upb": "8f", "dn": "8f", "dnb": "8f", "vcp": "6f", "vctrl": "16f", "fb": "20f",
                "ibias_cp": "40f", "ibias_cmp": "40f"}

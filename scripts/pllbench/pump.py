@@ -14,7 +14,9 @@ from .core import core_instance, deck_head
 RATIO = 8
 EDGE_S = 40e-12
 SOURCE_OHMS = 200
-RING_FIRST_S = 11e-9
+# the first hold measures from 5 ns to 14 ns: band 3, the search's first probe, runs near 480 MHz at ss_hot, and an 11 ns hold
+# missed its third edge in one mismatch sample (ss_hot sample 8 of the clean-clone run of commit bd927f2)
+RING_FIRST_S = 14e-9
 RING_SKIP_S = 5e-9
 RING_HOLD_S = 12e-9
 RING_SETTLE_S = 6e-9

@@ -19,6 +19,9 @@ LEAD_TIME = 6e-9
 LEVEL_TIME = 18e-9
 STEP_TIME = 0.5e-9
 SETTLE_TIME = 7e-9
+# a 25 ps step moved band 3's eleven levels at tt by at most 0.1% against 10 ps (the tuning deck of the clean-clone
+# run of commit bd927f2, rerun at 25 ps on an idle machine in 55 s of CPU)
+STEP = "25p"
 # up ramp, then down ramp of vcp from 0 to vdd
 PUMP_TIMES = (0.1e-6, 1.7e-6, 1.9e-6, 3.5e-6)
 FILTER_BIASES = (0.5, 0.85, 1.2)
@@ -58,7 +61,7 @@ def tuning_deck(where, band, levels, trim=TRIM_PRESET, supply=SUPPLY_PRESET, rat
         *core_instance(),
         f"vtune xcore.vctrl 0 {staircase(levels)}",
         ".save v(clk_out)",
-        f".tran 10p {stop:.6g} 0 10p",
+        f".tran {STEP} {stop:.6g} 0 {STEP}",
         ".control",
         "set wr_singlescale", "set wr_vecnames",
         "run",
