@@ -317,11 +317,11 @@ row into a missed one.
      - The filter resistor is drawn in res_high_po with its length worked out from another
        resistor's sheet, about 1.7 kOhm instead of 9 kOhm. The pump current does not follow,
        because the bias replica keeps its own units.
-     - Row bandwidth_low (tuning bench, from the fitted loop on the measured filter). It runs
-       only with ``signoff run --release``, because it would add an estimated 30 to 45 minutes
-       to a CI run. In the clean-clone run of commit bd927f2, where it still ran in CI, it was
-       caught with 2.55 MHz at tt, 1.37 MHz at ss_hot and 2.70 MHz at ff_cold, and the fault
-       check took 1360 s.
+     - Row bandwidth_low (tuning bench, from the fitted loop on the measured filter). In the
+       clean-clone run of commit bd927f2 it was caught with 2.55 MHz at tt, 1.37 MHz at ss_hot
+       and 2.70 MHz at ff_cold, and the fault check took 1360 s with the tuning bench at a 10 ps
+       step. It ran only at a release from then until the tuning bench moved to a 25 ps step,
+       and it runs in CI again.
    * - divider_clock_device_on_top
      - The clock PMOS of the counter's first flip-flop is placed at vdd above the logic
        pull-up, and the counter skips states (ratio 6 counts 3 at tt in a patched copy).

@@ -306,11 +306,14 @@ Converter power over its share
 Pump, comparators and logic
 ---------------------------
 
-One pump sample gives no ring at ss_hot (open)
-   At ss_hot, mismatch sample 8 of the pump bench stops in its band search, because its ring
-   deck gives only 2 rising edges after 5 ns. It did so before and after the ring was balanced,
-   and the other 29 samples give -48.5 to -106 dBc (CI's run of the balanced ring). The cause was
-   not looked for yet.
+One pump sample gave no frequency at ss_hot
+   At ss_hot, mismatch sample 8 of the pump bench stopped in its band search, because its ring
+   deck gave only 2 rising edges after 5 ns. It did so before and after the ring was balanced,
+   and the other 29 samples gave -48.5 to -106 dBc (CI's run of the balanced ring). The ring did
+   run: band 3, the search's first probe, gave edges at 4.75, 6.85 and 8.94 ns in the clean-clone
+   run of commit bd927f2, 478 MHz against 492 to 533 MHz in the other nine ss_hot samples, so its
+   next edge fell just after the 11 ns hold. The bench's window was too short for the slowest
+   band it probes; the first hold is now 14 ns, which holds four edges at 478 MHz.
 
 Comparator offset of 7 to 8 mV sigma
    Single 1 x 1 um lvt loads. Series loads, a 16 um PMOS input pair, threshold mirrors of four

@@ -40,6 +40,18 @@ def test_staircase_gives_the_frequency_of_every_level():
     assert found == pytest.approx(expected, rel=2e-4)
 
 
+def test_staircase_reads_through_scatter_of_single_periods():
+    """Edges that wobble by about 1% from period to period, as a coarse time step gives, around a steady frequency."""
+    time = np.arange(0, tuning.LEAD_TIME + tuning.LEVEL_TIME, 1e-12)
+    phase = 2 * np.pi * 1.6e9 * time + 0.03 * np.sin(2 * np.pi * 0.7e9 * time)
+    clock = 0.9 + 0.9 * np.sin(phase)
+    periods = np.diff(measure.rising_edges(time, clock, 0.9))
+    assert periods.max() / periods.min() - 1 > 5e-3
+    found, problems = tuning.staircase_frequencies(time, clock, 0.9, 1)
+    assert problems == []
+    assert found[0] == pytest.approx(1.6e9, rel=1e-3)
+
+
 def test_staircase_marks_a_level_that_still_moves():
     time, clock = staircase_clock([600e6, 700e6], drift=-2e15)
     found, problems = tuning.staircase_frequencies(time, clock, 0.9, 2)

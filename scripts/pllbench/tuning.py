@@ -19,9 +19,11 @@ LEAD_TIME = 6e-9
 LEVEL_TIME = 18e-9
 STEP_TIME = 0.5e-9
 SETTLE_TIME = 7e-9
-# a 25 ps step moved band 3's eleven levels at tt by at most 0.1% against 10 ps (the tuning deck of the clean-clone
-# run of commit bd927f2, rerun at 25 ps on an idle machine in 55 s of CPU)
-STEP = "25p"
+# The tuning decks of the clean-clone run of commit bd927f2, rerun at other steps against their 10 ps runs: at 25 ps
+# band 3 at tt moved by at most 0.1% (55 s of CPU on an idle machine), but band 7 at ff_cold ran up to 0.6% slow and
+# its top level failed the settling check; at 15 ps band 7 at ff_cold moved by at most 0.1% and every level passed
+# (110 s of CPU with eight other runs on the machine).
+STEP = "15p"
 # up ramp, then down ramp of vcp from 0 to vdd
 PUMP_TIMES = (0.1e-6, 1.7e-6, 1.9e-6, 3.5e-6)
 FILTER_BIASES = (0.5, 0.85, 1.2)
@@ -84,7 +86,9 @@ def ring_curve(where, band, levels, name, **options):
 def staircase_frequencies(time, signal, level, count, tolerance=2e-3):
     """Mean frequency over the settled part of each vctrl level (nan where it can't be measured), and what failed.
 
-    The first and last period of a level must agree within tolerance."""
+    The mean frequencies of the first and second half of a level's settled edges must agree within tolerance. At a
+    25 ps step single periods of the top band at ff_cold scattered by 1.2% from the step alone (the tuning deck of
+    band 7 at ff_cold of the clean-clone run of commit bd927f2, rerun at 25 ps), so single periods are not compared."""
     edges = measure.rising_edges(time, signal, level)
     found, problems = np.full(count, np.nan), []
     for index in range(count):
@@ -93,10 +97,11 @@ def staircase_frequencies(time, signal, level, count, tolerance=2e-3):
         if len(inside) < 3:
             problems.append(f"only {len(inside)} rising edges in vctrl level {index} from {begin * 1e9:.0f} ns")
             continue
-        periods = np.diff(inside)
-        if abs(periods[-1] / periods[0] - 1) > tolerance:
+        middle = len(inside) // 2
+        first, second = (middle / (inside[middle] - inside[0]), (len(inside) - 1 - middle) / (inside[-1] - inside[middle]))
+        if abs(second / first - 1) > tolerance:
             problems.append(f"the frequency still moves in vctrl level {index} from {begin * 1e9:.0f} ns"
-                            f" ({1e-6 / periods[0]:.2f}, then {1e-6 / periods[-1]:.2f} MHz)")
+                            f" ({first / 1e6:.2f}, then {second / 1e6:.2f} MHz)")
             continue
         found[index] = (len(inside) - 1) / (inside[-1] - inside[0])
     return found, problems

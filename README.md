@@ -157,6 +157,7 @@ Two commands do all the set-up on a new machine:
 | `make tuning` | the tuning bench at tt, and the tuning curves in doc/plots/tuning_tt.png |
 | `make noise` | the random jitter estimate at every corner (outside CI, because of its run time) |
 | `make halves` | both half-measurements of the trim search on the locked transistor core at trim 00000 and 11111, at every corner (outside CI) |
+| `make trim-search` | the trim search at 800 MHz decided by transistor halves, beside the transistor null of the sensitivity with vdd stepped, at every corner (outside CI) |
 | `make drift` | the ring's drift from -40 to 125 C at frozen codes, and the model's lock with codes picked at the other end (outside CI) |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, through signoff/crossings.toml (outside CI) |
 | `make lint` | Verilator's lint of the logic |
