@@ -133,9 +133,10 @@ Cases of the second reading
      - Rows half_sign_match_00000 and half_sign_match_11111 (one half at each end of the trim
        on the locked core, every corner), and ``make halves`` (both halves at each end, outside
        CI), in which every half at tt, ss_hot and ff_cold tripped the comparator that the
-       measured sign predicts. The trim search driven by transistor halves, whose code must
-       null the sensitivity within one LSB, was not run (calibration_on_transistors in
-       signoff/pending).
+       measured sign predicts. ``make trim-search`` (outside CI) runs the trim search decided
+       by transistor halves beside the transistor null: within one LSB at tt, 2 LSB under at
+       ss_hot and 3 LSB over at ff_cold (calibration_on_transistors in signoff/pending; the
+       failures document gives the trips).
    * - C4
      - Ratios 6 and 7 are never run on transistors, and locked accepts a divider that divides
        by 7 at ratio 8, since fb still matches the reference.

@@ -362,6 +362,27 @@ The model's fit read the ring before it settled
    The ring takes about 8 ns to follow a vctrl step and 4 ns to settle after a supply step. Each
    point is read 22 ns after its step.
 
+The trim search on transistor halves misses the null by up to 3 LSB (open)
+   ``make trim-search`` (commit e8f5ea9, schematic) runs the sign-only search at 800 MHz with
+   each trial bit decided by two transistor halves, as the logic decides it: the bit is kept
+   where the step down trips cmp_hi and the step up trips cmp_lo, and cleared otherwise. Beside
+   it runs the same search on the sensitivity with vdd stepped (the transistor null). The halves
+   ended at 01111 against a null of 01110 at tt (-0.011% per % at the halves' code), at 00101
+   against 00111 at ss_hot (+0.050% per %) and at 11000 against 10101 at ff_cold (-0.047% per %),
+   so only tt is within one LSB. Each run took 3,350 to 4,170 s of CPU.
+
+   Reading the trips code by code, the down half changes comparator between 15 and 16 at tt and
+   between 24 and 25 at ff_cold, about 1 and 3 LSB past the null on the over-compensated side, and
+   the up half keeps tripping cmp_lo after 2.4 to 3.9 cycles up to 16 at tt and 26 at ff_cold.
+   Both halves read too much under-compensation, the signature of the ring's fast supply
+   response in the next entry: its phase over the first nanoseconds after the step counts in
+   both directions. At ss_hot the down half changes between 5 and 6, 2 LSB on the
+   under-compensated side, while the up half still trips cmp_lo at 8: both halves lean to
+   cmp_lo there, as a drift of vcp against vctrl_buf or the offset of cmp_lo would make them.
+   The first fix to try is to restart the divider on ref at the release of the reset gate, so
+   that the comparators integrate only the phase that the settled ring makes; the ss_hot lean
+   needs the comparators' offset and the follower's sink measured during the watch.
+
 The ring overshoots after a header step (open)
    After a step its frequency overshoots and settles with a 4 ns time constant, which leaves about
    100 ps of phase that both half-measurements read as under-compensation. Around the model fitted
