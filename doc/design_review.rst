@@ -321,8 +321,9 @@ row into a missed one.
      - Row bandwidth_low (tuning bench, from the fitted loop on the measured filter). In the
        clean-clone run of commit bd927f2 it was caught with 2.55 MHz at tt, 1.37 MHz at ss_hot
        and 2.70 MHz at ff_cold, and the fault check took 1360 s with the tuning bench at a 10 ps
-       step. It ran only at a release from then until the tuning bench moved to a 25 ps step,
-       and it runs in CI again.
+       step. It runs only with ``signoff run --release``: at a 15 ps step the tuning bench still
+       took 1,273 s of CPU at ff_cold alone (``signoff sim`` at commit 647c355), and the fault
+       runs it at three corners, which CI's time budget has no room for.
    * - divider_clock_device_on_top
      - The clock PMOS of the counter's first flip-flop is placed at vdd above the logic
        pull-up, and the counter skips states (ratio 6 counts 3 at tt in a patched copy).

@@ -161,7 +161,9 @@ The ff_cold loop wandered 12 ps in lock
    With the operating point mended, the loop at ff_cold ran to its end but its feedback edges
    scattered by 12 ps from cycle to cycle, more than the 10 ps that lock allows. The closed-loop
    run's largest step was 25 ps. At 10 ps the same loop locked with under 1 ps of wander (loop
-   bench at ff_cold, schematic), so the loop bench steps by 10 ps once the loop is closed.
+   bench at ff_cold, schematic), so the loop bench stepped by 10 ps once the loop was closed.
+   For CI's time budget it now steps by 20 ps, where the ff_cold loop of the clean-clone run of
+   commit bd927f2, rerun, wandered 4.1 ps (see the entry on CI's run time below).
 
 Model and transistors differed by 31% in settling at ff_cold
    The model settled in 683 ns and the transistors in 523 ns from the same start (loop bench at
@@ -274,6 +276,33 @@ Noise bench's pump deck fell back to a transient operating point
    The pump-noise deck let the ring run, and the solver found no operating point of the
    oscillating core. The deck now holds the ring with ring_start, as the pump noise does not
    involve it.
+
+CI over its time budget
+   The CI run of commit e7db308 took 5,228 s, against the issue's 60 minutes. In the
+   clean-clone run of commit bd927f2 on this machine, the spec check ran 8 jobs at a time in the
+   order of the specification's rows, so the three
+   tuning and three calibration jobs, each with three ngspice runs, started first, and the
+   three loop jobs, each ending in one long single-process run, started last and made the tail.
+   Changes, each measured on one bench at one corner with ``signoff sim``:
+
+   - tuning bench at 15 ps instead of 10 ps: band 7 at ff_cold took 105 s of CPU against
+     144 s on an idle machine, within 0.1% in frequency (25 ps and 20 ps took no less time, and
+     25 ps failed the settling check at 1.67 GHz); the whole bench at ff_cold took 1,273 s;
+   - loop bench at 20 ps and 1200 ns after closing instead of 10 ps and 1500 ns: 837 s of CPU
+     for the closed run at ss_hot at 1500 ns, against 1,419 s in the clean-clone run;
+   - calibration bench: lock points start from the fitted model's band and vctrl, the searches
+     measure over 20 ns, and a sensitivity takes -1% and +1% alone, since the least-squares
+     slope over three symmetric points ignores the middle one: 27 runs at ss_hot instead of 53,
+     and 1,987 s of CPU for the whole bench there, 770 s of wall time; the sensitivity runs then
+     measured over 25 ns instead of 40 ns, and the bench at tt took 1,400 s of CPU, with the
+     step-resolution figure at 0.00049% per % against 0.00005 (its limit is 0.005);
+   - pump bench: the band search walks from band 5, two runs instead of three at tt and ss_hot;
+   - the logic bench runs its cases on every core, which shortens the fault check.
+
+   A bench at each corner still takes 250 to 2,000 s of CPU, and the sampled benches (30
+   duty-cycle and 10 spur samples a corner) about 6,700 s together, scaled from two samples of
+   each at tt (36 s a duty sample, 116 s a spur sample), so the spec check cannot
+   reach the issue's 30 minutes on eight cores without less work in the benches themselves.
 
 Sensitivity figures moved with the time step
    At a 25 ps step, halving the step moved a sensitivity by 0.014% per %, about one trim step.

@@ -637,7 +637,8 @@ def main(arguments=None):
     finished = 0
     crashed = False
     timings = []
-    with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
+    # every core: the cases are independent, and in the fault check this bench runs nearly alone
+    with concurrent.futures.ThreadPoolExecutor(os.cpu_count() or workers()) as pool:
         results = list(pool.map(lambda case: run_case(case, folder, library, osdi), chosen))
     for case, (ran, reasons, cpu) in zip(chosen, results):
         finished += ran

@@ -74,6 +74,34 @@ def test_balance_needs_a_slope():
         pump.next_offset([0.0, 20e-12], [1e-15, 1e-15])
 
 
+def bisected_band(frequencies, target):
+    """The band search as a bisection of the eight bands, nearest of the probed bands."""
+    low, high, found = 0, 7, {}
+    while low <= high:
+        band = (low + high) // 2
+        found[band] = frequencies[band]
+        low, high = (band + 1, high) if found[band] < target else (low, band - 1)
+    return min(found, key=lambda one: abs(math.log(found[one] / target)))
+
+
+@pytest.mark.parametrize("base", [300e6, 420e6, 470e6, 490e6, 520e6, 560e6, 640e6, 900e6, 1100e6])
+def test_kept_band_is_the_bisection_band_with_fewer_runs(base):
+    frequencies = [base * 1.21 ** band for band in range(8)]
+    asked = []
+
+    def frequency(band):
+        asked.append(band)
+        return frequencies[band]
+
+    band, found = pump.kept_band(frequency, 800e6)
+    assert band == bisected_band(frequencies, 800e6)
+    assert found == frequencies[band]
+    assert len(asked) == len(set(asked))
+    # bands 5 and 6 hold 800 MHz at tt and ss_hot: two runs there
+    if 4 <= math.log(800e6 / base) / math.log(1.21) <= 6:
+        assert len(asked) == 2
+
+
 def test_gain_between_two_points():
     vlock, gain = pump.gain_at([0.9, 1.0], [780e6, 820e6], 800e6)
     assert gain == pytest.approx(400e6, rel=1e-9)

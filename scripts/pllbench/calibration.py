@@ -26,7 +26,8 @@ SUPPLY_STEPS = (-0.01, 0.01)
 SEARCH_STEP_S = 25e-12
 STEP_S = 12.5e-12
 SETTLE_S = 15e-9
-MEASURE_S = 40e-9
+# 25 ns holds 15 cycles at 600 MHz for the fit of every edge; the step-resolution row shows what the step leaves
+MEASURE_S = 25e-9
 # a search compares the frequency with a 0.1% tolerance, which 16 cycles at 800 MHz resolve
 SEARCH_MEASURE_S = 20e-9
 VMID_SHARE = 0.474

@@ -13,7 +13,9 @@ LOOP_COLUMNS = ["ref", "fb", "clk_out", "vctrl", "supply"]
 # At 25 ps the feedback edges of the ff_cold loop scattered by 12 ps from cycle to cycle, more than lock allows.
 # At 20 ps they scatter by 4.1 ps at ff_cold and 2.7 ps at tt, and against 10 ps the settling time moved by 0 ns at
 # ff_cold and 30 ns at tt, and the peak phase error by 5.3% and 3.7% (the loop decks of the clean-clone run of commit
-# bd927f2, rerun at 20 ps on a lightly loaded machine in 704 s and 539 s of CPU).
+# bd927f2, rerun at 20 ps on a lightly loaded machine in 704 s and 539 s of CPU). The loop bench at ss_hot at 20 ps
+# (signoff sim at commit 647c355) settled in 753 ns against 823 ns at 10 ps, with a peak phase error of 985 ps against
+# 951 ps, and model_agreement went from 4.9% to 9.3%.
 CLOSED_STEP_S = 20e-12
 OPEN_STEP_S = 25e-12
 FRONT_WIRES = {"up": "8f", "upb": "8f", "dn": "8f", "dnb": "8f", "vcp": "6f", "vctrl": "16f", "fb": "20f",
@@ -177,7 +179,9 @@ def behavioural_options(parser, kvco, vlock):
 def add_commands(commands):
     one = commands.add_parser("loop", help="the whole transistor loop from preset codes and vctrl with a phase error")
     one.add_argument("--ratio", type=int, choices=sorted(RATIO_CODES), default=8)
-    one.add_argument("--run-ns", type=float, default=1500)
+    # the loops settled by 613 to 823 ns after closing at every corner (clean-clone run of commit bd927f2), and lock
+    # is judged on the last 20 reference cycles, so 1200 ns leaves 177 ns or more between settling and those cycles
+    one.add_argument("--run-ns", type=float, default=1200, help="closed-loop run after the loop closes, ns")
     one.add_argument("--step-ps", type=float, default=CLOSED_STEP_S * 1e12, help="largest time step of the closed-loop run")
     one.set_defaults(action=loop)
     one = commands.add_parser("front-end", help="transistor detector, pump and filter around the behavioural oscillator")

@@ -18,6 +18,7 @@ SOURCE_OHMS = 200
 # missed its third edge in one mismatch sample (ss_hot sample 8 of the clean-clone run of commit bd927f2)
 RING_FIRST_S = 14e-9
 RING_SKIP_S = 5e-9
+FIRST_BAND = 5
 RING_HOLD_S = 12e-9
 RING_SETTLE_S = 6e-9
 SEARCH_MAX_STEP = "25p"
@@ -160,20 +161,40 @@ def ring_frequencies(where, holds, name, step=GAIN_MAX_STEP):
     return hold_frequencies(table["time"], table["clk_out"], where["vdd"] / 2, len(holds))
 
 
+def kept_band(frequency, target, start=FIRST_BAND):
+    """The band that the logic's band search keeps: the least band that reaches the target at vmid, or the one below
+    it if that is nearer. frequency(band) gives a band's frequency at vmid, and each band is asked once. The walk
+    starts at the band that 800 MHz takes at tt and steps toward the target until it has the two bands either side
+    of it, which takes two runs at tt and ss_hot where the bisection of eight bands takes three. Returns the band
+    and its frequency."""
+    found = {}
+
+    def at(band):
+        if band not in found:
+            found[band] = frequency(band)
+        return found[band]
+
+    band = start
+    if at(band) >= target:
+        while band > 0 and at(band - 1) >= target:
+            band -= 1
+    else:
+        while band < 7 and at(band) < target:
+            band += 1
+    candidates = [one for one in (band - 1, band) if one in found]
+    band = min(candidates, key=lambda one: abs(math.log(found[one] / target)))
+    return band, found[band]
+
+
 def oscillator_gain(where):
     """The band that the band search would keep, and the lock point and gain at 800 MHz in it."""
     target, middle = RATIO * REFERENCE_HZ, 0.474 * where["vdd"]
     # a 25 ps step is enough to rank the bands, but the gain needs 10 ps
-    low, high, found = 0, 7, {}
-    while low <= high:
-        band = (low + high) // 2
-        found[band] = ring_frequencies(where, [(band, middle)], f"ring_b{band}", SEARCH_MAX_STEP)[0]
-        low, high = (band + 1, high) if found[band] < target else (low, band - 1)
-    band = min(found, key=lambda one: abs(math.log(found[one] / target)))
+    band, frequency = kept_band(lambda one: ring_frequencies(where, [(one, middle)], f"ring_b{one}", SEARCH_MAX_STEP)[0], target)
 
     # both gain points come from one run, and the second is read 6 ns after the step in vctrl,
     # because the ring's frequency creeps on for about 5 ns after such a step
-    guess = middle + math.log(target / found[band]) / SLOPE_GUESS_PER_V
+    guess = middle + math.log(target / frequency) / SLOPE_GUESS_PER_V
     points = [guess - GAIN_STEP_V, guess + GAIN_STEP_V]
     frequencies = ring_frequencies(where, [(band, vctrl) for vctrl in points], f"gain_b{band}")
     for _ in range(3):
