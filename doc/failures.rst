@@ -277,7 +277,7 @@ Noise bench's pump deck fell back to a transient operating point
    oscillating core. The deck now holds the ring with ring_start, as the pump noise does not
    involve it.
 
-CI over its time budget
+CI over its time budget (open)
    The CI run of commit e7db308 took 5,228 s, against the issue's 60 minutes. In the
    clean-clone run of commit bd927f2 on this machine, the spec check ran 8 jobs at a time in the
    order of the specification's rows, so the three
@@ -298,6 +298,15 @@ CI over its time budget
      step-resolution figure at 0.00049% per % against 0.00005 (its limit is 0.005);
    - pump bench: the band search walks from band 5, two runs instead of three at tt and ss_hot;
    - the logic bench runs its cases on every core, which shortens the fault check.
+
+   The clean-clone run of commit 8137cff on this machine (CI=true, empty HOME) took 4,116 s in
+   all, 3,813 s of it in the spec check and 237 s in the fault check, so CI is still over its 60
+   minutes (open). In that run the tuning bench took 1,627 to 1,900 s of CPU a corner, against
+   1,273 s at ff_cold when it ran nearly alone: with eight jobs of up to three ngspice runs each
+   the cores are oversubscribed, and the same work costs 1.3 to 1.5 times the CPU. Fewer
+   ngspice runs a job while signoff fills the cores is the next change to try. The coarser loop
+   step and the shorter loop run moved model_agreement from 1.4 to 4.9% (commit bd927f2) to 8.2
+   to 10.9%, against 20%.
 
    A bench at each corner still takes 250 to 2,000 s of CPU, and the sampled benches (30
    duty-cycle and 10 spur samples a corner) about 6,700 s together, scaled from two samples of
