@@ -460,6 +460,14 @@ def half_measurement(core, point, step, watch):
     return read_half(folder / "half.txt", point, start, times, vdd)
 
 
+def locked_half(core, trim, band, step, watch):
+    """One half at trim on the core locked at 800 MHz in band on the supply before the step (V3 before a step down,
+    V1 before a step up): the lock point, and the trip, cycles and lock phase of the half."""
+    before = V3 if step < 0 else V1
+    point, _ = core.lock_point(8, trim, supply=before, band=band, tolerance=LOCK_TOLERANCE)
+    return point, half_measurement(core, point, step, watch)
+
+
 def sign_match(step, trip, signed):
     """1 where the comparator that tripped is the one that the sign of the measured sensitivity calls for."""
     if signed == 0:
@@ -475,13 +483,8 @@ def half_figures(core, trim, steps=(-1, 1), watch=64, signed=None):
         signed = core.sensitivity(core.lock_point(8, trim)[0])[0]
     band = core.lock_point(8, trim)[0]["band"]
 
-    def half(step):
-        before = V3 if step < 0 else V1
-        point, _ = core.lock_point(8, trim, supply=before, band=band, tolerance=LOCK_TOLERANCE)
-        return point, half_measurement(core, point, step, watch)
-
     with concurrent.futures.ThreadPoolExecutor(len(steps)) as pool:
-        results = list(pool.map(half, steps))
+        results = list(pool.map(lambda step: locked_half(core, trim, band, step, watch), steps))
     figures = {f"sens_800_{label}_pct": signed}
     agree = 1
     for step, (point, (sign, cycles, lag)) in zip(steps, results):
@@ -506,12 +509,10 @@ def sign_figures(core, trim, step, watch):
     """One half at trim on the core locked at 800 MHz, beside the sign of the sensitivity with vdd stepped at the V2 lock point."""
     label = f"{trim:05b}"
     point, _ = core.lock_point(8, trim)
-    before = V3 if step < 0 else V1
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         # a sign needs no more than the search's time step, which also reuses the lock point's own run
         measured = pool.submit(core.sensitivity, point, step=SEARCH_STEP_S)
-        locked, _ = core.lock_point(8, trim, supply=before, band=point["band"], tolerance=LOCK_TOLERANCE)
-        trip, cycles, lag = half_measurement(core, locked, step, watch)
+        locked, (trip, cycles, lag) = locked_half(core, trim, point["band"], step, watch)
         signed = measured.result()[0]
     return {f"half_sign_sens_{label}_pct": signed, f"half_sign_trip_{label}": trip, f"half_sign_cycles_{label}": cycles,
             f"half_sign_lag_{label}_ps": lag * 1e12, f"half_sign_vctrl_{label}_v": locked["vctrl"], f"half_sign_band_{label}": point["band"],
@@ -536,13 +537,8 @@ def halves_keep(core, trim, band, watch):
     """Both halves at trim on the core locked at 800 MHz in band, and whether the logic keeps the trial bit:
     it keeps it where the step down trips cmp_hi and the step up trips cmp_lo (an under-compensated ring).
     Any other pair clears the bit; the logic's retry would repeat the same deterministic run, so it is not run."""
-    def half(step):
-        before = V3 if step < 0 else V1
-        point, _ = core.lock_point(8, trim, supply=before, band=band, tolerance=LOCK_TOLERANCE)
-        return half_measurement(core, point, step, watch)[0]
-
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        down, up = pool.map(half, (-1, 1))
+        down, up = (trip for _, (trip, _, _) in pool.map(lambda step: locked_half(core, trim, band, step, watch), (-1, 1)))
     return down == expected_trip(-1, True) and up == expected_trip(1, True), down, up
 
 

@@ -20,7 +20,7 @@ LEVEL_TIME = 18e-9
 STEP_TIME = 0.5e-9
 SETTLE_TIME = 7e-9
 # The tuning decks of the clean-clone run of commit bd927f2, rerun at other steps against their 10 ps runs: at 25 ps
-# band 3 at tt moved by at most 0.1% (55 s of CPU on an idle machine), but band 7 at ff_cold ran up to 0.6% slow and
+# band 3 at tt moved by at most 0.1% (55 s of CPU on an idle machine), but band 7 at ff_cold ran up to 0.4% slow and
 # its top level failed the settling check; at 15 ps band 7 at ff_cold moved by at most 0.1% and every level passed
 # (110 s of CPU with eight other runs on the machine).
 STEP = "15p"
