@@ -30,7 +30,8 @@ c7 fb7 0 25f
 c8 fb8 0 25f
 c_power fb_power 0 25f
 
-.option method=trap
+* rshunt gives the divider's dynamic nodes a dc path, without which the operating point at ff_cold fell back to a transient start
+.option method=trap rshunt=1e12
 .tran 10p 60n 0 10p
 
 * fb edges four to ten, after the start-up state has cleared

@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import math
 import os
+import resource
 import re
 import shutil
 import subprocess
@@ -18,7 +19,8 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(HERE))
 
-from pllbench.common import BenchError, run_ngspice, workers  # noqa: E402
+from pllbench import model  # noqa: E402
+from pllbench.common import CONTROL_WINDOW, BenchError, run_ngspice, workers  # noqa: E402
 from logic_trace import NS, TraceError, common_rules, fb_counts, read_vcd  # noqa: E402
 
 US = 1e-6
@@ -331,6 +333,50 @@ def check_band_pull(trace, reasons, case):
         reasons.append("cal_fail set")
 
 
+# cases on the model fitted at the extreme corners, whose parameter files the model bench wrote
+CORNER_FITS = {"ss_hot": (1.71, ROOT / "tests" / "cases" / "model_ss_hot.sp"),
+               "ff_cold": (1.89, ROOT / "tests" / "cases" / "model_ff_cold.sp")}
+RATIO_SPAN = 40 * US
+
+
+def lock_point(parameters, band, ratio, vdd):
+    """vctrl at which the model locks at ratio in band, at trim 10000 on V2."""
+    return model.lock_vctrl(parameters, band, ratio * 100e6, 0b10000, 2, vdd)
+
+
+def check_window(parameters, vdd):
+    """Each ratio in turn locks in a band whose lock point lies inside the control window."""
+    def check(trace, reasons, case):
+        for index, ratio in enumerate((6, 7, 8)):
+            begin, end = index * RATIO_SPAN, (index + 1) * RATIO_SPAN
+            rises = [t for t in trace.edges("lock", "1", begin) if t < end]
+            if not rises:
+                reasons.append(f"no lock at ratio {ratio} between {begin / US:.0f} and {end / US:.0f} us")
+                continue
+            band = trace.bus(BAND, rises[0])
+            try:
+                vlock = lock_point(parameters, band, ratio, vdd)
+            except BenchError as error:
+                reasons.append(f"ratio {ratio}, band {band}: {error}")
+                continue
+            if not CONTROL_WINDOW[0] <= vlock <= CONTROL_WINDOW[1]:
+                reasons.append(f"ratio {ratio} locks in band {band} at {vlock:.3f} V, outside {CONTROL_WINDOW[0]} to"
+                               f" {CONTROL_WINDOW[1]} V")
+    return check
+
+
+def window_case(corner):
+    """Ratios 6, 7 and 8 in turn at trim 10000 on the model fitted at corner, each band found by the logic."""
+    vdd, path = CORNER_FITS[corner]
+    parameters = model.read_parameters(path)
+    trim_only = MANUAL_TRIM | AUTO_RELOCK
+    writes = [(200 * NS, 3, 16), (240 * NS, 0, trim_only | RATIO_CODES[6]),
+              (RATIO_SPAN, 0, trim_only | RATIO_CODES[7]), (2 * RATIO_SPAN, 0, trim_only | RATIO_CODES[8])]
+    values = {name: f"{value:.9g}" for name, value in sorted(parameters.items())}
+    return Case(f"window_{corner}", 3 * RATIO_SPAN, vdd=vdd, params=values, writes=writes,
+                until=f"(time > {2 * RATIO_SPAN + 5 * US:.6e})*(v(lock) > 0.9)", check=check_window(parameters, vdd))
+
+
 def check_slow_pole(trace, reasons, case):
     check_calibrated(trace, 8, reasons, null=case.null)
     codes = trims_during_watches(trace)
@@ -500,6 +546,7 @@ def cases(defaults):
         Case("agreeing_trips", 30 * US, writes=manual_band, force_high=(9 * US, 30 * US), until=trim_changed,
              check=retried_then_cleared(False)),
         Case("timeout", 30 * US, params={"window": 1.5}, writes=manual_band, until=trim_changed, check=retried_then_cleared(True)),
+        *[window_case(corner) for corner in CORNER_FITS],
     ]
     for case in result:
         case.null = null_code(defaults, case.params)
@@ -637,8 +684,7 @@ def main(arguments=None):
     finished = 0
     crashed = False
     timings = []
-    # every core: the cases are independent, and in the fault check this bench runs nearly alone
-    with concurrent.futures.ThreadPoolExecutor(os.cpu_count() or workers()) as pool:
+    with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
         results = list(pool.map(lambda case: run_case(case, folder, library, osdi), chosen))
     for case, (ran, reasons, cpu) in zip(chosen, results):
         finished += ran
@@ -654,6 +700,8 @@ def main(arguments=None):
     print(f"failures = {failures}")
     print(f"cases = {finished}")
     print(f"reset_unknown_bits = {unknown_bits}")
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     return 1 if crashed else 0
 
 

@@ -50,14 +50,26 @@ Xref ref rst q_up vdd vss pfd_dff
 Xfb fb rst q_dn vdd vss pfd_dff
 
 * reset gate
-* No delay stage is added because the loop through this gate and the flip-flops already lasts 165 to 280 ps across corners.
 XM1 rst_b q_up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XM2 rst_b q_dn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XM3 rst_b q_up nand_mid vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
 XM4 nand_mid q_dn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1
+* reset delay
+* The pump's charge follows the area of up and dn, so both must sit at the rail before the reset. up and upb
+* drive the pump's 8 um steering gates, and two stages at 0.3 um lengthen the reset from 214 to 403 ps at tt,
+* which leaves the loaded outputs at the rail for 57 ps or more at ff_cold (pfd_bench, schematic). At 0.2 um the
+* charge gain at 20 ps reached 1.10 at ff_cold, because the pump's current had less time to settle.
+* 0.3 um long for about 95 ps a stage at tt
+XM5 rst_delay rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* half the pmos width, as in the output pair
+XM6 rst_delay rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* second stage alike, so the reset keeps its sense
+XM7 rst_delayed rst_delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
+* same as XM6
+XM8 rst_delayed rst_delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 * drives both flip-flops
-XM5 rst rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XM6 rst rst_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XM9 rst rst_delayed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XM10 rst rst_delayed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 Xup q_up up upb vdd vss pfd_out
 Xdn q_dn dn dnb vdd vss pfd_out
@@ -69,5 +81,7 @@ Cw_q_up q_up vss 2f
 Cw_q_dn q_dn vss 2f
 Cw_rst_b rst_b vss 1f
 Cw_nand_mid nand_mid vss 1f
+Cw_rst_delay rst_delay vss 1f
+Cw_rst_delayed rst_delayed vss 1f
 Cw_rst rst vss 3f
 .ends pfd

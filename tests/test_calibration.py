@@ -308,7 +308,7 @@ def test_known_supply_paths_give_known_sensitivities(fake_core, ring, bias):
     core = fake_core(ring, bias)
     point, frequency = core.lock_point(8, 0b10000)
     assert frequency == pytest.approx(800e6, rel=calibration.FREQUENCY_TOLERANCE)
-    assert calibration.WINDOW[0] <= point["vctrl"] <= calibration.WINDOW[1]
+    assert calibration.CONTROL_WINDOW[0] <= point["vctrl"] <= calibration.CONTROL_WINDOW[1]
     signed, _, vddr = core.sensitivity(point)
     # vddr follows vdd less a fixed 40 mV drop, so the ring sees a slightly larger relative step
     assert signed == pytest.approx(ring * VDD / 1.76 + bias, abs=2e-3)
@@ -341,7 +341,7 @@ def test_lock_point_starts_from_the_model(fake_core, error):
     core.parameters = fake_parameters(500e6 * error)
     point, frequency = core.lock_point(8, 0b10000)
     assert frequency == pytest.approx(800e6, rel=calibration.FREQUENCY_TOLERANCE)
-    assert calibration.WINDOW[0] <= point["vctrl"] <= calibration.WINDOW[1]
+    assert calibration.CONTROL_WINDOW[0] <= point["vctrl"] <= calibration.CONTROL_WINDOW[1]
     # the band is the one that the logic's search rule keeps on the model, which a 3% error may move by one
     assert point["band"] == core.model_start(8, 0b10000, 2, None)[0]
     if error == 1.0:

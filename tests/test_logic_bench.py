@@ -1,3 +1,4 @@
+import math
 import sys
 from pathlib import Path
 
@@ -6,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "rtl"))
 
 import logic_bench  # noqa: E402
+from pllbench import model  # noqa: E402
 from pllbench.common import BenchError  # noqa: E402
 
 BANDS = " ".join(f"f_low{band}={300 + 100 * band}meg f_mid{band}={350 + 100 * band}meg f_high{band}={400 + 100 * band}meg"
@@ -68,3 +70,48 @@ def test_straddle_puts_the_target_between_two_bands(tmp_path):
     assert high == pytest.approx(828e6)
     # each curve moves whole, so its three points keep their ratios
     assert logic_bench.spice_number(params["f_high4"]) / low == pytest.approx(800 / 750, rel=1e-3)
+
+
+class LockTrace:
+    """A trace stand-in with lock rising at given times and a band in force from given times."""
+
+    def __init__(self, rises, bands):
+        self.rises, self.bands = rises, bands
+
+    def edges(self, name, level, start=0.0, stop=None):
+        assert (name, level) == ("lock", "1")
+        return [t for t in self.rises if t >= start]
+
+    def bus(self, names, time):
+        assert names == logic_bench.BAND
+        return [band for begin, band in self.bands if begin <= time][-1]
+
+
+def window_parameters():
+    # band b runs at 100 (b + 3) MHz at 0.85 V and gains 40% a volt, so 600 MHz sits at 0.85 V in band 3
+    parameters = model.defaults() | {"v_low": 0.5, "v_mid": 0.85, "v_high": 1.2, "vdd_ref": 1.8, "vddr_ref": 1.8 - 0.038,
+                                     "drop2": 0.038, "sens0": 0.0, "sens_step": 0.0, "sens_vdd": 0.0, "pull": 0.0,
+                                     "pull_curve": 0.0}
+    for band in range(8):
+        middle = 100e6 * (band + 3)
+        for place, volts in (("low", 0.5), ("mid", 0.85), ("high", 1.2)):
+            parameters[f"f_{place}{band}"] = middle * math.exp(0.4 * (volts - 0.85))
+    return parameters
+
+
+def test_window_check_passes_bands_whose_lock_point_is_inside():
+    span = logic_bench.RATIO_SPAN
+    trace = LockTrace([30e-6, span + 30e-6, 2 * span + 30e-6], [(0.0, 3), (span, 4), (2 * span, 5)])
+    reasons = []
+    logic_bench.check_window(window_parameters(), 1.8)(trace, reasons, None)
+    assert reasons == []
+
+
+def test_window_check_names_a_band_that_locks_outside_and_a_missing_lock():
+    span = logic_bench.RATIO_SPAN
+    # band 2 reaches 700 MHz only above 2 V, and ratio 8 never locks
+    trace = LockTrace([30e-6, span + 30e-6], [(0.0, 3), (span, 2)])
+    reasons = []
+    logic_bench.check_window(window_parameters(), 1.8)(trace, reasons, None)
+    assert len(reasons) == 2
+    assert "ratio 7" in reasons[0] and "ratio 8" in reasons[1]

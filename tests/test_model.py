@@ -6,7 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from pllbench import model
+from pllbench import charge, model
 from pllbench.common import BenchError
 
 
@@ -287,34 +287,6 @@ def test_static_phase_error_is_positive_when_fb_lags(lag):
 
 LAW = {"icp": 64e-6, "pulse_ratio": 0.9, "charge_offset": -0.4e-15, "charge_excess": 2.5e-15, "charge_centre": 6e-12,
        "charge_width": 35e-12}
-LEADS = np.array([1000, 300, 100, 50, 30, 20, 10, 0, -10, -20, -30, -50, -100, -300, -1000]) * 1e-12
-
-
-def test_charge_fit_recovers_a_known_law():
-    fitted, rms = model.fit_charge(LEADS, model.charge_law(LAW, LEADS), LAW["icp"])
-    assert rms < 0.02e-15
-    for name in ("pulse_ratio", "charge_offset", "charge_excess"):
-        assert fitted[name] == pytest.approx(LAW[name], rel=0.02)
-    assert fitted["charge_centre"] == pytest.approx(LAW["charge_centre"], abs=1e-12)
-    assert fitted["charge_width"] == pytest.approx(LAW["charge_width"], rel=0.05)
-
-
-def test_charge_fit_of_a_linear_pump_has_no_excess():
-    fitted, _ = model.fit_charge(LEADS, 2e-15 + 64e-6 * LEADS, 32e-6)
-    assert fitted["pulse_ratio"] == pytest.approx(2.0, rel=1e-6)
-    assert fitted["charge_excess"] == pytest.approx(0.0, abs=1e-19)
-
-
-@pytest.mark.parametrize("leads, charges, icp", [
-    (LEADS[:4], model.charge_law(LAW, LEADS[:4]), 64e-6),
-    (np.abs(LEADS), model.charge_law(LAW, np.abs(LEADS)), 64e-6),
-    (LEADS, np.where(LEADS == 0, np.nan, model.charge_law(LAW, LEADS)), 64e-6),
-    (LEADS, model.charge_law(LAW, LEADS), 0.0),
-    (LEADS, -model.charge_law(LAW, LEADS), 64e-6),
-])
-def test_charge_fit_refuses_bad_input(leads, charges, icp):
-    with pytest.raises(BenchError):
-        model.fit_charge(leads, charges, icp)
 
 
 def test_small_signal_gain_of_the_law():
@@ -338,14 +310,14 @@ def test_cycle_charges_of_a_known_current():
     time = np.arange(0, 50e-9, 1e-12)
     edges = 3e-9 + period * np.arange(4)
     current = np.where((time % period > 3e-9) & (time % period < 3.2e-9), 50e-6, 0.0) * (1 + (time // period))
-    found = model.cycle_charges(time, current, edges, 3)
+    found = charge.cycle_charges(time, current, edges, 3)
     assert found == pytest.approx([10e-15, 20e-15, 30e-15], rel=0.02)
     with pytest.raises(BenchError):
-        model.cycle_charges(time, current, edges, 5)
+        charge.cycle_charges(time, current, edges, 5)
 
 
 def test_charge_wave_places_fb_at_each_lead():
-    wave = model.charge_wave([0, 25, -40], 2e-9)
+    wave = charge.charge_wave([0, 25, -40], 2e-9)
     points = [float(value) for value in wave[4:-1].split()[0::2]]
     levels = wave[4:-1].split()[1::2]
     rises = [time for time, level, after in zip(points, levels, levels[1:]) if level == "0" and after == "{vdd}"]
@@ -374,12 +346,12 @@ def test_pump_charge_subcircuit_follows_the_law(lead, tmp_path):
     assert float(found.group(1)) == pytest.approx(model.charge_law(LAW, lead), rel=0.01)
 
 
-def test_charge_sequence_holds_each_lead_and_fits_its_last_cycle():
-    sequence, fitted = model.charge_sequence((500, -20))
-    assert sequence == [0] * model.CHARGE_SETTLE_CYCLES + [500] * model.CHARGE_HOLD_CYCLES + [-20] * model.CHARGE_HOLD_CYCLES
-    assert [sequence[index] for index in fitted] == [500, -20]
-    assert fitted[-1] == len(sequence) - 1
-    assert fitted[0] == model.CHARGE_SETTLE_CYCLES + model.CHARGE_HOLD_CYCLES - 1
+def test_charge_sequence_holds_each_lead_and_reads_its_last_cycle():
+    sequence, read = charge.charge_sequence((500, -20))
+    assert sequence == [0] * charge.SETTLE_CYCLES + [500] * charge.HOLD_CYCLES + [-20] * charge.HOLD_CYCLES
+    assert [sequence[index] for index in read] == [500, -20]
+    assert read[-1] == len(sequence) - 1
+    assert read[0] == charge.SETTLE_CYCLES + charge.HOLD_CYCLES - 1
 
 
 def test_final_control_averages_the_last_cycles():

@@ -223,7 +223,7 @@ def figures(text):
 
 def test_pump_reports_the_shared_lock_point(monkeypatch, capsys, tmp_path):
     monkeypatch.setattr(pump, "setting", lambda: {"folder": tmp_path, "vdd": 1.8})
-    monkeypatch.setattr(pump, "lock_balance", lambda where: LOCK)
+    monkeypatch.setattr(pump, "lock_balance", lambda where, probes=None: LOCK)
     pump.pump(None)
     printed = figures(capsys.readouterr().out)
     # 2.42 fC over a 20 ps probe is 121 uA, and 350 MHz/V times 6 uV over 200 MHz is -99.6 dBc
@@ -232,6 +232,30 @@ def test_pump_reports_the_shared_lock_point(monkeypatch, capsys, tmp_path):
     assert printed["static_phase_error_ps"] == pytest.approx(5.7, rel=1e-4)
     assert printed["ref_spur_dbc"] == pytest.approx(20 * math.log10(350e6 * 6e-6 / 200e6), abs=1e-3)
     assert printed["kvco_mhz_per_v"] == pytest.approx(350.0, rel=1e-4)
+
+
+def test_balance_takes_its_first_points_from_the_probes(monkeypatch):
+    # a pump that balances at fb 7 ps late, with 60 uA per unit of lead
+    def charge_at(delay):
+        return 60e-6 * (delay - 7e-12)
+
+    delays = []
+
+    def run(where, vlock, delay, name, step=pump.FINE_MAX_STEP):
+        delays.append(delay)
+        return charge_at(delay), 1e-6
+
+    monkeypatch.setattr(pump, "oscillator_gain", lambda where: (5, 0.9, 350e6))
+    monkeypatch.setattr(pump, "pump_run", run)
+    lock = pump.lock_balance({}, lambda vlock: (charge_at(0.0), charge_at(pump.BALANCE_PROBE_S)))
+    assert lock["offsets"][:2] == [0.0, pump.BALANCE_PROBE_S]
+    assert lock["offsets"][-1] == pytest.approx(7e-12, abs=1e-15)
+    assert delays == [pytest.approx(7e-12, abs=1e-15)]
+
+    delays.clear()
+    lock = pump.lock_balance({})
+    assert delays[:2] == [0.0, pump.BALANCE_PROBE_S]
+    assert lock["offsets"][-1] == pytest.approx(7e-12, abs=1e-15)
 
 
 def fake_watch(flags):

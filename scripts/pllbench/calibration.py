@@ -11,7 +11,7 @@ import numpy as np
 import measure
 
 from . import model
-from .common import REFERENCE_HZ, RATIO_CODES, ROOT, TRIM_PRESET, BenchError, bits, control_sources, report, run_ngspice, setting, workers
+from .common import CONTROL_WINDOW, REFERENCE_HZ, RATIO_CODES, ROOT, TRIM_PRESET, VMID_SHARE, BenchError, bits, control_sources, report, run_ngspice, setting, workers
 from .core import core_instance, deck_head
 from .loop import closing_point
 
@@ -30,8 +30,6 @@ SETTLE_S = 15e-9
 MEASURE_S = 25e-9
 # a search compares the frequency with a 0.1% tolerance, which 16 cycles at 800 MHz resolve
 SEARCH_MEASURE_S = 20e-9
-VMID_SHARE = 0.474
-WINDOW = (0.5, 1.2)
 # first guess of d(ln f)/d(vctrl), replaced by the secant after one step
 TUNING_SLOPE = 0.42
 FREQUENCY_TOLERANCE = 1e-3
@@ -222,7 +220,7 @@ class Core:
             vctrl = model.lock_vctrl(self.parameters, band, target, trim, supply, vdd)
         except BenchError:
             return band, None, TUNING_SLOPE
-        if not WINDOW[0] <= vctrl <= WINDOW[1]:
+        if not CONTROL_WINDOW[0] <= vctrl <= CONTROL_WINDOW[1]:
             return band, None, TUNING_SLOPE
         slope = math.log(at(band, vctrl + 0.01) / at(band, vctrl - 0.01)) / 0.02
         return band, vctrl, max(slope, 0.05)
@@ -245,10 +243,10 @@ class Core:
             if abs(math.log(frequency / target)) < tolerance:
                 return point, frequency
             vctrl = point["vctrl"] + math.log(target / frequency) / slope
-            if not WINDOW[0] <= vctrl <= WINDOW[1]:
+            if not CONTROL_WINDOW[0] <= vctrl <= CONTROL_WINDOW[1]:
                 if origin == "transistors":
                     raise BenchError(f"trim {trim:05b} on V{supply}: band {point['band']} needs vctrl {vctrl:.3f} V for"
-                                     f" {target / 1e6:.0f} MHz, outside {WINDOW[0]} to {WINDOW[1]} V")
+                                     f" {target / 1e6:.0f} MHz, outside {CONTROL_WINDOW[0]} to {CONTROL_WINDOW[1]} V")
                 following = "model" if origin == "given" and self.parameters is not None else "transistors"
                 return self.lock_point(ratio, trim, supply, None, tolerance, following)
             found = self.search(point | {"vctrl": vctrl})[0]

@@ -10,6 +10,10 @@ REFERENCE_HZ = 100e6
 RATIO_CODES = {6: 0, 7: 1, 8: 2}
 TRIM_PRESET = 0b10000
 SUPPLY_PRESET = 2
+# the preset gate's divider holds vctrl here during the band search
+VMID_SHARE = 0.474
+# the control window: the pump's currents and the ring's gain hold over it, with vmid near its middle
+CONTROL_WINDOW = (0.5, 1.2)
 # rshunt lets the operating point converge with the dynamic nodes of the divider, so that .ic holds
 TRAP = ".option method=trap reltol=1e-3 itl4=50 rshunt=1e12"
 
@@ -44,8 +48,17 @@ def setting():
 
 
 def workers():
-    """Worker threads of one command: signoff runs the corners side by side, so a third of the cores."""
-    return max(1, round((os.cpu_count() or 3) / 3))
+    """ngspice runs at a time in one command.
+
+    signoff already runs every bench, corner and sample side by side on all the cores, and extra ngspice
+    processes there cost CPU without saving time, so a command under signoff runs one at a time. PLL_WORKERS
+    sets the count for the long runs outside CI."""
+    chosen = os.environ.get("PLL_WORKERS")
+    if chosen:
+        if not chosen.isdigit() or int(chosen) < 1:
+            raise BenchError(f"PLL_WORKERS={chosen!r} is not a positive count")
+        return int(chosen)
+    return 1 if os.environ.get("SIGNOFF_DIR") else max(1, round((os.cpu_count() or 3) / 3))
 
 
 def check_log(text, where):

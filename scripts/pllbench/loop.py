@@ -43,7 +43,7 @@ def loop_transient(vctrl, stop, step):
     ]
 
 
-def loop_deck(where, band, vlock, ratio, start, stop, step=CLOSED_STEP_S):
+def loop_deck(where, band, vlock, ratio, start, stop, step=CLOSED_STEP_S, solver="sparse"):
     vdd = where["vdd"]
     controls = bits("band", band, 3) | bits("trim", TRIM_PRESET, 5) | bits("ratio", RATIO_CODES[ratio], 2)
     controls |= {f"sel{index}": int(index == SUPPLY_PRESET) for index in (1, 2, 3)} | {"vctrl_preset": 0}
@@ -55,6 +55,7 @@ def loop_deck(where, band, vlock, ratio, start, stop, step=CLOSED_STEP_S):
         *closing_sources(start)[3:],
         *core_instance(),
         f".ic v(xcore.vctrl)={vlock:.5f} v(xcore.xlf.zero)={vlock:.5f}",
+        *([".option klu"] if solver == "klu" else []),
         *loop_transient("xcore.vctrl", stop, step),
     ]
     return "\n".join(lines) + "\n"
@@ -101,18 +102,18 @@ def loop(arguments):
     fitted model from the same phase and frequency error, compared on settling and peak phase error."""
     where = setting()
     ratio, vdd = arguments.ratio, where["vdd"]
-    parameters, fitted = model.fit(where)
+    parameters, fitted = model.fixed_supply_fit(where, ratio * REFERENCE_HZ)
     model.write_parameters(parameters, where["folder"] / "model_parameters.sp")
-    band = model.pick_band(parameters, ratio * REFERENCE_HZ)
+    band = fitted["fit_band"]
     vlock, slope = find_lock_point(where, band, ratio)
     frequency, table = open_loop(where, band, vlock, ratio, "open")
-    charge = ("fit_small_signal_ua", "fit_pulse_ua", "fit_balance_lead_ps", "fit_charge_rms_fc", "fit_charge_cpu_s")
     report({"band": band, "vctrl_preset_v": vlock, "tuning_slope_per_v": slope, "open_loop_mhz": frequency / 1e6,
-            "fit_icp_ua": fitted["fit_icp_ua"], **{name: fitted[name] for name in charge}, "fit_cpu_s": fitted["fit_cpu_s"]})
+            **{name: value for name, value in fitted.items() if name != "fit_band"}})
     start = closing_point(table, vdd, PHASE_LEAD_S, 30e-9)
 
     stop = start[2] + arguments.run_ns * 1e-9
-    _, cpu = run_ngspice(loop_deck(where, band, vlock, ratio, start, stop, arguments.step_ps * 1e-12), where["folder"], "loop")
+    deck = loop_deck(where, band, vlock, ratio, start, stop, arguments.step_ps * 1e-12, arguments.solver)
+    _, cpu = run_ngspice(deck, where["folder"], "loop")
     check_preset(measure.read_table(where["folder"] / "loop.txt", ["vctrl"]), vlock, where["folder"])
     transistors = judge_loop(where["folder"] / "loop.txt", vdd, ratio, start[2], power=True)
     report(transistors)
@@ -179,10 +180,12 @@ def behavioural_options(parser, kvco, vlock):
 def add_commands(commands):
     one = commands.add_parser("loop", help="the whole transistor loop from preset codes and vctrl with a phase error")
     one.add_argument("--ratio", type=int, choices=sorted(RATIO_CODES), default=8)
-    # the loops settled by 613 to 823 ns after closing at every corner (clean-clone run of commit bd927f2), and lock
-    # is judged on the last 20 reference cycles, so 1200 ns leaves 177 ns or more between settling and those cycles
-    one.add_argument("--run-ns", type=float, default=1200, help="closed-loop run after the loop closes, ns")
+    # With the detector's reset delayed, the loop's gain halved and its slow tail (R C1 near 600 ns at ss_hot) stretched:
+    # at 1200 ns the phase still moved 10.9 ps over the last 20 cycles at ss_hot (loop bench, signoff sim), over the
+    # 10 ps that lock allows, so the run is 1500 ns long.
+    one.add_argument("--run-ns", type=float, default=1500, help="closed-loop run after the loop closes, ns")
     one.add_argument("--step-ps", type=float, default=CLOSED_STEP_S * 1e12, help="largest time step of the closed-loop run")
+    one.add_argument("--solver", choices=("sparse", "klu"), default="sparse", help="matrix solver of the closed-loop run")
     one.set_defaults(action=loop)
     one = commands.add_parser("front-end", help="transistor detector, pump and filter around the behavioural oscillator")
     behavioural_options(one, kvco=356e6, vlock=0.86)

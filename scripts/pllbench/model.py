@@ -11,7 +11,7 @@ import numpy as np
 
 import measure
 
-from . import pump
+from . import charge, pump
 from .common import (RATIO_CODES, REFERENCE_HZ, ROOT, SUPPLY_PRESET, TRIM_PRESET, BenchError, bits, control_sources,
                      report, run_ngspice, setting, workers)
 from .core import NEVER, PHASE_LEAD_S, closing_point, closing_sources, core_instance, deck_head
@@ -26,16 +26,6 @@ SENSITIVITY_CODES = (0b00000, 0b10000, 0b11111)
 SUPPLY_STEP = 0.01
 RIPPLE_VOLTS = 0.01
 RIPPLE_HZ = 1e6
-# The pump's charge in a cycle depends on the pulses before it, because the follower and the steering nodes
-# recover over several cycles. Each lead is held for two cycles and only the second is fitted, and the leads
-# fall from 1 ns as they do while the loop settles. Three cycles at zero lead let the bias settle first.
-CHARGE_LEADS_PS = (1000, 300, 100, 50, 30, 20, 10, 0, -10, -20, -30, -50, -100, -300, -1000)
-CHARGE_HOLD_CYCLES = 2
-CHARGE_SETTLE_CYCLES = 3
-CHARGE_STEP = "10p"
-CHARGE_WIDTHS = np.geomspace(3e-12, 300e-12, 93)
-CHARGE_CENTRES = np.arange(-60e-12, 60.5e-12, 1e-12)
-CHARGE_SCALE = 50e-12
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
 
@@ -270,92 +260,18 @@ def charge_gain(parameters):
     return float(gain), float(lead)
 
 
-def fit_charge(leads, charges, icp):
-    """pulse_ratio, charge_offset, charge_excess, charge_centre and charge_width from the charge per cycle at
-    each lead, and the rms error in C. The law is linear in the first three, so they come from weighted least
-    squares on a grid of centre and width. The weight falls as 1 / (|lead| + 50 ps), so that the points near
-    zero error, which set the settling, count as much as the long pulses."""
-    leads, charges = np.asarray(leads, dtype=float), np.asarray(charges, dtype=float)
-    if len(leads) != len(charges) or len(leads) < 6 or len(set(np.sign(leads))) < 3:
-        raise BenchError("the charge law needs six or more leads on both sides of zero, each with its charge")
-    if icp <= 0 or not np.all(np.isfinite(charges)):
-        raise BenchError("the charge law needs a positive pump current and finite charges")
-    weights = 1 / (np.abs(leads) + CHARGE_SCALE)
-    best = None
-    for width in CHARGE_WIDTHS:
-        for centre in CHARGE_CENTRES:
-            basis = np.column_stack([np.ones_like(leads), leads, np.tanh((leads - centre) / width)])
-            solution, *_ = np.linalg.lstsq(basis * weights[:, None], charges * weights, rcond=None)
-            error = float(np.sum(((basis @ solution - charges) * weights) ** 2))
-            if best is None or error < best[0]:
-                best = (error, centre, width, solution)
-    _, centre, width, (offset, slope, excess) = best
-    if slope <= 0:
-        raise BenchError(f"the pump's charge falls with lead at long pulses ({slope * 1e6:.1f} uA)")
-    if excess < 0:
-        excess, centre = 0.0, 0.0
-    fitted = {"pulse_ratio": float(slope / icp), "charge_offset": float(offset), "charge_excess": float(excess),
-              "charge_centre": float(centre), "charge_width": float(width)}
-    residual = charges - charge_law(fitted | {"icp": icp}, leads)
-    return fitted, float(np.sqrt(np.mean(residual ** 2)))
+def linear_pump(where, vlock, icp):
+    """The model's pump at vlock: the charge at zero lead, and the pump's current in pulses times the lead.
 
-
-def charge_wave(leads_ps, start, period=1 / REFERENCE_HZ):
-    """fb as a pwl source whose rising edge lags ref's by the given lead in every cycle."""
-    points = [(0.0, "0")]
-    for index, lead in enumerate(leads_ps):
-        rise = start + index * period + lead * 1e-12
-        fall = rise + period / 2 - pump.EDGE_S
-        points += [(rise, "0"), (rise + pump.EDGE_S, "{vdd}"), (fall, "{vdd}"), (fall + pump.EDGE_S, "0")]
-    return "pwl(" + " ".join(f"{time:.12g} {level}" for time, level in points) + ")"
-
-
-def charge_sequence(leads_ps=CHARGE_LEADS_PS):
-    """The lead of every cycle of the charge run, and the indices of the cycles that are fitted."""
-    sequence = [0] * CHARGE_SETTLE_CYCLES + [lead for lead in leads_ps for _ in range(CHARGE_HOLD_CYCLES)]
-    fitted = [CHARGE_SETTLE_CYCLES + (index + 1) * CHARGE_HOLD_CYCLES - 1 for index in range(len(leads_ps))]
-    return sequence, fitted
-
-
-def charge_deck(where, vlock, leads_ps, start=3e-9):
-    """The pump bench's detector, pump and filter with fb stepped through a lead a cycle."""
-    period = 1 / REFERENCE_HZ
-    probes = {"charge_current": "i(vsense)", "ref": "v(ref)"}
-    lines = pump.front_end(
-        where, vlock, f"pump charge per cycle against lead, {len(leads_ps)} cycles",
-        f"vref_source ref_source 0 pulse(0 {{vdd}} {start:.12g} {pump.EDGE_S:g} {pump.EDGE_S:g} {period / 2 - pump.EDGE_S:.12g} {period:.12g})",
-        f"vfb_source fb_source 0 {charge_wave(leads_ps, start)}",
-        control_sources({"loop_en": 1, "pump_reset": 0, "vctrl_preset": 0}, where["vdd"]), probes)
-    stop = start + len(leads_ps) * period
-    return "\n".join(lines + pump.table_writer(stop, probes, "charge.txt", CHARGE_STEP)) + "\n"
-
-
-def cycle_charges(time, current, edges, count, period=1 / REFERENCE_HZ):
-    """Charge in each of count cycles that begin a quarter period before the reference edges."""
-    if len(edges) < count:
-        raise BenchError(f"only {len(edges)} reference edges for {count} cycles of charge")
-    return [pump.integral(time, current, edge - period / 4, edge + 3 * period / 4) for edge in edges[:count]]
-
-
-def pump_charge(where, vlock, leads_ps=CHARGE_LEADS_PS):
-    """The pump's charge into the filter in the fitted cycle of each lead, and the run's CPU seconds."""
-    folder = where["folder"] / "fit_charge"
-    sequence, fitted = charge_sequence(leads_ps)
-    _, cpu = run_ngspice(charge_deck(where, vlock, sequence), folder, "charge")
-    table = measure.read_table(folder / "charge.txt", ["charge_current", "ref"])
-    edges = measure.rising_edges(table["time"], table["ref"], where["vdd"] / 2)
-    charges = cycle_charges(table["time"], table["charge_current"], edges, len(sequence))
-    return [charges[index] for index in fitted], cpu
-
-
-def fit_pump_charge(where, vlock, icp):
-    """The charge law's parameters at vlock, with the fit's figures."""
-    charges, cpu = pump_charge(where, vlock)
-    leads = np.asarray(CHARGE_LEADS_PS, dtype=float) * 1e-12
-    fitted, rms = fit_charge(leads, charges, icp)
-    gain, balance = charge_gain(fitted | {"icp": icp})
-    return fitted, {"fit_charge_rms_fc": rms * 1e15, "fit_pulse_ua": fitted["pulse_ratio"] * icp * 1e6,
-                    "fit_small_signal_ua": gain * 1e6, "fit_balance_lead_ps": balance * 1e12, "fit_charge_cpu_s": cpu}
+    icp is the pump's DC current, and pulse_ratio takes the current in pulses over it."""
+    found = charge.gains(where, vlock)
+    law = {"pulse_ratio": found["charge_icp_ua"] * 1e-6 / icp, "charge_offset": found["charge_zero_lead_fc"] * 1e-15,
+           "charge_excess": 0.0, "charge_centre": 0.0}
+    gain, balance = charge_gain(defaults() | law | {"icp": icp})
+    figures = {"fit_pulse_ua": found["charge_icp_ua"], "fit_charge_gain_min": found["charge_gain_min"],
+               "fit_charge_gain_max": found["charge_gain_max"], "fit_balance_lead_ps": balance * 1e12,
+               "fit_charge_cpu_s": found["charge_cpu_s"]}
+    return law, figures
 
 
 def fit_sensitivity(scales, frequencies):
@@ -385,15 +301,68 @@ def fit_pull(codes, frequencies):
     return float(slope), float(curve)
 
 
+def tuning_segments(tuning_volts=TUNING_VOLTS):
+    """The ring takes about 8 ns to follow a vctrl step. Each point is read over its last 8 ns or more, which
+    holds three edges of the bottom band."""
+    return [Segment(18e-9, tuning_volts["low"], settle=6e-9), Segment(34e-9, tuning_volts["mid"], settle=8e-9),
+            Segment(50e-9, tuning_volts["high"], settle=8e-9)]
+
+
+def fixed_supply_fit(where, target=8 * REFERENCE_HZ, tuning_volts=TUNING_VOLTS):
+    """The parameters that a loop on V2 at trim 10000 uses, for the loop bench: the band nearest the target at
+    mid window (walked from band 5, as pick_band would choose it), that band's curve, the pump's current and
+    charge law, and the ring's response to its supply at 10000 from one header step. The trim terms stay zero."""
+    parameters = defaults()
+    vdd = where["vdd"]
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    middle = [Segment(18e-9, tuning_volts["mid"], settle=6e-9)]
+
+    def at_middle(band):
+        return ring_segments(where, f"fit_middle{band}", band, middle, step=25e-12)[0][0][0]
+
+    band, _ = pump.kept_band(at_middle, target)
+    found, _, _ = ring_segments(where, f"fit_band{band}", band, tuning_segments(tuning_volts), step=25e-12)
+    for place, (frequency, _) in zip(tuning_volts, found):
+        parameters[f"f_{place}{band}"] = frequency
+    for place, volts in tuning_volts.items():
+        parameters[f"v_{place}"] = volts
+    pumps = {direction: pump_current(where, direction) for direction in ("up", "down")}
+    parameters["icp"] = (pumps["up"][0] - pumps["down"][0]) / 2
+    parameters["vdd_ref"] = vdd
+    vlock = lock_vctrl(parameters, band, target)
+
+    header = [Segment(14e-9, vlock, supply=1, settle=6e-9), Segment(46e-9, vlock, supply=3, settle=22e-9)]
+    supplies = ring_segments(where, "fit_header", band, header, step=20e-12)
+    (low_frequency, low), (settled, high) = supplies[0]
+    parameters |= supply_response(supplies[2], header, settled, low, high, vdd)
+    parameters["drop2"] = vdd - float(np.mean([vddr for _, vddr in found]))
+    parameters["vddr_ref"] = vdd - parameters["drop2"]
+    parameters["sens0"] = math.log(settled / low_frequency) / math.log(high / low)
+    for key in ("sens_step", "sens_vdd", "pull", "pull_curve"):
+        parameters[key] = 0.0
+
+    charge, charge_figures = linear_pump(where, vlock, parameters["icp"])
+    parameters |= charge
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    figures = {"fit_band": band, "fit_vctrl_v": vlock, "fit_icp_ua": parameters["icp"] * 1e6,
+               "fit_pump_mismatch_pct": 100 * (pumps["up"][0] + pumps["down"][0]) / parameters["icp"], **charge_figures,
+               "fit_sens_10000": parameters["sens0"], "fit_sens_fast": parameters["sens_fast"],
+               "fit_sens_tau_ns": parameters["sens_tau"] * 1e9, "fit_cpu_s": cpu}
+    return parameters, figures
+
+
+def supply_response(table, header, settled, low, high, vdd):
+    """The header's drops on V1 and V3 and the ring's fast response, from a step from V1 to V3."""
+    amplitude, tau = fast_response(table["time"], table["ring"], header[0].stop, header[0].stop + header[1].settle, settled)
+    return {"sens_fast": amplitude / math.log(high / low), "sens_tau": tau, "drop1": vdd - low, "drop3": vdd - high}
+
+
 def fit(where, target=8 * REFERENCE_HZ, tuning_volts=TUNING_VOLTS):
     """The model's parameters from simulations of the core's blocks at the corner, and the fit's figures.
     Every run but the pump charge is the whole core with vctrl forced, so wiring and loads are the core's own."""
     parameters = defaults()
     vdd = where["vdd"]
-    # The ring takes about 8 ns to follow a vctrl step. Each point is read over its last 8 ns or more, which
-    # holds three edges of the bottom band.
-    tuning = [Segment(18e-9, tuning_volts["low"], settle=6e-9), Segment(34e-9, tuning_volts["mid"], settle=8e-9),
-              Segment(50e-9, tuning_volts["high"], settle=8e-9)]
+    tuning = tuning_segments(tuning_volts)
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
@@ -425,7 +394,7 @@ def fit(where, target=8 * REFERENCE_HZ, tuning_volts=TUNING_VOLTS):
         steps = {trim: pool.submit(ring_segments, where, f"fit_trim{trim:05b}", band, stepped, trim, 20e-12)
                  for trim in SENSITIVITY_CODES}
         supplies = pool.submit(ring_segments, where, "fit_header", band, header, step=20e-12)
-        charge = pool.submit(fit_pump_charge, where, vlock, parameters["icp"])
+        charge = pool.submit(linear_pump, where, vlock, parameters["icp"])
         steps = {trim: job.result() for trim, job in steps.items()}
         supplies = supplies.result()
         charge, charge_figures = charge.result()
@@ -437,11 +406,7 @@ def fit(where, target=8 * REFERENCE_HZ, tuning_volts=TUNING_VOLTS):
     centres = [steps[trim][0][0][0] for trim in SENSITIVITY_CODES]
     parameters["pull"], parameters["pull_curve"] = fit_pull(SENSITIVITY_CODES, centres)
     (_, low), (settled, high) = supplies[0]
-    amplitude, parameters["sens_tau"] = fast_response(supplies[2]["time"], supplies[2]["ring"], header[0].stop,
-                                                      header[0].stop + header[1].settle, settled)
-    parameters["sens_fast"] = amplitude / math.log(high / low)
-    for supply, (_, vddr) in zip((1, 3), supplies[0]):
-        parameters[f"drop{supply}"] = vdd - vddr
+    parameters |= supply_response(supplies[2], header, settled, low, high, vdd)
     parameters["drop2"] = vdd - float(np.mean([steps[trim][0][0][1] for trim in SENSITIVITY_CODES]))
     parameters["vddr_ref"] = vdd - parameters["drop2"]
     parameters |= charge

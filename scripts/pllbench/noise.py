@@ -1,10 +1,13 @@
 """Random jitter estimate from .noise, the ring's impulse sensitivity and the loop's transfer functions."""
 
+import resource
+
 import numpy as np
 
 import measure
 
-from .common import (RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRIM_PRESET, BenchError, bits, control_sources, report,
+from . import pump, tuning
+from .common import (RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRIM_PRESET, VMID_SHARE, BenchError, bits, control_sources, report,
                      run_ngspice, setting)
 from .core import core_instance, deck_head
 
@@ -13,13 +16,14 @@ TARGET_HZ = 8 * REFERENCE_HZ
 BAND_LOW_HZ = 10e3
 BAND_HIGH_HZ = 50e6
 
-# loop values of the design: pump current, filter resistor and capacitors
+# the plan's loop values, for the tests; the bench measures its own
 PUMP_A = 64e-6
 FILTER_OHM = 9e3
 FILTER_C1 = 50e-12
 FILTER_C2 = 1e-12
-# Both pump sources conduct for the detector's reset pulse in lock. The longest pulse of the corners is used.
-RESET_S = 280e-12
+# Both pump sources conduct for the detector's reset pulse in lock, 308 to 527 ps over the corners (pfd_bench).
+# The longest is used.
+RESET_S = 527e-12
 
 # impulse sensitivity run
 KICKS = 20
@@ -28,6 +32,8 @@ KICK_WIDTH = 10e-12
 KICK_SPACING = 4
 SETTLE = 12e-9
 VCTRL_STEP = 0.05
+# the band walk only ranks bands, which a 25 ps step does
+BAND_STEP = 25e-12
 
 # The reference pin's own thermal noise is taken as kT/C on its load (wire estimate and detector input, about 20 fF),
 # sampled by a 40 ps edge. The reference source itself lies outside the block.
@@ -267,11 +273,22 @@ def reference_phase_noise(vdd, temp):
     return (2 * np.pi * REFERENCE_HZ * timing) ** 2 / (REFERENCE_HZ / 2)
 
 
-def ring_frequency(where, band, vctrl, name):
+def ring_frequency(where, band, vctrl, name, step=10e-12):
     folder = where["folder"] / name
-    run_ngspice(kick_deck(where, band, vctrl, [], 0.0, 26e-9, step=10e-12), folder, "ring")
+    run_ngspice(kick_deck(where, band, vctrl, [], 0.0, 26e-9, step=step), folder, "ring")
     table = measure.read_table(folder / "ring.txt", ["ring"])
     return measure.frequency(table["time"], table["ring"], 0.0, skip=8e-9)
+
+
+def loop_values(where, vlock):
+    """The pump's current at vlock and the filter's R, C1 and C2 there, measured on the core."""
+    folder = where["folder"] / "loop_values"
+    run_ngspice(tuning.pump_deck(where), folder, "pump")
+    vcp, up, down = tuning.read_pump(folder / "pump.txt", where["vdd"])
+    filters = tuning.read_filter(folder)
+    icp = 0.5 * (np.interp(vlock, vcp, up) + np.interp(vlock, vcp, down))
+    resistor, c1, c2 = (float(np.interp(vlock, tuning.FILTER_BIASES, filters[:, column])) for column in range(3))
+    return float(icp), resistor, c1, c2
 
 
 def impulse_sensitivity(where, band, vctrl):
@@ -298,15 +315,25 @@ def impulse_sensitivity(where, band, vctrl):
 def noise(arguments):
     where = setting()
     ratio = 8
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # band by the logic's rule at vmid, walked from the band that 800 MHz takes at tt
+    middle = VMID_SHARE * where["vdd"]
     if arguments.band is None:
-        middles = [ring_frequency(where, band, 0.85, f"band_{band}") for band in range(8)]
-        band = int(np.argmin([abs(np.log(value / TARGET_HZ)) for value in middles]))
+        band, frequency = pump.kept_band(lambda one: ring_frequency(where, one, middle, f"band_{one}", BAND_STEP), TARGET_HZ)
     else:
         band = arguments.band
-    points = [0.85 - VCTRL_STEP, 0.85, 0.85 + VCTRL_STEP]
-    found = [ring_frequency(where, band, vctrl, f"kvco_{vctrl:.2f}") for vctrl in points]
+        frequency = ring_frequency(where, band, middle, f"band_{band}", BAND_STEP)
+
+    # gain from three levels around the guessed lock point, in one run
+    guess = middle + np.log(TARGET_HZ / frequency) / pump.SLOPE_GUESS_PER_V
+    points = np.array([guess - VCTRL_STEP, guess, guess + VCTRL_STEP])
+    found, problems, _ = tuning.ring_curve(where, band, points, "kvco")
+    if problems:
+        raise BenchError("; ".join(problems))
     vlock, slope = measure.lock_point(points, found, TARGET_HZ)
     kvco = slope * TARGET_HZ
+    icp, resistor, c1, c2 = loop_values(where, vlock)
 
     gamma_mean, gamma_rms, carrier, level = impulse_sensitivity(where, band, vlock)
     offsets, ring_parts = ring_noise(where, band, vlock, level)
@@ -314,12 +341,12 @@ def noise(arguments):
     if not np.array_equal(offsets, pump_offsets):
         raise BenchError("the ring and pump noise runs swept different frequencies")
 
-    gain = open_loop_gain(offsets, kvco, ratio)
+    gain = open_loop_gain(offsets, kvco, ratio, icp, resistor, c1, c2)
     to_output = np.abs(ratio * gain / (1 + gain)) ** 2
     from_ring = np.abs(1 / (1 + gain)) ** 2
     # The pump's noise is weighted by its on-time, which overstates its flicker part.
     duty = RESET_S * REFERENCE_HZ
-    per_amp = (2 * np.pi / PUMP_A) ** 2
+    per_amp = (2 * np.pi / icp) ** 2
     nodes = len(RING_NODES)
     white = np.interp(np.log(carrier), np.log(offsets), ring_parts["ring"])
     ring_phase = nodes * oscillator_phase_noise(offsets, ring_parts["ring"], white, gamma_mean, gamma_rms)
@@ -334,10 +361,15 @@ def noise(arguments):
     parts = {part: integrated_jitter(offsets, values, carrier) * 1e12 for part, values in densities.items()}
     total = integrated_jitter(offsets, sum(densities.values()), carrier) * 1e12
     free_running = np.interp(np.log(1e6), np.log(offsets), ring_phase + bias_phase)
+    bandwidth, peaking = tuning.loop_response(icp, kvco, ratio, resistor, c1, c2)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
     report({"band": band, "vctrl_lock_v": vlock, "kvco_mhz_per_v": kvco / 1e6, "crossing_v": level,
+            "icp_ua": icp * 1e6, "filter_r_kohm": resistor / 1e3, "filter_c1_pf": c1 * 1e12, "filter_c2_pf": c2 * 1e12,
+            "loop_bandwidth_mhz": bandwidth / 1e6, "loop_peaking_db": peaking,
             "isf_mean_per_fc": gamma_mean * 1e-15,
             "isf_rms_per_fc": gamma_rms * 1e-15, "ring_1mhz_dbc_hz": 10 * np.log10(free_running / 2),
-            **{f"{part}_ps": value for part, value in parts.items()}, "random_jitter_ps": total})
+            **{f"{part}_ps": value for part, value in parts.items()}, "random_jitter_ps": total,
+            "noise_cpu_s": after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime})
 
 
 def add_commands(commands):

@@ -7,7 +7,8 @@ import numpy as np
 
 import measure
 
-from .common import (RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRAP, TRIM_PRESET, BenchError, bits, control_sources, report,
+from . import charge
+from .common import (RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRAP, TRIM_PRESET, VMID_SHARE, BenchError, bits, control_sources, report,
                      run_ngspice, setting)
 from .core import core_instance, deck_head
 
@@ -188,7 +189,7 @@ def kept_band(frequency, target, start=FIRST_BAND):
 
 def oscillator_gain(where):
     """The band that the band search would keep, and the lock point and gain at 800 MHz in it."""
-    target, middle = RATIO * REFERENCE_HZ, 0.474 * where["vdd"]
+    target, middle = RATIO * REFERENCE_HZ, VMID_SHARE * where["vdd"]
     # a 25 ps step is enough to rank the bands, but the gain needs 10 ps
     band, frequency = kept_band(lambda one: ring_frequencies(where, [(one, middle)], f"ring_b{one}", SEARCH_MAX_STEP)[0], target)
 
@@ -331,15 +332,18 @@ def simulate(where, deck, folder, name):
     where["cpu_s"] += cpu
 
 
-def lock_balance(where):
+def lock_balance(where, probes=None):
     """The band and lock point at 800 MHz, the gain there, and the fb delay at which the pump's charge per cycle is zero.
 
-    The delay is the static phase error, positive when fb lags ref."""
+    The delay is the static phase error, positive when fb lags ref. probes(vlock) may give the charge per cycle at
+    fb delays of 0 and BALANCE_PROBE_S from another run, in place of the two probe runs."""
     band, vlock, gain = oscillator_gain(where)
     # the probes only aim the search and run at 10 ps, while the judged runs use 5 ps
-    offsets, charges = [0.0, BALANCE_PROBE_S], []
-    for index, delay in enumerate(offsets):
-        charges.append(pump_run(where, vlock, delay, f"pump_{index}", PROBE_MAX_STEP)[0])
+    offsets = [0.0, BALANCE_PROBE_S]
+    if probes is None:
+        charges = [pump_run(where, vlock, delay, f"pump_{index}", PROBE_MAX_STEP)[0] for index, delay in enumerate(offsets)]
+    else:
+        charges = list(probes(vlock))
     for _ in range(BALANCE_TRIES):
         offsets.append(next_offset(offsets, charges))
         charge, amplitude = pump_run(where, vlock, offsets[-1], f"pump_{len(offsets) - 1}")
@@ -353,8 +357,17 @@ def lock_balance(where):
 
 def pump(arguments):
     where = setting() | {"cpu_s": 0.0}
-    lock = lock_balance(where)
+    found = {}
+
+    def probes(vlock):
+        # the charge gain's run gives the balance search its first two points
+        found.update(charge.gains(where, vlock))
+        where["cpu_s"] += found["charge_cpu_s"]
+        return found["charge_0ps_fc"] * 1e-15, found[f"charge_{round(BALANCE_PROBE_S * 1e12)}ps_fc"] * 1e-15
+
+    lock = lock_balance(where, probes)
     charges, gain, amplitude = lock["charges"], lock["gain"], lock["amplitude"]
+    report({name: value for name, value in found.items() if name != "charge_cpu_s"})
     report({"band": lock["band"], "vlock_v": lock["vlock"], "kvco_mhz_per_v": gain / 1e6,
             "charge_zero_error_fc": charges[0] * 1e15, "charge_slope_ua": (charges[1] - charges[0]) / BALANCE_PROBE_S * 1e6,
             "static_phase_error_ps": lock["offsets"][-1] * 1e12, "charge_balanced_fc": charges[-1] * 1e15,

@@ -1,4 +1,4 @@
-"""Ring tuning over the measured control window, and the loop's bandwidth and peaking from its phase-domain model."""
+"""Ring tuning over the control window, and the loop's bandwidth and peaking from its phase-domain model."""
 
 import concurrent.futures
 
@@ -6,14 +6,15 @@ import numpy as np
 
 import measure
 
-from . import model
-from .common import (RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRIM_PRESET, bits, control_sources, report, run_ngspice,
+from . import charge
+from .common import (CONTROL_WINDOW, RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRIM_PRESET, bits, control_sources, report, run_ngspice,
                      setting, workers)
 from .core import core_instance, deck_head
 
 MIDDLE = 0.85
 CURRENT_TOLERANCE = 0.1
-CURVE_POINTS = 11
+# levels 100 mV apart over the control window, as close as the 11 levels over the wider pump window were
+CURVE_POINTS = 8
 # the ring settles with a time constant of up to 2 ns after ring_start falls at 2 ns or after a vctrl step
 LEAD_TIME = 6e-9
 LEVEL_TIME = 18e-9
@@ -367,27 +368,30 @@ def write_table(path, window, vctrl, frequencies):
 
 
 def tuning(arguments):
-    """Window, tuning curves of every band over it, then bandwidth and peaking at every band, ratio and lock point."""
+    """The pump's window against the control window, tuning curves of every band over the control window, then
+    bandwidth and peaking at every band, ratio and lock point inside it."""
     where = setting()
     folder = where["folder"]
     _, cpu = run_ngspice(pump_deck(where), folder / "pump", "pump")
     pump = read_pump(folder / "pump" / "pump.txt", where["vdd"])
-    window = control_window(*pump)
+    current_window = control_window(*pump)
+    window = CONTROL_WINDOW
     filters = read_filter(folder / "pump")
     middle = 0.5 * (window[0] + window[1])
     icp_middle = 0.5 * (np.interp(middle, pump[0], pump[1]) + np.interp(middle, pump[0], pump[2]))
 
-    # small-signal pump gain, by the model's own charge fit
-    charge, charge_figures = model.fit_pump_charge(where, middle, icp_middle)
-    cpu += charge_figures["fit_charge_cpu_s"]
-    pump_gain = model.charge_gain(charge | {"icp": icp_middle})[0] / icp_middle
+    # small-signal pump gain: the charge per cycle against lead at 20 ps over the DC current
+    found = charge.gains(where, middle)
+    cpu += found["charge_cpu_s"]
+    pump_gain = found["charge_gain_20ps"] * found["charge_icp_ua"] * 1e-6 / icp_middle
     report({
-        "window_low_v": window[0],
-        "window_high_v": window[1],
+        "pump_window_low_v": current_window[0],
+        "pump_window_high_v": current_window[1],
+        "pump_window_margin_mv": 1e3 * min(window[0] - current_window[0], current_window[1] - window[1]),
         "icp_middle_ua": icp_middle * 1e6,
         "icp_small_signal_ua": pump_gain * icp_middle * 1e6,
         "pump_gain_ratio": pump_gain,
-        "charge_rms_fc": charge_figures["fit_charge_rms_fc"],
+        "charge_gain_20ps": found["charge_gain_20ps"],
         "filter_r_kohm": filters[1, 0] / 1e3,
         "filter_c1_pf": filters[1, 1] * 1e12,
         "filter_c2_pf": filters[1, 2] * 1e12,
@@ -445,7 +449,7 @@ def plot_curves(table, output, title):
     for band in range(8):
         chosen = rows[rows[:, 0] == band]
         axes.plot(chosen[:, 1], chosen[:, 2] / 1e6, ".-", label=f"band {band}")
-    axes.axvspan(*window, color="0.93", zorder=0, label="measured window")
+    axes.axvspan(*window, color="0.93", zorder=0, label="control window")
     axes.set_xlim(window[0] - 0.1, window[1] + 0.1)
     for ratio in sorted(RATIO_CODES):
         axes.axhline(ratio * REFERENCE_HZ / 1e6, color="0.5", lw=0.6, ls="--")

@@ -44,22 +44,20 @@ The drops scale with vdd, so vddr keeps a fixed share of vdd and ripple on vdd r
 
 ## Pump charge
 
-Near zero phase error the detector and pump deliver 1.7 to 2 times their DC current per unit of phase.
-Their pulses last about 200 ps with edges of about 150 ps, so neither settles. The later flip-flop's
-pulse is cut shorter when the two edges arrive close together, which makes the difference of the up
-and dn widths grow by about 1.3 ps per ps of phase near zero. The steering switches also never reach
-their settled state, and the current into vcp at the end of such a pulse is 90 to 140 uA (tt) as the
-switch's source node swings. Long pulses deliver about 0.9 times the DC current.
+The detector's reset waits until both of its outputs sit at the rail, so the pump's charge per
+reference cycle grows with the lead as a current times the lead. The charge gain,
+(Q(+L) - Q(-L)) / (2 Icp L) with Icp the current in 1 ns pulses, lies within 1.01 to 1.07 from 20
+to 200 ps at every corner. The current in pulses is about 0.9 times the DC current.
 
 The model's pump (subcircuit `pump_charge`) delivers, per reference cycle in which up leads dn by
 lead,
 
 Q = charge_offset + pulse_ratio icp lead + charge_excess tanh((lead - charge_centre) / charge_width)
 
-The pulse term flows while up or dn is high alone. The offset and the tanh step flow while both are
-high, over `reset_delay` plus `gate_delay`, and the node `span` holds the lead (1 V per ns) during that
-time. The slope of Q where it crosses zero is the loop's small-signal pump gain, which
-`pllbench.model.charge_gain` returns and the tuning bench uses as Icp.
+The fit sets pulse_ratio to the current in pulses over the DC current icp, charge_offset to the
+measured charge at zero lead and charge_excess to zero, so the law is linear. The pulse term flows
+while up or dn is high alone. The offset and the tanh step flow while both are high, over
+`reset_delay` plus `gate_delay`, and the node `span` holds the lead (1 V per ns) during that time.
 
 ## Fit
 
@@ -71,16 +69,17 @@ forced by a source.
 |---|---|---|
 | one per band | trim 10000, V2, vctrl stepped 0.5, 0.85 and 1.2 V, each read over its last 8 ns | f_low, f_mid and f_high of every band |
 | pump, up and down | detector outputs forced, loop switch closed, vctrl held at 0.85 V | icp |
-| pump charge | the pump bench's detector, pump and filter at the lock point, fb lagging ref by 15 leads from 1 ns down to -1 ns, two cycles each | pulse_ratio, charge_offset, charge_excess, charge_centre, charge_width |
+| pump charge | the pump bench's detector, pump and filter at the lock point, fb lagging ref by 0, +-20, +-50, +-100, +-200 and +-1000 ps, two cycles each (`pllbench.charge`) | pulse_ratio, charge_offset |
 | one per trim 00000, 10000 and 11111 | band and vctrl of 800 MHz, V2, vdd at nominal, then 1% low, then 1% high, each read from 22 ns after its step | sens0, sens_step (vdd stepped, vddr following), pull, pull_curve, drop2 |
 | header | same point, V1 then V3 | drop1, drop3, sens_fast, sens_tau |
 
 The pump's charge in a cycle depends on the pulses of the cycles before it, because the follower and
 the steering nodes recover over several cycles. Each lead is therefore held for two cycles and only the
-second is fitted, and the leads fall from 1 ns through zero as they do while the loop settles. The law
-is fitted by least squares weighted by 1 / (|lead| + 50 ps), so that the leads near zero, which set the
-settling, count as much as the long pulses. The fit prints its rms error, the small-signal gain and the
-CPU time of its run (`fit_charge_cpu_s`, about 2 minutes at tt).
+second is read, and the signs alternate so that vctrl stays near the lock point.
+
+The loop bench fits less (`pllbench.model.fixed_supply_fit`), because its runs stay on V2 at trim
+10000: the band nearest 800 MHz at mid window, that band's curve, the pump's current and charge, and
+one header step, which gives sens0 at 10000, sens_fast and sens_tau. The trim terms stay zero.
 
 The supply runs start at nominal vdd because the core's operating point is less robust below it.
 sens_tau is the decay of the ring's excess frequency after the header step, and sens_fast is set so

@@ -144,6 +144,7 @@ sens0 = 0.43 and sens_step = -0.0197).
 | reset_in_trim | manual band, rst_n low for 300 ns in the trim search | reset values while held, then calibrated and locked |
 | agreeing_trips | cmp_hi forced high from 9 us, manual band | the first trial retried (two steps down) and then cleared to 01000 |
 | timeout | comparator window 1.5 V, manual band | four watches run to their timeout, then 01000 |
+| window_ss_hot, window_ff_cold | the model fitted at that corner and its vdd (tests/cases/model_ss_hot.sp and model_ff_cold.sp, written by `make model-parameters`), manual trim 10000, ratios 6, 7 and 8 written 40 us apart | each ratio locks, and the band that the band search keeps puts the model's lock point inside the control window of 0.5 to 1.2 V |
 
 A case ends at its own event (lock, cal_done or the first decision) through a stop condition, or at a
 fixed time. clk_out is left unloaded, because the model's clk_out is a sine that needs no points of
