@@ -287,16 +287,101 @@ Review of the first transistor loop
      - model_agreement missed, bandwidth understated by half
      - The model's pump delivers a charge per cycle fitted against lead at each corner, the
        model starts with the transistors' offset from lock, and the tuning bench takes the
-       small-signal gain. The wider bandwidth that this shows is open (bandwidth_high in
-       signoff/pending).
+       small-signal gain. The cause itself, pulses that never reached the rail, was mended
+       under K1, and the fitted law gave way to a linear one there.
      - Rows model_agreement (loop bench) and bandwidth_low, bandwidth_high and peaking (tuning
-       bench), and tests/test_model.py (the charge fit and its subcircuit).
+       bench), and tests/test_model.py (the pump's charge law and its subcircuit).
    * - L15
      - The random jitter estimate was 19 ps at tt, almost all noise of the ring's 9 uA local
        reference.
      - Blocks random_jitter
      - A 45 uA reference with 16/4 NMOS and 48/6 PMOS devices and a 48/1 offset device.
-     - ``make noise`` (noise estimate, outside CI).
+     - Row random_jitter (noise bench, every corner, in CI since K4).
+
+Review of the corner work
+-------------------------
+
+The logic, the model and the corner benches were read again, CI was repeated on a clean clone, and
+two short simulations were run at tt: the detector alone with leads of both signs, and the ring's
+bias currents at -40, 27 and 125 C. The findings K2, K5 and K6 (the ring over temperature, the
+crossings and the transistor trim search) are open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Loaded by the pump's steering gates, the detector's pulses rose for about 200 ps and fell
+       again before reaching the rail, so the pump's charge followed their areas. The charge per
+       unit of lead near zero error was 1.7 to 1.8 times the pump's current, and fell with the
+       lead.
+     - Bandwidth rows, the model's pump and the noise folding all rest on it
+     - Two inverters of 0.3 um length delay the reset to 403 ps at tt (308 to 527 ps over the
+       corners), so both outputs sit at the rail before it. The model's pump is the pump's
+       current in pulses times the lead plus the charge at zero lead, and the tuning and noise
+       benches take the charge per unit of lead from the same charge run.
+     - Rows charge_gain_low and charge_gain_high (pump bench, ten samples at every corner),
+       with static_offset_ps printed beside them; model_agreement (loop bench); ``pfd_bench``'s
+       loaded copy, whose flat_ps fails on pulses that miss the rail; tests/test_charge.py.
+   * - X1
+     - A gain defined as Q / (Icp L) reads 1.6 and 0.4 at plus and minus 20 ps, because the
+       charge at zero lead (mismatch during the longer overlap) swamps it.
+     - The K1 row could never be met
+     - The gain is (Q(+L) - Q(-L)) / (2 Icp L) at L = 20, 50, 100 and 200 ps, with Icp from the
+       1 ns leads of the same run, and Q(0) is printed as a static phase offset of its own.
+     - charge.gain_figures and its tests (tests/test_charge.py); rows charge_gain_low and
+       charge_gain_high.
+   * - K3
+     - The ring's relative gain fell to a third of its mid-window value near 0.33 V at ss_hot,
+       where the transconductor is nearly off, so the least and greatest bandwidth were 2.97
+       times apart.
+     - bandwidth_low and bandwidth_high could not both be met
+     - The transconductor is 120/0.5 um and turns on about 70 mV lower, and the offset current
+       reaches the control diode through about 3 kOhm, which keeps the transconductor saturated
+       at the top of the window. The control window is stated once (0.5 to 1.2 V,
+       common.CONTROL_WINDOW). Range, band overlap, lock points and bandwidth are read over it,
+       and the pump's own window must contain it. Over the lock points k lies within 0.39 to 0.49
+       per volt at tt, ss_hot and ff_cold, and the pump current stays at 64 uA, which puts tt
+       near 4.9 MHz, the geometric middle of 3 and 8 MHz.
+     - Rows range_low, range_high, band_overlap, bandwidth_low, bandwidth_high, peaking and
+       control_window_margin (tuning bench, every corner). Logic bench cases window_ss_hot and
+       window_ff_cold: the band search leaves every lock point inside the window at ratios 6, 7
+       and 8 on the model fitted at those corners.
+   * - X3
+     - A drift of 12% moves a frozen lock point half a band step from vmid out of the window, so
+       k must stay flat down to about 0.45 V at the slowest and coldest corner.
+     - Lock over temperature with frozen codes
+     - The window is kept whole at 0.5 to 1.2 V with vmid in its middle, and k at 0.45 V at
+       ss_cold is now 0.42 per volt against 0.65 mid-window (0.20 before), from an open ring deck
+       at band 3. The drift budget that this leaves belongs to K2.
+     - The ring deck's figures in the failures document. The drift itself stays open with K2
+       (frozen_band_drift in signoff/pending).
+   * - K4
+     - CI took 2 h 17 min and 16.8 core-hours of user CPU on eight cores. The model's fit ran in
+       three benches a corner, every command bench ran up to three ngspice processes while
+       signoff filled the cores, random_jitter ran outside CI and the filter fault only at a
+       release.
+     - Nothing lands on a machine of two cores
+     - One ngspice process a command (workers() under signoff), the full fit in the calibration
+       bench only and a fit of the one band and the pump in the loop bench, a noise bench with a
+       band walk and the measured loop in CI, the filter fault aimed at the noise bench, and
+       .ci/run printing the CPU time of every child process.
+     - The table of CPU per bench and corner in the failures document, the last line of .ci/run,
+       and ci_time in signoff/pending while it is over 3.5 core-hours.
+   * - X4
+     - By the failures document's own figures the duty and spur samples alone take 6,700 s, so
+       3.5 core-hours cannot hold today's benches.
+     - CI budget
+     - The measured table of CPU per bench and corner (failures document). The spur bench's
+       charge run gives the balance search its first two points. The band walk and lock point
+       of the spur and duty benches still run in every sample, because signoff runs each sample
+       as its own command and benches share no results.
+     - Same table; ci_time in signoff/pending.
 
 Planted faults
 --------------
@@ -318,12 +403,11 @@ row into a missed one.
      - The filter resistor is drawn in res_high_po with its length worked out from another
        resistor's sheet, about 1.7 kOhm instead of 9 kOhm. The pump current does not follow,
        because the bias replica keeps its own units.
-     - Row bandwidth_low (tuning bench, from the fitted loop on the measured filter). In the
-       clean-clone run of commit bd927f2 it was caught with 2.55 MHz at tt, 1.37 MHz at ss_hot
-       and 2.70 MHz at ff_cold, and the fault check took 1360 s with the tuning bench at a 10 ps
-       step. It runs only with ``signoff run --release``: at a 15 ps step the tuning bench still
-       took 1,273 s of CPU at ff_cold alone (``signoff sim`` at commit 647c355), and the fault
-       runs it at three corners, which CI's time budget has no room for.
+     - Row random_jitter (noise bench, whose loop takes the filter and pump current measured on
+       the core). On a patched copy at tt the filter fitted to 1.74 kOhm, the loop's bandwidth
+       fell to 1.9 MHz with 5.9 dB of peaking, and the estimate rose from 8.3 to 21.5 ps
+       (``signoff sim`` of the noise bench). It runs in CI since the noise bench took its place:
+       aimed at the tuning bench, it had run at a release alone.
    * - divider_clock_device_on_top
      - The clock PMOS of the counter's first flip-flop is placed at vdd above the logic
        pull-up, and the counter skips states (ratio 6 counts 3 at tt in a patched copy).

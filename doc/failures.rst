@@ -90,6 +90,25 @@ Top-band overlap of 16% at ss_hot
    The high MIM corner enlarges the top band step. Narrow, long band switches (0.42/0.25 um a
    unit) make the capacitors count for less at high frequency.
 
+Tuning slope a third of its peak at the bottom of the window when cold
+   At ss, 1.71 V and -40 C the 20/0.5 um transconductor turned on only near 0.5 V, so k was 0.20
+   per volt at 0.45 V against 0.61 mid-window (an open ring deck with vctrl forced, band 3, trim
+   10000, V2, schematic). A transconductor of 120/0.5 um in six fingers turns on about 70 mV
+   lower, and k at 0.45 V is 0.42 against 0.65 in the same deck. The earlier turn-on took the
+   transconductor's drain headroom at ss_hot, where it went into triode above 1.2 V and the tuning
+   testbench failed on a frequency that was still moving. The offset current now reaches the
+   control diode through about 3 kOhm, which holds the diode's drain 0.1 to 0.15 V above vbp.
+   Both changes made the ring 7% faster at vmid, which moved the 800 MHz target at ss_hot to high
+   in band 5, where the untrimmed sensitivity is -0.01% per % (``vco_bench`` at ss_hot,
+   schematic), so ring_sens_untrimmed failed. The diode was widened from 2.75 to 3.1 um and the
+   degeneration shortened from 55 to 50 um, so that the ring runs at its former speed at vmid,
+   and ring_fmax_v1 at ss_hot now reads 1103 MHz. From 0.5 to 1.2 V, k spreads 1.18 times at tt,
+   1.12 at ss_hot, 1.24 at ff_cold and 1.28 at ss_cold (same deck), and over the tuning bench's
+   lock points it lies within 0.39 to 0.49 per volt at tt, ss_hot and ff_cold. A native
+   nfet_03v3_nvt input turned on about 0.5 V too low and ran out of drain headroom at the top, and
+   a 160 um transconductor left its source node settling too slowly near turn-on at ss_hot.
+   The wider device adds about 100 fF at vctrl, which the fitted C2 takes up.
+
 Detector and divider
 --------------------
 
@@ -108,6 +127,32 @@ Detector reset pulse of 710 ps
 Output skew of 14 ps between up and upb
    The pass gate was faster than the inverter. A 0.74 um PMOS and a 0.32 um long NMOS in the pass
    gate bring the skew under 3 ps at tt, ss_hot and ff_cold.
+
+Detector pulses that never reached the rail
+   The detector's outputs drive the pump's steering gates, and the 8 um PMOS on up and upb loads
+   them far more than the 7 fF of the detector's testbench. With a reset of 214 ps at tt, up rose
+   to 0.89 of vdd and fell again before reaching the rail, so the pump's charge followed the
+   pulses' areas. The charge gain (Q(+L) - Q(-L)) / (2 Icp L), with Icp the pump's current in
+   1 ns pulses, was 1.82 at 20 ps and 1.17 at 200 ps at tt, 1.79 to 1.22 at ss_hot and 1.70 to
+   1.12 at ff_cold (charge run of scripts/pllbench/charge.py at vctrl 0.474 vdd, schematic). This
+   was the cause of the gain of about twice the DC current near zero error (L14). Two inverters of
+   0.3 um length now delay the reset, which lasts 403 ps at tt, 527 ps at ss_hot and 308 ps at
+   ff_cold, and the loaded outputs stay at the rail for 57 ps or more before it (``pfd_bench``,
+   schematic). The gain is now 1.01 to 1.07 at every corner and lead, and the charge at zero lead
+   is 1 to 3 ps of Icp on the nominal schematic (same charge run). Stages of 0.2 um gave flat
+   pulses, but the gain at 20 ps reached 1.10 at ff_cold, because the pump's current had less time
+   to settle. ``pfd_bench`` now loads one in-phase copy like the pump, and its flat_ps fails when
+   the pulses miss the rail.
+
+   Under mismatch (pump bench, ten samples at ff_cold, ``signoff sim`` before the final run) the
+   gain stays within 1.011 to 1.074, the static phase offset within -11 to 14 ps, and the spur
+   within -109 to -78 dBc. Note that the pump's current in 1 ns pulses is about 10% below its DC
+   current (57 against 64 uA at tt, 45 against 51 at ss_hot, 73 against 80 at ff_cold), so the
+   same gain taken against the DC current would read 0.89 to 0.97. The tuning bench and the model
+   therefore take the charge per unit of lead from the charge run itself, not the DC current.
+   Under the pump's load the skew of up against upb is 10.9, 7.6 and 14.8 ps at tt, ss_hot and
+   ff_cold (17, 6 and 26 ps with the old reset), over the 10 ps budget. The output pair was sized
+   at 7 fF, and a wider output PMOS made the skew worse (29 ps at tt), so it is open.
 
 Output path
 -----------
@@ -178,7 +223,7 @@ Model and transistors differed by 31% in settling at ff_cold
    the same transistor run and fit give 3.4% at ff_cold (25.7% with an ideal pump), computed from
    that run's data after the bench had printed 44.9% without the matched start.
 
-Loop bandwidth over its limit with the pump's real gain (open)
+Loop bandwidth over its limit with the pump's real gain
    The tuning bench took Icp from the pump's DC current, which gave 4.1 to 5.4 MHz at tt. With the
    small-signal gain of the detector and pump (2.08 times the DC current at tt), the fitted loop's
    bandwidth (model, tuning bench in the clean-clone run of commit bd927f2) is 9.1 to 11.4 MHz at tt, over the 8 MHz limit, with 0.45 dB of peaking. Halving the
@@ -200,6 +245,22 @@ Loop bandwidth over its limit with the pump's real gain (open)
    0.325 V near the bottom of the window. The fix needs both: a pump current set by a resistor of
    the filter's kind, so that Icp times R holds over the corners, and lock points kept away from
    the ends of the window (band overlap is 53.5% or more, so the band search has room to do it).
+
+   Two changes closed it, with the pump current left at 64 uA. The detector's reset now waits until
+   both pulses sit at the rail, which brought the charge per unit of lead to 0.90 to 0.98 of the DC
+   current (above). The tuning bench now reads range, overlap and lock points over the stated
+   control window of 0.5 to 1.2 V instead of the pump's own window (0.20 to 1.58 V at ff_cold),
+   so the lock points in the bottom of the pump's window, where the transconductor is nearly
+   off, no longer count, and the lock point at 0.325 V with them. The bandwidth is then 4.72 to
+   5.04 MHz at tt, 4.15 to 4.22 MHz at ss_hot and 5.01 to 5.85 MHz at ff_cold, with at most
+   0.82 dB of peaking (tuning bench at each corner, ``signoff sim`` before the final run, model).
+   At tt the band sits at 4.9 MHz, the geometric middle of 3 and 8 MHz, within 4%. Band overlap
+   inside the window is 39% at tt, 30% at ss_hot and 51% at ff_cold, and at ss_hot each target's
+   lock point lies in one band only.
+
+   With the lower gain the loop settles more slowly. At 1200 ns the phase at ss_hot still moved
+   10.9 ps over the last 20 cycles, over the 10 ps that lock allows (loop bench), so the closed
+   run is 1500 ns long again.
 
 The ring latched at high vctrl at ss_hot
    At ss_hot, band 7 gave no edges from vctrl 0.95 V, band 6 from 0.95 V and band 5 from about
@@ -270,7 +331,9 @@ Random jitter estimate of 19 ps at tt and 25 ps at ff_cold
    start-up kick the ring is still 2 to 20% slow. No row checks yet that the logic's preset
    time allows for it. With the balanced ring the estimate is 8.5 ps at tt, 6.2 ps at ss_hot and
    8.6 ps at ff_cold (``make noise``, with the plan's pump current and filter in the loop's
-   transfer).
+   transfer). The noise bench now takes the pump current and the filter measured on the core at
+   its lock point, and the pump's on-time from the delayed reset (527 ps at ss_hot), and gave
+   8.3 ps at tt and 7.7 ps at ff_cold (``signoff sim`` before the final run, model).
 
 Noise bench's pump deck fell back to a transient operating point
    The pump-noise deck let the ring run, and the solver found no operating point of the
@@ -312,6 +375,40 @@ CI over its time budget (open)
    duty-cycle and 10 spur samples a corner) about 6,700 s together, scaled from two samples of
    each at tt (36 s a duty sample, 116 s a spur sample), so the spec check cannot
    reach the issue's 30 minutes on eight cores without less work in the benches themselves.
+
+   A repeat of CI on a clean clone of commit 1134a6c with an empty HOME took 2 h 17 min on eight
+   cores and 60,643 s of user CPU (16.8 core-hours), past the 120 minutes after which a run does
+   not land, and 4.8 times the budget of 3.5 core-hours that lets CI land on a machine of two
+   cores. These changes followed, each measured with ``signoff sim`` on one bench at one corner:
+
+   - every command runs one ngspice process at a time under signoff (``workers()``), since
+     signoff already fills the cores with benches, corners and samples. The tuning bench then
+     took 663 to 730 s of CPU a corner, against 1,627 to 2,967 s in the runs above (its levels
+     also fell from 11 to 8 over the narrower control window, 100 mV apart);
+   - the loop bench fits only what its run on V2 at trim 10000 uses: the band nearest 800 MHz
+     at mid window (walked from band 5), that band's curve, one header step, the pump's current
+     and its charge run. At tt the fit took 208 s of CPU against 300 s for the full fit, and
+     model_agreement was 2.8%;
+   - the noise bench walks the bands from band 5 as the spur bench does (two or three runs
+     instead of eight), reads its gain from one staircase run instead of three, and takes the
+     pump current and filter measured on the core. It took 460 s of CPU at tt and 625 s at
+     ff_cold, so it now runs in CI, and the filter fault is aimed at it;
+   - the spur bench's charge run, which the charge gain rows need, also gives the balance search
+     its first two points in place of two probe runs. The band walk and lock point still run in
+     every sample: signoff runs each sample as its own command, and benches share no results;
+   - KLU against the default solver on the loop bench's closed run at tt (1200 ns at 20 ps):
+     641 s against 708 s of CPU, 9% less, with the same lock figures to 0.1 ps (settle 613 ns,
+     peak phase error 1008 ps, power 5.49 mW in both). The loop bench keeps the default solver:
+     its operating point with KLU was not run at ss_hot or ff_cold, where the operating point has
+     failed before, and 9% of one run a corner does not pay for that risk. ``--solver klu``
+     stays as an option of the loop command.
+
+   The table below is the CPU of every bench and corner in the final clean-clone run, as each
+   command bench prints it (bench_cpu_s) and as each deck's ngspice gives it.
+
+.. cpu table: start
+
+.. cpu table: end
 
 Sensitivity figures moved with the time step
    At a 25 ps step, halving the step moved a sensitivity by 0.014% per %, about one trim step.
@@ -381,7 +478,8 @@ Reset never fired under Verilator
 Logic bench over its time
    Each case drives the whole model at about 2 s of CPU per simulated microsecond. Cases now stop
    at their own event, cases not about the band search use manual codes, and the cases run side by
-   side, about 17 CPU-minutes in all.
+   side, about 17 CPU-minutes in all. Under signoff they now run one at a time, like every other
+   command's simulations, and the two window cases add about 170 s of CPU each.
 
 Model
 -----

@@ -29,10 +29,10 @@ the logic has not been through the OpenROAD flow (see `signoff/pending`).
 | block | file | function |
 |---|---|---|
 | bias | spice/bias.spice | ibias_cp (16 uA) as 0.32 vdd over four copies of the filter's resistor unit, and ibias_cmp (10 uA) from a beta multiplier with a start-up leg |
-| pfd | spice/pfd.spice | tristate detector of two resettable flip-flops with a keeper on each arm node, reset path about 210 ps |
+| pfd | spice/pfd.spice | tristate detector of two resettable flip-flops with a keeper on each arm node, reset delayed by two inverters to about 400 ps at tt, so that both outputs reach the rail first |
 | charge_pump | spice/charge_pump.spice | cascoded 64 uA pump with current steering, loop switch, reset gate to a follower of vctrl, preset gate to a gated vmid divider, window comparators at +-100 mV |
 | loop_filter | spice/loop_filter.spice | 9 kOhm in series with 50 pF, and 1 pF |
-| vco | spice/vco.spice | 45 uA local beta-multiplier reference on vddr, V-to-I converter with offset current, four Lee-Kim cells, 3-bit switched-capacitor bands, compensation NMOS on every output, a copy of half the converters' input load on the third stage, start-up pull-downs |
+| vco | spice/vco.spice | 45 uA local beta-multiplier reference on vddr, V-to-I converter with offset current whose 120 um transconductor keeps the gain flat from 0.45 V, four Lee-Kim cells, 3-bit switched-capacitor bands, compensation NMOS on every output, a copy of half the converters' input load on the third stage, start-up pull-downs |
 | trim_dac | spice/trim_dac.spice | 5-bit current DAC from the ring's reference into the diode-connected NMOS that sets vb |
 | header | spice/header.spice | three PMOS switches of 30, 20 and 10 Ohm from vdd to vddr, 20 pF decoupling |
 | d2s | spice/d2s.spice | differential-to-single converter on vddr: a pfet_01v8_lvt pair at the ring's differential crossing, crossed NMOS mirrors and equal gate counts on both edges (two instances load the ring alike) |
@@ -154,14 +154,16 @@ Two commands do all the set-up on a new machine:
 | command | what it does |
 |---|---|
 | `make model` | the model fitted at tt, its loop from the transistor loop's start and its ripple run |
+| `make model-parameters` | the model fitted at ss_hot and ff_cold, written to tests/cases/ for the logic bench's window cases |
 | `make tuning` | the tuning bench at tt, and the tuning curves in doc/plots/tuning_tt.png |
-| `make noise` | the random jitter estimate at every corner (outside CI, because of its run time) |
+| `make noise` | the random jitter estimate at every corner, as the noise bench of `make test` runs it |
 | `make halves` | both half-measurements of the trim search on the locked transistor core at trim 00000 and 11111, at every corner (outside CI) |
 | `make trim-search` | the trim search at 800 MHz decided by transistor halves, beside the transistor null of the sensitivity with vdd stepped, at every corner (outside CI) |
 | `make drift` | the ring's drift from -40 to 125 C at frozen codes, and the model's lock with codes picked at the other end (outside CI) |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, through signoff/crossings.toml (outside CI) |
 | `make lint` | Verilator's lint of the logic |
 | `make results` | this README's results table, from the last `signoff run signoff/pll.toml` |
+| `make cpu-table RUN=...` | the failures document's table of CPU per bench and corner, from the same run |
 
 A block's testbench runs with `signoff sim signoff/pll.toml BENCH --corner tt`.
 
