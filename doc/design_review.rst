@@ -404,10 +404,11 @@ row into a missed one.
        resistor's sheet, about 1.7 kOhm instead of 9 kOhm. The pump current does not follow,
        because the bias replica keeps its own units.
      - Row random_jitter (noise bench, whose loop takes the filter and pump current measured on
-       the core). On a patched copy at tt the filter fitted to 1.74 kOhm, the loop's bandwidth
-       fell to 1.9 MHz with 5.9 dB of peaking, and the estimate rose from 8.3 to 21.5 ps
-       (``signoff sim`` of the noise bench). It runs in CI since the noise bench took its place:
-       aimed at the tuning bench, it had run at a release alone.
+       the core). In the clean-clone run of commit 206fc82 the patched filter fitted to 1.5 to
+       2.1 kOhm, the loop's bandwidth fell to 1.6 to 2.4 MHz with 5.3 to 6.3 dB of peaking, and
+       the estimate rose to 21.0 ps at tt, 17.0 ps at ss_hot and 18.9 ps at ff_cold, against 8.3,
+       6.7 and 7.5 ps unpatched. It runs in CI since the noise bench took its place: aimed at the
+       tuning bench, it had run at a release alone.
    * - divider_clock_device_on_top
      - The clock PMOS of the counter's first flip-flop is placed at vdd above the logic
        pull-up, and the counter skips states (ratio 6 counts 3 at tt in a patched copy).

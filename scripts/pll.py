@@ -2,6 +2,7 @@
 """Command benches of the clock multiplier, run by signoff from the project root."""
 
 import argparse
+import os
 import resource
 import sys
 from pathlib import Path
@@ -25,9 +26,10 @@ def main(argv=None):
     except (BenchError, measure.MeasureError) as error:
         print(f"pll.py {arguments.command}: {error}", file=sys.stderr)
         return 1
-    # user and system time of this command and every simulation that it ran, for the table of CI's CPU time
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
+    # user and system time of a bench and every simulation that it ran, for the table of CI's CPU time
+    if os.environ.get("SIGNOFF_DIR"):
+        own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"bench_cpu_s = {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.1f}")
     return 0
 
 

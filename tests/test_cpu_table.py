@@ -31,11 +31,11 @@ def test_command_and_deck_seconds_add_up_by_bench_and_corner(tmp_path):
 def test_faults_keep_their_own_rows(tmp_path):
     folder = run_folder(tmp_path, {
         "spec/tuning/tt/command.log": "bench_cpu_s = 5\n",
-        "faults/filter/spec/tuning/tt/command.log": "bench_cpu_s = 7\n",
+        "faults/filter/run/spec/tuning/tt/command.log": "bench_cpu_s = 7\n",
     })
     found = cpu_table.collect(folder)
     assert found[("spec", "tuning", "tt")] == (5.0, 1)
-    assert found[("faults/filter/spec", "tuning", "tt")] == (7.0, 1)
+    assert found[("fault filter", "tuning", "tt")] == (7.0, 1)
 
 
 def test_a_run_without_its_time_fails(tmp_path):
@@ -57,3 +57,15 @@ def test_the_block_is_replaced_between_its_markers(tmp_path):
     document.write_text("no markers\n")
     with pytest.raises(cpu_table.TableError):
         cpu_table.replace_block(document, ["new"])
+
+
+def test_a_deck_without_its_elapsed_time_takes_its_files_times(tmp_path):
+    import os
+    folder = run_folder(tmp_path, {"spec/buffer/tt_sample_1/run.sp": "* deck\n", "spec/buffer/tt_sample_1/run.log": "duty_pct = 50\n"})
+    deck, log = folder / "spec/buffer/tt_sample_1/run.sp", folder / "spec/buffer/tt_sample_1/run.log"
+    os.utime(deck, (1000.0, 1000.0))
+    os.utime(log, (1042.5, 1042.5))
+    assert cpu_table.collect(folder)[("spec", "buffer", "tt")] == (42.5, 1)
+    deck.unlink()
+    with pytest.raises(cpu_table.TableError):
+        cpu_table.collect(folder)
