@@ -322,7 +322,7 @@ crossings and the transistor trim search) are open in signoff/pending.
        lead.
      - Bandwidth rows, the model's pump and the noise folding all rest on it
      - Two inverters of 0.3 um length delay the reset to 403 ps at tt (308 to 527 ps over the
-       corners), so both outputs sit at the rail before it. The model's pump is the pump's
+       corners, ``pfd_bench`` on the schematic), so both outputs sit at the rail before it. The model's pump is the pump's
        current in pulses times the lead plus the charge at zero lead, and the tuning and noise
        benches take the charge per unit of lead from the same charge run.
      - Rows charge_gain_low and charge_gain_high (pump bench, ten samples at every corner),
@@ -346,8 +346,9 @@ crossings and the transistor trim search) are open in signoff/pending.
        at the top of the window. The control window is stated once (0.5 to 1.2 V,
        common.CONTROL_WINDOW). Range, band overlap, lock points and bandwidth are read over it,
        and the pump's own window must contain it. Over the lock points k lies within 0.39 to 0.49
-       per volt at tt, ss_hot and ff_cold, and the pump current stays at 64 uA, which puts tt
-       near 4.9 MHz, the geometric middle of 3 and 8 MHz.
+       per volt at tt, ss_hot and ff_cold (tuning bench, schematic), and the pump current stays
+       at 64 uA, which puts tt near 4.9 MHz, the geometric middle of 3 and 8 MHz (tuning bench in
+       the clean-clone run of commit 206fc82, model).
      - Rows range_low, range_high, band_overlap, bandwidth_low, bandwidth_high, peaking and
        control_window_margin (tuning bench, every corner). Logic bench cases window_ss_hot and
        window_ff_cold: the band search leaves every lock point inside the window at ratios 6, 7
@@ -358,7 +359,7 @@ crossings and the transistor trim search) are open in signoff/pending.
      - Lock over temperature with frozen codes
      - The window is kept whole at 0.5 to 1.2 V with vmid in its middle, and k at 0.45 V at
        ss_cold is now 0.42 per volt against 0.65 mid-window (0.20 before), from an open ring deck
-       at band 3. The drift budget that this leaves belongs to K2.
+       at band 3 on the schematic. The drift budget that this leaves belongs to K2.
      - The ring deck's figures in the failures document. The drift itself stays open with K2
        (frozen_band_drift in signoff/pending).
    * - K4

@@ -120,6 +120,13 @@ False toggles in the divider's first flip-flop
    The logic pull-up sat between the clock PMOS and the latch node, and shared charge onto it
    while the clock was high. The clock PMOS is now next to the latch node.
 
+Divider testbench converged only through a transient start at ff_cold
+   At -40 C the dynamic nodes of the four counters had no DC path, dynamic gmin, true gmin and
+   source stepping all failed, and ngspice fell back to a transient operating point
+   (``divider_bench`` at ff_cold, schematic). The testbench now sets rshunt = 1e12, as the command
+   benches do. Its operating point then converges by dynamic gmin stepping at ff_cold and by
+   source stepping at tt and ss_hot, with no transient start at any corner.
+
 Detector reset pulse of 710 ps
    A chain of long-channel inverters, a heavy keeper and slow restore devices set the reset. The
    chain is gone, one weak keeper remains, and the reset pulse is 212 ps.
@@ -144,7 +151,7 @@ Detector pulses that never reached the rail
    to settle. ``pfd_bench`` now loads one in-phase copy like the pump, and its flat_ps fails when
    the pulses miss the rail.
 
-   Under mismatch (pump bench, ten samples at ff_cold, ``signoff sim`` before the final run) the
+   Under mismatch (pump bench, ten samples at ff_cold, ``signoff sim`` before the final run, schematic) the
    gain stays within 1.011 to 1.074, the static phase offset within -11 to 14 ps, and the spur
    within -109 to -78 dBc. Note that the pump's current in 1 ns pulses is about 10% below its DC
    current (57 against 64 uA at tt, 45 against 51 at ss_hot, 73 against 80 at ff_cold), so the

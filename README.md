@@ -29,7 +29,7 @@ the logic has not been through the OpenROAD flow (see `signoff/pending`).
 | block | file | function |
 |---|---|---|
 | bias | spice/bias.spice | ibias_cp (16 uA) as 0.32 vdd over four copies of the filter's resistor unit, and ibias_cmp (10 uA) from a beta multiplier with a start-up leg |
-| pfd | spice/pfd.spice | tristate detector of two resettable flip-flops with a keeper on each arm node, reset delayed by two inverters to about 400 ps at tt, so that both outputs reach the rail first |
+| pfd | spice/pfd.spice | tristate detector of two resettable flip-flops with a keeper on each arm node, reset delayed by two inverters to about 400 ps at tt (pfd_bench, schematic), so that both outputs reach the rail first |
 | charge_pump | spice/charge_pump.spice | cascoded 64 uA pump with current steering, loop switch, reset gate to a follower of vctrl, preset gate to a gated vmid divider, window comparators at +-100 mV |
 | loop_filter | spice/loop_filter.spice | 9 kOhm in series with 50 pF, and 1 pF |
 | vco | spice/vco.spice | 45 uA local beta-multiplier reference on vddr, V-to-I converter with offset current whose 120 um transconductor keeps the gain flat from 0.45 V, four Lee-Kim cells, 3-bit switched-capacitor bands, compensation NMOS on every output, a copy of half the converters' input load on the third stage, start-up pull-downs |
