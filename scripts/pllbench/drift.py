@@ -136,8 +136,7 @@ def worst(found):
 # transistor runs
 
 def window(where):
-    _, cpu = run_ngspice(tuning.pump_deck(where), where["folder"] / "pump", "pump")
-    pump = tuning.read_pump(where["folder"] / "pump" / "pump.txt", where["vdd"])
+    pump, _, cpu = tuning.pump_sweep(where, where["folder"] / "pump")
     return tuning.control_window(*pump), cpu
 
 

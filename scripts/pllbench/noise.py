@@ -280,17 +280,6 @@ def ring_frequency(where, band, vctrl, name, step=10e-12):
     return measure.frequency(table["time"], table["ring"], 0.0, skip=8e-9)
 
 
-def loop_values(where, vlock):
-    """The pump's current at vlock and the filter's R, C1 and C2 there, measured on the core."""
-    folder = where["folder"] / "loop_values"
-    run_ngspice(tuning.pump_deck(where), folder, "pump")
-    vcp, up, down = tuning.read_pump(folder / "pump.txt", where["vdd"])
-    filters = tuning.read_filter(folder)
-    icp = 0.5 * (np.interp(vlock, vcp, up) + np.interp(vlock, vcp, down))
-    resistor, c1, c2 = (float(np.interp(vlock, tuning.FILTER_BIASES, filters[:, column])) for column in range(3))
-    return float(icp), resistor, c1, c2
-
-
 def impulse_sensitivity(where, band, vctrl):
     """Mean and rms impulse sensitivity (rad/C) of outp from KICKS kicks spread over a cycle, the ring's frequency,
     and the mean level of the outputs where they cross."""
@@ -333,7 +322,8 @@ def noise(arguments):
         raise BenchError("; ".join(problems))
     vlock, slope = measure.lock_point(points, found, TARGET_HZ)
     kvco = slope * TARGET_HZ
-    icp, resistor, c1, c2 = loop_values(where, vlock)
+    currents, filters, _ = tuning.pump_sweep(where, where["folder"] / "loop_values")
+    icp, (resistor, c1, c2) = tuning.loop_values(currents, filters, vlock)
 
     gamma_mean, gamma_rms, carrier, level = impulse_sensitivity(where, band, vlock)
     offsets, ring_parts = ring_noise(where, band, vlock, level)

@@ -167,6 +167,19 @@ def read_pump(path, vdd):
     return grid, currents[0], currents[1]
 
 
+def pump_sweep(where, folder):
+    """The pump's currents against vcp and the filter fitted at each of FILTER_BIASES, from one run in folder,
+    with the run's CPU seconds."""
+    _, cpu = run_ngspice(pump_deck(where), folder, "pump")
+    return read_pump(folder / "pump.txt", where["vdd"]), read_filter(folder), cpu
+
+
+def loop_values(pump, filters, vlock):
+    """The pump's mean DC current at vlock, and R, C1 and C2 there."""
+    icp = 0.5 * (np.interp(vlock, pump[0], pump[1]) + np.interp(vlock, pump[0], pump[2]))
+    return float(icp), [float(np.interp(vlock, FILTER_BIASES, filters[:, column])) for column in range(3)]
+
+
 def read_filter(folder):
     """R, C1, C2 and the shunt fitted at each bias of FILTER_BIASES."""
     fits = []
@@ -348,8 +361,8 @@ def loop_points(curves, pump, filters, pump_gain=1.0):
             if point is None:
                 continue
             vlock, kvco = point
-            icp = pump_gain * 0.5 * (np.interp(vlock, pump[0], pump[1]) + np.interp(vlock, pump[0], pump[2]))
-            values = [float(np.interp(vlock, FILTER_BIASES, filters[:, column])) for column in range(3)]
+            icp, values = loop_values(pump, filters, vlock)
+            icp *= pump_gain
             bandwidth, peaking = loop_response(icp, kvco, ratio, *values)
             points.append({"ratio": ratio, "band": band, "vlock": vlock, "kvco": kvco, "icp": icp, "filter": values,
                            "bandwidth": bandwidth, "peaking": peaking})
@@ -372,13 +385,11 @@ def tuning(arguments):
     bandwidth and peaking at every band, ratio and lock point inside it."""
     where = setting()
     folder = where["folder"]
-    _, cpu = run_ngspice(pump_deck(where), folder / "pump", "pump")
-    pump = read_pump(folder / "pump" / "pump.txt", where["vdd"])
+    pump, filters, cpu = pump_sweep(where, folder / "pump")
     current_window = control_window(*pump)
     window = CONTROL_WINDOW
-    filters = read_filter(folder / "pump")
     middle = 0.5 * (window[0] + window[1])
-    icp_middle = 0.5 * (np.interp(middle, pump[0], pump[1]) + np.interp(middle, pump[0], pump[2]))
+    icp_middle = loop_values(pump, filters, middle)[0]
 
     # small-signal pump gain: the charge per cycle against lead at 20 ps over the DC current
     found = charge.gains(where, middle)
