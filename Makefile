@@ -12,7 +12,7 @@ CROSSING_BENCHES := bias_bench pfd_bench charge_pump_bench loop_filter_bench tri
   divider_bench out_driver_bench comparator_offset vco_bench d2s_bench buffer
 LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
 
-.PHONY: all loop model model-parameters tuning halves trim-search noise crossings drift lint test results cpu-table venv clean
+.PHONY: all loop model model-parameters tuning halves trim-search noise crossings drift lint ring-core test results cpu-table venv clean
 all: loop
 
 venv: .venv/ready
@@ -104,6 +104,10 @@ results: venv
 # the failures document's table of CPU per bench and corner, from the same run (RUN names it)
 cpu-table: venv
 	python3 scripts/cpu_table.py build/signoff/pll --run "$(RUN)"
+
+# pll_core without its front end, for the open-loop runs (a test fails while the committed file is stale)
+ring-core:
+	python3 scripts/ring_core.py
 
 clean:
 	rm -rf build

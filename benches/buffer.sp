@@ -1,5 +1,6 @@
 buffer: duty cycle of clk_out at 800 MHz into 200 fF, driven by the ring
-.include $ROOT/spice/pll_core.spice
+* the ring path of pll_core without its front end, as the loop is open and vctrl held by a source
+.include $ROOT/spice/pll_ring.spice
 
 vsup vdd 0 {vdd}
 
@@ -24,7 +25,7 @@ vpreset vctrl_preset 0 0
 vstart ring_start 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 
 xcore ref band0 band1 band2 trim0 trim1 trim2 trim3 trim4 sel1 sel2 sel3 ratio0 ratio1
-+ loop_en pump_reset vctrl_preset ring_start cmp_hi cmp_lo fb clk_out vdd 0 pll_core
++ loop_en pump_reset vctrl_preset ring_start cmp_hi cmp_lo fb clk_out vdd 0 pll_ring
 
 * output load: 200 fF
 xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10

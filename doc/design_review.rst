@@ -371,7 +371,10 @@ crossings and the transistor trim search) are open in signoff/pending.
      - One ngspice process a command (workers() under signoff), the full fit in the calibration
        bench only and a fit of the one band and the pump in the loop bench, a noise bench with a
        band walk and the measured loop in CI, the filter fault aimed at the noise bench, and
-       .ci/run printing the CPU time of every child process.
+       .ci/run printing the CPU time of every child process. Every open-loop run with vctrl
+       forced takes pll_ring, pll_core without its idle front end, derived by
+       scripts/ring_core.py (tests/test_ring_core.py), which cut the calibration, tuning, noise
+       and buffer benches to a third or less of their CPU at tt.
      - The table of CPU per bench and corner in the failures document, the last line of .ci/run,
        and ci_time in signoff/pending while it is over 3.5 core-hours.
    * - X4
@@ -381,7 +384,9 @@ crossings and the transistor trim search) are open in signoff/pending.
      - The measured table of CPU per bench and corner (failures document). The spur bench's
        charge run gives the balance search its first two points. The band walk and lock point
        of the spur and duty benches still run in every sample, because signoff runs each sample
-       as its own command and benches share no results.
+       as its own command and benches share no results; on pll_ring they cost a few seconds of
+       a spur sample, whose charge run (on the front end, at 10 ps) is now half of it, and a
+       duty sample takes about 5 s of CPU.
      - Same table; ci_time in signoff/pending.
 
 Planted faults

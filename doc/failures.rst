@@ -431,12 +431,50 @@ CI over its time budget (open)
    - the logic bench runs its 17 cases one at a time (1,649 s), once in the spec check and once
      more in the fault check, where it alone sets the check's 23 minutes.
 
-   The next changes to try are a ring deck without the idle front end for every open-loop run
-   (the pump, comparators and bias hold about half of the core's instance lines), and a shorter
-   logic bench for the fault check.
+   Fourth attempt: the ring path without the idle front end. Every run with the loop open and
+   vctrl forced by a source (the tuning curves, the model's fit, the open-loop sensitivity runs,
+   the band walks and gain runs of the spur, watch and noise benches, the noise bench's impulse
+   runs, and the converter and buffer decks) simulated the whole of pll_core, whose bias,
+   detector, pump and comparators sat idle beside the ring but doubled the matrix that ngspice
+   solves at every step of an 800 MHz ring. Those runs now take pll_ring (spice/pll_ring.spice),
+   which scripts/ring_core.py derives from pll_core.spice by dropping the four front-end
+   instances and the wire estimates on nets that only they touched, and holding the ports that
+   only they touched through 1 GOhm; ports, node names and the ring path's wire estimates stay
+   pll_core's, and a test fails while the committed file differs from the derivation. With vctrl
+   held by an ideal source on an ideal vdd the front end shares no node with the ring: one open
+   run at band 5, trim 10000 and 800 MHz took 6.9 s of CPU against 16.1 s, and gave the same
+   frequency to 3 ppm. Each bench at tt with ``signoff sim`` before and after (CPU seconds, the
+   first figure from the clean-clone run of commit 206fc82):
 
-   The table below is the CPU of every bench and corner in that run, as each command bench prints
-   it (bench_cpu_s) and as each deck's ngspice gives it.
+   - calibration 1,391 to 494, with sensitivity_600 0.0647 and sensitivity_800 0.0956% per %
+     (0.0646 and 0.0955 before) and ripple_jitter 9.2 ps (9.0);
+   - calibration_half_sign 816 to 287, both matches 1;
+   - tuning 698 to 232, with range, overlap, bandwidth and peaking equal to four digits;
+   - noise 412 to 124, random_jitter 8.24 ps (8.25);
+   - loop 1,047 to 564, lock in 833 ns and model_agreement 3.6% (3.6%);
+   - pump, ten samples, 1,238 to about 700; the charge run, which keeps the front end, is now
+     half of a sample, and a step of 20 ps instead of 10 ps moved the charge gain at 20 ps by
+     1.7%, so it stays at 10 ps;
+   - buffer, thirty samples, 771 to 152, and d2s_bench 240 to about 110 s of wall time.
+
+   The mismatch samples draw their random values in the order of the netlist's devices, so
+   without the front end's devices ahead of them the ring's devices take other draws: the duty
+   cycle's 30 samples at tt now span 47.84 to 51.16% (48.29 to 51.50% before) and at ff_cold
+   47.96 to 50.69%, other samples of the same spread, not a change of the circuit.
+
+   The logic bench is not helped by this. Its model takes about 100 time points a reference
+   cycle, most of them where the solver cuts its step back at the digital events around each
+   reference edge (detector, reset, pump drive, divider) and then doubles it again; one case run
+   with the ring's quarter-cycle step bound moved from the ring to the divided clock took 23 s of
+   CPU against 39 s, and a 10 ps gate delay in place of 1 ps saved 4%. Neither is taken: the
+   first changes what the model's divider is, which the logic bench's timing and model_agreement
+   both rest on, and belongs to a change of the model with its own runs. The logic fault stays
+   aimed at the logic bench: with the keep and clear bits swapped, the calibration bench at tt
+   (tried as a shorter aim) ended in cal_fail, restored trim 10000 and met every row there,
+   since 10000 lies near the null at tt.
+
+   The table below is the CPU of every bench and corner in the clean-clone run named in its
+   first line, as each command bench prints it (bench_cpu_s) and as each deck's ngspice gives it.
 
 .. cpu table: start
 

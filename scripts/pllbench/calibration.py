@@ -12,7 +12,7 @@ import measure
 
 from . import model
 from .common import CONTROL_WINDOW, REFERENCE_HZ, RATIO_CODES, ROOT, TRIM_PRESET, VMID_SHARE, BenchError, bits, control_sources, report, run_ngspice, setting, workers
-from .core import core_instance, deck_head
+from .core import RING_ONLY, core_instance, deck_head
 from .loop import closing_point
 
 sys.path.insert(0, str(ROOT / "rtl"))
@@ -112,14 +112,14 @@ def open_loop_deck(where, point, scale=0.0, hold=None, step=SEARCH_STEP_S, measu
                 | supply_selects(point["supply"]) | {"loop_en": 0, "pump_reset": 0, "vctrl_preset": 0})
     lines = [
         deck_head(where, f"open loop, band {point['band']}, trim {point['trim']:05b}, V{point['supply']},"
-                         f" vctrl {point['vctrl']:.4f} V, supply {100 * scale:+.1f}%"),
+                         f" vctrl {point['vctrl']:.4f} V, supply {100 * scale:+.1f}%", core=RING_ONLY),
         *control_sources(controls, vdd),
         f"vref ref_source 0 pulse(0 {vdd:.6g} {PERIOD / 2:.6g} 40p 40p {PERIOD / 2 - 40e-12:.6g} {PERIOD:.6g})",
         "rref ref_source ref 200",
         f"vstart ring_start 0 pwl(0 {vdd:.6g} 2n {vdd:.6g} 2.05n 0)",
         f"vtune xcore.vctrl 0 {point['vctrl']:.6f}",
         *([f"vhold xcore.vddr 0 {hold:.6f}"] if hold is not None else []),
-        *core_instance(),
+        *core_instance(core=RING_ONLY),
         ".save v(clk_out) v(xcore.vddr)",
         f".tran {step:.6g} {SETTLE_S + measure:.6g} 0 {step:.6g}",
         ".control",

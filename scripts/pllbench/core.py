@@ -10,23 +10,29 @@ CORE_PORTS = ("ref band0 band1 band2 trim0 trim1 trim2 trim3 trim4 sel1 sel2 sel
               " loop_en pump_reset vctrl_preset ring_start cmp_hi cmp_lo fb clk_out vdd 0")
 
 
-def deck_head(where, title, includes=()):
+# the analog top, and the same top without its front end for the runs with the loop open and vctrl forced
+# (spice/pll_ring.spice, derived from pll_core.spice by scripts/ring_core.py)
+WHOLE = "pll_core"
+RING_ONLY = "pll_ring"
+
+
+def deck_head(where, title, includes=(), core=WHOLE):
     return "\n".join([
         f"* {title}",
         f'.include "{where["header"]}"',
         f'.include "{where["netlist"]}"',
-        f'.include "{ROOT / "spice" / "pll_core.spice"}"',
+        f'.include "{ROOT / "spice" / f"{core}.spice"}"',
         *[f'.include "{path}"' for path in includes],
         TRAP,
         "vsup vdd 0 {vdd}",
     ])
 
 
-def core_instance(name="xcore"):
-    """pll_core with its output load and the pins' loads."""
+def core_instance(name="xcore", core=WHOLE):
+    """pll_core (or pll_ring) with its output load and the pins' loads."""
     return [
         f"{name} {CORE_PORTS.split(' loop_en')[0]}",
-        f"+ loop_en{CORE_PORTS.split(' loop_en')[1]} pll_core",
+        f"+ loop_en{CORE_PORTS.split(' loop_en')[1]} {core}",
         "* output load: 200 fF",
         "xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10",
         "cflag_hi cmp_hi 0 5f",

@@ -14,7 +14,7 @@ import measure
 from . import charge, pump
 from .common import (RATIO_CODES, REFERENCE_HZ, ROOT, SUPPLY_PRESET, TRIM_PRESET, BenchError, bits, control_sources,
                      report, run_ngspice, setting, workers)
-from .core import NEVER, PHASE_LEAD_S, closing_point, closing_sources, core_instance, deck_head
+from .core import NEVER, PHASE_LEAD_S, RING_ONLY, closing_point, closing_sources, core_instance, deck_head
 
 MODEL = ROOT / "model" / "pll_model.sp"
 OSCILLATOR = ROOT / "model" / "ring_oscillator.va"
@@ -134,14 +134,14 @@ def ring_deck(where, band, trim, segments, step=10e-12):
             delay = 0.2e-9 if before and not after else 0.0
             points += [(segment.stop + delay, before), (segment.stop + delay + 50e-12, after)]
         selects.append(f"vsel{index} sel{index} 0 pwl(" + " ".join(f"{time:.12g} {vdd if level else 0}" for time, level in points) + ")")
-    head = deck_head(where, f"ring at band {band}, trim {trim:05b}, {len(segments)} segments")
+    head = deck_head(where, f"ring at band {band}, trim {trim:05b}, {len(segments)} segments", core=RING_ONLY)
     supply = stepped_pwl(segments, lambda segment: vdd * (1 + segment.scale))
     lines = [
         head.replace("vsup vdd 0 {vdd}", f"vsup vdd 0 {supply}"),
         *control_sources(controls, vdd),
         *selects,
         f"vstart ring_start 0 pwl(0 {vdd:.6g} 2n {vdd:.6g} 2.05n 0)",
-        *core_instance(),
+        *core_instance(core=RING_ONLY),
         f"vtune xcore.vctrl 0 {stepped_pwl(segments, lambda segment: segment.vctrl)}",
         ".save v(xcore.outp) v(xcore.outn) v(xcore.vddr)",
         f".tran {step:.6g} {segments[-1].stop:.12g} 0 {step:.6g}",

@@ -9,7 +9,7 @@ import measure
 from . import pump, tuning
 from .common import (RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRIM_PRESET, VMID_SHARE, BenchError, bits, control_sources, report,
                      run_ngspice, setting)
-from .core import core_instance, deck_head
+from .core import RING_ONLY, core_instance, deck_head
 
 BOLTZMANN = 1.380649e-23
 TARGET_HZ = 8 * REFERENCE_HZ
@@ -199,10 +199,10 @@ def kick_deck(where, band, vctrl, kicks, charge, stop, step=5e-12):
                    f"{kick + KICK_WIDTH + 1e-12:.12g} 0"]
     points.append(f"{stop:.12g} 0")
     lines = [
-        deck_head(where, f"impulse sensitivity, band {band}, vctrl {vctrl:.4f}"),
+        deck_head(where, f"impulse sensitivity, band {band}, vctrl {vctrl:.4f}", core=RING_ONLY),
         *control_sources(open_controls(band), where["vdd"]),
         "vstart ring_start 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
-        *core_instance(),
+        *core_instance(core=RING_ONLY),
         f"vtune xcore.vctrl 0 {vctrl:.5f}",
         "ikick xcore.outp 0 pwl(" + " ".join(points) + ")",
         ".save v(xcore.outp) v(xcore.outn)",

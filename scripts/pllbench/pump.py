@@ -10,7 +10,7 @@ import measure
 from . import charge
 from .common import (RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRAP, TRIM_PRESET, VMID_SHARE, BenchError, bits, control_sources, report,
                      run_ngspice, setting)
-from .core import core_instance, deck_head
+from .core import RING_ONLY, core_instance, deck_head
 
 RATIO = 8
 EDGE_S = 40e-12
@@ -108,13 +108,14 @@ def ring_deck(where, holds, step):
     levels["xcore.vctrl"] = [vctrl for _, vctrl in holds]
     stop = hold_starts(len(holds) + 1)[-1]
     lines = [
-        deck_head(where, f"core with vctrl forced, holds {', '.join(f'band {band} at {vctrl:.4f} V' for band, vctrl in holds)}"),
+        deck_head(where, f"core with vctrl forced, holds {', '.join(f'band {band} at {vctrl:.4f} V' for band, vctrl in holds)}",
+                  core=RING_ONLY),
         *control_sources(controls, where["vdd"]),
         *[f"v{name.split('.')[-1]} {name} 0 {stepped(values, changes)}" for name, values in levels.items()],
         "vref_source ref_source 0 0",
         f"rref ref_source ref {SOURCE_OHMS}",
         "vstart ring_start 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
-        *core_instance(),
+        *core_instance(core=RING_ONLY),
         ".save v(clk_out)",
         f".tran {step} {stop:.12g} 0 {step}",
         ".control",

@@ -9,7 +9,7 @@ import measure
 from . import charge
 from .common import (CONTROL_WINDOW, RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRIM_PRESET, bits, control_sources, report, run_ngspice,
                      setting, workers)
-from .core import core_instance, deck_head
+from .core import RING_ONLY, core_instance, deck_head
 
 MIDDLE = 0.85
 CURRENT_TOLERANCE = 0.1
@@ -55,13 +55,14 @@ def staircase(levels):
 
 
 def tuning_deck(where, band, levels, trim=TRIM_PRESET, supply=SUPPLY_PRESET, ratio_code=2):
-    """pll_core with the loop open and vctrl driven by a source, so every block and wire estimate is the core's own."""
+    """pll_ring (pll_core without its front end) with the loop open and vctrl driven by a source, so every block and
+    wire estimate of the ring path is the core's own."""
     stop = LEAD_TIME + len(levels) * LEVEL_TIME
     lines = [
-        deck_head(where, f"ring tuning, band {band}, vctrl {levels[0]:.4f} to {levels[-1]:.4f}"),
+        deck_head(where, f"ring tuning, band {band}, vctrl {levels[0]:.4f} to {levels[-1]:.4f}", core=RING_ONLY),
         *control_sources(open_controls(band, trim, supply, ratio_code), where["vdd"]),
         "vstart ring_start 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
-        *core_instance(),
+        *core_instance(core=RING_ONLY),
         f"vtune xcore.vctrl 0 {staircase(levels)}",
         ".save v(clk_out)",
         f".tran {STEP} {stop:.6g} 0 {STEP}",

@@ -39,6 +39,7 @@ the logic has not been through the OpenROAD flow (see `signoff/pending`).
 | divider | spice/divider.spice | TSPC counter dividing by 6, 7 or 8, counting on the falling edge of its clock |
 | out_driver | spice/out_driver.spice | four-stage tapered driver into 200 fF, on vdd, taking the converter's vddr-level output |
 | pll_core | spice/pll_core.spice | analog top, every control a port |
+| pll_ring | spice/pll_ring.spice | pll_core without its front end (bias, detector, pump, filter), for the runs with the loop open and vctrl forced; generated from pll_core.spice by scripts/ring_core.py (`make ring-core`) |
 | pll_ctrl | rtl/pll_ctrl.sv | control logic, described in rtl/README.md |
 | pll_model | model/pll_model.sp | behavioural model of pll_core, described in model/README.md |
 
@@ -165,6 +166,7 @@ Two commands do all the set-up on a new machine:
 | `make drift` | the ring's drift from -40 to 125 C at frozen codes, and the model's lock with codes picked at the other end (outside CI) |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, through signoff/crossings.toml (outside CI) |
 | `make lint` | Verilator's lint of the logic |
+| `make ring-core` | spice/pll_ring.spice again from spice/pll_core.spice, after a change to the analog top (a test fails while it is stale) |
 | `make results` | this README's results table, from the last `signoff run signoff/pll.toml` |
 | `make cpu-table RUN=...` | the failures document's table of CPU per bench and corner, from the same run |
 
