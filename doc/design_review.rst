@@ -179,7 +179,9 @@ Review of the first transistor loop
      - The supply sensitivities came from ``vco_bench``, with ideal current sinks, an ideal
        header drop and four to six cycles.
      - The sensitivity rows read the wrong circuit
-     - The rows are read on the whole core (bias, header, trim DAC, ring and both converters)
+     - The rows are read on the core's ring path (header, trim DAC, ring with its local reference,
+       both converters, divider and driver, with the core's wire estimates; pll_ring since commit
+       f669136, the whole core before)
        with vdd stepped and vddr following, over enough cycles that halving the time step moves
        the figure by less than 0.005% per %. The row is the magnitude and the signed value is
        printed beside it.
@@ -375,8 +377,9 @@ crossings and the transistor trim search) are open in signoff/pending.
        forced takes pll_ring, pll_core without its idle front end, derived by
        scripts/ring_core.py (tests/test_ring_core.py), which cut the calibration, tuning, noise
        and buffer benches to a third or less of their CPU at tt.
-     - The table of CPU per bench and corner in the failures document, the last line of .ci/run,
-       and ci_time in signoff/pending while it is over 3.5 core-hours.
+     - The table of CPU per bench and corner in the failures document and the last line of
+       .ci/run: the clean-clone run of commit f669136 took 3.38 core-hours of CPU and 47 minutes
+       on eight cores, so ci_time has left signoff/pending.
    * - X4
      - By the failures document's own figures the duty and spur samples alone take 6,700 s, so
        3.5 core-hours cannot hold today's benches.
@@ -387,7 +390,7 @@ crossings and the transistor trim search) are open in signoff/pending.
        as its own command and benches share no results; on pll_ring they cost a few seconds of
        a spur sample, whose charge run (on the front end, at 10 ps) is now half of it, and a
        duty sample takes about 5 s of CPU.
-     - Same table; ci_time in signoff/pending.
+     - Same table; 3.38 core-hours in the clean-clone run of commit f669136.
 
 Planted faults
 --------------

@@ -1,4 +1,4 @@
-"""Supply sensitivity of the ring on the whole core at the codes that the model's calibration picks, the ripple jitter
+"""Supply sensitivity of the ring on the core's ring path (pll_ring) at the codes that the model's calibration picks, the ripple jitter
 after trim, and the half-measurements of the trim search on transistors."""
 
 import concurrent.futures
@@ -98,14 +98,14 @@ def expected_trip(step, under):
     return -step if under else step
 
 
-# open loop on the whole core
+# open loop on the core's ring path (pll_ring: pll_core without its idle front end)
 
 def supply_selects(supply):
     return {f"sel{index}": int(index == supply) for index in (V1, V2, V3)}
 
 
 def open_loop_deck(where, point, scale=0.0, hold=None, step=SEARCH_STEP_S, measure=MEASURE_S):
-    """The core with its loop switch open and vctrl forced, on a supply moved by scale (0.01 is +1%), measured for
+    """The core's ring path (pll_ring) with vctrl forced, on a supply moved by scale (0.01 is +1%), measured for
     measure seconds after SETTLE_S. hold forces vddr, so that vdd then reaches the ring through the bias block alone."""
     vdd = where["vdd"] * (1 + scale)
     controls = (bits("band", point["band"], 3) | bits("trim", point["trim"], 5) | bits("ratio", RATIO_CODES[point["ratio"]], 2)
@@ -571,7 +571,7 @@ def transistor_search(arguments):
 
 
 def add_commands(commands):
-    one = commands.add_parser("calibration", help="the model's calibration at ratios 6 and 8, supply sensitivity on the whole core"
+    one = commands.add_parser("calibration", help="the model's calibration at ratios 6 and 8, supply sensitivity on the core's ring path"
                                                      " at 00000, 10000 and the picked codes, and the ripple jitter")
     one.add_argument("--workers", type=int, default=0, help="ngspice runs at a time (default: a third of the cores)")
     one.add_argument("--no-halves", dest="halves", action="store_false", help="leave out the step-down half at 00000")

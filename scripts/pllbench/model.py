@@ -120,7 +120,7 @@ def stepped_pwl(segments, value, edge=50e-12):
 
 
 def ring_deck(where, band, trim, segments, step=10e-12):
-    """pll_core with the loop open and vctrl forced, taken through segments of vctrl, supply and header switch.
+    """pll_ring (pll_core without its front end) with vctrl forced, taken through segments of vctrl, supply and header switch.
 
     The header switches change make before break, as the logic changes them."""
     vdd = where["vdd"]
@@ -359,7 +359,8 @@ def supply_response(table, header, settled, low, high, vdd):
 
 def fit(where, target=8 * REFERENCE_HZ, tuning_volts=TUNING_VOLTS):
     """The model's parameters from simulations of the core's blocks at the corner, and the fit's figures.
-    Every run but the pump charge is the whole core with vctrl forced, so wiring and loads are the core's own."""
+    The ring's runs take pll_ring with vctrl forced and the pump's current runs the whole core, so wiring and loads are the
+    core's own; the pump charge runs the detector, pump and filter alone."""
     parameters = defaults()
     vdd = where["vdd"]
     tuning = tuning_segments(tuning_volts)

@@ -99,7 +99,7 @@ def gain_at(points, frequencies, target):
 
 
 def ring_deck(where, holds, step):
-    """The core with vctrl forced, through holds of (band, vctrl) in turn, the first one from the ring's start."""
+    """The core's ring path (pll_ring) with vctrl forced, through holds of (band, vctrl) in turn, the first one from the ring's start."""
     controls = bits("trim", TRIM_PRESET, 5) | bits("ratio", RATIO_CODES[RATIO], 2)
     controls |= {f"sel{index}": int(index == SUPPLY_PRESET) for index in (1, 2, 3)}
     controls |= {"loop_en": 0, "pump_reset": 0, "vctrl_preset": 0}
@@ -108,7 +108,7 @@ def ring_deck(where, holds, step):
     levels["xcore.vctrl"] = [vctrl for _, vctrl in holds]
     stop = hold_starts(len(holds) + 1)[-1]
     lines = [
-        deck_head(where, f"core with vctrl forced, holds {', '.join(f'band {band} at {vctrl:.4f} V' for band, vctrl in holds)}",
+        deck_head(where, f"ring path with vctrl forced, holds {', '.join(f'band {band} at {vctrl:.4f} V' for band, vctrl in holds)}",
                   core=RING_ONLY),
         *control_sources(controls, where["vdd"]),
         *[f"v{name.split('.')[-1]} {name} 0 {stepped(values, changes)}" for name, values in levels.items()],

@@ -62,8 +62,9 @@ while up or dn is high alone. The offset and the tanh step flow while both are h
 ## Fit
 
 `pllbench.model.fit` measures the core's blocks through the corner's $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST in five groups of runs. Every run but the pump charge is the whole core with vctrl
-forced by a source.
+$SIGNOFF_NETLIST in five groups of runs. The ring's runs take pll_ring (pll_core without its idle
+front end, spice/pll_ring.spice) with vctrl forced by a source, the pump's current runs take the whole
+core, and the pump charge runs the detector, pump and filter alone.
 
 | runs | conditions | parameters |
 |---|---|---|
