@@ -58,6 +58,8 @@ def test_open_loop_decks_take_the_ring_path_and_loop_decks_the_whole_core(tmp_pa
     curve = tuning.tuning_deck(where, 5, [0.6, 0.8])
     for deck in (ring, curve):
         assert f'.include "{ring_core.RING}"' in deck
-        assert deck.count(" pll_ring\n") == 1 and "pll_core" not in deck
+        assert deck.count(" pll_ring\n") == 1 and " pll_core\n" not in deck
+    loop = tuning.pump_deck(where)
+    assert loop.count(" pll_core\n") == 1 and " pll_ring\n" not in loop
     front, _ = pump.pump_deck(where, 0.9, 0.0, "5p")
     assert "xpump " in front and "pll_ring" not in front

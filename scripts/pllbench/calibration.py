@@ -106,13 +106,14 @@ def supply_selects(supply):
 
 def open_loop_deck(where, point, scale=0.0, hold=None, step=SEARCH_STEP_S, measure=MEASURE_S):
     """The core's ring path (pll_ring) with vctrl forced, on a supply moved by scale (0.01 is +1%), measured for
-    measure seconds after SETTLE_S. hold forces vddr, so that vdd then reaches the ring through the bias block alone."""
+    measure seconds after SETTLE_S. hold forces vddr, so that vdd then reaches the ring only through the loads that the
+    divider and the output driver, both on vdd, put on the converters."""
     vdd = where["vdd"] * (1 + scale)
     controls = (bits("band", point["band"], 3) | bits("trim", point["trim"], 5) | bits("ratio", RATIO_CODES[point["ratio"]], 2)
                 | supply_selects(point["supply"]) | {"loop_en": 0, "pump_reset": 0, "vctrl_preset": 0})
     lines = [
         deck_head(where, f"open loop, band {point['band']}, trim {point['trim']:05b}, V{point['supply']},"
-                         f" vctrl {point['vctrl']:.4f} V, supply {100 * scale:+.1f}%", core=RING_ONLY),
+                         f" vctrl {point['vctrl']:.4f} V, supply {100 * scale:+.1f}%"),
         *control_sources(controls, vdd),
         f"vref ref_source 0 pulse(0 {vdd:.6g} {PERIOD / 2:.6g} 40p 40p {PERIOD / 2 - 40e-12:.6g} {PERIOD:.6g})",
         "rref ref_source ref 200",

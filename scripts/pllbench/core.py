@@ -11,17 +11,18 @@ CORE_PORTS = ("ref band0 band1 band2 trim0 trim1 trim2 trim3 trim4 sel1 sel2 sel
 
 
 # the analog top, and the same top without its front end for the runs with the loop open and vctrl forced
-# (spice/pll_ring.spice, derived from pll_core.spice by scripts/ring_core.py)
+# (spice/pll_ring.spice, derived from pll_core.spice by scripts/ring_core.py); every deck reads both, and
+# core_instance picks the one that a deck simulates
 WHOLE = "pll_core"
 RING_ONLY = "pll_ring"
 
 
-def deck_head(where, title, includes=(), core=WHOLE):
+def deck_head(where, title, includes=()):
     return "\n".join([
         f"* {title}",
         f'.include "{where["header"]}"',
         f'.include "{where["netlist"]}"',
-        f'.include "{ROOT / "spice" / f"{core}.spice"}"',
+        *[f'.include "{ROOT / "spice" / f"{core}.spice"}"' for core in (WHOLE, RING_ONLY)],
         *[f'.include "{path}"' for path in includes],
         TRAP,
         "vsup vdd 0 {vdd}",

@@ -134,7 +134,7 @@ def ring_deck(where, band, trim, segments, step=10e-12):
             delay = 0.2e-9 if before and not after else 0.0
             points += [(segment.stop + delay, before), (segment.stop + delay + 50e-12, after)]
         selects.append(f"vsel{index} sel{index} 0 pwl(" + " ".join(f"{time:.12g} {vdd if level else 0}" for time, level in points) + ")")
-    head = deck_head(where, f"ring at band {band}, trim {trim:05b}, {len(segments)} segments", core=RING_ONLY)
+    head = deck_head(where, f"ring at band {band}, trim {trim:05b}, {len(segments)} segments")
     supply = stepped_pwl(segments, lambda segment: vdd * (1 + segment.scale))
     lines = [
         head.replace("vsup vdd 0 {vdd}", f"vsup vdd 0 {supply}"),

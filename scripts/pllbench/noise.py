@@ -199,7 +199,7 @@ def kick_deck(where, band, vctrl, kicks, charge, stop, step=5e-12):
                    f"{kick + KICK_WIDTH + 1e-12:.12g} 0"]
     points.append(f"{stop:.12g} 0")
     lines = [
-        deck_head(where, f"impulse sensitivity, band {band}, vctrl {vctrl:.4f}", core=RING_ONLY),
+        deck_head(where, f"impulse sensitivity, band {band}, vctrl {vctrl:.4f}"),
         *control_sources(open_controls(band), where["vdd"]),
         "vstart ring_start 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
         *core_instance(core=RING_ONLY),

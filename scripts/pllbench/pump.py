@@ -108,8 +108,7 @@ def ring_deck(where, holds, step):
     levels["xcore.vctrl"] = [vctrl for _, vctrl in holds]
     stop = hold_starts(len(holds) + 1)[-1]
     lines = [
-        deck_head(where, f"ring path with vctrl forced, holds {', '.join(f'band {band} at {vctrl:.4f} V' for band, vctrl in holds)}",
-                  core=RING_ONLY),
+        deck_head(where, f"ring path with vctrl forced, holds {', '.join(f'band {band} at {vctrl:.4f} V' for band, vctrl in holds)}"),
         *control_sources(controls, where["vdd"]),
         *[f"v{name.split('.')[-1]} {name} 0 {stepped(values, changes)}" for name, values in levels.items()],
         "vref_source ref_source 0 0",

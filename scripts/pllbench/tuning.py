@@ -59,7 +59,7 @@ def tuning_deck(where, band, levels, trim=TRIM_PRESET, supply=SUPPLY_PRESET, rat
     wire estimate of the ring path is the core's own."""
     stop = LEAD_TIME + len(levels) * LEVEL_TIME
     lines = [
-        deck_head(where, f"ring tuning, band {band}, vctrl {levels[0]:.4f} to {levels[-1]:.4f}", core=RING_ONLY),
+        deck_head(where, f"ring tuning, band {band}, vctrl {levels[0]:.4f} to {levels[-1]:.4f}"),
         *control_sources(open_controls(band, trim, supply, ratio_code), where["vdd"]),
         "vstart ring_start 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
         *core_instance(core=RING_ONLY),
