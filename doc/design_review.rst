@@ -378,8 +378,9 @@ crossings and the transistor trim search) are open in signoff/pending.
        scripts/ring_core.py (tests/test_ring_core.py), which cut the calibration, tuning, noise
        and buffer benches to a third or less of their CPU at tt.
      - The table of CPU per bench and corner in the failures document and the last line of
-       .ci/run: the clean-clone run of commit f669136 took 3.38 core-hours of CPU and 47 minutes
-       on eight cores, so ci_time has left signoff/pending.
+       .ci/run: the clean-clone runs of commits f669136 and 98e71c7 took 3.38 and 3.46
+       core-hours of CPU and 47 and 48 minutes on eight cores, so ci_time has left
+       signoff/pending.
    * - X4
      - By the failures document's own figures the duty and spur samples alone take 6,700 s, so
        3.5 core-hours cannot hold today's benches.
@@ -390,7 +391,8 @@ crossings and the transistor trim search) are open in signoff/pending.
        as its own command and benches share no results; on pll_ring they cost a few seconds of
        a spur sample, whose charge run (on the front end, at 10 ps) is now half of it, and a
        duty sample takes about 5 s of CPU.
-     - Same table; 3.38 core-hours in the clean-clone run of commit f669136.
+     - Same table; 3.38 and 3.46 core-hours in the clean-clone runs of commits f669136 and
+       98e71c7.
 
 Planted faults
 --------------
