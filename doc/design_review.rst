@@ -306,7 +306,8 @@ Review of the corner work
 The logic, the model and the corner benches were read again, CI was repeated on a clean clone, and
 two short simulations were run at tt: the detector alone with leads of both signs, and the ring's
 bias currents at -40, 27 and 125 C. The findings K2, K5 and K6 (the ring over temperature, the
-crossings and the transistor trim search) are open in signoff/pending.
+crossings and the transistor trim search) and the amendments X2 and X5 are open in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -393,6 +394,53 @@ crossings and the transistor trim search) are open in signoff/pending.
        duty sample takes about 5 s of CPU.
      - Same table; 3.38 and 3.46 core-hours in the clean-clone runs of commits f669136 and
        98e71c7.
+   * - K2
+     - At tt the offset current into vbp rose from 27.5 uA at -40 C to 51.7 uA at 125 C, a copy
+       of the beta multiplier, whose current goes as 1 / (mu R^2). At fixed vctrl, band and trim
+       the ring ran 27 to 34% faster when hot.
+     - Lock with frozen codes over temperature, and range_low at ff_hot_low
+     - Open. The drift budget is about 5%, from half a band step and the window (failures
+       document). A threshold reference that falls with temperature met it on an open ring deck
+       (-2.8 to -0.8%) but left 827 MHz against 1100 at ss_hot on the ring_fmax_v1 point, so the
+       band range must widen first (first attempt, failures document).
+     - Row ring_temperature_drift (``ring_drift`` bench at tt, ss_hot and ff_cold, in CI and in
+       signoff/pending at 53 to 56%); ``make drift`` (frozen_band_drift in signoff/pending).
+   * - X5
+     - A ring that is flat over temperature loses the corners' pairing of the slow process with
+       125 C and the fast one with -40 C, which today covers part of the process spread.
+     - ring_fmax_v1 and ring_fmin at the crossings
+     - Open. With both currents held at their tt values the ring runs 1.45 times faster at ff
+       with low passives than at ss with high ones, and a resistor-defined reference adds 27%
+       more. A band current that rises with the band code, with smaller band capacitors, gives a
+       span of 3.4 against 2.4 in the ideal relation (failures document). A trial deck of it
+       (second attempt) met the drift and ring_fmax_v1 and left ring_fmin 2% over at ff_cold,
+       before the trim was scaled with the band.
+     - Rows ring_fmax_v1 and ring_fmin of signoff/crossings.toml at ss_cold, ss_hot_rc_low,
+       ff_hot_low and ff_cold_rc_high (``make crossings``), crossing_ring_fmax_v1 and
+       crossing_ring_fmin in signoff/pending.
+   * - K5
+     - At ff_hot_low 600 MHz was out of range, trim 11111 could not over-compensate at three
+       crossings, the top band latched at ss_hot_rc_low and the reference settled in 33 ns.
+     - Range and trim at legal operating points
+     - Open, because most of it follows from K2. The crossings run again once the reference is
+       flat, with the tuning, calibration and pump benches added.
+     - ``make crossings``, the crossings document and the crossing items in signoff/pending.
+   * - K6
+     - The trim search decided by transistor halves ended 1, 2 and 3 LSB from the transistor
+       null at tt, ss_hot and ff_cold, because the ring overshoots for about 4 ns after a header
+       step.
+     - The residual after trim, 0.06% per % at 3 LSB
+     - Open. The overshoot comes from the ring's bias, which K2 changes, so the bound on the
+       step's phase or the longer reset hold is sized after it.
+     - ``make trim-search`` (calibration_search bench); calibration_on_transistors and
+       model_fast_supply_response in signoff/pending.
+   * - X2
+     - Restarting the divider on ref moves fb by whole ring periods, which trips cmp_hi in both
+       halves and clears every bit.
+     - The fix proposed for K6 would break the search
+     - No restart. K6 is to be closed by bounding the phase that the ring gains after a V3 to
+       V1 step or by a longer reset hold.
+     - Same as K6.
 
 Planted faults
 --------------

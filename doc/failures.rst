@@ -309,9 +309,91 @@ Frozen codes leave the window over temperature (open)
    balancing load and the converters on vddr, before the 45 uA reference). That is more than the
    tuning left at the lock point, so codes picked at one end leave the control window at the
    other in six of the nine cases measured, and the model held lock in none of seven runs. A trim
-   frozen at 125 C also leaves +0.26% per % at -40 C at tt (model). The cause inside the ring
-   was not isolated. The ss fit at -40 C failed because the bottom bands run near 260 MHz, below
-   what its reading windows hold.
+   frozen at 125 C also leaves +0.26% per % at -40 C at tt (model). The ss fit at -40 C failed
+   because the bottom bands run near 260 MHz, below what its reading windows hold.
+
+   The budget for this drift follows from the window. After the band search a lock point can sit
+   half a band step from vmid. The largest step is 1.21 (ss_hot, top bands), so that is
+   ln(1.21) / 2 = 0.095 of ln f, or 0.23 V at k = 0.42 per volt, which leaves 0.12 V to the
+   window's lower edge at 0.5 V. At the same k that is about 5% of frequency, and at the least k
+   over the lock points (0.39 per volt) 4.3%. The ring must therefore move by no more than about 5%
+   between -40 and 125 C at fixed vctrl, band and trim. The row ring_temperature_drift holds it
+   to 5% at the process, supply and passives of tt, ss_hot and ff_cold (``ring_drift`` bench,
+   pll_ring, trim 10000 on V2, band 4 at vmid and 0.2 V either side, bands 0 and 7 at vmid).
+   With the 45 uA reference the ring runs 35.6 to 55.7% faster at 125 C (``signoff sim`` of
+   ``ring_drift`` at each corner, schematic), worst at band 4 and vmid - 0.2 V.
+
+   The cause is the offset current alone. An open ring deck on the schematic (band 4, trim 10000,
+   V2, vctrl 0.85 V) gave these currents and frequencies at tt:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Temperature (C)
+        - Offset current (uA)
+        - Transconductor (uA)
+        - Ring (MHz)
+        - Ring with both currents held at their 27 C values (MHz)
+      * - -40
+        - 25.2
+        - 13.3
+        - 558
+        - 653
+      * - 27
+        - 33.8
+        - 14.7
+        - 653
+        - 653
+      * - 125
+        - 46.8
+        - 16.3
+        - 817
+        - 673
+
+   With both currents held by ideal sources (a deck for the diagnosis only), the ring moves by
+   -0.1 to +4.5% over the range at tt, ss and ff, and its frequency goes as the 0.70th power of
+   the control diode's current. The beta multiplier's current rises 86% over the range.
+
+   First attempt (not taken). The beta multiplier was replaced by a threshold reference: a 40/1
+   NMOS senses its own gate voltage across a res_high_po of 40 um, a 40/1 follower drives the
+   resistor and 96/2 PMOS mirrors close the loop, and the offset device is a copy of the sensing
+   device. Its current falls about 14% over the range, which cancels the transconductor's rise.
+   The same open deck gave a drift of -2.8%, -1.6% and -0.8% at tt, ss (high passives, 1.71 V)
+   and ff (low passives, 1.89 V). It was not taken, because the range then fails at the process
+   corners. The corners pair the slow process with 125 C and the fast one with -40 C, and the
+   old reference's rise with temperature made up part of the process spread. Flat over
+   temperature, the new reference's current is 27% lower at ss with high passives than at ff
+   with low ones (the resistor moves by 14% either way), and with both currents held at their tt values the ring
+   itself runs 1.45 times faster at ff with low passives than at ss with high ones (805 against
+   555 MHz at 27 C). Top band, V1,
+   trim 11111 and vctrl 1.2 V gave 827 MHz at ss_hot and 893 MHz at ss_cold against the
+   1100 MHz budget (ring_fmax_v1), while bottom band, V2, trim 00000 and vctrl 0.5 V gave
+   547 MHz at ff_cold and 528 MHz at ff_hot_low against 560 MHz. Raising the current raises both
+   ends, so the ring's range from band 0 to band 7 must grow by about 30% before a flat
+   reference can be used.
+
+   The range is set by the band steps. The binary band capacitors add capacitance in equal
+   steps, so the step ratio falls from 1.20 at the top to 1.10 at the bottom, and the top step
+   already sits at the overlap budget. Band 0 to band 7 span 2.6 at tt (open ring deck,
+   vctrl 0.85 V). In the ideal relation f ~ I^0.7 / C, a band current that rises linearly with
+   the band code to 2.2 times its band 0 value, together with band capacitors of 0.7 of today's,
+   gives steps of 1.18 to 1.21 from bottom to top and a span of 3.4, against 2.4 for today's
+   capacitors alone in the same relation. That needs a
+   band-switched current of both the offset and the transconductor, so that k stays flat, and
+   the trim's pull-down scaled with it, so that the trim keeps its strength relative to the ring.
+
+   Second attempt (a trial deck, not in the product). The threshold reference above fed its
+   offset and transconductor currents into a PMOS diode whose mirror has a base leg of six units
+   and legs of one, two and four units switched by the band bits, folded through an NMOS mirror
+   into the control diode, with the band capacitors at 0.7 of their area. The trim's pull-down
+   was not scaled. On the open ring deck at vmid, band 0 to band 7 spanned 3.61 at tt
+   (steps 1.19 to 1.21), 4.05 at ss_hot (steps up to 1.24, which the overlap row must still be
+   read against) and 3.18 at ff_cold. With the fold's gain set to 0.75, the ring_fmax_v1 point
+   gave 1154 MHz at ss_hot and 1156 MHz at ss_cold, and the ring_fmin point 572 MHz at ff_cold
+   and 543 MHz at ff_hot_low, so the two budgets are 2.7% apart in all and ff_cold is still 2%
+   over. The drift from -40 to 125 C at the five points of the ring_drift bench lay within -4.1
+   and +2.8% at tt, ss and ff. The trim's scaling with the band, the sensitivity and trim rows,
+   k over the window and the overlap at ss_hot are still to be run on it.
 
 Trim range at ff_cold (open)
    At ff_cold the trim pulled the ring to 0.82 to 0.83 of its untrimmed frequency and left
