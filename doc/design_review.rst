@@ -401,8 +401,11 @@ signoff/pending.
      - Lock with frozen codes over temperature, and range_low at ff_hot_low
      - Open. The drift budget is about 5%, from half a band step and the window (failures
        document). A threshold reference that falls with temperature met it on an open ring deck
-       (-2.8 to -0.8%) but left 827 MHz against 1100 at ss_hot on the ring_fmax_v1 point, so the
-       band range must widen first (first attempt, failures document).
+       (-2.8 to -0.8%) but left 827 MHz against 1100 at ss_hot on the ring_fmax_v1 point. With a
+       band current as well (second and third attempts) the range holds, but the ring's own
+       band-to-band spread of 5% and the trim DAC's unit current, which rises 1.7 to 7 times over
+       the range, leave tt at -5.7% or s(11111) positive. The trim unit is the next cause to
+       remove.
      - Row ring_temperature_drift (``ring_drift`` bench at tt, ss_hot and ff_cold, in CI and in
        signoff/pending at 53 to 56%); ``make drift`` (frozen_band_drift in signoff/pending).
    * - X5

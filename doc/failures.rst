@@ -395,6 +395,30 @@ Frozen codes leave the window over temperature (open)
    and +2.8% at tt, ss and ff. The trim's scaling with the band, the sensitivity and trim rows,
    k over the window and the overlap at ss_hot are still to be run on it.
 
+   Third attempt (built in the ring's and the trim DAC's files and run, not taken). The second
+   attempt's ring with the trim DAC's fold scaled by (6 + band) / 8, so the pull-down follows the
+   band current. ``ring_drift`` (``signoff sim`` at each corner, schematic) gave -1.8 to -5.7% at
+   tt, +1.9 to -2.9% at ss_hot and -1.5 to -4.4% at ff_cold, band 7 the worst, so only tt missed.
+   ``vco_bench`` at tt failed three rows: s(00000) rose to 0.73% per %, s(11111) stayed at
+   +0.05% per % and the reference settled in 16.25 ns. The band mirror passes the current from a
+   diode on vddr to one on vss through 1 um devices, and their channel-length modulation raised the
+   converter's current with vddr (1.7 mV on the fold's gate for a V3 to V1 step, about 1.7%).
+   Mirrors of 4 um and a 80/2 offset device brought s(00000) back to 0.17 to 0.38% per % and
+   s(11111) to -0.12 to -0.19% per % (open ring deck, band 5 at vmid, tt, ss and ff), but moved
+   the drift to -3.2 to -8.0% at tt and left the two range budgets 2% apart (1107 MHz against
+   575 MHz).
+
+   Two causes set the drift's spread, and a reference alone cannot remove them. With ideal current
+   sources the ring itself moves by +2.0% at band 0, +1.0% at band 4 and -3.0% at band 7 from -40
+   to 125 C (tt), which takes half of the 10% window. The trim DAC's unit current comes from 23 to
+   300 mV left across its resistor between vddr and two diode drops that fall with temperature, so
+   from -40 to 125 C it rises 2.4 times at tt, 7 times at ss and 1.7 times at ff (open ring deck,
+   trim 10000, band 4), and at trim 10000 it moves the ring by -5.5%, -9.4% and -1.4% against
+   trim 00000. The next attempt is a reference whose temperature coefficient is the same at every
+   process (a part proportional to absolute temperature from a weak-inversion pair over a resistor,
+   summed with the kit's pnp junction voltage over a resistor), a trim unit taken against a
+   voltage that holds over temperature, and the band current above.
+
 Trim range at ff_cold (open)
    At ff_cold the trim pulled the ring to 0.82 to 0.83 of its untrimmed frequency and left
    s(11111) at -0.08% per % at 600 MHz, against 0.85 and -0.1. Six changes of the reference and
