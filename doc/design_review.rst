@@ -257,7 +257,8 @@ Review of the first transistor loop
        3-sigma budget.
      - Upsets the trip symmetry of the half-measurements
      - Series lvt loads, a wider PMOS input pair, threshold mirrors of four units and a
-       two-unit NMOS reference.
+       two-unit NMOS reference, and a mirror of three 2 x 1 um devices a side after the PMOS
+       pair, which set cmp_lo's offset at 0.5 V (failures document).
      - Rows comparator_offset_hi and comparator_offset_lo at three vctrl levels, every corner,
        30 samples.
    * - L11

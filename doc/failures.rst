@@ -769,8 +769,20 @@ One pump sample gave no frequency at ss_hot
 Comparator offset of 7 to 8 mV sigma
    Single 1 x 1 um lvt loads. Series loads, a 16 um PMOS input pair, threshold mirrors of four
    units and a two-unit NMOS reference bring the sigma to 4 to 7 mV. cmp_lo at vctrl 0.5 V still
-   reaches 25.0 to 26.4 mV at mean plus 3 sigma at ss_hot and ff_cold (listed in signoff/pending).
-   Removing the vref_lo cascode made it worse and was undone.
+   reached 25.0 to 26.4 mV at mean plus 3 sigma at ss_hot and ff_cold. Removing the vref_lo
+   cascode made it worse and was undone.
+
+   A sensitivity run at tt shifted each device's gate by 10 mV in turn and weighted the result by
+   the kit's threshold sigma. At vctrl 0.5 V only the pfet pair's path sets cmp_lo's trip. There
+   the 16 um pair and the pflip mirror (XMP8, XMP9, two 2 x 1 um lvt devices a side) each gave
+   about 3.7 mV, and the vref_lo current path about 2.7 mV. The mirror is now three 2 x 1 um
+   devices in series a side, which brings the sigma to 4.6 mV at tt and the row to -18.5 mV at
+   ss_hot and 17.7 mV at ff_cold over 30 samples (``signoff sim`` of ``comparator_offset`` at
+   each corner). A wider pair lowered the offset further, but it loads vcp, which floats during
+   the watch, and the watch at ss_hot then no longer tripped within its 8 cycles. The chosen
+   sizes trip there at 7.51 of 8 cycles (7.35 before). Mirrors of 1 x 1 um devices doubled the
+   follower's error at vctrl 0.4 V, and wider two-device mirrors added up to 2.5 mV of systematic
+   offset.
 
 A DC sweep of the comparators ran for over 10 minutes
    Every point went into gmin stepping. The trips come from slow ramps up and down, averaged.

@@ -44,10 +44,14 @@ XMN6 pdrain1 pdrain1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=
 XMN7 pdrain2 pdrain2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMN8 out pdrain1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMN9 pflip pdrain2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMP8a pflip pflip pload8 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMP8b pload8 pflip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMP9a out pflip pload9 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMP9b pload9 pflip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Three 2 x 1 um lvt devices in series a side. With two, this mirror set most of
+* cmp_lo's offset at vctrl 0.5 V, where only the pfet pair conducts.
+XMP8a pflip pflip pload8a vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP8b pload8a pflip pload8b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP8c pload8b pflip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP9a out pflip pload9a vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP9b pload9a pflip pload9b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMP9c pload9b pflip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * wire estimates
 Cw_ntail ntail vss 1f
@@ -62,8 +66,10 @@ Cw_nload1 nload1 vss 1f
 Cw_nload2 nload2 vss 1f
 Cw_nload3 nload3 vss 1f
 Cw_nload4 nload4 vss 1f
-Cw_pload8 pload8 vss 1f
-Cw_pload9 pload9 vss 1f
+Cw_pload8a pload8a vss 1f
+Cw_pload8b pload8b vss 1f
+Cw_pload9a pload9a vss 1f
+Cw_pload9b pload9b vss 1f
 .ends charge_pump_ota
 
 .subckt charge_pump up upb dn dnb ibias_cp ibias_cmp loop_en pump_reset vctrl_preset vcp vctrl cmp_hi cmp_lo vdd vss
