@@ -19,7 +19,7 @@ rtrim4 trim4_drive trim4 200
 vctl vctrl 0 0.85
 vstart ring_start 0 {vdd}
 xheader sel1 sel2 sel3 vdd vddr 0 header
-xdac trim0 trim1 trim2 trim3 trim4 ring_ref vb vddr 0 trim_dac
+xdac trim0 trim1 trim2 trim3 trim4 0 0 0 ring_ref vb vddr 0 trim_dac
 xvco vctrl ring_ref vb 0 0 0 ring_start outp outn vddr 0 vco
 cw_vb vb 0 6f
 cw_ring_ref ring_ref 0 6f

@@ -33,7 +33,7 @@ rstart start_drive ring_start 200
 
 * ring path as in pll_core
 xheader sel1 sel2 sel3 vdd vddr 0 header
-xdac trimlow trimlow trimlow trimlow trim4 ring_ref vb vddr 0 trim_dac
+xdac trimlow trimlow trimlow trimlow trim4 band0 band1 band2 ring_ref vb vddr 0 trim_dac
 xvco vctrl ring_ref vb band0 band1 band2 ring_start outp outn vddr 0 vco
 xd2s_out outp outn clk_int vddr 0 d2s
 xd2s_div outp outn div_clk vddr 0 d2s
@@ -105,7 +105,7 @@ while band < 8
     alter vband2 dc=0
   end
   alter vctl dc=$&vmid
-  tran 20p 20n 0 20p
+  tran 20p 30n 0 20p
   meas tran ta when v(outp)=v(outn) rise=1 td=6n > /dev/null
   meas tran tb when v(outp)=v(outn) rise=5 td=6n > /dev/null
   let fscan[band] = 4/(tb-ta)/1e6
@@ -343,8 +343,8 @@ alter vband2 dc=0
 alter vctl dc=0.5
 tran 20p 46n 0 20p
 meas tran ta when v(outp)=v(outn) rise=1 td=$start > /dev/null
-meas tran tb when v(outp)=v(outn) rise=11 td=$start > /dev/null
-let fmin = 10/(tb-ta)/1e6
+meas tran tb when v(outp)=v(outn) rise=7 td=$start > /dev/null
+let fmin = 6/(tb-ta)/1e6
 echo "fmin_v2_trim00000_mhz = $&fmin"
 
 * start-up from every node at 0 V at the 800 MHz point, ring_start pulsed at 150 ns

@@ -173,3 +173,56 @@ is not expected to move a row.
 
 The tuning, calibration, loop, pump and watch benches were not run at the crossings, and no
 mismatch samples were run there.
+
+The ring after its new reference and band current
+-------------------------------------------------
+
+The ring's reference and band structure were redesigned for its drift over temperature (the
+failures document). ``vco_bench`` ran again at the four crossings, on the schematic with no
+mismatch (``signoff sim signoff/crossings.toml vco_bench``, the netlists of the commit that
+brought the design in). The other benches above were not run again on it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 14 14 12 14
+
+   * - Crossing
+     - fmax on V1 (MHz)
+     - fmin on V2 (MHz)
+     - s(00000) least (% per %)
+     - s(11111) most (% per %)
+     - pull
+     - reference settling (ns)
+   * - ss_cold
+     - 1284.8
+     - 216.2
+     - 0.420
+     - -0.487
+     - 0.911
+     - 4.25
+   * - ff_hot_low
+     - 1884.0
+     - 474.4
+     - 0.352
+     - +0.042
+     - 0.861
+     - 3.25
+   * - ff_cold_rc_high
+     - 1453.4
+     - 357.7
+     - 0.541
+     - -0.068
+     - 0.774
+     - 3.25
+   * - ss_hot_rc_low
+     - no edges (latched)
+     - 326.2
+     - 0.182
+     - -0.242
+     - 0.912
+     - 2.75
+
+ring_fmax_v1 and ring_fmin now hold at ss_cold, ff_hot_low and ff_cold_rc_high, and the reference
+settles within 10 ns at every crossing. At ss_hot_rc_low the top band on V1 at trim 11111 and
+vctrl 1.2 V still latches, as before, so ring_fmax_v1 is not measured there. The trim still cannot
+over-compensate the ring at ff_hot_low and ff_cold_rc_high. Both stay listed in signoff/pending.

@@ -249,7 +249,8 @@ Review of the first transistor loop
      - The ring's offset current and the trim DAC's unit now come from a local beta-multiplier
        reference on vddr inside the ring, held by MIM capacitors so that it settles after a
        header step. The converters, whose input capacitance followed vdd, now draw from vddr,
-       and out_driver shifts the level to vdd.
+       and out_driver shifts the level to vdd. The reference is now the pnp-based one of K2,
+       still on vddr, and the band legs' switches take the band bits again at vddr's level.
      - Rows ring_vdd_only and ring_reference_settle (``vco_bench``), and
        sensitivity_vdd_only_600 and sensitivity_vdd_only_800 (calibration bench).
    * - L10
@@ -298,7 +299,8 @@ Review of the first transistor loop
      - The random jitter estimate was 19 ps at tt, almost all noise of the ring's 9 uA local
        reference.
      - Blocks random_jitter
-     - A 45 uA reference with 16/4 NMOS and 48/6 PMOS devices and a 48/1 offset device.
+     - A 45 uA reference with 16/4 NMOS and 48/6 PMOS devices and a 48/1 offset device, since
+       replaced under K2 by a 40 uA pair whose current lifts the kit's pnp junction.
      - Row random_jitter (noise bench, every corner, in CI since K4).
 
 Review of the corner work
@@ -400,25 +402,23 @@ signoff/pending.
        of the beta multiplier, whose current goes as 1 / (mu R^2). At fixed vctrl, band and trim
        the ring ran 27 to 34% faster when hot.
      - Lock with frozen codes over temperature, and range_low at ff_hot_low
-     - Open. The drift budget is about 5%, from half a band step and the window (failures
-       document). A threshold reference that falls with temperature met it on an open ring deck
-       (-2.8 to -0.8%) but left 827 MHz against 1100 at ss_hot on the ring_fmax_v1 point. With a
-       band current as well (second and third attempts) the range holds, but the ring's own
-       band-to-band spread of 5% and the trim DAC's unit current, which rises 1.7 to 7 times over
-       the range, leave tt at -5.7% or s(11111) positive. The trim unit is the next cause to
-       remove.
-     - Row ring_temperature_drift (``ring_drift`` bench at tt, ss_hot and ff_cold, in CI and in
-       signoff/pending at 53 to 56%); ``make drift`` (frozen_band_drift in signoff/pending).
+     - The drift budget is about 5%, from half a band step and the window (failures document).
+       The local reference is a weak-inversion pair's current, proportional to absolute
+       temperature, lifting the kit's pnp junction, whose slope is set by resistor ratios and the
+       junction and is the same at every process. Three earlier attempts are recorded in the
+       failures document.
+     - Row ring_temperature_drift (``ring_drift`` bench at tt, ss_hot and ff_cold, in CI).
+       ``make drift`` (the model's lock with codes picked at the other end) was not run on this
+       design, so frozen_band_drift stays in signoff/pending.
    * - X5
      - A ring that is flat over temperature loses the corners' pairing of the slow process with
        125 C and the fast one with -40 C, which today covers part of the process spread.
      - ring_fmax_v1 and ring_fmin at the crossings
-     - Open. With both currents held at their tt values the ring runs 1.45 times faster at ff
-       with low passives than at ss with high ones, and a resistor-defined reference adds 27%
-       more. A band current that rises with the band code, with smaller band capacitors, gives a
-       span of 3.4 against 2.4 in the ideal relation (failures document). A trial deck of it
-       (second attempt) met the drift and ring_fmax_v1 and left ring_fmin 2% over at ff_cold,
-       before the trim was scaled with the band.
+     - With both currents held at their tt values the ring runs 1.45 times faster at ff with low
+       passives than at ss with high ones, and a resistor-defined reference adds 27% more. The
+       band bits now switch legs of the offset follower and the transconductor, so the band
+       current is (5 + band) / 5 of band 0's, and the band capacitors are 0.7 of their former
+       area, which widens the span from band 0 to band 7 by about a third with steps near 1.2.
      - Rows ring_fmax_v1 and ring_fmin of signoff/crossings.toml at ss_cold, ss_hot_rc_low,
        ff_hot_low and ff_cold_rc_high (``make crossings``), crossing_ring_fmax_v1 and
        crossing_ring_fmin in signoff/pending.

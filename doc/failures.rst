@@ -303,7 +303,7 @@ The local reference raised the untrimmed sensitivity
    device brings the offset current's sensitivity down to 0.25. That device then coupled vbp's
    step into ref_n and slowed the settling to 12.75 ns, which 200 fF from ref_n to vss cured.
 
-Frozen codes leave the window over temperature (open)
+Frozen codes left the window over temperature
    At fixed vctrl and frozen band and trim, the ring runs 27 to 34% faster at 125 C than at
    -40 C, about 0.15% per degree (drift bench, tt, ss and ff models, run on the ring with the
    balancing load and the converters on vddr, before the 45 uA reference). That is more than the
@@ -418,6 +418,59 @@ Frozen codes leave the window over temperature (open)
    process (a part proportional to absolute temperature from a weak-inversion pair over a resistor,
    summed with the kit's pnp junction voltage over a resistor), a trim unit taken against a
    voltage that holds over temperature, and the band current above.
+
+   Fourth attempt (taken). The reference is now a weak-inversion pair of 1 to 8 over 4 um of
+   res_high_po, about 40 uA at tt, whose current, proportional to absolute temperature, lifts the
+   kit's pnp junction through 9 um of res_high_po. The lifted junction falls a little with
+   temperature and drives the offset followers, and its slope comes from resistor ratios and the
+   junction, so it is the same at tt, ss and ff. The band current is made where the current is
+   set: the offset follower and the transconductor are each split into a base leg and legs of 1,
+   2 and 4 fifths of it, each with its own degeneration and a switch at its resistor's foot that
+   the band bit closes, so every leg runs at one current density and the control path has no
+   mirror. About a third of each offset leg is a copy of the pair's current, which gives the upper
+   bands the steeper slope that the ring's own spread asks for. The trim DAC's output is scaled by
+   (8.6 + band) / 8.6, less steeply than the ring's current, because the untrimmed sensitivity is
+   highest at the low currents of the bottom bands. ``ring_drift`` gave 2.06%, -3.29% and 4.21%
+   at tt, ss_hot and ff_cold on an earlier step of this design, and ``vco_bench`` met every row
+   but ring_trim_pull at all three corners (``signoff sim`` at each corner, schematic); the
+   results table gives the figures of the final run. The trim pulls the ring further than before
+   (0.80 to 0.84 of its untrimmed frequency), because the trim had to grow to cover the bottom
+   bands. X5 is checked by ring_fmax_v1 and ring_fmin at the four crossings (crossings document).
+
+A band current through a mirror slowed the ring's control path
+   The first band current passed the converter's current through a PMOS diode on vddr and
+   switched legs into an NMOS fold. With 1 um devices the legs' drains followed vddr and raised
+   s(00000) to 0.73% per % at tt, and with 4 um devices the fold's gate took about 13 ns to follow
+   a vctrl step (open ring deck, tt), a pole near the loop's bandwidth. The legs now sit on the
+   offset follower and the transconductor themselves, so the path from vctrl to vbp is as short
+   as before and vbp follows a vctrl step within 4 ns.
+
+xhigh_po's temperature coefficient is not simulated
+   A reference resistor of res_xhigh_po held its value from -40 to 125 C in ngspice, because the
+   kit writes its body as a voltage-dependent expression and the temperature coefficient of its
+   model card is not applied to it, while the kit gives about -0.25% per degree. The same
+   expression turns negative at large voltages, and one operating point settled with the
+   reference node at 10.5 kV. Every resistor whose temperature coefficient matters is
+   res_high_po.
+
+The new reference settled in 33 ns
+   With 16/2 um PMOS mirrors in the local reference, a V3 to V1 header step moved the pair's
+   current through the mirrors' drains, and the offset current and vg took 33.25 ns to settle
+   at tt and ss_hot (``vco_bench``). 48/6 um mirrors, as in the reference before, settle in 3.25
+   to 4.75 ns.
+
+The bottom bands at ss ran below the benches' windows
+   The wider range puts band 0 near 250 MHz at ss_hot, and the tuning, vco and model-fit decks
+   could not time it (two edges in a level, or a frequency still moving). The vco bench's band
+   scan now runs 30 ns and its fmin reading takes six periods, the fit reads its three points over
+   18, 16 and 16 ns, and a tuning curve with a failed level runs once more with levels twice as long.
+
+The untrimmed sensitivity rises at low ring current
+   At ff_cold 600 MHz falls in band 1, where the ring runs at about half of band 7's current, and
+   s(00000) was 0.69% per % against 0.59 at 800 MHz in band 3. With the trim scaled like the
+   ring's current, s(11111) there was +0.04% per %. The trim's output is now scaled by
+   (8.6 + band) / 8.6 and is 20% stronger in band 0, which gave -0.13% per % (``vco_bench`` at
+   ff_cold).
 
 Trim range at ff_cold (open)
    At ff_cold the trim pulled the ring to 0.82 to 0.83 of its untrimmed frequency and left

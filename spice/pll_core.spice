@@ -7,7 +7,7 @@ xpfd ref fb up upb dn dnb vdd vss pfd
 xpump up upb dn dnb ibias_cp ibias_cmp loop_en pump_reset vctrl_preset vcp vctrl cmp_hi cmp_lo vdd vss charge_pump
 xlf vctrl vss loop_filter
 xheader sel1 sel2 sel3 vdd vddr vss header
-xdac trim0 trim1 trim2 trim3 trim4 ring_ref vb vddr vss trim_dac
+xdac trim0 trim1 trim2 trim3 trim4 band0 band1 band2 ring_ref vb vddr vss trim_dac
 xvco vctrl ring_ref vb band0 band1 band2 ring_start outp outn vddr vss vco
 * the converters sit on vddr, so their load on the ring moves with the supply that the trim sees
 * and out_driver and the divider take their vddr-level outputs on vdd

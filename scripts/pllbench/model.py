@@ -302,10 +302,10 @@ def fit_pull(codes, frequencies):
 
 
 def tuning_segments(tuning_volts=TUNING_VOLTS):
-    """The ring takes about 8 ns to follow a vctrl step. Each point is read over its last 8 ns or more, which
-    holds three edges of the bottom band."""
-    return [Segment(18e-9, tuning_volts["low"], settle=6e-9), Segment(34e-9, tuning_volts["mid"], settle=8e-9),
-            Segment(50e-9, tuning_volts["high"], settle=8e-9)]
+    """The ring takes about 8 ns to follow a vctrl step. The bottom point is read over 18 ns and the others over
+    16 ns, which hold three edges or more of the bottom band at ss (about 210 MHz at 0.5 V at ss_hot)."""
+    return [Segment(26e-9, tuning_volts["low"], settle=6e-9), Segment(50e-9, tuning_volts["mid"], settle=8e-9),
+            Segment(74e-9, tuning_volts["high"], settle=8e-9)]
 
 
 def fixed_supply_fit(where, target=8 * REFERENCE_HZ, tuning_volts=TUNING_VOLTS):

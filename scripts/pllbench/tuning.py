@@ -20,6 +20,10 @@ LEAD_TIME = 6e-9
 LEVEL_TIME = 18e-9
 STEP_TIME = 0.5e-9
 SETTLE_TIME = 7e-9
+# The bottom bands at ss run near 250 MHz, too few edges for these levels, so a curve with a failed level is run
+# once more with levels and settling twice as long.
+SLOW_LEVEL_TIME = 2 * LEVEL_TIME
+SLOW_SETTLE_TIME = 2 * SETTLE_TIME
 # The tuning decks of the clean-clone run of commit bd927f2, rerun at other steps against their 10 ps runs: at 25 ps
 # band 3 at tt moved by at most 0.1% (55 s of CPU on an idle machine), but band 7 at ff_cold ran up to 0.4% slow and
 # its top level failed the settling check; at 15 ps band 7 at ff_cold moved by at most 0.1% and every level passed
@@ -43,27 +47,27 @@ def open_controls(band=0, trim=TRIM_PRESET, supply=SUPPLY_PRESET, ratio_code=RAT
 
 # ring frequency with vctrl forced
 
-def staircase(levels):
-    """vctrl held at each level for LEVEL_TIME, after LEAD_TIME at the first."""
+def staircase(levels, level_time=LEVEL_TIME):
+    """vctrl held at each level for level_time, after LEAD_TIME at the first."""
     points = [(0.0, levels[0])]
     for index, level in enumerate(levels):
-        begin = LEAD_TIME + index * LEVEL_TIME
+        begin = LEAD_TIME + index * level_time
         if index:
             points.append((begin + STEP_TIME, level))
-        points.append((begin + LEVEL_TIME, level))
+        points.append((begin + level_time, level))
     return "pwl(" + " ".join(f"{time:.6g} {value:.5f}" for time, value in points) + ")"
 
 
-def tuning_deck(where, band, levels, trim=TRIM_PRESET, supply=SUPPLY_PRESET, ratio_code=2):
+def tuning_deck(where, band, levels, trim=TRIM_PRESET, supply=SUPPLY_PRESET, ratio_code=2, level_time=LEVEL_TIME):
     """pll_ring (pll_core without its front end) with the loop open and vctrl driven by a source, so every block and
     wire estimate of the ring path is the core's own."""
-    stop = LEAD_TIME + len(levels) * LEVEL_TIME
+    stop = LEAD_TIME + len(levels) * level_time
     lines = [
         deck_head(where, f"ring tuning, band {band}, vctrl {levels[0]:.4f} to {levels[-1]:.4f}"),
         *control_sources(open_controls(band, trim, supply, ratio_code), where["vdd"]),
         "vstart ring_start 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
         *core_instance(core=RING_ONLY),
-        f"vtune xcore.vctrl 0 {staircase(levels)}",
+        f"vtune xcore.vctrl 0 {staircase(levels, level_time)}",
         ".save v(clk_out)",
         f".tran {STEP} {stop:.6g} 0 {STEP}",
         ".control",
@@ -78,14 +82,23 @@ def tuning_deck(where, band, levels, trim=TRIM_PRESET, supply=SUPPLY_PRESET, rat
 
 
 def ring_curve(where, band, levels, name, **options):
-    """Output frequency of the open core at each vctrl level, the levels that failed, and the CPU seconds of the run."""
-    folder = where["folder"] / name
-    _, cpu = run_ngspice(tuning_deck(where, band, levels, **options), folder, "tuning")
-    table = measure.read_table(folder / "output.txt", ["clk_out"])
-    return (*staircase_frequencies(table["time"], table["clk_out"], where["vdd"] / 2, len(levels)), cpu)
+    """Output frequency of the open core at each vctrl level, the levels that failed, and the CPU seconds of the runs.
+
+    A curve with a failed level runs once more with slow levels, and the problems are those of the last run."""
+    total = 0.0
+    for level_time, settle_time, folder in ((LEVEL_TIME, SETTLE_TIME, where["folder"] / name),
+                                            (SLOW_LEVEL_TIME, SLOW_SETTLE_TIME, where["folder"] / f"{name}_slow")):
+        _, cpu = run_ngspice(tuning_deck(where, band, levels, level_time=level_time, **options), folder, "tuning")
+        total += cpu
+        table = measure.read_table(folder / "output.txt", ["clk_out"])
+        found, problems = staircase_frequencies(table["time"], table["clk_out"], where["vdd"] / 2, len(levels),
+                                                level_time=level_time, settle_time=settle_time)
+        if not problems:
+            break
+    return found, problems, total
 
 
-def staircase_frequencies(time, signal, level, count, tolerance=2e-3):
+def staircase_frequencies(time, signal, level, count, tolerance=2e-3, level_time=LEVEL_TIME, settle_time=SETTLE_TIME):
     """Mean frequency over the settled part of each vctrl level (nan where it can't be measured), and what failed.
 
     The mean frequencies of the first and second half of a level's settled edges must agree within tolerance. At a
@@ -94,8 +107,8 @@ def staircase_frequencies(time, signal, level, count, tolerance=2e-3):
     edges = measure.rising_edges(time, signal, level)
     found, problems = np.full(count, np.nan), []
     for index in range(count):
-        begin = LEAD_TIME + index * LEVEL_TIME
-        inside = edges[(edges >= begin + SETTLE_TIME) & (edges <= begin + LEVEL_TIME)]
+        begin = LEAD_TIME + index * level_time
+        inside = edges[(edges >= begin + settle_time) & (edges <= begin + level_time)]
         if len(inside) < 3:
             problems.append(f"only {len(inside)} rising edges in vctrl level {index} from {begin * 1e9:.0f} ns")
             continue

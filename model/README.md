@@ -68,7 +68,7 @@ core, and the pump charge runs the detector, pump and filter alone.
 
 | runs | conditions | parameters |
 |---|---|---|
-| one per band | trim 10000, V2, vctrl stepped 0.5, 0.85 and 1.2 V, each read over its last 8 ns | f_low, f_mid and f_high of every band |
+| one per band | trim 10000, V2, vctrl stepped 0.5, 0.85 and 1.2 V, read over their last 18, 16 and 16 ns | f_low, f_mid and f_high of every band |
 | pump, up and down | detector outputs forced, loop switch closed, vctrl held at 0.85 V | icp |
 | pump charge | the pump bench's detector, pump and filter at the lock point, fb lagging ref by 0, +-20, +-50, +-100, +-200 and +-1000 ps, two cycles each (`pllbench.charge`) | pulse_ratio, charge_offset |
 | one per trim 00000, 10000 and 11111 | band and vctrl of 800 MHz, V2, vdd at nominal, then 1% low, then 1% high, each read from 22 ns after its step | sens0, sens_step (vdd stepped, vddr following), pull, pull_curve, drop2 |
@@ -89,13 +89,14 @@ is read by the half-measurements of the trim search, in the direction of the ste
 
 ## Parameters
 
-The band curves default to a fit at tt, and the other defaults are the planned values. The command
+The band curves default to a fit at tt of the ring before its present reference and band current,
+and the other defaults are the planned values. The command
 benches fit the oscillator, pump and header at their own corner (`pllbench.model.fit`) and write the
 values as .param lines in their run folder.
 
 | parameter | default | meaning |
 |---|---|---|
-| f_low0 to f_low7, f_mid0 to f_mid7, f_high0 to f_high7 | measured at tt | ring frequency of each band at v_low, v_mid and v_high (Hz) |
+| f_low0 to f_low7, f_mid0 to f_mid7, f_high0 to f_high7 | measured at tt on the earlier ring | ring frequency of each band at v_low, v_mid and v_high (Hz) |
 | v_low, v_mid, v_high | 0.5, 0.85, 1.2 | vctrl of the three points (V) |
 | vdd_ref, vddr_ref | 1.8, vdd_ref less drop2 | supplies at which the curves hold (V) |
 | sens0, sens_step | 0.43, -0.0197 | d ln f / d ln vddr at code 00000, and its step per LSB |
