@@ -178,9 +178,9 @@ The ring after its new reference and band current
 -------------------------------------------------
 
 The ring's reference and band structure were redesigned for its drift over temperature (the
-failures document). ``vco_bench`` ran again at the four crossings, on the schematic with no
-mismatch (``signoff sim signoff/crossings.toml vco_bench``, the netlists of the commit that
-brought the design in). The other benches above were not run again on it.
+failures document). ``vco_bench`` ran again at the four crossings on the netlists of commit
+143ea8a, on the schematic with no mismatch (``signoff sim signoff/crossings.toml vco_bench``).
+The other benches above were not run again on it.
 
 .. list-table::
    :header-rows: 1
@@ -194,31 +194,31 @@ brought the design in). The other benches above were not run again on it.
      - pull
      - reference settling (ns)
    * - ss_cold
-     - 1284.8
-     - 216.2
-     - 0.420
-     - -0.487
+     - 1279.3
+     - 212.8
+     - 0.429
+     - -0.478
      - 0.911
      - 4.25
    * - ff_hot_low
-     - 1884.0
-     - 474.4
-     - 0.352
-     - +0.042
+     - 1875.6
+     - 465.1
+     - 0.345
+     - +0.033
      - 0.861
      - 3.25
    * - ff_cold_rc_high
-     - 1453.4
-     - 357.7
-     - 0.541
-     - -0.068
-     - 0.774
+     - 1445.7
+     - 353.8
+     - 0.656
+     - -0.067
+     - 0.755
      - 3.25
    * - ss_hot_rc_low
      - no edges (latched)
-     - 326.2
-     - 0.182
-     - -0.242
+     - 317.9
+     - 0.189
+     - -0.248
      - 0.912
      - 2.75
 

@@ -308,9 +308,9 @@ Review of the corner work
 
 The logic, the model and the corner benches were read again, CI was repeated on a clean clone, and
 two short simulations were run at tt: the detector alone with leads of both signs, and the ring's
-bias currents at -40, 27 and 125 C. The findings K2, K5 and K6 (the ring over temperature, the
-crossings and the transistor trim search) and the amendments X2 and X5 are open in
-signoff/pending.
+bias currents at -40, 27 and 125 C. The ring's new reference and band current meet K2's drift
+row on the schematic and X5's rows at three of the four crossings. Case C2 (``make drift``), the
+latch at ss_hot_rc_low, the rest of K5, and K6 with X2 stay open in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -383,8 +383,8 @@ signoff/pending.
        and buffer benches to a third or less of their CPU at tt.
      - The table of CPU per bench and corner in the failures document and the last line of
        .ci/run: the clean-clone runs of commits f669136 and 98e71c7 took 3.38 and 3.46
-       core-hours of CPU and 47 and 48 minutes on eight cores, so ci_time has left
-       signoff/pending.
+       core-hours of CPU and 47 and 48 minutes on eight cores. With the ring of K2 the run of
+       commit 143ea8a took 4.25 core-hours, so ci_time is in signoff/pending again.
    * - X4
      - By the failures document's own figures the duty and spur samples alone take 6,700 s, so
        3.5 core-hours cannot hold today's benches.
@@ -426,8 +426,11 @@ signoff/pending.
      - At ff_hot_low 600 MHz was out of range, trim 11111 could not over-compensate at three
        crossings, the top band latched at ss_hot_rc_low and the reference settled in 33 ns.
      - Range and trim at legal operating points
-     - Open, because most of it follows from K2. The crossings run again once the reference is
-       flat, with the tuning, calibration and pump benches added.
+     - Partly. ``vco_bench`` ran again at the four crossings on the ring of K2: fmax on V1,
+       fmin and the reference's settling now hold at ss_cold, ff_hot_low and ff_cold_rc_high,
+       while the top band still latches at ss_hot_rc_low and the trim still cannot
+       over-compensate at ff_hot_low and ff_cold_rc_high (crossings document). The other benches,
+       and the tuning, calibration and pump benches that were never run there, were not run.
      - ``make crossings``, the crossings document and the crossing items in signoff/pending.
    * - K6
      - The trim search decided by transistor halves ended 1, 2 and 3 LSB from the transistor
