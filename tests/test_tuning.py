@@ -21,12 +21,12 @@ def rolled_off(vcp, low_edge, high_edge, current=64e-6):
 
 # ring frequency
 
-def staircase_clock(frequencies, drift=0.0):
+def staircase_clock(frequencies, drift=0.0, level_time=tuning.LEVEL_TIME):
     """A sine whose frequency steps at each level, with drift in Hz per second inside the last level."""
-    time = np.arange(0, tuning.LEAD_TIME + len(frequencies) * tuning.LEVEL_TIME, 2e-12)
-    index = np.clip(((time - tuning.LEAD_TIME) // tuning.LEVEL_TIME).astype(int), 0, len(frequencies) - 1)
+    time = np.arange(0, tuning.LEAD_TIME + len(frequencies) * level_time, 2e-12)
+    index = np.clip(((time - tuning.LEAD_TIME) // level_time).astype(int), 0, len(frequencies) - 1)
     rate = np.array(frequencies)[index]
-    last = tuning.LEAD_TIME + (len(frequencies) - 1) * tuning.LEVEL_TIME
+    last = tuning.LEAD_TIME + (len(frequencies) - 1) * level_time
     rate = rate + drift * np.clip(time - last, 0, None)
     phase = 2 * np.pi * np.cumsum(rate) * 2e-12
     return time, 0.9 + 0.9 * np.sin(phase)
@@ -64,6 +64,52 @@ def test_staircase_marks_a_level_without_edges():
     found, problems = tuning.staircase_frequencies(time, clock, 0.9, 3)
     assert np.isnan(found[2]) and not np.isnan(found[1])
     assert len(problems) == 1 and "rising edges in vctrl level 2" in problems[0]
+
+
+def test_slow_levels_time_a_band_that_normal_levels_cannot():
+    expected = [190e6, 210e6]
+    time, clock = staircase_clock(expected)
+    _, problems = tuning.staircase_frequencies(time, clock, 0.9, 2)
+    assert problems
+    time, clock = staircase_clock(expected, level_time=tuning.SLOW_LEVEL_TIME)
+    found, problems = tuning.staircase_frequencies(time, clock, 0.9, 2, level_time=tuning.SLOW_LEVEL_TIME,
+                                                   settle_time=tuning.SLOW_SETTLE_TIME)
+    assert problems == []
+    assert found == pytest.approx(expected, rel=2e-4)
+
+
+def ring_curve_with(monkeypatch, tmp_path, frequencies):
+    """ring_curve on synthetic runs: each run's clock comes from the level time that its deck was written for."""
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(folder.name)
+        level_time = tuning.SLOW_LEVEL_TIME if folder.name.endswith("_slow") else tuning.LEVEL_TIME
+        time, clock = staircase_clock(frequencies, level_time=level_time)
+        folder.mkdir(parents=True, exist_ok=True)
+        np.save(folder / "clock.npy", np.vstack([time, clock]))
+        return None, 1.5
+
+    def read(path, names):
+        time, clock = np.load(path.parent / "clock.npy")
+        return {"time": time, "clk_out": clock}
+
+    monkeypatch.setattr(tuning, "run_ngspice", run)
+    monkeypatch.setattr(tuning.measure, "read_table", read)
+    where = {"folder": tmp_path, "vdd": 1.8, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    found, problems, cpu = tuning.ring_curve(where, 0, [0.5, 0.6], "band0")
+    return found, problems, cpu, decks
+
+
+def test_ring_curve_runs_a_slow_band_again_with_slow_levels(monkeypatch, tmp_path):
+    found, problems, cpu, decks = ring_curve_with(monkeypatch, tmp_path, [190e6, 210e6])
+    assert decks == ["band0", "band0_slow"] and problems == [] and cpu == 3.0
+    assert found == pytest.approx([190e6, 210e6], rel=2e-4)
+
+
+def test_ring_curve_runs_a_fast_band_once(monkeypatch, tmp_path):
+    found, problems, cpu, decks = ring_curve_with(monkeypatch, tmp_path, [600e6, 700e6])
+    assert decks == ["band0"] and problems == [] and cpu == 1.5
 
 
 def test_staircase_holds_each_level():

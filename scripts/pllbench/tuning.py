@@ -20,7 +20,7 @@ LEAD_TIME = 6e-9
 LEVEL_TIME = 18e-9
 STEP_TIME = 0.5e-9
 SETTLE_TIME = 7e-9
-# The bottom bands at ss run near 250 MHz, too few edges for these levels, so a curve with a failed level is run
+# The bottom bands at ss run at 210 to 250 MHz, too few edges for these levels, so a curve with a failed level is run
 # once more with levels and settling twice as long.
 SLOW_LEVEL_TIME = 2 * LEVEL_TIME
 SLOW_SETTLE_TIME = 2 * SETTLE_TIME
