@@ -440,8 +440,9 @@ Frozen codes left the window over temperature
 A band current through a mirror slowed the ring's control path
    The first band current passed the converter's current through a PMOS diode on vddr and
    switched legs into an NMOS fold. With 1 um devices the legs' drains followed vddr and raised
-   s(00000) to 0.73% per % at tt, and with 4 um devices the fold's gate took about 13 ns to follow
-   a vctrl step (open ring deck, tt), a pole near the loop's bandwidth. The legs now sit on the
+   s(00000) to 0.73% per % at tt (``signoff sim`` of ``vco_bench``, schematic), and with 4 um
+   devices the fold's gate took about 13 ns to follow a vctrl step (an open ring deck on the
+   schematic at tt, outside signoff), a pole near the loop's bandwidth. The legs now sit on the
    offset follower and the transconductor themselves, so the path from vctrl to vbp is as short
    as before and vbp follows a vctrl step within 4 ns.
 
@@ -450,17 +451,18 @@ xhigh_po's temperature coefficient is not simulated
    kit writes its body as a voltage-dependent expression and the temperature coefficient of its
    model card is not applied to it, while the kit gives about -0.25% per degree. The same
    expression turns negative at large voltages, and one operating point settled with the
-   reference node at 10.5 kV. Every resistor whose temperature coefficient matters is
-   res_high_po.
+   reference node at 10.5 kV (a resistor deck and an open ring deck in ngspice, outside
+   signoff). Every resistor whose temperature coefficient matters is res_high_po.
 
 The new reference settled in 33 ns
    With 16/2 um PMOS mirrors in the local reference, a V3 to V1 header step moved the pair's
    current through the mirrors' drains, and the offset current and vg took 33.25 ns to settle
-   at tt and ss_hot (``vco_bench``). 48/6 um mirrors, as in the reference before, settle in 3.25
-   to 4.75 ns.
+   at tt and ss_hot (``signoff sim`` of ``vco_bench``, schematic). 48/6 um mirrors, as in the
+   reference before, settle in 3.25 to 4.75 ns (the clean-clone CI run of commit 143ea8a).
 
 The bottom bands at ss ran below the benches' windows
-   The wider range puts band 0 near 250 MHz at ss_hot, and the tuning, vco and model-fit decks
+   The wider range puts band 0 at 210 to 250 MHz at ss_hot (fmin 219 MHz in the clean-clone CI
+   run of commit 143ea8a, schematic), and the tuning, vco and model-fit decks
    could not time it (two edges in a level, or a frequency still moving). The vco bench's band
    scan now runs 30 ns and its fmin reading takes six periods, the fit reads its three points over
    18, 16 and 16 ns, and a tuning curve with a failed level runs once more with levels twice as long.
@@ -469,8 +471,8 @@ The untrimmed sensitivity rises at low ring current
    At ff_cold 600 MHz falls in band 1, where the ring runs at about half of band 7's current, and
    s(00000) was 0.69% per % against 0.59 at 800 MHz in band 3. With the trim scaled like the
    ring's current, s(11111) there was +0.04% per %. The trim's output is now scaled by
-   (8.6 + band) / 8.6 and is 20% stronger in band 0, which gave -0.13% per % (``vco_bench`` at
-   ff_cold).
+   (8.6 + band) / 8.6 and is 20% stronger in band 0, which gave -0.127% per % at ff_cold in the
+   clean-clone CI run of commit 143ea8a (``vco_bench``, schematic).
 
 Trim range at ff_cold (open)
    At ff_cold the trim pulled the ring to 0.82 to 0.83 of its untrimmed frequency and left
@@ -478,6 +480,9 @@ Trim range at ff_cold (open)
    the offset path were tried. With the 45 uA reference and the converters on vddr, s(11111) is
    -0.159% per % at ff_cold and met, while the pull is still 0.823 (``vco_bench``). The remaining
    gap comes from the trim DAC's larger current and lower supply gain at ff_cold.
+   With the ring of K2 the trim was made stronger in the bottom bands, and the pull is 0.82, 0.84
+   and 0.80 at tt, ss_hot and ff_cold in the clean-clone CI run of commit 143ea8a (``vco_bench``,
+   schematic), so the row now misses at every corner.
 
 vdd-only path through the converters
    With vddr held, vdd still moved the ring by 0.036 to 0.044% per % after the bias moved to
