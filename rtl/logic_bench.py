@@ -553,6 +553,39 @@ def cases(defaults):
     return result
 
 
+# cases whose run passes through a trim decision, so a wrong keep or clear can move them; over_compensated
+# stays with the sequencer's cases because that bench must hold a calibration that cannot succeed
+TRIM_CASES = ("cold_start_ratio_6", "cold_start_ratio_7", "cold_start_ratio_8", "under_compensated", "band_midpoint",
+              "trim_pulls_band", "slow_pole_ss_hot", "reset_in_trim")
+
+
+def selections(chosen):
+    """The named case lists: every case, the trim cases and the rest."""
+    names = [case.name for case in chosen]
+    missing = [name for name in TRIM_CASES if name not in names]
+    if missing:
+        raise BenchError(f"no case named {', '.join(missing)} for the trim selection")
+    return {"all": list(chosen),
+            "sequence": [case for case in chosen if case.name not in TRIM_CASES],
+            "trim": [case for case in chosen if case.name in TRIM_CASES]}
+
+
+def select(chosen, text):
+    """The cases that text names, as selections or case names separated by commas, in the bench's order."""
+    words = [word.strip() for word in text.split(",")]
+    if not all(words):
+        raise BenchError(f"empty name in the case selection {text!r}")
+    groups = selections(chosen)
+    names = {case.name for case in chosen}
+    unknown = [word for word in words if word not in groups and word not in names]
+    if unknown:
+        raise BenchError(f"no case or selection named {', '.join(unknown)}")
+    wanted = set()
+    for word in words:
+        wanted |= {case.name for case in groups[word]} if word in groups else {word}
+    return [case for case in chosen if case.name in wanted]
+
+
 def longest(timings):
     """The (case, CPU seconds) pair with the most CPU time."""
     if not timings:
@@ -657,21 +690,17 @@ def build_library(folder):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--case", action="append", help="run only the named cases")
+    parser.add_argument("--cases", default="all",
+                        help="selections (all, sequence, trim) or case names, separated by commas")
     options = parser.parse_args(arguments)
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench")
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        chosen = cases(model_defaults())
+        chosen = select(cases(model_defaults()), options.cases)
     except BenchError as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
-    if options.case:
-        unknown = set(options.case) - {case.name for case in chosen}
-        if unknown:
-            parser.error(f"no case named {', '.join(sorted(unknown))}")
-        chosen = [case for case in chosen if case.name in options.case]
 
     try:
         unknown_bits = reset_test(folder)

@@ -115,3 +115,49 @@ def test_window_check_names_a_band_that_locks_outside_and_a_missing_lock():
     logic_bench.check_window(window_parameters(), 1.8)(trace, reasons, None)
     assert len(reasons) == 2
     assert "ratio 7" in reasons[0] and "ratio 8" in reasons[1]
+
+
+def bench_cases():
+    return logic_bench.cases(logic_bench.model_defaults())
+
+
+def test_sequence_and_trim_selections_split_the_bench():
+    chosen = bench_cases()
+    groups = logic_bench.selections(chosen)
+    sequence = [case.name for case in groups["sequence"]]
+    trim = [case.name for case in groups["trim"]]
+    assert sorted(sequence + trim) == sorted(case.name for case in chosen)
+    assert len(set(sequence + trim)) == len(sequence) + len(trim) == len(chosen)
+    # the sequence bench carries logic_cases (at least 8) and a calibration that cannot succeed
+    assert len(sequence) >= 8
+    assert "over_compensated" in sequence and "under_compensated" in trim
+    assert {"cold_start_ratio_8", "reset_in_trim", "band_midpoint"} <= set(trim)
+    assert {"timeout", "agreeing_trips", "window_ss_hot", "reference_outage"} <= set(sequence)
+
+
+def test_select_keeps_the_bench_order():
+    chosen = bench_cases()
+    names = [case.name for case in logic_bench.select(chosen, "timeout,cold_start_ratio_7")]
+    assert names == ["cold_start_ratio_7", "timeout"]
+    assert [case.name for case in logic_bench.select(chosen, "trim")] == list(logic_bench.TRIM_CASES)
+    assert logic_bench.select(chosen, "sequence,trim") == chosen
+    assert logic_bench.select(chosen, "all") == chosen
+
+
+@pytest.mark.parametrize("text", ["", " ", "trim,", ",trim", "trims", "cold_start_ratio_9", "trim,timeouts"])
+def test_garbled_selection_fails(text):
+    with pytest.raises(BenchError):
+        logic_bench.select(bench_cases(), text)
+
+
+def test_trim_selection_fails_when_a_case_is_renamed():
+    chosen = [case for case in bench_cases() if case.name != "slow_pole_ss_hot"]
+    with pytest.raises(BenchError, match="slow_pole_ss_hot"):
+        logic_bench.selections(chosen)
+
+
+def test_bench_refuses_a_garbled_selection_before_running(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert logic_bench.main(["--cases", "trim,nothing"]) == 1
+    assert "nothing" in capsys.readouterr().err
+    assert list(tmp_path.iterdir()) == []
