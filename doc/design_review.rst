@@ -464,7 +464,8 @@ row into a missed one.
      - Caught by
    * - logic_keep_clear_swapped
      - The trim decision keeps the bit on the mirror pair of comparator trips.
-     - Row logic_bench.
+     - Row logic_trim_failures (bench logic_trim, the logic bench's cases that pass through a trim
+       decision). With the patch all eight of its cases failed at tt.
    * - loop_filter_sheet_resistance
      - The filter resistor is drawn in res_high_po with its length worked out from another
        resistor's sheet, about 1.7 kOhm instead of 9 kOhm. The pump current does not follow,

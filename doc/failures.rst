@@ -885,6 +885,50 @@ Logic bench over its time
    side, about 17 CPU-minutes in all. Under signoff they now run one at a time, like every other
    command's simulations, and the two window cases add about 170 s of CPU each.
 
+   The planted fault that swaps the keep and clear decision was aimed at the whole bench, so the
+   fault check ran all 17 cases again (1,122 s of CPU in the clean-clone run of commit 143ea8a,
+   beside 1,230 s in the spec check). With the patch applied to a copy of the tree, the 17 cases
+   run outside signoff (two at a time, 1,039 s of CPU) failed in nine cases: the three cold starts,
+   over_compensated, under_compensated, band_midpoint, trim_pulls_band, slow_pole_ss_hot and
+   reset_in_trim. The other eight passed, because they run on manual trim (reference_outage,
+   long_lock_aligned, slow_drift, ratio_3_refused and the two window cases) or decide their trial
+   only through the retry rule (agreeing_trips and timeout).
+
+   The bench now takes its cases from ``--cases``. Bench logic runs the sequence selection, which
+   is the eight passing cases and over_compensated, kept there so that the logic row includes a
+   calibration that can't succeed. Bench logic_trim runs the other eight failing cases under its
+   own row (logic_trim_failures), and the fault is aimed at that row. Every case runs in one bench
+   only, since under_compensated is enough to catch the swap among the cases that can't
+   calibrate. Only the Verilator build and the reset test run in both benches, about 10 s of CPU
+   each time when run alone.
+
+   Each bench was run once at tt with ``signoff sim`` on commit a58388d (behavioural model, no
+   transistors). The fault run used a copy of the same commit with the patch applied.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - run
+        - cases
+        - result
+        - CPU (s)
+      * - logic
+        - 9
+        - every row met (0 failures)
+        - 541
+      * - logic_trim
+        - 8
+        - logic_trim_failures met (0)
+        - 651
+      * - logic_trim with the fault
+        - 8
+        - logic_trim_failures missed (15 failed checks, every case failed)
+        - 546
+
+   The spec check now spends 1,192 s on the logic against 1,230 s, a difference within this
+   machine's noise, and the fault check 546 s against 1,122 s. No clean-clone run has been made to
+   confirm the saving in CI.
+
 Model
 -----
 

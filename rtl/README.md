@@ -107,7 +107,9 @@ watch, and 4 in run.
 |---|---|
 | `rtl/lint.sh` | `verilator --lint-only -Wall` on pll_ctrl and its d_cosim wrapper |
 | `python3 rtl/logic_bench.py` | the Icarus reset test, then every case of the bench below |
-| `python3 rtl/logic_bench.py --case NAME` | one case, while working |
+| `python3 rtl/logic_bench.py --cases sequence` | the reset test and the sequence cases (signoff bench logic) |
+| `python3 rtl/logic_bench.py --cases trim` | the reset test and the trim cases (signoff bench logic_trim) |
+| `python3 rtl/logic_bench.py --cases NAME,NAME` | the named cases, while working |
 
 The bench builds the logic with Verilator into a d_cosim library (pll_ctrl_cosim wraps it into one
 input vector and one output vector) and runs it in ngspice around pll_model, the behavioural model
@@ -117,6 +119,15 @@ of the analog top. It works in $SIGNOFF_DIR, or build/logic_bench outside signof
 The reset test (pll_ctrl_reset_tb.sv) holds rst_n low with the reference and fb running, releases
 it, and samples every output bit and every read address for 14 us. It prints `reset_unknown_bits`
 and exits non-zero when a bit was ever unknown.
+
+The cases are split into two selections, and signoff runs each as a bench of its own. The trim
+selection holds every case whose run passes through a trim decision, so the fault that swaps the
+keep and clear decision is aimed at its row (logic_trim_failures) and reruns only those cases.
+over_compensated also passes through trim decisions but is kept in the sequence selection, because
+the logic row must include a calibration that can't succeed. agreeing_trips and timeout decide a
+trial only through the retry rule, which the swap leaves as it is, so they stay in the sequence
+selection with the cases on manual trim. Every case is in exactly one selection. `--cases` takes selections and case names separated by commas, and a name that is
+neither, or an empty name, fails the bench before anything runs.
 
 Every case also checks these rules over its whole run: every output known, sel never empty and
 never switched without overlap, never two switches on for more than a logic cycle, loop switch and
@@ -129,22 +140,22 @@ Manual codes in the cases below are the band whose mid-window frequency is neare
 model's defaults, and trim 10000. The model's null is read from its defaults too (21.8 for
 sens0 = 0.43 and sens_step = -0.0197).
 
-| case | model and stimulus | passes when |
-|---|---|---|
-| cold_start_ratio_6, _7, _8 | defaults, ratio written during preset | calibrated without cal_fail, trim within 1.5 LSB of the null, locked, 256 fb edges in the last window |
-| over_compensated | sens0 = -0.2, manual band | cal_fail, trim 10000, 00000 measured |
-| under_compensated | sens0 = 1.0, manual band | cal_fail, trim 10000, 11111 measured |
-| band_midpoint | the two bands around 800 MHz moved so that 800 MHz sits 2% above one middle and 3.5% below the next | the final band search moves the band, and the trim search runs again in it |
-| trim_pulls_band | pull = -0.03 a LSB, so 11000 cannot lock in the first band | a band search inside the trim search, then calibrated and locked |
-| slow_pole_ss_hot | vdd 1.71 V, Icp 60 uA, R 9.6 kOhm, C1 54 pF, C2 1.08 pF, manual band | trim within 1.5 LSB of the null after a first change of eight LSB |
-| reference_outage | manual codes, auto-relock off, ref stopped from 28 to 38 us | lock falls within 1 us, lol set, lock back no sooner than four windows after ref returns |
-| long_lock_aligned | manual codes | lock held to the end with fb within 100 ps of ref |
-| slow_drift | manual codes, vctrl pinned 13 mV low at 26 us | 253 to 255 fb edges a window, then lock cleared and lol set |
-| ratio_3_refused | manual codes, CTRL written with ratio 3 in lock | bad write read back and cleared, ratio still 2, lock held, no restart |
-| reset_in_trim | manual band, rst_n low for 300 ns in the trim search | reset values while held, then calibrated and locked |
-| agreeing_trips | cmp_hi forced high from 9 us, manual band | the first trial retried (two steps down) and then cleared to 01000 |
-| timeout | comparator window 1.5 V, manual band | four watches run to their timeout, then 01000 |
-| window_ss_hot, window_ff_cold | the model fitted at that corner and its vdd (tests/cases/model_ss_hot.sp and model_ff_cold.sp, written by `make model-parameters`), manual trim 10000, ratios 6, 7 and 8 written 40 us apart | each ratio locks, and the band that the band search keeps puts the model's lock point inside the control window of 0.5 to 1.2 V |
+| case | selection | model and stimulus | passes when |
+|---|---|---|---|
+| cold_start_ratio_6, _7, _8 | trim | defaults, ratio written during preset | calibrated without cal_fail, trim within 1.5 LSB of the null, locked, 256 fb edges in the last window |
+| over_compensated | sequence | sens0 = -0.2, manual band | cal_fail, trim 10000, 00000 measured |
+| under_compensated | trim | sens0 = 1.0, manual band | cal_fail, trim 10000, 11111 measured |
+| band_midpoint | trim | the two bands around 800 MHz moved so that 800 MHz sits 2% above one middle and 3.5% below the next | the final band search moves the band, and the trim search runs again in it |
+| trim_pulls_band | trim | pull = -0.03 a LSB, so 11000 cannot lock in the first band | a band search inside the trim search, then calibrated and locked |
+| slow_pole_ss_hot | trim | vdd 1.71 V, Icp 60 uA, R 9.6 kOhm, C1 54 pF, C2 1.08 pF, manual band | trim within 1.5 LSB of the null after a first change of eight LSB |
+| reference_outage | sequence | manual codes, auto-relock off, ref stopped from 28 to 38 us | lock falls within 1 us, lol set, lock back no sooner than four windows after ref returns |
+| long_lock_aligned | sequence | manual codes | lock held to the end with fb within 100 ps of ref |
+| slow_drift | sequence | manual codes, vctrl pinned 13 mV low at 26 us | 253 to 255 fb edges a window, then lock cleared and lol set |
+| ratio_3_refused | sequence | manual codes, CTRL written with ratio 3 in lock | bad write read back and cleared, ratio still 2, lock held, no restart |
+| reset_in_trim | trim | manual band, rst_n low for 300 ns in the trim search | reset values while held, then calibrated and locked |
+| agreeing_trips | sequence | cmp_hi forced high from 9 us, manual band | the first trial retried (two steps down) and then cleared to 01000 |
+| timeout | sequence | comparator window 1.5 V, manual band | four watches run to their timeout, then 01000 |
+| window_ss_hot, window_ff_cold | sequence | the model fitted at that corner and its vdd (tests/cases/model_ss_hot.sp and model_ff_cold.sp, written by `make model-parameters`), manual trim 10000, ratios 6, 7 and 8 written 40 us apart | each ratio locks, and the band that the band search keeps puts the model's lock point inside the control window of 0.5 to 1.2 V |
 
 A case ends at its own event (lock, cal_done or the first decision) through a stop condition, or at a
 fixed time. clk_out is left unloaded, because the model's clk_out is a sine that needs no points of
