@@ -42,9 +42,36 @@ module ring_oscillator(vctrl, vddr, vdd, band0, band1, band2, trim0, trim1, trim
   parameter real vdd_ref = 1.8;
   parameter real vddr_ref = 1.762;
 
-  // sensitivity as d ln f / d ln vddr, linear in the trim code
+  // sensitivity as d ln f / d ln vddr: a line in the trim code, and two tables of departures from it,
+  // measured in the lock bands of 600 MHz (low) and 800 MHz (high), linear in code between their codes
+  // and in band between their bands
   parameter real sens0 = 0.43;
   parameter real sens_step = -0.0197;
+  parameter real sens_band_low = 3;
+  parameter real sens_band_high = 5;
+  parameter real sens_low0 = 0.0;
+  parameter real sens_low4 = 0.0;
+  parameter real sens_low8 = 0.0;
+  parameter real sens_low12 = 0.0;
+  parameter real sens_low16 = 0.0;
+  parameter real sens_low20 = 0.0;
+  parameter real sens_low24 = 0.0;
+  parameter real sens_low28 = 0.0;
+  parameter real sens_low31 = 0.0;
+  parameter real sens_high0 = 0.0;
+  parameter real sens_high6 = 0.0;
+  parameter real sens_high7 = 0.0;
+  parameter real sens_high8 = 0.0;
+  parameter real sens_high9 = 0.0;
+  parameter real sens_high14 = 0.0;
+  parameter real sens_high15 = 0.0;
+  parameter real sens_high16 = 0.0;
+  parameter real sens_high17 = 0.0;
+  parameter real sens_high22 = 0.0;
+  parameter real sens_high23 = 0.0;
+  parameter real sens_high24 = 0.0;
+  parameter real sens_high25 = 0.0;
+  parameter real sens_high31 = 0.0;
   parameter real sens_vdd = 0.0;
 
   // extra response to a vddr step, which decays as the ring's bias catches up: lag follows ln vddr
@@ -58,7 +85,8 @@ module ring_oscillator(vctrl, vddr, vdd, band0, band1, band2, trim0, trim1, trim
   parameter real latched = 1;
   parameter real edge_margin = 0.5e-12;
 
-  real level, b0, b1, b2, code, x, lnf, f, hold, run, phase_now, ahead, supply;
+  real level, b0, b1, b2, band, code, x, lnf, f, hold, run, phase_now, ahead, supply;
+  real weight, low_table, high_table, sens;
 
   analog function real curve_point;
     input xv, lo, mi, hi, fl, fm, fh;
@@ -74,6 +102,14 @@ module ring_oscillator(vctrl, vddr, vdd, band0, band1, band2, trim0, trim1, trim
         curve_point = ln(fh) + (s + c * ((hi - lo) + (hi - mi))) * (xv - hi);
       else
         curve_point = a + s * (xv - lo) + c * (xv - lo) * (xv - mi);
+    end
+  endfunction
+
+  analog function real ramp;
+    input xv, lo, hi;
+    real xv, lo, hi;
+    begin
+      ramp = min(max(xv - lo, 0), hi - lo) / (hi - lo);
     end
   endfunction
 
@@ -105,10 +141,38 @@ module ring_oscillator(vctrl, vddr, vdd, band0, band1, band2, trim0, trim1, trim
         + b2 * b1 * (1 - b0) * curve_point(x, v_low, v_mid, v_high, f_low6, f_mid6, f_high6)
         + b2 * b1 * b0 * curve_point(x, v_low, v_mid, v_high, f_low7, f_mid7, f_high7);
 
+    // sensitivity tables
+    low_table = sens_low0
+        + (sens_low4 - sens_low0) * ramp(code, 0, 4)
+        + (sens_low8 - sens_low4) * ramp(code, 4, 8)
+        + (sens_low12 - sens_low8) * ramp(code, 8, 12)
+        + (sens_low16 - sens_low12) * ramp(code, 12, 16)
+        + (sens_low20 - sens_low16) * ramp(code, 16, 20)
+        + (sens_low24 - sens_low20) * ramp(code, 20, 24)
+        + (sens_low28 - sens_low24) * ramp(code, 24, 28)
+        + (sens_low31 - sens_low28) * ramp(code, 28, 31);
+    high_table = sens_high0
+        + (sens_high6 - sens_high0) * ramp(code, 0, 6)
+        + (sens_high7 - sens_high6) * ramp(code, 6, 7)
+        + (sens_high8 - sens_high7) * ramp(code, 7, 8)
+        + (sens_high9 - sens_high8) * ramp(code, 8, 9)
+        + (sens_high14 - sens_high9) * ramp(code, 9, 14)
+        + (sens_high15 - sens_high14) * ramp(code, 14, 15)
+        + (sens_high16 - sens_high15) * ramp(code, 15, 16)
+        + (sens_high17 - sens_high16) * ramp(code, 16, 17)
+        + (sens_high22 - sens_high17) * ramp(code, 17, 22)
+        + (sens_high23 - sens_high22) * ramp(code, 22, 23)
+        + (sens_high24 - sens_high23) * ramp(code, 23, 24)
+        + (sens_high25 - sens_high24) * ramp(code, 24, 25)
+        + (sens_high31 - sens_high25) * ramp(code, 25, 31);
+    band = b0 + 2 * b1 + 4 * b2;
+    weight = min(max((band - sens_band_low) / max(sens_band_high - sens_band_low, 1), 0), 1);
+    sens = sens0 + sens_step * code + (1 - weight) * low_table + weight * high_table;
+
     supply = ln(max(V(vddr, vss), 0.1) / vddr_ref);
     I(lag, vss) <+ 1e-3 * (V(lag, vss) - supply);
     lnf = lnf + pull * (code - 16) + pull_curve * (code - 16) * (code - 16)
-        + (sens0 + sens_step * code) * supply + sens_fast * (supply - V(lag, vss))
+        + sens * supply + sens_fast * (supply - V(lag, vss))
         + sens_vdd * ln(max(V(vdd, vss), 0.1) / vdd_ref);
     f = exp(lnf);
 

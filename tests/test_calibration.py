@@ -328,7 +328,9 @@ def fake_parameters(base, sens0=0.3):
     """Model parameters whose frequency at nominal supply follows the stand-in core of base."""
     volts = {"low": 0.5, "mid": 0.85, "high": 1.2}
     parameters = {"vdd_ref": VDD, "vddr_ref": VDD - 0.04, "drop1": 0.02, "drop2": 0.04, "drop3": 0.06,
-                  "pull": 0.0, "pull_curve": 0.0, "sens0": sens0, "sens_step": 0.0, "sens_vdd": 0.0}
+                  "pull": 0.0, "pull_curve": 0.0, "sens0": sens0, "sens_step": 0.0, "sens_vdd": 0.0,
+                  "sens_band_low": 3, "sens_band_high": 5}
+    parameters |= {name: 0.0 for side in ("low", "high") for name in calibration.model.table_names(side)}
     parameters |= {f"v_{place}": volt for place, volt in volts.items()}
     parameters |= {f"f_{place}{band}": base * 1.2 ** band * math.exp(0.42 * (volt - 0.85))
                    for place, volt in volts.items() for band in range(8)}
@@ -518,7 +520,8 @@ def test_whole_bench_reads_rows_at_the_picked_codes(fake_core, monkeypatch, caps
         return 12e-12, 9.0
 
     monkeypatch.setattr(calibration, "setting", lambda: core.where)
-    monkeypatch.setattr(calibration.model, "fit", lambda where: (fake_parameters(500e6), {"fit_band": 5}))
+    fitted = {"fit_band": 5, "fit_null_600_code": 17.5, "fit_null_800_code": 12.25}
+    monkeypatch.setattr(calibration.model, "fit", lambda where: (fake_parameters(500e6), fitted))
     monkeypatch.setattr(calibration.model, "ripple_jitter", ripple_jitter)
     monkeypatch.setattr(calibration.logic_bench, "build_library", lambda folder: ("library", "osdi"))
     monkeypatch.setattr(calibration.logic_bench, "calibrate", calibrate)
@@ -535,10 +538,23 @@ def test_whole_bench_reads_rows_at_the_picked_codes(fake_core, monkeypatch, caps
         assert figures[f"sens_trim_{ratio}00_pct"] == pytest.approx(abs(signed), abs=2e-3)
         assert figures[f"sens_vdd_only_{ratio}00_signed_pct"] == pytest.approx(-0.02, abs=2e-3)
         assert figures[f"sens_{ratio}00_trim00000_pct"] == pytest.approx(0.62 * VDD / 1.76 - 0.02, abs=2e-3)
+        assert figures[f"picked_minus_null_{ratio}00_lsb"] == pytest.approx(used[ratio] - fitted[f"fit_null_{ratio}00_code"])
     assert ripple == {"trim": used[8], "band": 4}
     assert figures["ripple_jitter_ps"] == pytest.approx(12)
     assert figures["model_longest_cpu_s"] == pytest.approx(40)
     assert (core.where["folder"] / "model_parameters.sp").read_text().count("sens0=0.3") == 1
+
+
+@pytest.mark.parametrize("ratio, code, expected", [(6, 20, 2.5), (8, 9, -3.25)])
+def test_null_distance_is_the_picked_code_less_the_null(ratio, code, expected):
+    fitted = {"fit_null_600_code": 17.5, "fit_null_800_code": 12.25}
+    assert calibration.null_distance(fitted, ratio, code) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("fitted", [{}, {"fit_null_800_code": 12.25}, {"fit_null_600_code": float("nan")}])
+def test_null_distance_without_a_null_fails(fitted):
+    with pytest.raises(BenchError):
+        calibration.null_distance(fitted, 6, 20)
 
 
 # short transistor row: one half at each end of the trim

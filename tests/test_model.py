@@ -84,6 +84,49 @@ def test_sensitivity_has_the_sign_of_the_code(parameters):
     assert sensitivity(0b11111) == pytest.approx(0.4 - 0.02 * 31, abs=1e-9)
 
 
+def tables(parameters, low, high, bands=(3, 5)):
+    """parameters with departures low(code) and high(code) at the tables' codes, measured in bands."""
+    values = dict(parameters, sens_band_low=bands[0], sens_band_high=bands[1])
+    values |= {f"sens_low{code}": low(code) for code in model.LOW_CODES}
+    values |= {f"sens_high{code}": high(code) for code in model.HIGH_CODES}
+    return values
+
+
+def test_default_tables_leave_the_line(parameters):
+    for band in (0, 3, 4, 7):
+        assert model.code_sensitivity(parameters, 12, band) == pytest.approx(0.4 - 0.02 * 12, abs=1e-12)
+
+
+@pytest.mark.parametrize("band, weight", [(3, 0.0), (4, 0.5), (5, 1.0), (1, 0.0), (7, 1.0)])
+def test_sensitivity_is_linear_in_band_between_the_tables(parameters, band, weight):
+    values = tables(parameters, lambda code: 0.03, lambda code: -0.05)
+    found = model.code_sensitivity(values, 16, band)
+    assert found == pytest.approx(0.4 - 0.02 * 16 + 0.03 * (1 - weight) - 0.05 * weight, abs=1e-12)
+
+
+def test_sensitivity_is_linear_in_code_between_table_codes(parameters):
+    values = tables(parameters, lambda code: 0.0, lambda code: 0.06 if code >= 16 else 0.0)
+    assert model.code_sensitivity(values, 15, 5) == pytest.approx(0.4 - 0.02 * 15, abs=1e-12)
+    assert model.code_sensitivity(values, 15.5, 5) == pytest.approx(0.4 - 0.02 * 15.5 + 0.03, abs=1e-12)
+    assert model.code_sensitivity(values, 19, 5) == pytest.approx(0.4 - 0.02 * 19 + 0.06, abs=1e-12)
+    values = tables(parameters, lambda code: 0.01 * code, lambda code: 0.0)
+    assert model.code_sensitivity(values, 10, 3) == pytest.approx(0.4 - 0.02 * 10 + 0.1, abs=1e-12)
+
+
+def test_same_band_tables_take_the_low_one_there(parameters):
+    values = tables(parameters, lambda code: 0.03, lambda code: -0.05, bands=(4, 4))
+    assert model.code_sensitivity(values, 16, 4) == pytest.approx(0.4 - 0.32 + 0.03, abs=1e-12)
+    assert model.code_sensitivity(values, 16, 5) == pytest.approx(0.4 - 0.32 - 0.05, abs=1e-12)
+
+
+def test_module_tables_hold_the_table_codes():
+    text = model.OSCILLATOR.read_text()
+    for side in ("low", "high"):
+        declared = re.findall(rf"parameter real (sens_{side}\d+) =", text)
+        assert declared == model.table_names(side)
+        assert set(model.table_names(side)) <= set(model.defaults())
+
+
 def test_trim_pull_at_fixed_vctrl(parameters):
     ratio = model.model_frequency(parameters, 4, 0.9, 0b11111) / model.model_frequency(parameters, 4, 0.9, 0b00000)
     assert ratio == pytest.approx(math.exp(-0.005 * 31), rel=1e-9)
@@ -128,6 +171,91 @@ def test_trim_line_known_answer():
     assert model.fit_trim(codes, [0.43 - 0.02 * code for code in codes]) == pytest.approx((0.43, -0.02))
     with pytest.raises(BenchError):
         model.fit_trim((16, 16), (0.1, 0.1))
+
+
+@pytest.mark.parametrize("steps, most", [({(15, 16): -0.065, (7, 8): -0.036}, (15, 16)),
+                                         ({(15, 16): -0.036, (7, 8): -0.065}, (7, 8)),
+                                         ({(23, 24): 0.07}, (23, 24))])
+def test_carry_steps_known_answer_either_way(steps, most):
+    codes = model.HIGH_CODES
+    values, level = [], 0.4
+    for previous, code in zip((None, *codes), codes):
+        if previous is not None:
+            level += steps.get((previous, code), -0.019 * (code - previous))
+        values.append(level)
+    found = model.carry_steps(codes, values)
+    assert set(found) == set(model.CARRY_PAIRS)
+    assert max(found, key=found.get) == most
+    assert found[most] == pytest.approx(abs(steps[most]), abs=1e-12)
+    assert found[(16, 17)] == pytest.approx(0.019, abs=1e-12)
+
+
+@pytest.mark.parametrize("codes, values", [((0, 16, 31), (0.4, 0.1, -0.2)), ((0, 7, 8, 9), (0.4, 0.3, 0.2)),
+                                           ((0, 6, 6, 7), (0.4, 0.3, 0.3, 0.2)), ((0, 6), (0.4,))])
+def test_carry_steps_refuse_missing_or_garbled_codes(codes, values):
+    with pytest.raises(BenchError):
+        model.carry_steps(codes, values)
+
+
+@pytest.mark.parametrize("zero, step, null", [(0.43, -0.02, 21.5), (0.2, -0.04, 5.0), (0.02, -0.1, 0.2)])
+def test_null_of_a_line_known_answer(zero, step, null):
+    codes = model.HIGH_CODES
+    assert model.null_code(codes, [zero + step * code for code in codes]) == pytest.approx(null, abs=1e-9)
+
+
+def test_null_is_interpolated_between_the_codes_about_it():
+    assert model.null_code((0, 8, 16, 31), (0.3, 0.1, -0.3, -0.5)) == pytest.approx(10.0)
+    assert model.null_code((0, 8, 16, 31), (0.3, 0.0, -0.3, -0.5)) == pytest.approx(8.0)
+
+
+@pytest.mark.parametrize("codes, values", [((0, 16, 31), (0.3, 0.1, 0.05)), ((0, 16, 31), (-0.1, -0.2, -0.3)),
+                                           ((0, 16, 16), (0.3, 0.1, -0.2)), ((0, 31, 16), (0.3, -0.2, 0.1)),
+                                           ((0, 16, 31), (0.3, float("nan"), -0.2)), ((0, 16), (0.3, 0.1, -0.2))])
+def test_null_refuses_missing_or_garbled_points(codes, values):
+    with pytest.raises(BenchError):
+        model.null_code(codes, values)
+
+
+def test_departures_from_the_line():
+    assert model.table_departures((0, 16, 31), (0.45, 0.1, -0.2), 0.43, -0.02) == pytest.approx([0.02, -0.01, -0.01])
+    with pytest.raises(BenchError):
+        model.table_departures((0, 16), (0.45, 0.1, -0.2), 0.43, -0.02)
+
+
+def test_walk_holds_its_supply_and_waits_out_each_trim_change():
+    segments = model.code_walk((31, 16, 0), 0.72, -0.01)
+    assert [segment.trim for segment in segments] == [31, 16, 0]
+    assert [segment.scale for segment in segments] == [-0.01] * 3
+    assert segments[0].stop == pytest.approx(model.START_SETTLE_S + model.WALK_WINDOW_S)
+    assert segments[0].stop - segments[0].settle == pytest.approx(2e-9 + model.WALK_WINDOW_S)
+    assert segments[2].stop - segments[1].stop == pytest.approx(model.TRIM_SETTLE_S + model.WALK_WINDOW_S)
+    assert segments[2].settle == model.TRIM_SETTLE_S
+
+
+def test_walk_deck_drives_its_inputs_at_the_supply(tmp_path):
+    segments = model.code_walk((31, 16, 0), 0.72, 0.01)
+    deck = model.ring_deck({"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "vdd": 1.8}, 5, 16, segments)
+    assert "vsup vdd 0 pwl(0 1.818 " in deck
+    trim4 = re.search(r"^vtrim4 trim4 0 pwl\((.*)\)$", deck, re.MULTILINE).group(1).split()
+    assert trim4[1] == "1.818" and trim4[-1] == "0"
+    trim0 = re.search(r"^vtrim0 trim0 0 pwl\((.*)\)$", deck, re.MULTILINE).group(1).split()
+    assert trim0[1] == "1.818" and trim0[-1] == "0" and "0" in trim0[3::2]
+    assert re.search(r"^vband0 band0 0 pwl\(0 1.818 ", deck, re.MULTILINE)
+    assert re.search(r"^vband1 band1 0 0$", deck, re.MULTILINE)
+
+
+@pytest.mark.parametrize("slopes", [(0.3, -0.1), (-0.1, 0.3)])
+def test_walked_sensitivities_known_answer(slopes):
+    codes = (31, 0)
+    low = [(800e6 * 0.99 ** slope, 1.74) for slope in slopes]
+    high = [(800e6 * 1.01 ** slope, 1.78) for slope in slopes]
+    found = model.walked_sensitivities(low, high, codes)
+    for code, slope in zip(codes, slopes):
+        assert found[code][0] == pytest.approx(slope, rel=1e-9)
+        assert found[code][1] == pytest.approx(800e6, rel=1e-4)
+        assert found[code][2] == pytest.approx(1.76)
+    with pytest.raises(BenchError):
+        model.walked_sensitivities(low[:-1], high, codes)
 
 
 def test_pull_fit_known_answer():
@@ -196,6 +324,16 @@ def test_oscillator_module_follows_the_python_equation(parameters, tmp_path):
         sensitivities[trim] = math.log(high / low) / math.log(1.01 / 0.99)
     assert sensitivities[0b00000] == pytest.approx(0.4, abs=0.002)
     assert sensitivities[0b11111] == pytest.approx(-0.22, abs=0.002)
+
+
+def test_oscillator_module_follows_its_sensitivity_tables(parameters, tmp_path):
+    assert shutil.which("ngspice") and shutil.which("openvaf"), "the model needs ngspice and openvaf"
+    values = tables(parameters, lambda code: 0.002 * code, lambda code: 0.1 if code >= 16 else -0.05)
+    for band, trim in ((4, 0b01111), (4, 0b10000), (3, 0b01010), (5, 0b00111)):
+        low = model.open_frequency(tmp_path / f"low{band}{trim}", values, band, 0.9, 1.8 * 0.99, trim=trim)
+        high = model.open_frequency(tmp_path / f"high{band}{trim}", values, band, 0.9, 1.8 * 1.01, trim=trim)
+        found = math.log(high / low) / math.log(1.01 / 0.99)
+        assert found == pytest.approx(model.code_sensitivity(values, trim, band), abs=0.002)
 
 
 def test_final_code_reads_the_last_levels():

@@ -316,6 +316,14 @@ def picked_code(codes, ratio):
     return TRIM_PRESET if codes["cal_fail"] else codes["trim"]
 
 
+def null_distance(fitted, ratio, code):
+    """The picked code less the transistor null that the fit found in the ratio's lock band, in LSB."""
+    null = fitted.get(f"fit_null_{ratio}00_code")
+    if null is None or not math.isfinite(null):
+        raise BenchError(f"the fit gave no null at ratio {ratio}")
+    return code - null
+
+
 def model_calibration(core, parameters, ratio, library, osdi):
     """The codes that the logic picks around the fitted model from a cold start at ratio, and the run's CPU seconds."""
     values = {name: f"{value:.9g}" for name, value in sorted(parameters.items())}
@@ -338,7 +346,8 @@ def calibration(arguments):
     def picked(ratio):
         codes, cpu = starts[ratio].result()
         code = picked_code(codes, ratio)
-        figures = {f"cal_fail_{ratio}00": codes["cal_fail"], f"band_{ratio}00_model": codes["band"], f"model_calibration_{ratio}00_cpu_s": cpu}
+        figures = {f"cal_fail_{ratio}00": codes["cal_fail"], f"band_{ratio}00_model": codes["band"], f"model_calibration_{ratio}00_cpu_s": cpu,
+                   f"picked_minus_null_{ratio}00_lsb": null_distance(fitted, ratio, code)}
         return figures | trimmed_figures(core, ratio, code, codes["band"], ratio == 8 and arguments.step_check)
 
     def ripple():

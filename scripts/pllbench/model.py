@@ -22,8 +22,19 @@ MODEL_PORTS = ("ref band0 band1 band2 trim0 trim1 trim2 trim3 trim4 sel1 sel2 se
                " loop_en pump_reset vctrl_preset ring_start cmp_hi cmp_lo fb clk_out vdd 0")
 BANDS = range(8)
 TUNING_VOLTS = {"low": 0.5, "mid": 0.85, "high": 1.2}
-SENSITIVITY_CODES = (0b00000, 0b10000, 0b11111)
+# codes of the sensitivity tables: every carry of the DAC with its neighbours in the 800 MHz lock band,
+# and a coarse set in the 600 MHz lock band
+HIGH_CODES = (0, 6, 7, 8, 9, 14, 15, 16, 17, 22, 23, 24, 25, 31)
+LOW_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+CARRY_PAIRS = ((6, 7), (7, 8), (8, 9), (14, 15), (15, 16), (16, 17), (22, 23), (23, 24), (24, 25))
+TABLE_TARGETS = {"low": 6 * REFERENCE_HZ, "high": 8 * REFERENCE_HZ}
 SUPPLY_STEP = 0.01
+# Each walk starts from the operating point on its own supply, because the ring drifts for more than
+# 80 ns after a supply step. A trim change between codes that are on settles in 10 ns at tt, and the two
+# walks differ only in their supply, so what is left of each change cancels in their ratio.
+START_SETTLE_S = 15e-9
+TRIM_SETTLE_S = 10e-9
+WALK_WINDOW_S = 6e-9
 RIPPLE_VOLTS = 0.01
 RIPPLE_HZ = 1e6
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -70,6 +81,30 @@ def supply_drop(parameters, supply, vdd):
     return parameters[f"drop{supply}"] * vdd / parameters["vdd_ref"]
 
 
+def piecewise(code, codes, values):
+    """Linear in code between the points (codes, values), and flat beyond the first and the last."""
+    return float(np.interp(code, codes, values))
+
+
+def table_names(side):
+    return [f"sens_{side}{code}" for code in (LOW_CODES if side == "low" else HIGH_CODES)]
+
+
+def band_weight(parameters, band):
+    """0 in the low table's band and below, 1 in the high table's band and above, linear between."""
+    low, high = parameters["sens_band_low"], parameters["sens_band_high"]
+    return min(max((band - low) / max(high - low, 1.0), 0.0), 1.0)
+
+
+def code_sensitivity(parameters, trim, band):
+    """d ln f / d ln vddr at a trim code in a band: the line sens0 + sens_step code, and each table's departure
+    from it, weighted by the band."""
+    weight = band_weight(parameters, band)
+    low = piecewise(trim, LOW_CODES, [parameters[name] for name in table_names("low")])
+    high = piecewise(trim, HIGH_CODES, [parameters[name] for name in table_names("high")])
+    return parameters["sens0"] + parameters["sens_step"] * trim + (1 - weight) * low + weight * high
+
+
 def model_frequency(parameters, band, vctrl, trim=TRIM_PRESET, supply=SUPPLY_PRESET, vdd=None):
     """Ring frequency of the model in Hz, with vddr from the header model at vdd."""
     vdd = parameters["vdd_ref"] if vdd is None else vdd
@@ -78,7 +113,7 @@ def model_frequency(parameters, band, vctrl, trim=TRIM_PRESET, supply=SUPPLY_PRE
     points = [parameters[f"f_{place}{band}"] for place in ("low", "mid", "high")]
     offset = trim - 16
     log_f = (curve_point(vctrl, volts, points) + parameters["pull"] * offset + parameters["pull_curve"] * offset ** 2
-             + (parameters["sens0"] + parameters["sens_step"] * trim) * math.log(vddr / parameters["vddr_ref"])
+             + code_sensitivity(parameters, trim, band) * math.log(vddr / parameters["vddr_ref"])
              + parameters["sens_vdd"] * math.log(vdd / parameters["vdd_ref"]))
     return math.exp(log_f)
 
@@ -105,10 +140,11 @@ def lock_vctrl(parameters, band, target, trim=TRIM_PRESET, supply=SUPPLY_PRESET,
 # fit on the core's own blocks at the corner
 
 class Segment:
-    """One stretch of a stepped ring run: its conditions, and the window in which it is measured."""
+    """One stretch of a stepped ring run: its conditions, and the window in which it is measured. A segment
+    without a trim code keeps the run's own."""
 
-    def __init__(self, stop, vctrl, scale=0.0, supply=SUPPLY_PRESET, settle=6e-9):
-        self.stop, self.vctrl, self.scale, self.supply, self.settle = stop, vctrl, scale, supply, settle
+    def __init__(self, stop, vctrl, scale=0.0, supply=SUPPLY_PRESET, settle=6e-9, trim=None):
+        self.stop, self.vctrl, self.scale, self.supply, self.settle, self.trim = stop, vctrl, scale, supply, settle, trim
 
 
 def stepped_pwl(segments, value, edge=50e-12):
@@ -120,12 +156,23 @@ def stepped_pwl(segments, value, edge=50e-12):
 
 
 def ring_deck(where, band, trim, segments, step=10e-12):
-    """pll_ring (pll_core without its front end) with vctrl forced, taken through segments of vctrl, supply and header switch.
+    """pll_ring (pll_core without its front end) with vctrl forced, taken through segments of vctrl, supply, trim
+    and header switch.
 
-    The header switches change make before break, as the logic changes them."""
+    The header switches change make before break, as the logic changes them. Band, ratio and trim inputs sit at
+    the supply, as the logic drives them, because the band switches alone moved the 800 MHz sensitivity by
+    about 0.01% per % at tt."""
     vdd = where["vdd"]
-    controls = bits("band", band, 3) | bits("trim", trim, 5) | bits("ratio", RATIO_CODES[8], 2)
-    controls |= {"ref": 0, "loop_en": 0, "pump_reset": 0, "vctrl_preset": 0}
+    controls = bits("band", band, 3) | bits("ratio", RATIO_CODES[8], 2)
+
+    def level(segment):
+        return vdd * (1 + segment.scale)
+
+    inputs = [f"v{name} {name} 0 {stepped_pwl(segments, level) if high else 0}" for name, high in controls.items()]
+    inputs += [f"v{name} {name} 0 0" for name in ("ref", "loop_en", "pump_reset", "vctrl_preset")]
+    for index in range(5):
+        wave = stepped_pwl(segments, lambda segment: level(segment) * (((trim if segment.trim is None else segment.trim) >> index) & 1))
+        inputs.append(f"vtrim{index} trim{index} 0 {wave}")
     selects = []
     for index in (1, 2, 3):
         on = [segment.supply == index for segment in segments]
@@ -138,7 +185,7 @@ def ring_deck(where, band, trim, segments, step=10e-12):
     supply = stepped_pwl(segments, lambda segment: vdd * (1 + segment.scale))
     lines = [
         head.replace("vsup vdd 0 {vdd}", f"vsup vdd 0 {supply}"),
-        *control_sources(controls, vdd),
+        *inputs,
         *selects,
         f"vstart ring_start 0 pwl(0 {vdd:.6g} 2n {vdd:.6g} 2.05n 0)",
         *core_instance(core=RING_ONLY),
@@ -301,6 +348,67 @@ def fit_pull(codes, frequencies):
     return float(slope), float(curve)
 
 
+def checked_points(codes, values):
+    codes, values = np.asarray(codes, dtype=float), np.asarray(values, dtype=float)
+    if codes.ndim != 1 or len(codes) != len(values) or len(codes) < 2:
+        raise BenchError("a sensitivity against code needs two or more codes, each with its value")
+    if np.any(np.diff(codes) <= 0):
+        raise BenchError("the codes of a sensitivity table must rise")
+    if not np.all(np.isfinite(values)):
+        raise BenchError("a sensitivity table holds a value that is not finite")
+    return codes, values
+
+
+def carry_steps(codes, values, pairs=CARRY_PAIRS):
+    """The change of sensitivity between the codes of each pair, as a magnitude."""
+    found = dict(zip(*checked_points(codes, values)))
+    missing = sorted({code for pair in pairs for code in pair} - set(found))
+    if missing:
+        raise BenchError(f"the carry steps need codes {', '.join(str(code) for code in missing)}")
+    return {pair: abs(float(found[pair[1]] - found[pair[0]])) for pair in pairs}
+
+
+def null_code(codes, values):
+    """The code at which the sensitivity, linear between the measured codes, first falls through zero."""
+    codes, values = checked_points(codes, values)
+    for index in range(len(codes) - 1):
+        first, second = values[index], values[index + 1]
+        if first > 0 >= second:
+            return float(codes[index] + (codes[index + 1] - codes[index]) * first / (first - second))
+    if values[0] <= 0:
+        raise BenchError(f"the sensitivity is {values[0]:.4f}% per % at code {codes[0]:.0f}, so it has no null above it")
+    raise BenchError(f"the sensitivity is {values[-1]:.4f}% per % at code {codes[-1]:.0f}, so it has no null below it")
+
+
+def table_departures(codes, values, zero, step):
+    """Each measured sensitivity less the line zero + step code."""
+    codes, values = checked_points(codes, values)
+    return [float(value - zero - step * code) for code, value in zip(codes, values)]
+
+
+def code_walk(codes, vctrl, scale):
+    """Segments on a supply moved by scale from the start, which take the trim through codes. The first code
+    waits for the ring's start (released at 2 ns), and every other code for a trim change."""
+    stop = START_SETTLE_S + WALK_WINDOW_S
+    segments = [Segment(stop, vctrl, scale, trim=codes[0], settle=START_SETTLE_S - 2e-9)]
+    for code in codes[1:]:
+        stop += TRIM_SETTLE_S + WALK_WINDOW_S
+        segments.append(Segment(stop, vctrl, scale, trim=code, settle=TRIM_SETTLE_S))
+    return segments
+
+
+def walked_sensitivities(low, high, codes):
+    """Sensitivity at every code from the walks on the low and the high supply, with the frequency and vddr
+    midway between them."""
+    if len(low) != len(codes) or len(high) != len(codes):
+        raise BenchError(f"a walk over {len(codes)} codes gave {len(low)} and {len(high)} readings")
+    found = {}
+    for code, (f_low, vddr_low), (f_high, vddr_high) in zip(codes, low, high):
+        found[code] = (fit_sensitivity((-SUPPLY_STEP, SUPPLY_STEP), (f_low, f_high)), math.sqrt(f_low * f_high),
+                       (vddr_low + vddr_high) / 2)
+    return found
+
+
 def tuning_segments(tuning_volts=TUNING_VOLTS):
     """The ring takes about 8 ns to follow a vctrl step. The bottom point is read over 18 ns and the others over
     16 ns, which hold three edges or more of the bottom band at ss (about 210 MHz at 0.5 V at ss_hot)."""
@@ -357,7 +465,7 @@ def supply_response(table, header, settled, low, high, vdd):
     return {"sens_fast": amplitude / math.log(high / low), "sens_tau": tau, "drop1": vdd - low, "drop3": vdd - high}
 
 
-def fit(where, target=8 * REFERENCE_HZ, tuning_volts=TUNING_VOLTS):
+def fit(where, tuning_volts=TUNING_VOLTS):
     """The model's parameters from simulations of the core's blocks at the corner, and the fit's figures.
     The ring's runs take pll_ring with vctrl forced and the pump's current runs the whole core, so wiring and loads are the
     core's own; the pump charge runs the detector, pump and filter alone."""
@@ -379,42 +487,52 @@ def fit(where, target=8 * REFERENCE_HZ, tuning_volts=TUNING_VOLTS):
         parameters[f"v_{place}"] = volts
     parameters["icp"] = (pumps["up"][0] - pumps["down"][0]) / 2
     parameters["vdd_ref"] = vdd
-    for key in ("sens0", "sens_step", "sens_vdd"):
+    for key in ("sens0", "sens_step", "sens_vdd", *table_names("low"), *table_names("high")):
         parameters[key] = 0.0
 
-    # supply steps at the 800 MHz lock point, and the header from V1 to V3
-    band = pick_band(parameters, target)
-    vlock = lock_vctrl(parameters, band, target)
-    # The supply starts at nominal, because at tt the core's operating point fails 1% below it. After a
-    # supply step the ring overshoots and settles with a time constant near 4 ns, so each supply is read
-    # from 22 ns after its step. The overshoot itself is fitted on the header's step from V1 to V3.
-    stepped = [Segment(16e-9, vlock, settle=8e-9), Segment(46e-9, vlock, -SUPPLY_STEP, settle=22e-9),
-               Segment(76e-9, vlock, SUPPLY_STEP, settle=22e-9)]
-    header = [Segment(14e-9, vlock, supply=1, settle=6e-9), Segment(46e-9, vlock, supply=3, settle=22e-9)]
+    # the trim walks at the 600 and 800 MHz lock points, and the header from V1 to V3 at 800 MHz
+    bands = {side: pick_band(parameters, target) for side, target in TABLE_TARGETS.items()}
+    vlocks = {side: lock_vctrl(parameters, bands[side], target) for side, target in TABLE_TARGETS.items()}
+    codes = {"low": LOW_CODES, "high": HIGH_CODES}
+    header = [Segment(14e-9, vlocks["high"], supply=1, settle=6e-9), Segment(46e-9, vlocks["high"], supply=3, settle=22e-9)]
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        steps = {trim: pool.submit(ring_segments, where, f"fit_trim{trim:05b}", band, stepped, trim, 20e-12)
-                 for trim in SENSITIVITY_CODES}
-        supplies = pool.submit(ring_segments, where, "fit_header", band, header, step=20e-12)
-        charge = pool.submit(linear_pump, where, vlock, parameters["icp"])
-        steps = {trim: job.result() for trim, job in steps.items()}
+        # The walks go down from 11111, because the DAC turned on from 00000 took about 10 ns to move the
+        # ring at tt. They take the transistor rows' 12.5 ps, where 20 ps read 0.008% per % less at 800 MHz.
+        walks = {(side, scale): pool.submit(ring_segments, where, f"fit_walk_{side}_{'up' if scale > 0 else 'down'}", bands[side],
+                                            code_walk(codes[side][::-1], vlocks[side], scale), step=12.5e-12)
+                 for side in codes for scale in (-SUPPLY_STEP, SUPPLY_STEP)}
+        supplies = pool.submit(ring_segments, where, "fit_header", bands["high"], header, step=20e-12)
+        charge = pool.submit(linear_pump, where, vlocks["high"], parameters["icp"])
+        walks = {key: job.result()[0] for key, job in walks.items()}
         supplies = supplies.result()
         charge, charge_figures = charge.result()
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    scales = (-SUPPLY_STEP, SUPPLY_STEP)
-    sensitivities = [fit_sensitivity(scales, [frequency for frequency, _ in steps[trim][0][1:]]) for trim in SENSITIVITY_CODES]
-    parameters["sens0"], parameters["sens_step"] = fit_trim(SENSITIVITY_CODES, sensitivities)
-    centres = [steps[trim][0][0][0] for trim in SENSITIVITY_CODES]
-    parameters["pull"], parameters["pull_curve"] = fit_pull(SENSITIVITY_CODES, centres)
+    tables = {side: walked_sensitivities(walks[side, -SUPPLY_STEP], walks[side, SUPPLY_STEP], codes[side][::-1]) for side in codes}
+    sensitivities = {side: [tables[side][code][0] for code in codes[side]] for side in codes}
+    parameters["sens0"], parameters["sens_step"] = fit_trim(HIGH_CODES, sensitivities["high"])
+    for side in codes:
+        departures = table_departures(codes[side], sensitivities[side], parameters["sens0"], parameters["sens_step"])
+        parameters |= dict(zip(table_names(side), departures))
+        parameters[f"sens_band_{side}"] = bands[side]
+    centres = [tables["high"][code][1] for code in HIGH_CODES]
+    parameters["pull"], parameters["pull_curve"] = fit_pull(HIGH_CODES, centres)
     (_, low), (settled, high) = supplies[0]
     parameters |= supply_response(supplies[2], header, settled, low, high, vdd)
-    parameters["drop2"] = vdd - float(np.mean([steps[trim][0][0][1] for trim in SENSITIVITY_CODES]))
+    parameters["drop2"] = vdd - float(np.mean([tables["high"][code][2] for code in HIGH_CODES]))
     parameters["vddr_ref"] = vdd - parameters["drop2"]
     parameters |= charge
 
-    figures = {"fit_band": band, "fit_vctrl_v": vlock, "fit_icp_ua": parameters["icp"] * 1e6,
+    steps = carry_steps(HIGH_CODES, sensitivities["high"])
+    figures = {"fit_band": bands["high"], "fit_vctrl_v": vlocks["high"], "fit_band_600": bands["low"], "fit_vctrl_600_v": vlocks["low"],
+               "fit_icp_ua": parameters["icp"] * 1e6,
                "fit_pump_mismatch_pct": 100 * (pumps["up"][0] + pumps["down"][0]) / parameters["icp"], **charge_figures,
-               **{f"fit_sens_{trim:05b}": value for trim, value in zip(SENSITIVITY_CODES, sensitivities)},
+               **{f"fit_sens_800_{code:05b}": value for code, value in zip(HIGH_CODES, sensitivities["high"])},
+               **{f"fit_sens_600_{code:05b}": value for code, value in zip(LOW_CODES, sensitivities["low"])},
+               **{f"carry_step_{first}_{second}_pct": value for (first, second), value in steps.items()},
+               "carry_step_most_pct": max(steps.values()),
+               "fit_null_600_code": null_code(LOW_CODES, sensitivities["low"]),
+               "fit_null_800_code": null_code(HIGH_CODES, sensitivities["high"]),
                "fit_pull_ratio": centres[-1] / centres[0], "fit_sens_fast": parameters["sens_fast"],
                "fit_sens_tau_ns": parameters["sens_tau"] * 1e9,
                **{f"fit_drop{supply}_mv": 1e3 * parameters[f"drop{supply}"] for supply in (1, 2, 3)},
@@ -733,7 +851,7 @@ def model_half(arguments):
     where = setting()
     parameters = read_parameters(Path(arguments.parameters)) if arguments.parameters else defaults()
     parameters |= {name: value for name, value in (("sens_fast", arguments.sens_fast),) if value is not None}
-    figures = {"sensitivity": parameters["sens0"] + parameters["sens_step"] * arguments.trim}
+    figures = {"sensitivity": code_sensitivity(parameters, arguments.trim, pick_band(parameters, 8 * REFERENCE_HZ))}
     for down in (True, False):
         (name, cycles), cpu = half_measurement(where, parameters, arguments.trim, down)
         label = "down" if down else "up"

@@ -9,10 +9,22 @@ vdd-level outputs. The model is noiseless, so it gives no random jitter.
 
 The ring is an OpenVAF module (ring_oscillator.va). Its frequency is
 
-ln f = ln f_band(vctrl) + pull (c - 16) + pull_curve (c - 16)^2 + (sens0 + sens_step c) u + sens_fast (u - u_lag) + sens_vdd ln(vdd / vdd_ref)
+ln f = ln f_band(vctrl) + pull (c - 16) + pull_curve (c - 16)^2 + s(c, b) u + sens_fast (u - u_lag) + sens_vdd ln(vdd / vdd_ref)
 
-where c is the trim code, u is ln(vddr / vddr_ref) and u_lag follows u with the time constant
-`sens_tau`. The sens_fast term is the ring's quick response to a supply step before its bias settles,
+s(c, b) = sens0 + sens_step c + (1 - w) T_low(c) + w T_high(c), w = (b - sens_band_low) / (sens_band_high - sens_band_low)
+
+where c is the trim code, b the band, u is ln(vddr / vddr_ref) and u_lag follows u with the time
+constant `sens_tau`. s is the settled sensitivity d ln f / d ln vddr. T_low and T_high are tables of its
+departure from the line sens0 + sens_step c, measured in the lock bands of 600 and 800 MHz and linear in
+c between their codes:
+
+| table | band | codes | parameters |
+|---|---|---|---|
+| T_low | sens_band_low | 0, 4, 8, 12, 16, 20, 24, 28, 31 | sens_low0 to sens_low31 |
+| T_high | sens_band_high | 0, 6, 7, 8, 9, 14, 15, 16, 17, 22, 23, 24, 25, 31 | sens_high0 to sens_high31 |
+
+The weight w is held at 0 below sens_band_low and at 1 above sens_band_high. The tables default to zero,
+which leaves the straight line, so a parameter file written before the tables still loads. The sens_fast term is the ring's quick response to a supply step before its bias settles,
 which the settled sensitivity does not show. Each band's curve passes through three measured points at
 `v_low`, `v_mid` and `v_high` (trim 10000 on V2), quadratic in ln f between them and straight beyond.
 The bits of band and trim are read through a smooth threshold, so a code change moves f within the
@@ -71,8 +83,9 @@ core, and the pump charge runs the detector, pump and filter alone.
 | one per band | trim 10000, V2, vctrl stepped 0.5, 0.85 and 1.2 V, read over their last 18, 16 and 16 ns | f_low, f_mid and f_high of every band |
 | pump, up and down | detector outputs forced, loop switch closed, vctrl held at 0.85 V | icp |
 | pump charge | the pump bench's detector, pump and filter at the lock point, fb lagging ref by 0, +-20, +-50, +-100, +-200 and +-1000 ps, two cycles each (`pllbench.charge`) | pulse_ratio, charge_offset |
-| one per trim 00000, 10000 and 11111 | band and vctrl of 800 MHz, V2, vdd at nominal, then 1% low, then 1% high, each read from 22 ns after its step | sens0, sens_step (vdd stepped, vddr following), pull, pull_curve, drop2 |
-| header | same point, V1 then V3 | drop1, drop3, sens_fast, sens_tau |
+| two trim walks at 800 MHz | band and vctrl of the 800 MHz lock point at 10000, V2, vdd 1% low in one run and 1% high in the other, the trim taken down through the codes of T_high | sens0, sens_step, sens_high0 to sens_high31, sens_band_high, pull, pull_curve, drop2 |
+| two trim walks at 600 MHz | the same at the 600 MHz lock point, through the codes of T_low | sens_low0 to sens_low31, sens_band_low |
+| header | 800 MHz point, V1 then V3 | drop1, drop3, sens_fast, sens_tau |
 
 The pump's charge in a cycle depends on the pulses of the cycles before it, because the follower and
 the steering nodes recover over several cycles. Each lead is therefore held for two cycles and only the
@@ -80,9 +93,23 @@ second is read, and the signs alternate so that vctrl stays near the lock point.
 
 The loop bench fits less (`pllbench.model.fixed_supply_fit`), because its runs stay on V2 at trim
 10000: the band nearest 800 MHz at mid window, that band's curve, the pump's current and charge, and
-one header step, which gives sens0 at 10000, sens_fast and sens_tau. The trim terms stay zero.
+one header step, which gives sens0 at 10000, sens_fast and sens_tau. The trim terms and tables stay zero.
 
-The supply runs start at nominal vdd because the core's operating point is less robust below it.
+A trim walk starts from the operating point on its own supply, because after a supply step the ring
+drifts for more than 80 ns, and reads its first code from 15 ns. Every later code is read over 6 ns
+from 10 ns after the trim changes, at 12.5 ps like the transistor rows. The band, ratio and trim
+inputs sit at the supply, as the logic drives them. The walk goes down from 11111, because the DAC
+turned on from 00000 takes about 10 ns to move the ring. The sensitivity at each code is the slope
+between the two walks, and sens0 and sens_step are the least-squares line through the 800 MHz codes.
+The walks also give the figures below, all in % per %.
+
+| figure | meaning |
+|---|---|
+| fit_sens_800_CODE, fit_sens_600_CODE | the sensitivity at each walked code |
+| carry_step_A_B_pct | change of sensitivity from code A to B at 800 MHz, for 6-7, 7-8, 8-9, 14-15, 15-16, 16-17, 22-23, 23-24 and 24-25 |
+| carry_step_most_pct | the largest of these |
+| fit_null_600_code, fit_null_800_code | the code at which the sensitivity, linear between the walked codes, first falls through zero |
+
 sens_tau is the decay of the ring's excess frequency after the header step, and sens_fast is set so
 that the model leaves the same excess phase as the transistors. That phase stays after the step and
 is read by the half-measurements of the trim search, in the direction of the step.
@@ -100,6 +127,8 @@ values as .param lines in their run folder.
 | v_low, v_mid, v_high | 0.5, 0.85, 1.2 | vctrl of the three points (V) |
 | vdd_ref, vddr_ref | 1.8, vdd_ref less drop2 | supplies at which the curves hold (V) |
 | sens0, sens_step | 0.43, -0.0197 | d ln f / d ln vddr at code 00000, and its step per LSB |
+| sens_band_low, sens_band_high | 3, 5 | bands of T_low and T_high |
+| sens_low0 to sens_low31, sens_high0 to sens_high31 | 0 | departures of the sensitivity from the line at the tables' codes |
 | sens_vdd | 0 | d ln f / d ln vdd with vddr held |
 | sens_fast, sens_tau | 0, 3n | extra d ln f / d ln vddr just after a step, and its decay time (s) |
 | pull, pull_curve | -0.00494, 0 | ln f per LSB about code 10000, and its square term |
