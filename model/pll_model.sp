@@ -8,7 +8,7 @@
 + v_low=0.5 v_mid=0.85 v_high=1.2 vdd_ref=1.8 vddr_ref=1.762
 + sens0=0.43 sens_step=-0.0197 sens_vdd=0 sens_fast=0 sens_tau=3n pull=-0.00494 pull_curve=0 latched=1
 + sens_band_low=3 sens_band_high=5
-+ sens_low0=0 sens_low4=0 sens_low8=0 sens_low12=0 sens_low16=0 sens_low20=0 sens_low24=0 sens_low28=0 sens_low31=0
++ sens_low0=0 sens_low8=0 sens_low12=0 sens_low16=0 sens_low20=0 sens_low24=0 sens_low31=0
 + sens_high0=0 sens_high6=0 sens_high7=0 sens_high8=0 sens_high9=0 sens_high14=0 sens_high15=0
 + sens_high16=0 sens_high17=0 sens_high22=0 sens_high23=0 sens_high24=0 sens_high25=0 sens_high31=0
 + icp=64u pulse_ratio=1 charge_offset=0 charge_excess=0 charge_centre=0 charge_width=10p
@@ -30,11 +30,11 @@ clag lag vss {sens_tau*1m}
 + v_low={v_low} v_mid={v_mid} v_high={v_high} vdd_ref={vdd_ref} vddr_ref={vddr_ref} sens0={sens0}
 + sens_step={sens_step} sens_vdd={sens_vdd} sens_fast={sens_fast} pull={pull} pull_curve={pull_curve}
 + latched={latched}
-+ sens_band_low={sens_band_low} sens_band_high={sens_band_high} sens_low0={sens_low0} sens_low4={sens_low4} sens_low8={sens_low8}
-+ sens_low12={sens_low12} sens_low16={sens_low16} sens_low20={sens_low20} sens_low24={sens_low24} sens_low28={sens_low28}
-+ sens_low31={sens_low31} sens_high0={sens_high0} sens_high6={sens_high6} sens_high7={sens_high7} sens_high8={sens_high8}
-+ sens_high9={sens_high9} sens_high14={sens_high14} sens_high15={sens_high15} sens_high16={sens_high16} sens_high17={sens_high17}
-+ sens_high22={sens_high22} sens_high23={sens_high23} sens_high24={sens_high24} sens_high25={sens_high25} sens_high31={sens_high31}
++ sens_band_low={sens_band_low} sens_band_high={sens_band_high} sens_low0={sens_low0} sens_low8={sens_low8} sens_low12={sens_low12}
++ sens_low16={sens_low16} sens_low20={sens_low20} sens_low24={sens_low24} sens_low31={sens_low31} sens_high0={sens_high0}
++ sens_high6={sens_high6} sens_high7={sens_high7} sens_high8={sens_high8} sens_high9={sens_high9} sens_high14={sens_high14}
++ sens_high15={sens_high15} sens_high16={sens_high16} sens_high17={sens_high17} sens_high22={sens_high22} sens_high23={sens_high23}
++ sens_high24={sens_high24} sens_high25={sens_high25} sens_high31={sens_high31}
 
 * header
 * Each switch conductance gives exactly its drop at vdd_ref with the ring drawn as a resistive load.

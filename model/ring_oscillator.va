@@ -50,13 +50,11 @@ module ring_oscillator(vctrl, vddr, vdd, band0, band1, band2, trim0, trim1, trim
   parameter real sens_band_low = 3;
   parameter real sens_band_high = 5;
   parameter real sens_low0 = 0.0;
-  parameter real sens_low4 = 0.0;
   parameter real sens_low8 = 0.0;
   parameter real sens_low12 = 0.0;
   parameter real sens_low16 = 0.0;
   parameter real sens_low20 = 0.0;
   parameter real sens_low24 = 0.0;
-  parameter real sens_low28 = 0.0;
   parameter real sens_low31 = 0.0;
   parameter real sens_high0 = 0.0;
   parameter real sens_high6 = 0.0;
@@ -143,14 +141,12 @@ module ring_oscillator(vctrl, vddr, vdd, band0, band1, band2, trim0, trim1, trim
 
     // sensitivity tables
     low_table = sens_low0
-        + (sens_low4 - sens_low0) * ramp(code, 0, 4)
-        + (sens_low8 - sens_low4) * ramp(code, 4, 8)
+        + (sens_low8 - sens_low0) * ramp(code, 0, 8)
         + (sens_low12 - sens_low8) * ramp(code, 8, 12)
         + (sens_low16 - sens_low12) * ramp(code, 12, 16)
         + (sens_low20 - sens_low16) * ramp(code, 16, 20)
         + (sens_low24 - sens_low20) * ramp(code, 20, 24)
-        + (sens_low28 - sens_low24) * ramp(code, 24, 28)
-        + (sens_low31 - sens_low28) * ramp(code, 28, 31);
+        + (sens_low31 - sens_low24) * ramp(code, 24, 31);
     high_table = sens_high0
         + (sens_high6 - sens_high0) * ramp(code, 0, 6)
         + (sens_high7 - sens_high6) * ramp(code, 6, 7)

@@ -240,8 +240,16 @@ def test_walk_deck_drives_its_inputs_at_the_supply(tmp_path):
     assert trim4[1] == "1.818" and trim4[-1] == "0"
     trim0 = re.search(r"^vtrim0 trim0 0 pwl\((.*)\)$", deck, re.MULTILINE).group(1).split()
     assert trim0[1] == "1.818" and trim0[-1] == "0" and "0" in trim0[3::2]
-    assert re.search(r"^vband0 band0 0 pwl\(0 1.818 ", deck, re.MULTILINE)
+    assert re.search(r"^vband0 band0 0 1.818$", deck, re.MULTILINE)
     assert re.search(r"^vband1 band1 0 0$", deck, re.MULTILINE)
+
+
+def test_deck_on_a_fixed_supply_holds_its_inputs_level(tmp_path):
+    segments = model.tuning_segments()
+    deck = model.ring_deck({"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "vdd": 1.8}, 5, 16, segments)
+    assert re.search(r"^vtrim4 trim4 0 1.8$", deck, re.MULTILINE)
+    assert re.search(r"^vtrim0 trim0 0 0$", deck, re.MULTILINE)
+    assert re.search(r"^vband2 band2 0 1.8$", deck, re.MULTILINE)
 
 
 @pytest.mark.parametrize("slopes", [(0.3, -0.1), (-0.1, 0.3)])

@@ -25,7 +25,7 @@ TUNING_VOLTS = {"low": 0.5, "mid": 0.85, "high": 1.2}
 # codes of the sensitivity tables: every carry of the DAC with its neighbours in the 800 MHz lock band,
 # and a coarse set in the 600 MHz lock band
 HIGH_CODES = (0, 6, 7, 8, 9, 14, 15, 16, 17, 22, 23, 24, 25, 31)
-LOW_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 31)
+LOW_CODES = (0, 8, 12, 16, 20, 24, 31)
 CARRY_PAIRS = ((6, 7), (7, 8), (8, 9), (14, 15), (15, 16), (16, 17), (22, 23), (23, 24), (24, 25))
 TABLE_TARGETS = {"low": 6 * REFERENCE_HZ, "high": 8 * REFERENCE_HZ}
 SUPPLY_STEP = 0.01
@@ -155,6 +155,12 @@ def stepped_pwl(segments, value, edge=50e-12):
     return "pwl(" + " ".join(f"{time:.12g} {level:.6g}" for time, level in points) + ")"
 
 
+def held_or_stepped(segments, value):
+    """A plain level where value is the same in every segment, else the stepped pwl."""
+    levels = {value(segment) for segment in segments}
+    return f"{levels.pop():.6g}" if len(levels) == 1 else stepped_pwl(segments, value)
+
+
 def ring_deck(where, band, trim, segments, step=10e-12):
     """pll_ring (pll_core without its front end) with vctrl forced, taken through segments of vctrl, supply, trim
     and header switch.
@@ -168,10 +174,10 @@ def ring_deck(where, band, trim, segments, step=10e-12):
     def level(segment):
         return vdd * (1 + segment.scale)
 
-    inputs = [f"v{name} {name} 0 {stepped_pwl(segments, level) if high else 0}" for name, high in controls.items()]
+    inputs = [f"v{name} {name} 0 {held_or_stepped(segments, level) if high else 0}" for name, high in controls.items()]
     inputs += [f"v{name} {name} 0 0" for name in ("ref", "loop_en", "pump_reset", "vctrl_preset")]
     for index in range(5):
-        wave = stepped_pwl(segments, lambda segment: level(segment) * (((trim if segment.trim is None else segment.trim) >> index) & 1))
+        wave = held_or_stepped(segments, lambda segment: level(segment) * (((trim if segment.trim is None else segment.trim) >> index) & 1))
         inputs.append(f"vtrim{index} trim{index} 0 {wave}")
     selects = []
     for index in (1, 2, 3):

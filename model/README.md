@@ -20,7 +20,7 @@ c between their codes:
 
 | table | band | codes | parameters |
 |---|---|---|---|
-| T_low | sens_band_low | 0, 4, 8, 12, 16, 20, 24, 28, 31 | sens_low0 to sens_low31 |
+| T_low | sens_band_low | 0, 8, 12, 16, 20, 24, 31 | sens_low0 to sens_low31 |
 | T_high | sens_band_high | 0, 6, 7, 8, 9, 14, 15, 16, 17, 22, 23, 24, 25, 31 | sens_high0 to sens_high31 |
 
 The weight w is held at 0 below sens_band_low and at 1 above sens_band_high. The tables default to zero,
