@@ -29,8 +29,8 @@ LOW_CODES = (0, 8, 12, 16, 20, 24, 31)
 CARRY_PAIRS = ((6, 7), (7, 8), (8, 9), (14, 15), (15, 16), (16, 17), (22, 23), (23, 24), (24, 25))
 TABLE_TARGETS = {"low": 6 * REFERENCE_HZ, "high": 8 * REFERENCE_HZ}
 SUPPLY_STEP = 0.01
-# Each walk starts from the operating point on its own supply, because the ring drifts for more than
-# 80 ns after a supply step. A trim change between codes that are on settles in 10 ns at tt, and the two
+# Each walk starts from the operating point on its own supply, because after a supply step the ring was
+# still drifting 80 ns later. A trim change between codes that are on settles in 10 ns at tt, and the two
 # walks differ only in their supply, so what is left of each change cancels in their ratio.
 START_SETTLE_S = 15e-9
 TRIM_SETTLE_S = 10e-9
@@ -166,8 +166,8 @@ def ring_deck(where, band, trim, segments, step=10e-12):
     and header switch.
 
     The header switches change make before break, as the logic changes them. Band, ratio and trim inputs sit at
-    the supply, as the logic drives them, because the band switches alone moved the 800 MHz sensitivity by
-    about 0.01% per % at tt."""
+    the supply, as the logic drives them, because inputs held at nominal read the 800 MHz sensitivity 0.010% per %
+    off at tt."""
     vdd = where["vdd"]
     controls = bits("band", band, 3) | bits("ratio", RATIO_CODES[8], 2)
 

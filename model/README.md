@@ -23,9 +23,11 @@ c between their codes:
 | T_low | sens_band_low | 0, 8, 12, 16, 20, 24, 31 | sens_low0 to sens_low31 |
 | T_high | sens_band_high | 0, 6, 7, 8, 9, 14, 15, 16, 17, 22, 23, 24, 25, 31 | sens_high0 to sens_high31 |
 
-The weight w is held at 0 below sens_band_low and at 1 above sens_band_high. The tables default to zero,
-which leaves the straight line, so a parameter file written before the tables still loads. The sens_fast term is the ring's quick response to a supply step before its bias settles,
-which the settled sensitivity does not show. Each band's curve passes through three measured points at
+The weight w is held at 0 below sens_band_low and at 1 above sens_band_high. The tables default to
+zero, which leaves the straight line, so a parameter file written before the tables still loads.
+
+The sens_fast term is the ring's quick response to a supply step before its bias settles, which the
+settled sensitivity does not show. Each band's curve passes through three measured points at
 `v_low`, `v_mid` and `v_high` (trim 10000 on V2), quadratic in ln f between them and straight beyond.
 The bits of band and trim are read through a smooth threshold, so a code change moves f within the
 control's own edge.
@@ -96,19 +98,22 @@ The loop bench fits less (`pllbench.model.fixed_supply_fit`), because its runs s
 one header step, which gives sens0 at 10000, sens_fast and sens_tau. The trim terms and tables stay zero.
 
 A trim walk starts from the operating point on its own supply, because after a supply step the ring
-drifts for more than 80 ns, and reads its first code from 15 ns. Every later code is read over 6 ns
+was still drifting 80 ns later, and reads its first code from 15 ns. Every later code is read over 6 ns
 from 10 ns after the trim changes, at 12.5 ps like the transistor rows. The band, ratio and trim
 inputs sit at the supply, as the logic drives them. The walk goes down from 11111, because the DAC
 turned on from 00000 takes about 10 ns to move the ring. The sensitivity at each code is the slope
 between the two walks, and sens0 and sens_step are the least-squares line through the 800 MHz codes.
-The walks also give the figures below, all in % per %.
+The walks also give the figures below.
 
 | figure | meaning |
 |---|---|
-| fit_sens_800_CODE, fit_sens_600_CODE | the sensitivity at each walked code |
-| carry_step_A_B_pct | change of sensitivity from code A to B at 800 MHz, for 6-7, 7-8, 8-9, 14-15, 15-16, 16-17, 22-23, 23-24 and 24-25 |
+| fit_sens_800_CODE, fit_sens_600_CODE | the sensitivity at each walked code (% per %) |
+| carry_step_A_B_pct | magnitude of the change of sensitivity from code A to B at 800 MHz, for 6-7, 7-8, 8-9, 14-15, 15-16, 16-17, 22-23, 23-24 and 24-25 (% per %) |
 | carry_step_most_pct | the largest of these |
 | fit_null_600_code, fit_null_800_code | the code at which the sensitivity, linear between the walked codes, first falls through zero |
+
+The calibration bench prints beside its rows picked_minus_null_600_lsb and picked_minus_null_800_lsb,
+the code that the model's search picked less this null.
 
 sens_tau is the decay of the ring's excess frequency after the header step, and sens_fast is set so
 that the model leaves the same excess phase as the transistors. That phase stays after the step and
