@@ -1,4 +1,4 @@
-vco: supply sensitivity, trim pull, range and reference settling on the real ring path
+vco: supply sensitivity, trim pull, range, reference settling and step phase on the real ring path
 .include ../spice/header.spice
 .include ../spice/trim_dac.spice
 .include ../spice/vco.spice
@@ -266,7 +266,7 @@ echo "pull_least_ratio = $&pull_least"
 echo "trim_step_most_per_lsb = $&lsb_most"
 echo "sens_vdd_only_worst = $&vddonly_worst"
 
-* reference settling after a header step from V3 to V1 at 800 MHz, made before break
+* header steps at 800 MHz, V3 to V1 at 16 ns and back at 60 ns, each made before break
 alter vtrim4 dc=$vhi
 alter vtrimlow dc=0
 if band800 - 2*floor(band800/2) = 1
@@ -286,35 +286,142 @@ else
 end
 alter vctl dc=$&vlock800
 alter vsel2 dc=0
-alter @vsel3[pulse] [ $vhi 0 16n 40p 40p 1 2 ]
-alter @vsel1[pulse] [ 0 $vhi 15n 40p 40p 1 2 ]
-tran $step 60n 0 $step
-meas tran offset_end avg v(xvco.offset_source) from=50n to=60n > /dev/null
-meas tran vg_end avg v(xdac.vg) from=50n to=60n > /dev/null
-meas tran offset_before avg v(xvco.offset_source) from=10n to=15n > /dev/null
-meas tran vg_before avg v(xdac.vg) from=10n to=15n > /dev/null
-* two ring periods a window, and a window counts to its centre while the offset current is 0.1% or more
-* from its final value or vg is 0.2 mV or more from its own (about 0.15% of the dac's unit current)
-let settle = 0
-let tw = 16n
-while tw < 48n
-  let tnext = tw + 2.5n
-  meas tran offset_w avg v(xvco.offset_source) from=$&tw to=$&tnext > /dev/null
-  meas tran vg_w avg v(xdac.vg) from=$&tw to=$&tnext > /dev/null
-  if abs(offset_w - offset_end) > 0.001*offset_end
-    let settle = tw + 1.25n - 16n
+alter @vsel3[pulse] [ $vhi 0 16n 40p 40p 44n 1 ]
+alter @vsel1[pulse] [ 0 $vhi 15n 40p 40p 46n 1 ]
+foreach code 10000 00000
+  if $code = 00000
+    alter vtrim4 dc=0
   end
-  if abs(vg_w - vg_end) > 0.2m
-    let settle = tw + 1.25n - 16n
+  tran $step 94n 0 $step
+
+  * reference settling after the first step
+  if $code = 10000
+    meas tran offset_end avg v(xvco.offset_source) from=50n to=60n > /dev/null
+    meas tran vg_end avg v(xdac.vg) from=50n to=60n > /dev/null
+    meas tran offset_before avg v(xvco.offset_source) from=10n to=15n > /dev/null
+    meas tran vg_before avg v(xdac.vg) from=10n to=15n > /dev/null
+    * two ring periods a window, and a window counts to its centre while the offset current is 0.1% or more
+    * from its final value or vg is 0.2 mV or more from its own (about 0.15% of the dac's unit current)
+    let settle = 0
+    let tw = 16n
+    while tw < 48n
+      let tnext = tw + 2.5n
+      meas tran offset_w avg v(xvco.offset_source) from=$&tw to=$&tnext > /dev/null
+      meas tran vg_w avg v(xdac.vg) from=$&tw to=$&tnext > /dev/null
+      if abs(offset_w - offset_end) > 0.001*offset_end
+        let settle = tw + 1.25n - 16n
+      end
+      if abs(vg_w - vg_end) > 0.2m
+        let settle = tw + 1.25n - 16n
+      end
+      let tw = tw + 0.5n
+    end
+    let offset_step = 100*(offset_end - offset_before)/offset_before
+    let vg_step = 1000*(vg_end - vg_before)
+    let settle_ns = settle*1e9
+    echo "offset_step_pct = $&offset_step"
+    echo "vg_step_mv = $&vg_step"
+    echo "reference_settle_ns = $&settle_ns"
   end
-  let tw = tw + 0.5n
+
+  * phase gained over the settled response after each step
+  * Each step is placed at the centroid of vddr's transition, so a ring whose bias followed vddr at once reads zero.
+  compose window_start values 10n 36n 80n
+  compose window_stop values 14.9n 59.9n 92n
+  let crossings = vector(100)
+  let count = 0
+  let first = window_start[0]
+  let crossing = 0
+  while crossing < window_stop[2]
+    let rank = count + 1
+    let crossing = 0
+    meas tran crossing when v(outp)=v(outn) rise=$&rank td=$&first > /dev/null
+    if crossing <= 0
+      break
+    end
+    if count >= 100
+      break
+    end
+    let crossings[count] = crossing
+    let count = count + 1
+  end
+
+  * a line through the crossings of each window, and vddr's mean over it
+  let slope = vector(3)
+  let intercept = vector(3)
+  let level = vector(3)
+  let usable = 1
+  let w = 0
+  while w < 3
+    let n = 0
+    let mean_k = 0
+    let mean_t = 0
+    let k = 0
+    while k < count
+      if crossings[k] >= window_start[w] and crossings[k] <= window_stop[w]
+        let n = n + 1
+        let mean_k = mean_k + k
+        let mean_t = mean_t + crossings[k]
+      end
+      let k = k + 1
+    end
+    if n < 3
+      let usable = 0
+      break
+    end
+    let mean_k = mean_k/n
+    let mean_t = mean_t/n
+    let sum_kt = 0
+    let sum_kk = 0
+    let k = 0
+    while k < count
+      if crossings[k] >= window_start[w] and crossings[k] <= window_stop[w]
+        let sum_kt = sum_kt + (k - mean_k)*(crossings[k] - mean_t)
+        let sum_kk = sum_kk + (k - mean_k)^2
+      end
+      let k = k + 1
+    end
+    let slope[w] = sum_kt/sum_kk
+    let intercept[w] = mean_t - slope[w]*mean_k
+    let from = window_start[w]
+    let to = window_stop[w]
+    meas tran supply avg v(vddr) from=$&from to=$&to > /dev/null
+    let level[w] = supply
+    let w = w + 1
+  end
+
+  * offset of the late line from the settled period's line through the step's phase
+  if usable
+    let gained = vector(2)
+    let j = 0
+    while j < 2
+      let from = window_stop[j]
+      let to = window_start[j + 1]
+      meas tran area integ v(vddr) from=$&from to=$&to > /dev/null
+      let moment = (area - level[j + 1]*(to - from))/(level[j] - level[j + 1])
+      let step_time = from + moment
+      let step_rank = (step_time - intercept[j])/slope[j]
+      let gained[j] = 1e12*(step_time - intercept[j + 1] - slope[j + 1]*step_rank)
+      let j = j + 1
+    end
+    let toward_v1 = gained[0]
+    let toward_v3 = gained[1]
+    let worst = abs(toward_v1)
+    if abs(toward_v3) > worst
+      let worst = abs(toward_v3)
+    end
+    echo "step_phase_v3_to_v1_trim{$code}_ps = $&toward_v1"
+    echo "step_phase_v1_to_v3_trim{$code}_ps = $&toward_v3"
+    if $code = 10000
+      echo "step_phase_worst_ps = $&worst"
+    else
+      echo "step_phase_worst_trim{$code}_ps = $&worst"
+    end
+  else
+    echo "step phase at trim $code: fewer than three crossings in a window"
+  end
 end
-let offset_step = 100*(offset_end - offset_before)/offset_before
-let vg_step = 1000*(vg_end - vg_before)
-let settle_ns = settle*1e9
-echo "offset_step_pct = $&offset_step"
-echo "vg_step_mv = $&vg_step"
-echo "reference_settle_ns = $&settle_ns"
+alter vtrim4 dc=$vhi
 alter @vsel3[pulse] [ 0 0 1 40p 40p 1 2 ]
 alter @vsel1[pulse] [ 0 0 1 40p 40p 1 2 ]
 
