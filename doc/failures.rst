@@ -491,6 +491,76 @@ vdd-only path through the converters
    the supply that the trim sees. The vdd-only part is now under 0.0004% per % at every corner
    (``vco_bench``).
 
+The ring's phase moved 131 ps off its settled response after a header step
+   After a V3 to V1 and a V1 to V3 step at the 800 MHz lock point and trim 10000, the ring's
+   phase ended -131 and +123 ps from a ring that took its settled period at the step, and -73
+   and +66 ps at trim 00000, where the DAC holds vb at vss, so that only vbp lags (``signoff
+   sim`` of ``vco_bench`` at tt, schematic). After a step the vbp diode must charge every
+   femtofarad from vbp and diode_drain to vss through its own gm (170 uS at 40 uA), whatever
+   capacitance vbp has to vddr. An open ring deck on the schematic at tt, outside signoff, split
+   the 70 ps at trim 00000: the transconductor's 120 um of drain held 39 ps, the offset legs'
+   drains 10 ps and vbp's 20 fF of wire 11 ps, and a vbp that followed vddr at once left 4 ps.
+
+   Two native cascodes (nfet_03v3_nvt) now take the transconductor's and the offset legs' drains
+   off diode_drain and vbp, with their gates on vctrl and on the junction, and vbp's wire runs
+   over a vddr shield, with 4 of its 20 fF left to vss. The ring bench then gave these figures
+   (``signoff sim`` of ``vco_bench``, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Circuit
+        - V3 to V1, trim 10000 (ps)
+        - V1 to V3, trim 10000 (ps)
+        - V3 to V1, trim 00000 (ps)
+        - V1 to V3, trim 00000 (ps)
+      * - tt
+        - before
+        - -130.9
+        - +123.3
+        - -72.7
+        - +65.5
+      * - tt
+        - after
+        - -78.2
+        - +71.4
+        - -26.6
+        - +20.5
+      * - ss_hot
+        - after
+        - -110.1
+        - +99.6
+        - -38.7
+        - +29.0
+      * - ff_cold
+        - after
+        - -51.1
+        - +48.3
+        - -18.1
+        - +15.7
+
+   The rest at trim 10000 is vb's lag through the trim DAC's mirrors, so ring_step_phase still
+   misses at every corner. With those drains no longer following vbp and diode_drain, the ring's
+   supply sensitivity fell by about 0.03% per % at every code at tt (s(00000) 0.420 against 0.450
+   at 800 MHz). The transconductor loses 4 to 11% of its current at 0.45 V to its lower drain
+   voltage, while k at 0.45 to 0.55 V moved by under 2% at ss_hot and ff_cold (open ring deck).
+   The row ring_temperature_drift reads -2.3, -3.7 and +4.3% at tt, ss_hot and ff_cold (``signoff
+   sim`` of ``ring_drift``, schematic). The step runs add two 94 ns transients to the ring bench
+   in place of one of 60 ns, 27 s of transient time at tt on one ngspice of a loaded machine.
+
+Cascodes without headroom
+   An lvt cascode on the transconductor needed its gate near 1.5 V on V1's 1.64 V at ss_hot and
+   vctrl 1.2 V, where the transconductor had 0.23 V across it. An lvt cascode on the offset legs
+   with its gate on lift left the followers under 0.1 V and lowered the offset current at tt. A
+   native on the legs with its gate on pair_n ran in triode near the lock point at ss_hot (0.09 V
+   across it at vctrl 0.85 V, band 6, V1), and a 10 um native on the transconductor did as well
+   (operating points on the schematic, outside signoff). Raising diode_drain by a longer XRd gave
+   the natives room but moved ring_temperature_drift at ff_cold from 4.3 to 5.3% (``signoff sim``
+   of ``ring_drift``, schematic), so XRd was kept. The legs' native now has its gate on the
+   junction, and the transconductor's is 2 um wide, so that its own drop leaves it 0.2 to 0.35 V
+   at 0.85 V.
+
 Random jitter estimate of 19 ps at tt and 25 ps at ff_cold
    The noise bench put almost all of it on the ring's local reference, a 9 uA beta multiplier
    with 1 um2 gates, whose noise reaches vbp. Gate area alone (16 times) brought the bias part to

@@ -63,20 +63,27 @@ XQj vss vss junction sky130_fd_pr__pnp_05v5_W3p40L3p40
 * Each band bit switches a leg of the same width per ohm, so every leg runs at one current density.
 * About a third of each leg is a copy of the ptat pair, because with fewer capacitors the ring slows more when hot
 * (-3% at band 7 against +2% at band 0 on fixed currents at tt) and the upper bands need the steeper current.
-XMns vbp lift offset_source vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.5 nf=2 as=2.436 ad=2.436 ps=9.56 pd=9.56
+XMns offset_drain lift offset_source vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.5 nf=2 as=2.436 ad=2.436 ps=9.56 pd=9.56
 XRns offset_source vss vss sky130_fd_pr__res_high_po w=0.69 l=39.6
-XMns0 vbp lift offset_source0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
+XMns0 offset_drain lift offset_source0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
 XRns0 offset_source0 offset_leg0 vss sky130_fd_pr__res_high_po w=0.69 l=264
-XMnp0 vbp pair_n offset_leg0 vss sky130_fd_pr__nfet_01v8 w=0.53 l=2 as=0.1537 ad=0.1537 ps=1.64 pd=1.64
+XMnp0 offset_drain pair_n offset_leg0 vss sky130_fd_pr__nfet_01v8 w=0.53 l=2 as=0.1537 ad=0.1537 ps=1.64 pd=1.64
 XMos0 offset_leg0 band0r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMns1 vbp lift offset_source1 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
+XMns1 offset_drain lift offset_source1 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
 XRns1 offset_source1 offset_leg1 vss sky130_fd_pr__res_high_po w=0.69 l=132
-XMnp1 vbp pair_n offset_leg1 vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 as=0.3074 ad=0.3074 ps=2.7 pd=2.7
+XMnp1 offset_drain pair_n offset_leg1 vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 as=0.3074 ad=0.3074 ps=2.7 pd=2.7
 XMos1 offset_leg1 band1r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMns2 vbp lift offset_source2 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 as=1.949 ad=1.949 ps=14.02 pd=14.02
+XMns2 offset_drain lift offset_source2 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 as=1.949 ad=1.949 ps=14.02 pd=14.02
 XRns2 offset_source2 offset_leg2 vss sky130_fd_pr__res_high_po w=0.69 l=66
-XMnp2 vbp pair_n offset_leg2 vss sky130_fd_pr__nfet_01v8 w=2.12 l=2 as=0.6148 ad=0.6148 ps=4.82 pd=4.82
+XMnp2 offset_drain pair_n offset_leg2 vss sky130_fd_pr__nfet_01v8 w=2.12 l=2 as=0.6148 ad=0.6148 ps=4.82 pd=4.82
 XMos2 offset_leg2 band2r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* native cascode between the offset legs and vbp
+* After a header step the vbp diode charges every femtofarad from vbp or diode_drain to vss through its own gm,
+* and the ring runs fast or slow until it has. The cascode takes the legs' drains off vbp. With its gate on the
+* junction it holds them 0.45 to 0.55 V above the followers' sources. Two fingers of 5 um keep clear of the bin
+* edge at 4 um.
+XMoc vbp junction offset_drain vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.5 nf=2 as=2.9 ad=1.45 ps=11.16 pd=5.58
 
 * transconductor, degenerated to hold k near 0.45 per volt, in legs like the offset's
 * The band bits switch legs of the offset and the transconductor alike, so k stays flat in every band and the
@@ -84,17 +91,22 @@ XMos2 offset_leg2 band2r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0
 * the top, and the current's steps fall the other way, which evens the steps near 1.2 and widens the span from
 * band 0 to band 7 by about a third.
 * 120 um in all, which turns on about 70 mV lower than 20 um, so k stays flat down to 0.45 V at ss and -40 C
-XMgm diode_drain vctrl source vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=5 as=14.5 ad=14.5 ps=52.9 pd=52.9
+XMgm gm_drain vctrl source vss sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=5 as=14.5 ad=14.5 ps=52.9 pd=52.9
 XRgm source vss vss sky130_fd_pr__res_high_po w=0.69 l=84
-XMgm0 diode_drain vctrl source0 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
+XMgm0 gm_drain vctrl source0 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58
 XRgm0 source0 gm_leg0 vss sky130_fd_pr__res_high_po w=0.69 l=420
 XMgs0 gm_leg0 band0r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMgm1 diode_drain vctrl source1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 as=5.8 ad=5.8 ps=21.16 pd=21.16
+XMgm1 gm_drain vctrl source1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 as=5.8 ad=5.8 ps=21.16 pd=21.16
 XRgm1 source1 gm_leg1 vss sky130_fd_pr__res_high_po w=0.69 l=210
 XMgs1 gm_leg1 band1r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMgm2 diode_drain vctrl source2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 as=11.6 ad=11.6 ps=42.32 pd=42.32
+XMgm2 gm_drain vctrl source2 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 as=11.6 ad=11.6 ps=42.32 pd=42.32
 XRgm2 source2 gm_leg2 vss sky130_fd_pr__res_high_po w=0.69 l=105
 XMgs2 gm_leg2 band2r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* native cascode between the transconductor and diode_drain, for the same reason as XMoc
+* Its gate is on vctrl, and at 2 um its own drop leaves 0.2 to 0.35 V across it and 0.4 to 0.5 V across the
+* transconductor at 0.85 V. The lower drain voltage costs the transconductor 4 to 11% of its current at 0.45 V.
+XMgc diode_drain vctrl gm_drain vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * control bias diode, 2.85 um to place the range between fmax on V1 at ss and fmin at ff
 * The offset current reaches the diode through about 3 kOhm, which holds the diode's drain 0.1 to 0.15 V above vbp.
@@ -170,7 +182,9 @@ Cw_x3p x3p vss 8f
 Cw_x3n x3n vss 8f
 Cw_outp outp vss 5f
 Cw_outn outn vss 5f
-Cw_vbp vbp vss 20f
+* vbp runs over a vddr shield, so most of its wire follows a header step without charge from the vbp diode
+Cw_vbp vbp vss 4f
+Cw_vbp_shield vbp vddr 16f
 Cw_vb vb vss 20f
 Cw_vctrl vctrl vss 4f
 Cw_pair_n pair_n vss 12f
@@ -180,6 +194,8 @@ Cw_lift lift vss 6f
 Cw_junction junction vss 4f
 Cw_offset_source offset_source vss 6f
 Cw_diode_drain diode_drain vss 2f
+Cw_gm_drain gm_drain vss 4f
+Cw_offset_drain offset_drain vss 4f
 Cw_offset_leg0 offset_leg0 vss 2f
 Cw_offset_leg1 offset_leg1 vss 2f
 Cw_offset_leg2 offset_leg2 vss 2f
