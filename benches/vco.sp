@@ -326,6 +326,8 @@ foreach code 10000 00000
 
   * phase gained over the settled response after each step
   * Each step is placed at the centroid of vddr's transition, so a ring whose bias followed vddr at once reads zero.
+  * The fitted windows end before V1 turns on at 15 ns and before V3 returns at 60 ns, and the later two start
+  * 20 ns after a step, when under about 2 ps of vb's lag is left at ss_hot.
   compose window_start values 10n 36n 80n
   compose window_stop values 14.9n 59.9n 92n
   let crossings = vector(100)
