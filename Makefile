@@ -12,7 +12,7 @@ CROSSING_BENCHES := bias_bench pfd_bench charge_pump_bench loop_filter_bench tri
   divider_bench out_driver_bench comparator_offset vco_bench d2s_bench buffer
 LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
 
-.PHONY: all loop model model-parameters tuning halves trim-search noise crossings drift lint ring-core test results cpu-table venv clean
+.PHONY: all loop model model-parameters tuning halves trim-search trim-ends noise crossings drift lint ring-core test results cpu-table venv clean
 all: loop
 
 venv: .venv/ready
@@ -73,6 +73,10 @@ trim-search: venv
 	  signoff sim signoff/pll.toml calibration_search --corner $$corner --out build/signoff/pll.search.$$corner \
 	    > build/search.$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; status=0; for pid in $$pids; do wait $$pid || status=1; done; exit $$status
+
+# the ring's sensitivity at trim 00000 and 11111 under mismatch, ten samples at each corner, outside CI
+trim-ends: venv
+	signoff sim signoff/pll.toml trim_ends --samples 10 --corner tt,ss_hot,ff_cold -j 2 --out build/signoff/pll.trim_ends
 
 # the random jitter estimate at every corner (also run by make test)
 noise: venv

@@ -151,7 +151,7 @@ Xband_x3n x3n band0b band1b band2b vss vco_band
 Xband_outp outp band0b band1b band2b vss vco_band
 Xband_outn outn band0b band1b band2b vss vco_band
 
-* compensation pull-downs, 1.4 times the vb diode
+* compensation pull-downs, the unit of the vb diode
 XMcx1p x1p vb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 as=0.406 ad=0.406 ps=3.38 pd=3.38
 XMcx1n x1n vb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 as=0.406 ad=0.406 ps=3.38 pd=3.38
 XMcx2p x2p vb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 as=0.406 ad=0.406 ps=3.38 pd=3.38

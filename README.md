@@ -33,7 +33,7 @@ the logic has not been through the OpenROAD flow (see `signoff/pending`).
 | charge_pump | spice/charge_pump.spice | cascoded 64 uA pump with current steering, loop switch, reset gate to a follower of vctrl, preset gate to a gated vmid divider, window comparators at +-100 mV |
 | loop_filter | spice/loop_filter.spice | 9 kOhm in series with 50 pF, and 1 pF |
 | vco | spice/vco.spice | local reference on vddr (a weak-inversion pair's ptat current lifting the kit's pnp junction), V-to-I converter whose offset follower and 120 um transconductor are split into legs that the band bits switch, so the band current is (5 + band) / 5 of band 0's and the gain stays flat from 0.45 V in every band, four Lee-Kim cells, 3-bit switched-capacitor bands, compensation NMOS on every output, a copy of half the converters' input load on the third stage, start-up pull-downs |
-| trim_dac | spice/trim_dac.spice | 5-bit current DAC from the ring's reference into the diode-connected NMOS that sets vb, its output scaled with the band by (8.6 + band) / 8.6 |
+| trim_dac | spice/trim_dac.spice | 5-bit current DAC from the ring's reference into the diode-connected NMOS that sets vb, built from one unit device, its output scaled with the band by (9 + band) / 9 |
 | header | spice/header.spice | three PMOS switches of 30, 20 and 10 Ohm from vdd to vddr, 20 pF decoupling |
 | d2s | spice/d2s.spice | differential-to-single converter on vddr: a pfet_01v8_lvt pair at the ring's differential crossing, crossed NMOS mirrors and equal gate counts on both edges (two instances load the ring alike) |
 | divider | spice/divider.spice | TSPC counter dividing by 6, 7 or 8, counting on the falling edge of its clock |
@@ -164,6 +164,7 @@ Two commands do all the set-up on a new machine:
 | `make noise` | the random jitter estimate at every corner, as the noise bench of `make test` runs it |
 | `make halves` | both half-measurements of the trim search on the locked transistor core at trim 00000 and 11111, at every corner (outside CI) |
 | `make trim-search` | the trim search at 800 MHz decided by transistor halves, beside the transistor null of the sensitivity with vdd stepped, at every corner (outside CI) |
+| `make trim-ends` | the ring's sensitivity at trim 00000 and 11111 at 600 and 800 MHz, ten mismatch samples at every corner (outside CI) |
 | `make drift` | the ring's drift from -40 to 125 C at frozen codes, and the model's lock with codes picked at the other end (outside CI) |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, through signoff/crossings.toml (outside CI) |
 | `make lint` | Verilator's lint of the logic |
