@@ -37,6 +37,7 @@ cfb_pin fb 0 5f
 vtune xcore.vctrl 0 0.89
 
 .option method=trap noinit
+.option klu
 .save v(xcore.outp) v(xcore.outn) v(clk_out)
 
 .control
@@ -48,6 +49,8 @@ set half = "$&middle"
 * The search starts in band 5 at trim 10000 and moves one band when the ring is off by more than half a band
 * step (1.21). The band is kept after two runs, because a target halfway between two bands made it alternate.
 * vctrl then follows a secant search to 800 MHz within 1%, which moves the duty cycle by under 0.1%.
+* Its first step in a band takes the ring's frequency as exponential in vctrl at 0.52 per volt (0.51 to 0.54
+* in bands 4 and 5 at tt), so that this step alone lands within 1% in most samples.
 * The ring has settled within 0.1% by 5.5 ns, so each run stops at 10 ns.
 set target = 800
 set band = 5
@@ -96,7 +99,7 @@ while $searching eq 1
       set searching = 0
       let vnext = $vctrl
     else
-      let vnext = $vctrl + (ratio - 1) / 0.42
+      let vnext = $vctrl + ln(ratio) / 0.52
       if $known eq 1
         let moved = abs($freq - $flast)
         if moved > 0.001 * $target

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
-from pllbench import charge  # noqa: E402
+from pllbench import charge, pump  # noqa: E402
 from pllbench.common import BenchError  # noqa: E402
 
 ICP = 64e-6
@@ -79,3 +79,16 @@ def test_a_garbled_charge_fails(value):
     charges[50] = value
     with pytest.raises(BenchError):
         charge.gain_figures(charges)
+
+
+def test_charge_run_stops_just_after_its_last_read_cycle(tmp_path):
+    where = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "vdd": 1.8}
+    sequence, read = charge.charge_sequence(LEADS_PS)
+    start, period = 3e-9, 10e-9
+    deck = charge.charge_deck(where, 0.9, sequence, start)
+    stop = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
+    # every cycle is integrated from a quarter period before its ref edge, the last one included
+    last_end = start + (len(sequence) - 1) * period + 0.75 * period
+    assert read[-1] == len(sequence) - 1
+    assert stop == pytest.approx(last_end + pump.READ_MARGIN_S, abs=1e-15)
+    assert stop < start + len(sequence) * period

@@ -283,3 +283,40 @@ def test_watch_counts_wrong_trips(monkeypatch, capsys, tmp_path, late, early, wr
     assert printed["watch_wrong_trips"] == wrong
     assert printed["watch_late_cycles"] == pytest.approx(2.0, abs=1e-3)
     assert printed["watch_reference_peak_mv"] == pytest.approx(1.0, abs=1e-3)
+
+
+def tran_stop(deck):
+    return float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
+
+
+def test_pump_run_stops_just_after_its_judged_cycles(tmp_path):
+    where = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "vdd": 1.8}
+    deck, start = pump.pump_deck(where, 0.9, 5e-12, "5p")
+    # the judged cycles begin a quarter period before the ref edge after the settling cycle
+    judged_end = start + (pump.SETTLE_CYCLES - 0.25 + pump.JUDGED_CYCLES) * PERIOD
+    assert tran_stop(deck) == pytest.approx(judged_end + pump.READ_MARGIN_S, abs=1e-15)
+    assert 0 < pump.READ_MARGIN_S < PERIOD / 4
+    assert pump.SOLVER in deck.splitlines()
+
+
+def test_ring_deck_uses_the_bench_solver(tmp_path):
+    where = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "vdd": 1.8}
+    assert pump.SOLVER in pump.ring_deck(where, [(5, 0.85)], "25p").splitlines()
+
+
+def test_pump_reports_the_cpu_of_each_part(monkeypatch, capsys, tmp_path):
+    def lock_balance(where, probes=None):
+        where.update(band_walk_cpu_s=4.5, gain_cpu_s=6.25, balance_cpu_s=12.0)
+        where["cpu_s"] += 22.75
+        return LOCK
+
+    monkeypatch.setattr(pump, "setting", lambda: {"folder": tmp_path, "vdd": 1.8})
+    monkeypatch.setattr(pump, "lock_balance", lock_balance)
+    pump.pump(None)
+    printed = figures(capsys.readouterr().out)
+    assert printed["band_walk_cpu_s"] == 4.5
+    assert printed["gain_cpu_s"] == 6.25
+    assert printed["balance_cpu_s"] == 12.0
+    assert printed["pump_cpu_s"] == 22.75
+    # the charge run gave the first two points, so one pump run balanced it
+    assert printed["balance_runs"] == 1

@@ -80,7 +80,7 @@ def charge_deck(where, vlock, leads_ps, start=3e-9):
         f"vref_source ref_source 0 pulse(0 {{vdd}} {start:.12g} {pump.EDGE_S:g} {pump.EDGE_S:g} {period / 2 - pump.EDGE_S:.12g} {period:.12g})",
         f"vfb_source fb_source 0 {charge_wave(leads_ps, start)}",
         control_sources({"loop_en": 1, "pump_reset": 0, "vctrl_preset": 0}, where["vdd"]), probes)
-    stop = start + len(leads_ps) * period
+    stop = start + (len(leads_ps) - 0.25) * period + pump.READ_MARGIN_S
     return "\n".join(lines + pump.table_writer(stop, probes, "charge.txt", STEP)) + "\n"
 
 

@@ -36,6 +36,10 @@ FINE_MAX_STEP = "5p"
 RESET_CYCLES = 3
 WATCH_CYCLES = 8
 WATCH_DRIFT_S = 30e-12
+# KLU gave the same figures as the default Sparse solver on every deck of this bench, at less CPU
+SOLVER = ".option klu"
+# a run stops this long after the last window that it is read over
+READ_MARGIN_S = 0.2e-9
 PUMP_WIRES = {"ref": "12f", "fb": "20f", "up": "8f", "upb": "8f", "dn": "8f", "dnb": "8f", "vcp": "6f", "vctrl": "16f",
               "ibias_cp": "40f", "ibias_cmp": "40f", "cmp_hi": "12f", "cmp_lo": "12f"}
 
@@ -114,6 +118,7 @@ def ring_deck(where, holds, step):
         "vref_source ref_source 0 0",
         f"rref ref_source ref {SOURCE_OHMS}",
         "vstart ring_start 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
+        SOLVER,
         *core_instance(core=RING_ONLY),
         ".save v(clk_out)",
         f".tran {step} {stop:.12g} 0 {step}",
@@ -190,8 +195,10 @@ def kept_band(frequency, target, start=FIRST_BAND):
 def oscillator_gain(where):
     """The band that the band search would keep, and the lock point and gain at 800 MHz in it."""
     target, middle = RATIO * REFERENCE_HZ, VMID_SHARE * where["vdd"]
+    spent = where.get("cpu_s", 0.0)
     # a 25 ps step is enough to rank the bands, but the gain needs 10 ps
     band, frequency = kept_band(lambda one: ring_frequencies(where, [(one, middle)], f"ring_b{one}", SEARCH_MAX_STEP)[0], target)
+    where["band_walk_cpu_s"] = where.get("cpu_s", 0.0) - spent
 
     # both gain points come from one run, and the second is read 6 ns after the step in vctrl,
     # because the ring's frequency creeps on for about 5 ns after such a step
@@ -208,6 +215,7 @@ def oscillator_gain(where):
         else:
             break
     vlock, gain = gain_at(points, frequencies, target)
+    where["gain_cpu_s"] = where.get("cpu_s", 0.0) - spent - where["band_walk_cpu_s"]
     return band, vlock, gain
 
 
@@ -218,6 +226,7 @@ def front_end(where, vlock, title, ref_line, fb_line, controls, probes):
         f'.include "{where["header"]}"',
         f'.include "{where["netlist"]}"',
         TRAP,
+        SOLVER,
         "vsup vdd 0 {vdd}",
         "* ref and fb through the source impedance of a logic output",
         ref_line,
@@ -261,7 +270,7 @@ def table_writer(stop, probes, name, step):
 def pump_deck(where, vlock, delay, step):
     period = 1 / REFERENCE_HZ
     start = 2e-9
-    stop = start + (SETTLE_CYCLES + JUDGED_CYCLES) * period
+    stop = start + (SETTLE_CYCLES + JUDGED_CYCLES - 0.25) * period + READ_MARGIN_S
     high = period / 2 - EDGE_S
     probes = {"vctrl": "v(vctrl)", "charge_current": "i(vsense)", "ref": "v(ref)"}
     lines = front_end(
@@ -344,6 +353,7 @@ def lock_balance(where, probes=None):
         charges = [pump_run(where, vlock, delay, f"pump_{index}", PROBE_MAX_STEP)[0] for index, delay in enumerate(offsets)]
     else:
         charges = list(probes(vlock))
+    spent = where.get("cpu_s", 0.0)
     for _ in range(BALANCE_TRIES):
         offsets.append(next_offset(offsets, charges))
         charge, amplitude = pump_run(where, vlock, offsets[-1], f"pump_{len(offsets) - 1}")
@@ -352,6 +362,7 @@ def lock_balance(where, probes=None):
             break
     else:
         raise BenchError(f"no balancing fb delay within {BALANCE_TRIES} tries: {charges[-1] * 1e15:.3f} fC a cycle at {offsets[-1] * 1e12:.2f} ps")
+    where["balance_cpu_s"] = where.get("cpu_s", 0.0) - spent
     return {"band": band, "vlock": vlock, "gain": gain, "offsets": offsets, "charges": charges, "amplitude": amplitude}
 
 
@@ -371,7 +382,9 @@ def pump(arguments):
     report({"band": lock["band"], "vlock_v": lock["vlock"], "kvco_mhz_per_v": gain / 1e6,
             "charge_zero_error_fc": charges[0] * 1e15, "charge_slope_ua": (charges[1] - charges[0]) / BALANCE_PROBE_S * 1e6,
             "static_phase_error_ps": lock["offsets"][-1] * 1e12, "charge_balanced_fc": charges[-1] * 1e15,
-            "ripple_mv": amplitude * 1e3, "ref_spur_dbc": spur_dbc(gain, amplitude), "pump_cpu_s": where["cpu_s"]})
+            "ripple_mv": amplitude * 1e3, "ref_spur_dbc": spur_dbc(gain, amplitude), "balance_runs": len(charges) - 2})
+    report({name: where.get(name, 0.0) for name in ("band_walk_cpu_s", "gain_cpu_s", "balance_cpu_s")}
+           | {"charge_cpu_s": found.get("charge_cpu_s", 0.0), "pump_cpu_s": where["cpu_s"]})
 
 
 def watch(arguments):
