@@ -672,6 +672,178 @@ CI over its time budget
    took 9% more, which sets the size of this machine's noise on the figures. ci_time is listed
    in signoff/pending again, and the saving has not been found yet.
 
+   The spur bench was measured part by part at tt (``signoff sim`` of pump with ten samples,
+   schematic, run folder pump-before). A sample took 64 to 78 s of ngspice CPU. Sample 1's decks,
+   run again one at a time, took 42.5 s for the charge run (25 reference cycles at 10 ps),
+   13.6 s for the balancing pump run (four cycles at 5 ps), 6.5 s for the gain run and 2.4 and
+   2.1 s for the two band runs. About 2 s of each front-end deck is its operating point, where
+   dynamic gmin stepping fails and true gmin stepping converges. Eight samples balanced in one
+   pump run and two (samples 3 and 6) needed a second.
+
+   Two changes were taken, and neither moves a figure beyond its numerical noise:
+
+   - every deck of the spur, charge and watch runs, and the buffer deck, uses KLU. On the same
+     decks of sample 1 it gave the same charges, ripple and ring frequencies as the default
+     solver to six digits, and the front end's operating point still converged by true gmin
+     stepping;
+   - the pump run stops 0.2 ns after its judged cycles end (39.7 ns instead of 42 ns), and the
+     charge run 0.2 ns after its last integrated cycle. No point before a run's stop depends on
+     where it stops.
+
+   The model's fit and the tuning bench use the same charge run, so they take both changes too.
+   They were not run again.
+
+   The machine's load moved the CPU of decks of the same size by more than a third (the charge
+   run took 37 to 51 s across the ten samples of one run), so the saving was measured
+   with the old and new decks of sample 7 run side by side, each pair under the same load:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - deck
+        - before (s)
+        - after (s)
+      * - charge run
+        - 43.8
+        - 38.3
+      * - pump run
+        - 13.7
+        - 11.5
+      * - gain run
+        - 7.0
+        - 6.0
+      * - band runs
+        - 4.9
+        - 5.2
+      * - sample
+        - 69.3
+        - 61.0
+
+   That is 12% less a sample, about 300 s over the three corners of CI. The two whole runs at tt
+   (pump-before and pump-after) counted 694 and 682 s of user CPU and 702 and 691 s of
+   bench_cpu_s, a difference within the load's noise. The bench now also prints
+   band_walk_cpu_s, gain_cpu_s, charge_cpu_s, balance_cpu_s and balance_runs.
+
+   At tt every sample kept its band and its number of pump runs. Against pump-before, the
+   largest changes were 0.007 dB in ref_spur (sample 6), 0.09% in kvco_mhz_per_v (sample 9,
+   from the ring runs under the other solver), 0.0001 ps in the static phase error and under
+   0.00001 in both charge gains. Halving the pump run's step to 2.5 ps moves the ripple by 0.1 to
+   2.4% (0.01 to 0.2 dB) in samples 1 and 4, so every change lies within the step's own noise.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - tt sample
+        - band
+        - ref_spur before (dBc)
+        - ref_spur after (dBc)
+        - charge_gain_min
+        - charge_gain_max
+      * - 1
+        - 4
+        - -70.709
+        - -70.708
+        - 1.0023
+        - 1.0232
+      * - 2
+        - 5
+        - -83.650
+        - -83.650
+        - 1.0157
+        - 1.0615
+      * - 3
+        - 5
+        - -86.122
+        - -86.122
+        - 1.0176
+        - 1.0703
+      * - 4
+        - 5
+        - -93.701
+        - -93.701
+        - 1.0145
+        - 1.0560
+      * - 5
+        - 5
+        - -84.567
+        - -84.567
+        - 1.0150
+        - 1.0627
+      * - 6
+        - 5
+        - -73.933
+        - -73.926
+        - 1.0149
+        - 1.0492
+      * - 7
+        - 4
+        - -70.258
+        - -70.258
+        - 1.0022
+        - 1.0362
+      * - 8
+        - 5
+        - -87.988
+        - -87.990
+        - 1.0159
+        - 1.0664
+      * - 9
+        - 5
+        - -90.423
+        - -90.421
+        - 1.0139
+        - 1.0542
+      * - 10
+        - 4
+        - -73.362
+        - -73.362
+        - 1.0041
+        - 1.0335
+
+   The charge gains are equal before and after to the four decimals shown. At ss_hot the run
+   after the change (pump-after-ss_hot, ten samples) gave ref_spur from -78.41 to -64.95 dBc,
+   charge_gain_min from 1.0044 to 1.0157 and charge_gain_max from 1.0152 to 1.0431, the ranges of
+   the clean-clone run of commit 143ea8a, with 56 to 68 s of pump_cpu_s a sample and 617 s of
+   bench_cpu_s in all. ff_cold was not run. The watch bench at tt, which shares the lock search
+   and the front end, gave the same figures before and after to four digits (static phase error
+   0.1521 ps, reference shift 15.13 mV, peak 20.82 mV, no wrong trip) with 106 and 99 s of
+   watch_cpu_s (run folders watch-before and watch-after).
+
+   These were tried on sample 1 and not taken:
+
+   - a coarser charge run: its gain at 20 ps is 1.0232 at 10 ps and 1.0227 at 5 ps, but a 40 ps
+     bound with trtol 1 gave 1.065, 40 ps with trtol 0.1 gave 1.029 and 20 ps with trtol 0.3
+     gave 1.039. The step bound, not the truncation error, keeps the charges exact;
+   - the pump run at 10 ps: it took 11.3 s against 15.7 s, but its charge moved by 0.010 and
+     0.018 fC (samples 1 and 4), as much as the balance tolerance of 0.02 fC, where 2.5 ps moved
+     it by 0.002 fC at most;
+   - one settling cycle in the charge run instead of three: 6% less CPU, with charge_0ps 0.004 fC
+     lower and the gains within 0.0002. The charge run also serves the model's fit and the tuning
+     bench, which were not run again, so it keeps three;
+   - a better first balance guess: the secant through the charge run's 0 and 20 ps points
+     missed by 0.33 and 0.38 ps in samples 3 and 6 (0.020 and 0.024 fC), and the -20 and 0 ps
+     points missed by 0.66 and 1.77 ps, because the charge run's cycles follow other leads;
+   - another start of the band walk: 800 MHz lies between bands 4 and 5 in every sample at tt,
+     so any start takes two band runs.
+
+   The buffer deck searched 800 MHz with 100 runs of 10 ns over its 30 samples at tt (three in
+   band 5, four in band 4, run folder buffer-before). Its first step in a band now takes the
+   ring's frequency as exponential in vctrl at 0.52 per volt, measured as 0.51 to 0.54 in the
+   spur bench's band and gain runs at tt. That step landed within 1% at once in every sample, so
+   the search took 71 runs. Every sample kept its band, duty_pct moved by at most 0.011% (sample 10) and spans
+   48.568 to 51.220% against 48.567 to 51.227%, and the search now ends at 795.7 to 799.0 MHz
+   instead of 799.6 to 802.9 MHz, inside its 1%. KLU then moved duty_pct by at most 0.0002%.
+   ``signoff sim`` of buffer with 30 samples at tt counted 273 s of user CPU before, 205 s with
+   the new step and 158 s with KLU as well (run folders buffer-before, buffer-slope and
+   buffer-after); summed as the CPU table counts decks, 278 s and 161 s. That is about 40% of
+   the buffer's 832 s over three corners. At ss_hot the search took 88 runs instead of 110
+   (buffer-before-ss_hot and buffer-after-ss_hot), every sample kept its band, and duty_pct moved
+   by at most 0.012% (sample 16) and spans 48.478 to 51.899% against 48.468 to 51.902%. These
+   two runs counted 277 and 181 s of user CPU, the second with one deck at a time.
+
+   Both benches together save about 650 s of CPU over CI's three corners, a quarter of the
+   2,700 s still to be found.
+
    The table below is the CPU of every bench and corner in the clean-clone run named in its
    first line, as each command bench prints it (bench_cpu_s) and as each deck's ngspice gives it.
 
