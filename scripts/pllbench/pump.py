@@ -36,7 +36,7 @@ FINE_MAX_STEP = "5p"
 RESET_CYCLES = 3
 WATCH_CYCLES = 8
 WATCH_DRIFT_S = 30e-12
-# KLU gave the same figures as the default Sparse solver on every deck of this bench, at less CPU
+# KLU gave the figures of the default Sparse solver on these decks, within their step's noise, at about 12% less CPU
 SOLVER = ".option klu"
 # a run stops this long after the last window that it is read over
 READ_MARGIN_S = 0.2e-9
