@@ -528,11 +528,23 @@ The ring's phase moved 131 ps off its settled response after a header step
         - -26.6
         - +20.5
       * - ss_hot
+        - before
+        - -174.3
+        - +163.0
+        - -96.5
+        - +85.4
+      * - ss_hot
         - after
         - -110.1
         - +99.6
         - -38.7
         - +29.0
+      * - ff_cold
+        - before
+        - -94.3
+        - +90.2
+        - -54.3
+        - +50.8
       * - ff_cold
         - after
         - -51.1
@@ -541,13 +553,15 @@ The ring's phase moved 131 ps off its settled response after a header step
         - +15.7
 
    The rest at trim 10000 is vb's lag through the trim DAC's mirrors, so ring_step_phase still
-   misses at every corner. With those drains no longer following vbp and diode_drain, the ring's
-   supply sensitivity fell by about 0.03% per % at every code at tt (s(00000) 0.420 against 0.450
-   at 800 MHz). The transconductor loses 4 to 11% of its current at 0.45 V to its lower drain
-   voltage, while k at 0.45 to 0.55 V moved by under 2% at ss_hot and ff_cold (open ring deck).
-   The row ring_temperature_drift reads -2.3, -3.7 and +4.3% at tt, ss_hot and ff_cold (``signoff
-   sim`` of ``ring_drift``, schematic). The step runs add two 94 ns transients to the ring bench
-   in place of one of 60 ns, 27 s of transient time at tt on one ngspice of a loaded machine.
+   misses at every corner. The part that vbp leaves alone, 18 to 39 ps at trim 00000, is still
+   over the row's 20 ps at tt and ss_hot. With those drains no longer following vbp and
+   diode_drain, the ring's supply sensitivity fell by about 0.03% per % at every code at tt
+   (s(00000) 0.420 against 0.450 at 800 MHz). The transconductor loses 4 to 11% of its current at
+   0.45 V to its lower drain voltage, while k at 0.45 to 0.55 V moved by under 2% at ss_hot and
+   ff_cold (open ring deck). The row ring_temperature_drift reads -2.3, -3.7 and +4.3% at tt,
+   ss_hot and ff_cold (``signoff sim`` of ``ring_drift``, schematic). The step runs add two 94 ns
+   transients to the ring bench in place of one of 60 ns, 27 s of transient time at tt on one
+   ngspice of a loaded machine.
 
 Cascodes without headroom
    An lvt cascode on the transconductor needed its gate near 1.5 V on V1's 1.64 V at ss_hot and
