@@ -109,6 +109,103 @@ Tuning slope a third of its peak at the bottom of the window when cold
    a 160 um transconductor left its source node settling too slowly near turn-on at ss_hot.
    The wider device adds about 100 fF at vctrl, which the fitted C2 takes up.
 
+Three-LSB step at the trim DAC's major carry
+   The binary legs were single nfet_01v8 devices of 0.5, 1, 2, 4 and 8 um, which the kit puts in
+   five width bins, so the MSB outweighed the lower legs. At tt, band 5, V2 and the 800 MHz lock
+   point of trim 10000 (vctrl 0.708 V), the supply sensitivity fell by 0.059% per % from code 15
+   to 16 and by 0.040 from 7 to 8, against 0.017 to 0.024 between the other codes from 6 to 25
+   (a copy of the ``vco_bench`` deck at fixed codes, schematic, outside signoff). Fingers do not
+   help in ngspice, which bins a fingered device by its total width and evaluates it by the width
+   of one finger: an nfet_01v8 of w = 16, l = 0.5 and nf = 16 carried 19.3 times the current of
+   the 1 um unit at the same bias (an operating point at tt). Every leg and the unit reference
+   are now separate 1/0.5 um devices (leg k has 2^k, the reference 16), each leg's switch is
+   2^k times 0.5 um, and the fold, the vb diode and the compensation pull-downs are built from
+   units of their own. In the same deck the largest change between adjacent codes at 6 to 9, 14
+   to 17 and 22 to 25 is now 0.028% per % at tt (7 to 8, vctrl 0.684 V), 0.027 from 15 to 16, and
+   0.025 at ss_hot (6 to 7, band 6, vctrl 0.786 V).
+
+The compensation gate followed a header step in about 10 ns
+   After a V1 to V3 or V3 to V1 header step at 800 MHz (made before break, band and vctrl of the
+   800 MHz lock point at trim 10000), vb reached 1% of its settled step, averaged over a ring
+   period, 10.1 and 11.2 ns after the step at trim 10000 and 9.3 and 10.7 ns at 11111 at tt, 13.6
+   to 15.4 ns at ss_hot and 6.4 to 7.8 ns at ff_cold (a copy of the ``vco_bench`` deck,
+   schematic, outside signoff). The unit node, the sum node and vb each had a time constant near
+   1 ns at 7 to 40 uA. The DAC now runs at about four times the current. The legs are 0.5 um
+   long, the reference has 16 units against 31 in the legs, the vb diode is three units of the
+   pull-downs' size, and the fold's units keep the former overdrive. The wider unit reference's
+   gate kicked vg by about 12 times its settled step through the step, so the gate reference now
+   carries four times its former current. In the same deck vb now settles within 1% in 4.8 and
+   6.1 ns at 10000 and 4.1 and 5.5 ns at 11111 at tt, 5.7 to 8.2 ns at ss_hot and 2.8 to 4.6 ns
+   at ff_cold, the V3 to V1 step being the slower, and after 1 ns it has covered 23 to 71% of its
+   step. The target of about 1 ns is not met. Doubling W and L of the fold's mirrors was not
+   taken, because at a fixed overdrive a node's time constant grows with the square of the
+   length, and 2 um devices would have made the sum node four times slower. The fold's devices
+   have four times the former gate area at four times the current instead, which halves their
+   threshold mismatch at the same overdrive. The DAC now has 105 MOSFETs against 40, and
+   ``vco_bench`` took 438, 434 and 581 s of CPU at tt, ss_hot and ff_cold (``signoff sim``,
+   schematic) against 332 s at tt before on the same machine.
+
+The null moves with the control voltage inside a band
+   The null was interpolated from the sensitivity at codes 8, 16 and 24 with vdd stepped by 1% and
+   vddr following, at the vctrl that gives 800 or 600 MHz at trim 10000 in two adjacent bands (a
+   copy of the ``vco_bench`` deck, schematic, outside signoff). Where the sensitivity at code 8 is
+   already negative the null lies below 8, and the table gives that sensitivity instead.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Target (MHz)
+        - Lower band (vctrl)
+        - Null
+        - Upper band (vctrl)
+        - Null
+      * - tt
+        - 800
+        - 4 (1.05 V)
+        - 10.2
+        - 5 (0.69 V)
+        - 12.0
+      * - tt
+        - 600
+        - 2 (1.24 V)
+        - 14.8
+        - 3 (0.87 V)
+        - 15.4
+      * - ss_hot
+        - 800
+        - 5 (1.19 V)
+        - below 8 (-0.140% per % at 8)
+        - 6 (0.79 V)
+        - below 8 (-0.058% per % at 8)
+      * - ss_hot
+        - 600
+        - 4 (1.04 V)
+        - below 8 (-0.019% per % at 8)
+        - 5 (0.67 V)
+        - 10.3
+      * - ff_cold
+        - 800
+        - 2 (1.13 V)
+        - 18.0
+        - 3 (0.78 V)
+        - 18.1
+      * - ff_cold
+        - 600
+        - 0 (1.27 V, outside the window)
+        - 24.8
+        - 1 (0.87 V)
+        - 24.0
+
+   In every pair but the last the band at the lower vctrl has the higher null, because the
+   untrimmed sensitivity changes with vctrl far more than the DAC's step changes with the band.
+   The last null is extrapolated beyond code 24. The nulls stay within one LSB at 600 MHz at tt
+   and ff_cold and at 800 MHz at ff_cold, and move by 1.9 LSB at 800 MHz at tt and by several LSB
+   at ss_hot. A band scaling that brought the tt pair at 800 MHz within one LSB would have to be
+   about (2 + band) / 2, which leaves too little trim in the bottom bands, where 600 MHz lies at
+   ff_cold. The fold keeps a scaling of (9 + band) / 9,
+   close to the former (8.6 + band) / 8.6.
+
 Detector and divider
 --------------------
 
