@@ -122,7 +122,8 @@ Three-LSB step at the trim DAC's major carry
    2^k times 0.5 um, and the fold, the vb diode and the compensation pull-downs are built from
    units of their own. In the same deck the largest change between adjacent codes at 6 to 9, 14
    to 17 and 22 to 25 is now 0.028% per % at tt (7 to 8, vctrl 0.684 V), 0.027 from 15 to 16, and
-   0.025 at ss_hot (6 to 7, band 6, vctrl 0.786 V).
+   0.025 at ss_hot (6 to 7, band 6, vctrl 0.786 V) and 0.027 at ff_cold (6 to 7, band 3, vctrl
+   0.785 V).
 
 The compensation gate followed a header step in about 10 ns
    After a V1 to V3 or V3 to V1 header step at 800 MHz (made before break, band and vctrl of the
@@ -203,8 +204,7 @@ The null moves with the control voltage inside a band
    and ff_cold and at 800 MHz at ff_cold, and move by 1.9 LSB at 800 MHz at tt and by several LSB
    at ss_hot. A band scaling that brought the tt pair at 800 MHz within one LSB would have to be
    about (2 + band) / 2, which leaves too little trim in the bottom bands, where 600 MHz lies at
-   ff_cold. The fold keeps a scaling of (9 + band) / 9,
-   close to the former (8.6 + band) / 8.6.
+   ff_cold. The fold keeps a scaling of (9 + band) / 9, close to the former (8.6 + band) / 8.6.
 
 Detector and divider
 --------------------
