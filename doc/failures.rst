@@ -113,8 +113,9 @@ Three-LSB step at the trim DAC's major carry
    The binary legs were single nfet_01v8 devices of 0.5, 1, 2, 4 and 8 um, which the kit puts in
    five width bins, so the MSB outweighed the lower legs. At tt, band 5, V2 and the 800 MHz lock
    point of trim 10000 (vctrl 0.708 V), the supply sensitivity fell by 0.059% per % from code 15
-   to 16 and by 0.040 from 7 to 8, against 0.017 to 0.024 between the other codes from 6 to 25
-   (a copy of the ``vco_bench`` deck at fixed codes, schematic, outside signoff). Fingers do not
+   to 16 and by 0.040 from 7 to 8, against 0.017 to 0.024 between the other codes from 6 to 25,
+   and from 15 to 16 by 0.047 at ss_hot (band 6) and 0.042 at ff_cold (band 3) (a copy of the
+   ``vco_bench`` deck at fixed codes, schematic, outside signoff). Fingers do not
    help in ngspice, which bins a fingered device by its total width and evaluates it by the width
    of one finger: an nfet_01v8 of w = 16, l = 0.5 and nf = 16 carried 19.3 times the current of
    the 1 um unit at the same bias (an operating point at tt). Every leg and the unit reference
