@@ -449,6 +449,104 @@ latch at ss_hot_rc_low, the rest of K5, and K6 with X2 stay open in signoff/pend
        V1 step or by a longer reset hold.
      - Same as K6.
 
+Review of the ring over temperature
+-----------------------------------
+
+The ring over temperature, its trim DAC and the calibration bench were read, CI was repeated on a
+clean clone, and short runs were made on the schematic: the ring at fixed codes over temperature
+at five processes, its supply sensitivity against trim code in two bands, its period and bias
+nodes after a header step, the detector alone and a half-measurement. The findings on the trim's
+accuracy are below. T1, T6 and T8 belong to the ring's preparation for layout and are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T2
+     - After a header step from V1 to V3 at tt the ring ran about 0.9% fast for about 10 ns and
+       gained about 90 ps over its settled response, because vbp and vb followed vddr late. The
+       model fitted this (sens_fast), so its search kept bits that it should clear, 3 to 5 LSB
+       above the transistor null at 800 MHz.
+     - The residual after trim, and the product's own technique
+     - Open. Native cascodes take the offset legs' and the transconductor's drains off vbp and
+       diode_drain, and vbp's wire runs over a vddr shield. The DAC runs at four times its former
+       current through fewer units a node. The worst step phase at tt fell from 131 to 54 ps
+       (``vco_bench``, schematic, before and after both changes), against 20 ps, and vbp alone
+       (trim 00000) still leaves 27 ps. This is the first recorded attempt (failures document).
+     - Row ring_step_phase (``vco_bench``, V3 to V1 and V1 to V3 at trim 10000, every corner),
+       with the trim 00000 figures beside it; ring_step_phase in signoff/pending;
+       tests/test_step_phase.py.
+   * - Y1
+     - A capacitor from vbp to vddr leaves the same phase, dV C_vss / gm of the vbp diode,
+       whatever the total capacitance.
+     - The first fix proposed for T2 would not work
+     - No bypass capacitor. C_vss on vbp and diode_drain is cut instead (the cascodes and the
+       shielded wire of T2), and no feed-forward from vddr to vb is used, since it would be exact
+       at one code only.
+     - Same as T2: the trim 00000 figures of ``vco_bench`` show the vbp part alone.
+   * - T3
+     - The DAC's legs were single devices of five widths in five model bins, so the sensitivity
+       fell by 0.065% per % from code 15 to 16 against 0.019 between neighbours (tt, band 5).
+     - A residual of 1.5 LSB wherever the null falls at a carry
+     - Every leg, the unit reference, the fold and its band legs are built from one unit device
+       each, repeated as separate instances (a fingered device is binned by its total width in
+       ngspice, and its current differs from that of the same number of unit devices), each leg's
+       switch scales with its leg, and the vb diode is three units of the compensation devices'
+       width.
+     - Row trim_carry_step (calibration bench, the largest change between adjacent codes at 7 to
+       8, 15 to 16 and 23 to 24 and beside them, read from the fit's trim walks at every corner).
+   * - Y2
+     - Larger DAC mirrors at the same current slow the sum node four times, and the fold's band
+       legs sat in other width bins.
+     - T5's fix would undo T2's
+     - The mirrors grow in W and L with the DAC's current raised four times, so their overdrive
+       and speed are kept and their threshold mismatch halves. The fold's band legs are units of
+       the same device as the fold.
+     - ``vco_bench`` (step phase at trim 10000 against 00000); ``trim_ends`` (mismatch samples).
+   * - T4
+     - The transistor null moved by about 2 LSB a band, and the model fitted one straight line
+       through three codes at the 800 MHz band for every band.
+     - The model's search is right at 600 MHz only by chance
+     - The model fits its sensitivity against code from trim walks at the lock band of 600 and
+       800 MHz (14 codes at 800 MHz with the carries, 7 at 600 MHz) and takes it linear in code
+       between them and linear in band between the two bands. The calibration bench prints the
+       null interpolated from those points and the picked code's distance from it in LSB.
+     - Rows sensitivity_residual_600 and sensitivity_residual_800 (at most 0.045% per % at the
+       picked code, every corner) beside sensitivity_600 and sensitivity_800;
+       picked_minus_null_600_lsb and picked_minus_null_800_lsb in the calibration bench's log;
+       tests/test_model.py.
+   * - T5
+     - Trim 11111 reached only -0.127% per % at ff_cold with no mismatch, and the DAC's gain
+       rested on lvt mirrors of 1 to 4 um squared.
+     - A weak DAC puts the null past 11111, and the search ends in cal_fail
+     - Mirrors of four times the area (Y2). Ten mismatch samples of the sensitivity at trim 00000
+       and 11111 at 600 and 800 MHz at every corner are a make target whose results are recorded.
+     - ``make trim-ends`` (bench trim_ends, outside CI); rows ring_sens_untrimmed and
+       ring_sens_full_trim hold the nominal ends in CI.
+   * - Y4
+     - Ten mismatch samples of two codes at two bands and supplies in CI, the carry codes and the
+       extra fit codes would cost more CPU than the logic bench's split saves.
+     - CI budget
+     - The carry codes are read inside the calibration bench's fit, from trim walks in which the
+       ring keeps running, and the trim ends' mismatch samples run outside CI.
+     - The CPU table in the failures document; ci_time in signoff/pending.
+   * - T7
+     - CI used 4.41 core-hours and the logic bench with its fault about 2,470 s of it.
+     - Nothing lands on two cores
+     - The logic bench runs in two command benches: logic (the cases that no trim decision
+       passes through, with over_compensated as the case where calibration can't succeed) and
+       logic_trim (the other eight), and the keep and clear fault reruns logic_trim alone. The
+       spur and buffer decks use KLU and stop after their last read cycle.
+     - Rows logic_bench, logic_cases, reset_unknowns and logic_trim_failures; the CPU table in
+       the failures document and the last line of .ci/run; ci_time in signoff/pending while the
+       budget is missed.
+
 Planted faults
 --------------
 
