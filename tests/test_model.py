@@ -148,6 +148,12 @@ def test_band_pick_takes_the_nearer_band_either_way(parameters, nearer):
     assert model.pick_band(values, 800e6) == nearer
 
 
+@pytest.mark.parametrize("frequencies, band", [((700e6, 900e6), 5), ((760e6, 990e6), 4)])
+def test_band_search_reaches_the_target_or_keeps_the_nearer_one_below(frequencies, band):
+    at = {band: 300e6 * 1.3 ** band for band in range(8)} | dict(zip((4, 5), frequencies))
+    assert model.searched_band(at.get, 800e6) == band
+
+
 # fitting
 
 @pytest.mark.parametrize("slope", [0.3, -0.15])
@@ -514,3 +520,67 @@ def test_matched_preset_keeps_the_transistors_offset(parameters, preset, final):
     band = model.pick_band(parameters, 800e6)
     found = model.matched_preset(parameters, band, 800e6, preset, final)
     assert found - model.lock_vctrl(parameters, band, 800e6) == pytest.approx(preset - final, abs=1e-9)
+
+
+# band of the trim walks
+
+WALK_NULLS = {3: 14, 4: 12, 5: 10}
+WALK_MIDDLES = {band: 300e6 * 1.3 ** band for band in range(8)} | {3: 600e6, 4: 700e6, 5: 900e6}
+
+
+def fake_ring(pull, nulls):
+    calls = []
+
+    def ring_segments(where, name, band, segments, trim=0b10000, step=10e-12):
+        calls.append(name)
+        found = []
+        for segment in segments:
+            code = trim if segment.trim is None else segment.trim
+            frequency = WALK_MIDDLES[band] * math.exp(0.6 * (segment.vctrl - 0.85) + pull * (code - 16))
+            frequency *= (1 + segment.scale) ** (0.02 * (nulls.get(band, 16) - code))
+            found.append((frequency, 1.7 * (1 + segment.scale)))
+        return found, 1.0, None
+
+    return ring_segments, calls
+
+
+def fitted_walks(monkeypatch, tmp_path, pull, nulls=WALK_NULLS):
+    ring_segments, calls = fake_ring(pull, nulls)
+    monkeypatch.setattr(model, "ring_segments", ring_segments)
+    monkeypatch.setattr(model, "pump_current", lambda where, direction: (50e-6 if direction == "up" else -50e-6, 1.0))
+    monkeypatch.setattr(model, "linear_pump", lambda where, vlock, icp: ({}, {}))
+    monkeypatch.setattr(model, "supply_response", lambda *arguments: {"sens_fast": 0.1, "sens_tau": 1e-9, "drop1": 0.2, "drop3": 0.05})
+    parameters, figures = model.fit({"vdd": 1.8, "folder": tmp_path})
+    return parameters, figures, [name for name in calls if name.startswith("fit_walk")]
+
+
+def test_walks_stay_in_the_first_band_where_the_search_agrees(monkeypatch, tmp_path):
+    parameters, figures, walks = fitted_walks(monkeypatch, tmp_path, pull=0.0)
+    assert sorted(walks) == ["fit_walk_high_down", "fit_walk_high_up", "fit_walk_low_down", "fit_walk_low_up"]
+    assert (figures["fit_band_800_first"], figures["fit_band_800"]) == (5, 5)
+    assert (figures["fit_band_600_first"], figures["fit_band_600"]) == (3, 3)
+    assert figures["fit_null_800_code"] == figures["fit_null_800_first_code"] == pytest.approx(10)
+    assert figures["fit_null_600_code"] == pytest.approx(14)
+    assert (parameters["sens_band_low"], parameters["sens_band_high"]) == (3, 5)
+
+
+def test_walks_again_in_the_band_where_the_loop_locks(monkeypatch, tmp_path):
+    parameters, figures, walks = fitted_walks(monkeypatch, tmp_path, pull=-0.01)
+    assert sorted(walks)[:2] == ["fit_walk_high_band4_down", "fit_walk_high_band4_up"]
+    assert len(walks) == 6
+    assert (figures["fit_band_800_first"], figures["fit_band_800"]) == (5, 4)
+    assert figures["fit_null_800_first_code"] == pytest.approx(10)
+    assert figures["fit_null_800_code"] == pytest.approx(12)
+    assert (figures["fit_band_600_first"], figures["fit_band_600"]) == (3, 3)
+    assert parameters["sens_band_high"] == 4
+    assert model.code_sensitivity(parameters, 12, 4) == pytest.approx(0.0, abs=1e-6)
+    assert model.code_sensitivity(parameters, 11, 4) == pytest.approx(0.02, rel=1e-3)
+
+
+def test_walk_without_a_null_fails(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match="no null"):
+        fitted_walks(monkeypatch, tmp_path, pull=-0.01, nulls={3: 14, 4: 12, 5: 40})
+
+
+def test_ending_code_is_the_rounded_null_within_the_codes():
+    assert [model.ending_code(null) for null in (-0.4, 10.26, 11.6, 33.0)] == [0, 10, 12, 31]

@@ -198,15 +198,7 @@ class Core:
             def at(band):
                 return self.search({"ratio": ratio, "trim": trim, "supply": supply, "band": band, "vctrl": vmid})[0]
 
-        low, high = 0, 7
-        while low < high:
-            middle = (low + high) // 2
-            if at(middle) >= target:
-                high = middle
-            else:
-                low = middle + 1
-        candidates = [band for band in (low - 1, low) if band >= 0]
-        return min(candidates, key=lambda band: abs(math.log(at(band) / target)))
+        return model.searched_band(at, target)
 
     def model_start(self, ratio, trim, supply, band):
         """The model's band (the logic's search rule on the model's frequencies) when band is None, and the model's vctrl

@@ -12,8 +12,8 @@ import numpy as np
 import measure
 
 from . import charge, pump
-from .common import (RATIO_CODES, REFERENCE_HZ, ROOT, SUPPLY_PRESET, TRIM_PRESET, BenchError, bits, control_sources,
-                     report, run_ngspice, setting, workers)
+from .common import (RATIO_CODES, REFERENCE_HZ, ROOT, SUPPLY_PRESET, TRIM_PRESET, VMID_SHARE, BenchError, bits,
+                     control_sources, report, run_ngspice, setting, workers)
 from .core import NEVER, PHASE_LEAD_S, RING_ONLY, closing_point, closing_sources, core_instance, deck_head
 
 MODEL = ROOT / "model" / "pll_model.sp"
@@ -28,6 +28,8 @@ HIGH_CODES = (0, 6, 7, 8, 9, 14, 15, 16, 17, 22, 23, 24, 25, 31)
 LOW_CODES = (0, 8, 12, 16, 20, 24, 31)
 CARRY_PAIRS = ((6, 7), (7, 8), (8, 9), (14, 15), (15, 16), (16, 17), (22, 23), (23, 24), (24, 25))
 TABLE_TARGETS = {"low": 6 * REFERENCE_HZ, "high": 8 * REFERENCE_HZ}
+TABLE_CODES = {"low": LOW_CODES, "high": HIGH_CODES}
+TABLE_LABELS = {"low": "600", "high": "800"}
 SUPPLY_STEP = 0.01
 # Each walk starts from the operating point on its own supply, because after a supply step the ring was
 # still drifting 80 ns later. A trim change between codes that are on settles in 10 ns at tt, and the two
@@ -116,6 +118,20 @@ def model_frequency(parameters, band, vctrl, trim=TRIM_PRESET, supply=SUPPLY_PRE
              + code_sensitivity(parameters, trim, band) * math.log(vddr / parameters["vddr_ref"])
              + parameters["sens_vdd"] * math.log(vdd / parameters["vdd_ref"]))
     return math.exp(log_f)
+
+
+def searched_band(at, target):
+    """The logic's band search: the least band whose frequency at(band) reaches the target, or the one below it
+    if that is nearer in log frequency."""
+    low, high = BANDS[0], BANDS[-1]
+    while low < high:
+        middle = (low + high) // 2
+        if at(middle) >= target:
+            high = middle
+        else:
+            low = middle + 1
+    candidates = [band for band in (low - 1, low) if band >= BANDS[0]]
+    return min(candidates, key=lambda band: abs(math.log(at(band) / target)))
 
 
 def pick_band(parameters, target):
@@ -497,53 +513,101 @@ def fit(where, tuning_volts=TUNING_VOLTS):
         parameters[key] = 0.0
 
     # the trim walks at the 600 and 800 MHz lock points, and the header from V1 to V3 at 800 MHz
-    bands = {side: pick_band(parameters, target) for side, target in TABLE_TARGETS.items()}
-    vlocks = {side: lock_vctrl(parameters, bands[side], target) for side, target in TABLE_TARGETS.items()}
-    codes = {"low": LOW_CODES, "high": HIGH_CODES}
+    first_bands = {side: pick_band(parameters, target) for side, target in TABLE_TARGETS.items()}
+    vlocks = {side: lock_vctrl(parameters, first_bands[side], target) for side, target in TABLE_TARGETS.items()}
     header = [Segment(14e-9, vlocks["high"], supply=1, settle=6e-9), Segment(46e-9, vlocks["high"], supply=3, settle=22e-9)]
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        # The walks go down from 11111, because the DAC turned on from 00000 took about 10 ns to move the
-        # ring at tt. They take the transistor rows' 12.5 ps, where 20 ps read 0.008% per % less at 800 MHz.
-        walks = {(side, scale): pool.submit(ring_segments, where, f"fit_walk_{side}_{'up' if scale > 0 else 'down'}", bands[side],
-                                            code_walk(codes[side][::-1], vlocks[side], scale), step=12.5e-12)
-                 for side in codes for scale in (-SUPPLY_STEP, SUPPLY_STEP)}
-        supplies = pool.submit(ring_segments, where, "fit_header", bands["high"], header, step=20e-12)
+        walks = {side: trim_walk(pool, where, side, first_bands[side], vlocks[side], f"fit_walk_{side}") for side in TABLE_CODES}
+        supplies = pool.submit(ring_segments, where, "fit_header", first_bands["high"], header, step=20e-12)
         charge = pool.submit(linear_pump, where, vlocks["high"], parameters["icp"])
-        walks = {key: job.result()[0] for key, job in walks.items()}
+        tables = {side: walk_table(walk) for side, walk in walks.items()}
         supplies = supplies.result()
         charge, charge_figures = charge.result()
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-
-    tables = {side: walked_sensitivities(walks[side, -SUPPLY_STEP], walks[side, SUPPLY_STEP], codes[side][::-1]) for side in codes}
-    sensitivities = {side: [tables[side][code][0] for code in codes[side]] for side in codes}
-    parameters["sens0"], parameters["sens_step"] = fit_trim(HIGH_CODES, sensitivities["high"])
-    for side in codes:
-        departures = table_departures(codes[side], sensitivities[side], parameters["sens0"], parameters["sens_step"])
-        parameters |= dict(zip(table_names(side), departures))
-        parameters[f"sens_band_{side}"] = bands[side]
-    centres = [tables["high"][code][1] for code in HIGH_CODES]
-    parameters["pull"], parameters["pull_curve"] = fit_pull(HIGH_CODES, centres)
+    parameters |= table_parameters(tables, first_bands, vdd)
     (_, low), (settled, high) = supplies[0]
     parameters |= supply_response(supplies[2], header, settled, low, high, vdd)
-    parameters["drop2"] = vdd - float(np.mean([tables["high"][code][2] for code in HIGH_CODES]))
-    parameters["vddr_ref"] = vdd - parameters["drop2"]
     parameters |= charge
 
+    # The loop's last band search runs at its final code, where the trim's pull can put it in another band
+    # than the walk's. The null moves by about 2 LSB between bands at 800 MHz, so such a side is walked again
+    # in the band where the loop will lock.
+    first_nulls = {side: table_null(tables[side]) for side in TABLE_CODES}
+    bands = {side: lock_band(parameters, target, ending_code(first_nulls[side])) for side, target in TABLE_TARGETS.items()}
+    moved = [side for side in TABLE_CODES if bands[side] != first_bands[side]]
+    with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
+        walks = {}
+        for side in moved:
+            vctrl = lock_vctrl(parameters, bands[side], TABLE_TARGETS[side], trim=ending_code(first_nulls[side]))
+            walks[side] = trim_walk(pool, where, side, bands[side], vctrl, f"fit_walk_{side}_band{bands[side]}")
+        tables |= {side: walk_table(walk) for side, walk in walks.items()}
+    parameters |= table_parameters(tables, bands, vdd)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    sensitivities = {side: [tables[side][code][0] for code in TABLE_CODES[side]] for side in TABLE_CODES}
+    centres = [tables["high"][code][1] for code in HIGH_CODES]
     steps = carry_steps(HIGH_CODES, sensitivities["high"])
-    figures = {"fit_band": bands["high"], "fit_vctrl_v": vlocks["high"], "fit_band_600": bands["low"], "fit_vctrl_600_v": vlocks["low"],
+    figures = {"fit_band": first_bands["high"], "fit_vctrl_v": vlocks["high"], "fit_vctrl_600_v": vlocks["low"],
+               **{f"fit_band_{name}_first": first_bands[side] for side, name in TABLE_LABELS.items()},
+               **{f"fit_band_{name}": bands[side] for side, name in TABLE_LABELS.items()},
+               **{f"fit_null_{name}_first_code": first_nulls[side] for side, name in TABLE_LABELS.items()},
+               **{f"fit_null_{name}_code": table_null(tables[side]) for side, name in TABLE_LABELS.items()},
                "fit_icp_ua": parameters["icp"] * 1e6,
                "fit_pump_mismatch_pct": 100 * (pumps["up"][0] + pumps["down"][0]) / parameters["icp"], **charge_figures,
                **{f"fit_sens_800_{code:05b}": value for code, value in zip(HIGH_CODES, sensitivities["high"])},
                **{f"fit_sens_600_{code:05b}": value for code, value in zip(LOW_CODES, sensitivities["low"])},
                **{f"carry_step_{first}_{second}_pct": value for (first, second), value in steps.items()},
                "carry_step_most_pct": max(steps.values()),
-               "fit_null_600_code": null_code(LOW_CODES, sensitivities["low"]),
-               "fit_null_800_code": null_code(HIGH_CODES, sensitivities["high"]),
                "fit_pull_ratio": centres[-1] / centres[0], "fit_sens_fast": parameters["sens_fast"],
                "fit_sens_tau_ns": parameters["sens_tau"] * 1e9,
                **{f"fit_drop{supply}_mv": 1e3 * parameters[f"drop{supply}"] for supply in (1, 2, 3)},
                "fit_cpu_s": cpu}
     return parameters, figures
+
+
+def trim_walk(pool, where, side, band, vctrl, name):
+    """The two supply walks of one side through its table codes, submitted to pool.
+
+    The walks go down from 11111, because the DAC turned on from 00000 took about 10 ns to move the ring at tt.
+    They take the transistor rows' 12.5 ps, where 20 ps read 0.008% per % less at 800 MHz."""
+    codes = TABLE_CODES[side][::-1]
+    jobs = [pool.submit(ring_segments, where, f"{name}_{'up' if scale > 0 else 'down'}", band,
+                        code_walk(codes, vctrl, scale), step=12.5e-12) for scale in (-SUPPLY_STEP, SUPPLY_STEP)]
+    return codes, jobs
+
+
+def walk_table(walk):
+    codes, (low, high) = walk
+    return walked_sensitivities(low.result()[0], high.result()[0], codes)
+
+
+def table_null(table):
+    codes = sorted(table)
+    return null_code(codes, [table[code][0] for code in codes])
+
+
+def ending_code(null):
+    """The code that the sign-only search is expected to end at, from an interpolated null."""
+    return min(max(round(null), 0), 31)
+
+
+def lock_band(parameters, target, trim):
+    """The band that the logic's search picks on the model at trim, on V2 with vctrl at vmid."""
+    vmid = VMID_SHARE * parameters["vdd_ref"]
+    return searched_band(lambda band: model_frequency(parameters, band, vmid, trim), target)
+
+
+def table_parameters(tables, bands, vdd):
+    """The trim line, both tables, their bands, the pull and drop2 from the walked tables of both sides.
+    The line and the pull come from the 800 MHz table."""
+    sensitivities = {side: [tables[side][code][0] for code in TABLE_CODES[side]] for side in TABLE_CODES}
+    found = dict(zip(("sens0", "sens_step"), fit_trim(HIGH_CODES, sensitivities["high"])))
+    for side, codes in TABLE_CODES.items():
+        found |= dict(zip(table_names(side), table_departures(codes, sensitivities[side], found["sens0"], found["sens_step"])))
+        found[f"sens_band_{side}"] = bands[side]
+    found["pull"], found["pull_curve"] = fit_pull(HIGH_CODES, [tables["high"][code][1] for code in HIGH_CODES])
+    found["drop2"] = vdd - float(np.mean([tables["high"][code][2] for code in HIGH_CODES]))
+    found["vddr_ref"] = vdd - found["drop2"]
+    return found
 
 
 def parameter_lines(parameters):
