@@ -87,6 +87,7 @@ core, and the pump charge runs the detector, pump and filter alone.
 | pump charge | the pump bench's detector, pump and filter at the lock point, fb lagging ref by 0, +-20, +-50, +-100, +-200 and +-1000 ps, two cycles each (`pllbench.charge`) | pulse_ratio, charge_offset |
 | two trim walks at 800 MHz | band and vctrl of the 800 MHz lock point at 10000, V2, vdd 1% low in one run and 1% high in the other, the trim taken down through the codes of T_high | sens0, sens_step, sens_high0 to sens_high31, sens_band_high, pull, pull_curve, drop2 |
 | two trim walks at 600 MHz | the same at the 600 MHz lock point, through the codes of T_low | sens_low0 to sens_low31, sens_band_low |
+| two more walks at 600 or 800 MHz, where needed | the same in the band where the calibrated loop will lock, at the model's vctrl for the code that the first walks predict | that side's table and band, and at 800 MHz the line, pull and drop2 |
 | header | 800 MHz point, V1 then V3 | drop1, drop3, sens_fast, sens_tau |
 
 The pump's charge in a cycle depends on the pulses of the cycles before it, because the follower and
@@ -103,6 +104,16 @@ from 10 ns after the trim changes, at 12.5 ps like the transistor rows. The band
 inputs sit at the supply, as the logic drives them. The walk goes down from 11111, because the DAC
 turned on from 00000 takes about 10 ns to move the ring. The sensitivity at each code is the slope
 between the two walks, and sens0 and sens_step are the least-squares line through the 800 MHz codes.
+
+The first walks at each target run in the band nearest the target at mid window at 10000. The logic's
+last band search runs at its final code, where the trim's pull differs from that at 10000, so the loop
+can lock in the next band, and on the schematic at tt the 800 MHz null moves by about 2 LSB between
+bands 4 and 5. The fit therefore rounds each first null to a code (held within 0 to 31) and applies
+the logic's band search to the model at that code, with the pull terms, on V2 with vctrl at vmid.
+Where that band differs from the first, both walks are repeated in it and its table replaces the
+first, so each table sits in the band where the loop locks. The extra runs are made only at corners
+where the bands differ.
+
 The walks also give the figures below.
 
 | figure | meaning |
@@ -110,7 +121,10 @@ The walks also give the figures below.
 | fit_sens_800_CODE, fit_sens_600_CODE | the sensitivity at each walked code (% per %) |
 | carry_step_A_B_pct | magnitude of the change of sensitivity from code A to B at 800 MHz, for 6-7, 7-8, 8-9, 14-15, 15-16, 16-17, 22-23, 23-24 and 24-25 (% per %) |
 | carry_step_most_pct | the largest of these |
-| fit_null_600_code, fit_null_800_code | the code at which the sensitivity, linear between the walked codes, first falls through zero |
+| fit_band_600_first, fit_band_800_first | the band of the first walks |
+| fit_band_600, fit_band_800 | the band of the table kept, where the logic's search on the model ends |
+| fit_null_600_first_code, fit_null_800_first_code | the null of the first walks |
+| fit_null_600_code, fit_null_800_code | the code at which the sensitivity of the table kept, linear between the walked codes, first falls through zero |
 
 The calibration bench prints beside its rows picked_minus_null_600_lsb and picked_minus_null_800_lsb,
 the code that the model's search picked less this null.
