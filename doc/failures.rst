@@ -207,6 +207,94 @@ The null moves with the control voltage inside a band
    about (2 + band) / 2, which leaves too little trim in the bottom bands, where 600 MHz lies at
    ff_cold. The fold keeps a scaling of (9 + band) / 9, close to the former (8.6 + band) / 8.6.
 
+vb followed a header step through a slow sum node
+   With the DAC built from one unit device, vb's lag still held about 27 of the 54 ps that
+   ring_step_phase read at tt. A deck of the header, the trim DAC and the ring held by
+   ring_start, at trim 10000 and at the band and a vctrl near the 800 MHz lock point of each
+   corner, was stepped from V3 to V1 and back (schematic, outside signoff). Each node's lag was
+   taken as the area between its response and its settled step, divided by the step. At tt the
+   reference current (vddr - degen) lagged vddr by 0.17 ns, the unit node added 0.22 ns, the
+   fold's gate (vddr - sum) 0.61 ns and vb 0.37 ns, so the sum node, which carried the gates of
+   26 fold units of 1.6/1 um, was the slowest pole.
+
+   A fold of 0.8/0.5 um units was tried, which keeps the W/L and the overdrive of the
+   1.6/1 um unit at a quarter of its gate area. The device count is unchanged. In the same deck the
+   sum node then added 0.17 ns and vb 0.29 ns at tt, and vb's lag behind vddr fell from 1.37 to
+   0.85 ns at tt, from 2.00 to 1.27 ns at ss_hot and from 0.92 to 0.57 ns at ff_cold (V3 to V1,
+   the V1 to V3 step within 0.03 ns of it). The largest part left was the reference and
+   the unit node, 0.39 ns at tt. ``trim_dac_bench`` gave vb_settle_ns of 2.7, 3.8 and 1.9 ns at
+   tt, ss_hot and ff_cold against 4.5, 6.2 and 3.1 ns with the 1.6/1 um fold (``signoff sim``, schematic). The
+   ring bench gave these step phases (``signoff sim`` of ``vco_bench``, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Fold unit
+        - V3 to V1, trim 10000 (ps)
+        - V1 to V3, trim 10000 (ps)
+        - V3 to V1, trim 00000 (ps)
+        - V1 to V3, trim 00000 (ps)
+      * - tt
+        - 1.6/1 um
+        - -53.8
+        - +48.1
+        - -27.0
+        - +21.4
+      * - tt
+        - 0.8/0.5 um
+        - -45.5
+        - +40.0
+        - -27.0
+        - +21.5
+      * - ss_hot
+        - 1.6/1 um
+        - -74.7
+        - +65.2
+        - -39.3
+        - +30.2
+      * - ss_hot
+        - 0.8/0.5 um
+        - -63.7
+        - +54.4
+        - -39.3
+        - +30.2
+      * - ff_cold
+        - 1.6/1 um
+        - -37.0
+        - +34.9
+        - -18.4
+        - +16.5
+      * - ff_cold
+        - 0.8/0.5 um
+        - -31.5
+        - +29.7
+        - -18.3
+        - +16.4
+
+   The DAC's part of the worst step phase (trim 10000 against 00000) fell from 26.8 to 18.5 ps at
+   tt, from 35.4 to 24.3 ps at ss_hot and from 18.5 to 13.2 ps at ff_cold, so ring_step_phase still
+   misses at every corner. Every other row of the ring bench that was met is still met at every
+   corner, and ring_temperature_drift read -3.0, -4.3 and +3.6% at tt, ss_hot and ff_cold
+   (``signoff sim`` of ``ring_drift``, schematic).
+
+   The shorter units cost the DAC 4.7 to 6.0% of its swing from 00000 to 11111. ring_sens_full_trim
+   read -0.320, -0.404 and -0.152% per % at tt, ss_hot and ff_cold against -0.360, -0.444 and
+   -0.187 with the 1.6/1 um fold, so the margin at ff_cold shrank from 0.087 to 0.052. ring_trim_step read
+   0.0271, 0.0244 and 0.0268 against 0.0285, 0.0256 and 0.0282, and vb_supply_gain_10000 fell by
+   1.2 to 1.4% at the three corners. The loss is most likely the output units' lower drain voltage
+   at high codes, which a shorter channel follows more. In a copy of the ring bench at fixed codes
+   and at the vctrl of the 10000 lock point (band 5, 0.714 V, tt, schematic, outside signoff) the
+   sensitivity changes by at most 0.0266% per % between adjacent codes at the carries and their
+   neighbours (6 to 7), against 0.0284 (7 to 8) with the former fold in the same deck. The
+   calibration bench, which reads the carry step for sign-off, was not run. The fold's threshold
+   mismatch is twice that of the 1.6/1 um units, which gives back part of the margin that the
+   larger mirrors bought for the trim's ends under mismatch (review finding T5), and ``trim_ends``
+   was not run on this fold. The change is not kept. It leaves ring_step_phase missed at every
+   corner, while it doubles the fold's mismatch and takes 5% of the trim's swing at ff_cold, where
+   the trim's end has the least margin. The fold stays at 1.6/1 um units. This is the second
+   recorded attempt at the DAC's part of the step phase.
+
 Detector and divider
 --------------------
 
