@@ -475,13 +475,15 @@ yet.
        above the transistor null at 800 MHz.
      - The residual after trim, and the product's own technique
      - Open. Native cascodes take the offset legs' and the transconductor's drains off vbp and
-       diode_drain, and vbp's wire runs over a vddr shield. The DAC runs at four times its former
-       current through fewer units a node. The worst step phase at tt fell from 131 to 54 ps
-       (``vco_bench``, schematic, before and after both changes), against 20 ps, and vbp alone
-       (trim 00000) still leaves 27 ps. This is the first recorded attempt (failures document).
+       diode_drain, vbp's wire runs over a vddr shield, and the DAC runs at four times its former
+       current. The worst step phase at tt fell from 131 to 54 ps (``vco_bench``, schematic),
+       against 20 ps, and vbp alone (trim 00000) still leaves 27 ps. A fold of shorter units made
+       vb faster (46 ps at tt) but was not kept, because it doubled the fold's mismatch (T5). The
+       attempts and their runs are in the failures document.
      - Row ring_step_phase (``vco_bench``, V3 to V1 and V1 to V3 at trim 10000, every corner),
        with the trim 00000 figures beside it; ring_step_phase in signoff/pending;
-       tests/test_step_phase.py.
+       tests/test_step_phase.py. The model's search against the interpolated null is printed by
+       the calibration bench (picked_minus_null_600_lsb and picked_minus_null_800_lsb).
    * - Y1
      - A capacitor from vbp to vddr leaves the same phase, dV C_vss / gm of the vbp diode,
        whatever the total capacitance.
@@ -505,9 +507,11 @@ yet.
      - Larger DAC mirrors at the same current slow the sum node four times, and the fold's band
        legs sat in other width bins.
      - T5's fix would undo T2's
-     - The mirrors grow in W and L with the DAC's current raised four times, so their overdrive
-       and speed are kept and their threshold mismatch halves. The fold's band legs are units of
-       the same device as the fold.
+     - The unit reference's device is ten times wider and the fold has four times the gate area,
+       with the DAC's current raised four times, so the overdrive is kept and the threshold
+       mismatch halves. Doubling the length as well would have made the sum node four times
+       slower, so the fold's units are 1.6/1 um. The fold's band legs are units of the same
+       device as the fold.
      - ``vco_bench`` (step phase at trim 10000 against 00000); ``trim_ends`` (mismatch samples).
    * - T4
      - The transistor null moved by about 2 LSB a band, and the model fitted one straight line
@@ -515,20 +519,27 @@ yet.
      - The model's search is right at 600 MHz only by chance
      - The model fits its sensitivity against code from trim walks at the lock band of 600 and
        800 MHz (14 codes at 800 MHz with the carries, 7 at 600 MHz) and takes it linear in code
-       between them and linear in band between the two bands. The calibration bench prints the
-       null interpolated from those points and the picked code's distance from it in LSB.
+       between them and linear in band between the two bands. Where the logic's band search at
+       the code that the first walk predicts picks another band, that band is walked again, so
+       each table sits in the band where the calibrated loop locks. The calibration bench prints
+       the null interpolated from those points and the picked code's distance from it in LSB.
+       Open: the transistor null still moves by more than one LSB between adjacent bands at
+       800 MHz at tt and ss_hot, because it follows vctrl inside a band, which the DAC's band
+       scaling alone cannot follow.
      - Rows sensitivity_residual_600 and sensitivity_residual_800 (at most 0.045% per % at the
        picked code, every corner) beside sensitivity_600 and sensitivity_800;
        picked_minus_null_600_lsb and picked_minus_null_800_lsb in the calibration bench's log;
-       tests/test_model.py.
+       tests/test_model.py; trim_null_between_bands in signoff/pending.
    * - T5
      - Trim 11111 reached only -0.127% per % at ff_cold with no mismatch, and the DAC's gain
        rested on lvt mirrors of 1 to 4 um squared.
      - A weak DAC puts the null past 11111, and the search ends in cal_fail
      - Mirrors of four times the area (Y2). Ten mismatch samples of the sensitivity at trim 00000
        and 11111 at 600 and 800 MHz at every corner are a make target whose results are recorded.
-     - ``make trim-ends`` (bench trim_ends, outside CI); rows ring_sens_untrimmed and
-       ring_sens_full_trim hold the nominal ends in CI.
+     - ``make trim-ends`` (bench trim_ends, outside CI), whose figures at tt, ss_hot and ff_cold
+       are in the failures document. Rows ring_sens_untrimmed_margin and
+       ring_sens_full_trim_margin hold the nominal ends in CI at three times the largest sigma of
+       those samples inside the limits, beside ring_sens_untrimmed and ring_sens_full_trim.
    * - Y4
      - Ten mismatch samples of two codes at two bands and supplies in CI, the carry codes and the
        extra fit codes would cost more CPU than the logic bench's split saves.

@@ -670,6 +670,45 @@ Trim range at ff_cold (open)
    and 0.80 at tt, ss_hot and ff_cold in the clean-clone CI run of commit 143ea8a (``vco_bench``,
    schematic), so the row now misses at every corner.
 
+The trim's ends under mismatch
+   Ten mismatch samples of the ring's sensitivity at trim 00000 and 11111 at 600 and 800 MHz
+   (``make trim-ends``, bench trim_ends, schematic) were run at tt on the DAC built from one unit
+   device, and at ss_hot and ff_cold on the same DAC with the cascodes on vbp. Every sample held
+   +0.1 at 00000 and -0.1 at 11111 at every corner. The table gives mean and sigma in % per %.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - s(00000), 800 MHz
+        - s(11111), 800 MHz
+        - s(00000), 600 MHz
+        - s(11111), 600 MHz
+      * - tt
+        - 0.409, 0.060
+        - -0.419, 0.0072
+        - 0.501, 0.0028
+        - -0.327, 0.0095
+      * - ss_hot
+        - 0.222, 0.0084
+        - -0.505, 0.0213
+        - 0.337, 0.0389
+        - -0.442, 0.0119
+      * - ff_cold
+        - 0.557, 0.0029
+        - -0.314, 0.0092
+        - 0.658, 0.0042
+        - -0.185, 0.0098
+
+   Two spreads come from the band search rather than the DAC. At tt four samples took band 4 for
+   800 MHz, where s(00000) is 0.336 to 0.346 against 0.452 to 0.458 in band 5, and at ss_hot one
+   sample took band 4 for 600 MHz (0.227 against 0.341 to 0.356). The nominal rows read the band
+   that their own search picks, so these two are left out of the margin. The largest remaining
+   sigma is 0.0084 at 00000 and 0.0213 at 11111, both at ss_hot at 800 MHz. CI holds the nominal
+   ends at three times these from the limits, in rows ring_sens_untrimmed_margin (at least 0.125)
+   and ring_sens_full_trim_margin (at most -0.164) on ``vco_bench``. The tt run took 34.5
+   CPU-minutes and the ss_hot and ff_cold runs about as long each.
+
 vdd-only path through the converters
    With vddr held, vdd still moved the ring by 0.036 to 0.044% per % after the bias moved to
    vddr, through the converters' PMOS input capacitance, whose n-well and load followed vdd. The
