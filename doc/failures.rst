@@ -673,6 +673,112 @@ Cascodes without headroom
    junction, and the transconductor's is 2 um wide, so that its own drop leaves it 0.2 to 0.35 V
    at 0.85 V.
 
+Doubling the vbp diode's gm left most of the step phase at trim 00000
+   The vbp diode's gm was doubled at the same vbp by doubling the diode (two fingers of 2.85
+   um), XRd (two in parallel), every offset leg and every transconductor leg at the same current
+   density, so that the ring's current and k stay where they were. Doubled with them, the two
+   cascodes added back most of what the gm saved, so they kept their size. The step phase was
+   first measured on a copy of the ring bench's deck with only its lock search and step section,
+   at tt and band 5 (schematic, outside signoff), and the figures below are in ps:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Circuit on the copied deck
+        - V3 to V1, trim 10000
+        - V1 to V3, trim 10000
+        - V3 to V1, trim 00000
+        - V1 to V3, trim 00000
+      * - converter of commit 774d753
+        - -53.7
+        - +48.1
+        - -27.0
+        - +21.4
+      * - commit 774d753, vbp held to vddr by 1 nF
+        - -28.7
+        - +23.6
+        - -6.4
+        - +1.9
+      * - commit 774d753, lift, junction and pair_n held to vss by 1 nF
+        - -50.4
+        - +45.1
+        - -23.2
+        - +18.1
+      * - diode, legs and cascodes doubled
+        - -51.8
+        - +46.3
+        - -25.3
+        - +19.6
+      * - diode and legs doubled, cascodes kept
+        - -48.4
+        - +42.8
+        - -22.5
+        - +17.2
+
+   If all of the 21 ps that a held vbp removes at trim 00000 went as dV C_vss / gm, twice the gm
+   would have left about 17 ps. It left 22.5 ps, so about 12 ps of vbp's lag does not scale
+   with the diode's gm. About 4 ps of it is the reference's kick on lift, junction and pair_n,
+   and the rest has not been split. A second 1 nF from diode_drain to vddr changed no figure by
+   more than 0.03 ps. The 1 nF capacitors are probes and hold their nodes for microseconds, so
+   they also hide any slow move of the settled bias.
+
+   With the cascodes kept, ``signoff sim`` of ``vco_bench`` (schematic) gave the following
+   figures:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - V3 to V1, trim 10000 (ps)
+        - V1 to V3, trim 10000 (ps)
+        - V3 to V1, trim 00000 (ps)
+        - V1 to V3, trim 00000 (ps)
+        - Reference settling (ns)
+        - fmax on V1 (MHz)
+        - fmin on V2 (MHz)
+      * - tt
+        - -48.6
+        - +42.9
+        - -22.7
+        - +17.3
+        - 4.25
+        - 1454
+        - 322
+      * - ss_hot
+        - -71.2
+        - +61.8
+        - -36.2
+        - +27.1
+        - 5.25
+        - 1157
+        - 216
+      * - ff_cold
+        - -32.3
+        - +30.3
+        - -14.5
+        - +12.7
+        - 3.25
+        - 1826
+        - 490
+
+   The same bench on commit 774d753 gave -53.8, +48.1, -27.0 and +21.4 ps at tt, and the first
+   attempt left -38.7 and +29.0 ps at ss_hot and trim 00000. The supply sensitivities at tt moved
+   by under 0.001% per % (s(00000) 0.422 and s(11111) -0.360), ring_trim_step read 0.029, 0.026
+   and 0.028% per % per LSB at tt, ss_hot and ff_cold, and ring_vdd_only read 0.00005, 0.00002
+   and 0.0007% per %. ring_temperature_drift read -3.0, -4.1 and +3.5% at tt, ss_hot and ff_cold
+   (``signoff sim`` of ``ring_drift``, schematic).
+
+   Every row of the ring bench that was met stayed met, but the change was not kept. At twice
+   the current the 2 um native above the transconductor drops more, and at ss_hot (band 6, V1,
+   ring held) it left the transconductor 0.31 V at vctrl 0.85 V and 0.06 V at 1.2 V, against
+   0.40 and 0.15 V before (trim 10000, operating points on the schematic, outside signoff). fmax
+   on V1 at ss_hot read 1157 MHz, and commit 774d753 was not run at ss_hot to compare. The
+   tuning bench, which reads k at the top of the window, was not run. Both step rows still miss, and the change doubles the converter's current and the
+   transconductor's gate capacitance on vctrl, which the loop bench was not run with. Doubling
+   XMgc as well (4 um in two fingers) restores 0.40 and 0.15 V at ss_hot, and as diode_drain's
+   capacitance hardly counts, it costs little. On the copied deck at tt that variant gave
+   -49.1, +43.7, -23.1 and +17.4 ps. It has not been run through ``signoff sim``.
+
 Random jitter estimate of 19 ps at tt and 25 ps at ff_cold
    The noise bench put almost all of it on the ring's local reference, a 9 uA beta multiplier
    with 1 um2 gates, whose noise reaches vbp. Gate area alone (16 times) brought the bias part to
