@@ -777,7 +777,10 @@ Doubling the vbp diode's gm left most of the step phase at trim 00000
    transconductor's gate capacitance on vctrl, which the loop bench was not run with. Doubling
    XMgc as well (4 um in two fingers) restores 0.40 and 0.15 V at ss_hot, and as diode_drain's
    capacitance hardly counts, it costs little. On the copied deck at tt that variant gave
-   -49.1, +43.7, -23.1 and +17.4 ps. It has not been run through ``signoff sim``.
+   -49.1, +43.7, -23.1 and +17.4 ps. ``signoff sim`` of ``vco_bench`` (schematic) gave -49.3,
+   +43.6, -23.2 and +17.9 ps at tt and -70.0, +60.6, -35.1 and +26.1 ps at ss_hot, with fmax on V1
+   at 1456 and 1173 MHz and every other row that was met still met. It has not been run at
+   ff_cold, nor through ``ring_drift``, the tuning bench or the loop bench.
 
 Random jitter estimate of 19 ps at tt and 25 ps at ff_cold
    The noise bench put almost all of it on the ring's local reference, a 9 uA beta multiplier
