@@ -367,6 +367,16 @@ def test_fast_response_known_answer():
     assert found[1] == pytest.approx(tau, rel=0.05)
 
 
+def test_fast_response_of_a_response_within_two_periods():
+    base, step, amplitude, tau = 800e6, 20e-9, 0.015, 0.8e-9
+    time = np.arange(0, 60e-9, 1e-12)
+    excess = np.where(time > step, amplitude * np.exp(-(time - step) / tau), 0.0)
+    phase = np.cumsum(base * np.exp(excess)) * 1e-12
+    found = model.fast_response(time, np.sin(2 * np.pi * phase), step, 40e-9, base)
+    assert found[0] * found[1] == pytest.approx(amplitude * tau, rel=0.2)
+    assert found[1] == pytest.approx(tau, rel=0.5)
+
+
 def test_fast_response_refuses_a_flat_ring():
     time = np.arange(0, 60e-9, 1e-12)
     with pytest.raises(BenchError):

@@ -249,7 +249,9 @@ def fast_response(time, ring, step, stop, settled):
     if len(excess) < 3 or excess.max() <= 0:
         raise BenchError(f"no excess frequency to fit after the supply step at {step * 1e9:.1f} ns")
     useful = excess > 0.1 * excess.max()
-    if useful.sum() < 3:
+    # a response that decays within about two ring periods (ff_cold once vbp and vb were made fast) leaves two
+    # cycles, which still give tau, and the amplitude comes from the phase either way
+    if useful.sum() < 2:
         raise BenchError(f"only {useful.sum()} cycles of excess frequency after the supply step at {step * 1e9:.1f} ns")
     slope, _ = np.polyfit(middles[chosen][useful] - step, np.log(excess[useful]), 1)
     if slope >= 0:
