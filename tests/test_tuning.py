@@ -84,7 +84,8 @@ def ring_curve_with(monkeypatch, tmp_path, frequencies):
 
     def run(deck, folder, name):
         decks.append(folder.name)
-        level_time = tuning.SLOW_LEVEL_TIME if folder.name.endswith("_slow") else tuning.LEVEL_TIME
+        level_time = {"_slow": tuning.SLOW_LEVEL_TIME, "_slower": tuning.SLOWER_LEVEL_TIME}.get(
+            "_" + folder.name.rsplit("_", 1)[-1], tuning.LEVEL_TIME)
         time, clock = staircase_clock(frequencies, level_time=level_time)
         folder.mkdir(parents=True, exist_ok=True)
         np.save(folder / "clock.npy", np.vstack([time, clock]))
@@ -105,6 +106,18 @@ def test_ring_curve_runs_a_slow_band_again_with_slow_levels(monkeypatch, tmp_pat
     found, problems, cpu, decks = ring_curve_with(monkeypatch, tmp_path, [190e6, 210e6])
     assert decks == ["band0", "band0_slow"] and problems == [] and cpu == 3.0
     assert found == pytest.approx([190e6, 210e6], rel=2e-4)
+
+
+def test_ring_curve_runs_a_band_that_slow_levels_cannot_time_with_slower_ones(monkeypatch, tmp_path):
+    found, problems, cpu, decks = ring_curve_with(monkeypatch, tmp_path, [95e6, 105e6])
+    assert decks == ["band0", "band0_slow", "band0_slower"] and problems == [] and cpu == 4.5
+    assert found == pytest.approx([95e6, 105e6], rel=2e-4)
+
+
+def test_ring_curve_reports_the_last_run_when_every_run_fails(monkeypatch, tmp_path):
+    found, problems, cpu, decks = ring_curve_with(monkeypatch, tmp_path, [20e6, 25e6])
+    assert decks == ["band0", "band0_slow", "band0_slower"] and cpu == 4.5
+    assert problems and np.isnan(found).all()
 
 
 def test_ring_curve_runs_a_fast_band_once(monkeypatch, tmp_path):

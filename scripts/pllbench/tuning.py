@@ -24,6 +24,11 @@ SETTLE_TIME = 7e-9
 # once more with levels and settling twice as long.
 SLOW_LEVEL_TIME = 2 * LEVEL_TIME
 SLOW_SETTLE_TIME = 2 * SETTLE_TIME
+# Band 0 at ss_hot keeps drifting by about 0.45% for some 30 ns after each vctrl step (with and without the converter's
+# cascodes), which sits at the settling check's edge in the slow run, so a curve that still fails runs once more with
+# levels and settling four times as long.
+SLOWER_LEVEL_TIME = 4 * LEVEL_TIME
+SLOWER_SETTLE_TIME = 4 * SETTLE_TIME
 # The tuning decks of the clean-clone run of commit bd927f2, rerun at other steps against their 10 ps runs: at 25 ps
 # band 3 at tt moved by at most 0.1% (55 s of CPU on an idle machine), but band 7 at ff_cold ran up to 0.4% slow and
 # its top level failed the settling check; at 15 ps band 7 at ff_cold moved by at most 0.1% and every level passed
@@ -84,10 +89,11 @@ def tuning_deck(where, band, levels, trim=TRIM_PRESET, supply=SUPPLY_PRESET, rat
 def ring_curve(where, band, levels, name, **options):
     """Output frequency of the open core at each vctrl level, the levels that failed, and the CPU seconds of the runs.
 
-    A curve with a failed level runs once more with slow levels, and the problems are those of the last run."""
+    A curve with a failed level runs again with slow levels, then slower ones, and the problems are those of the last run."""
     total = 0.0
     for level_time, settle_time, folder in ((LEVEL_TIME, SETTLE_TIME, where["folder"] / name),
-                                            (SLOW_LEVEL_TIME, SLOW_SETTLE_TIME, where["folder"] / f"{name}_slow")):
+                                            (SLOW_LEVEL_TIME, SLOW_SETTLE_TIME, where["folder"] / f"{name}_slow"),
+                                            (SLOWER_LEVEL_TIME, SLOWER_SETTLE_TIME, where["folder"] / f"{name}_slower")):
         _, cpu = run_ngspice(tuning_deck(where, band, levels, level_time=level_time, **options), folder, "tuning")
         total += cpu
         table = measure.read_table(folder / "output.txt", ["clk_out"])
