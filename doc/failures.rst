@@ -670,6 +670,22 @@ Trim range at ff_cold (open)
    and 0.80 at tt, ss_hot and ff_cold in the clean-clone CI run of commit 143ea8a (``vco_bench``,
    schematic), so the row now misses at every corner.
 
+Two benches stopped in the clean-clone run of commit 2538a41
+   That run (CI=true, empty HOME) ended SIGNOFF FAIL, because two command benches exited with an
+   error, and it counted 15,519 s of CPU (4.31 core-hours). At ff_cold the calibration and loop
+   benches stopped in the model's fit with "only 2 cycles of excess frequency after the supply
+   step": with vbp and vb made fast, the ring's excess frequency after the header step fell from
+   1.39% to 0.30% and 0.06% in the two cycles after the first, so only two cycles stood above a
+   tenth of the peak. The fit now takes tau from two cycles, and the amplitude from the phase as
+   before (tests/test_model.py has a response that decays within two ring periods). At ss_hot
+   the tuning bench's slow run of band 0 still drifted at its top level (277.71, then
+   277.14 MHz over the two halves, against 0.2%). The same deck, run again with signoff's own
+   start-up settings, gave the same figures, and with either cascode of the converter removed it
+   passed by a small margin (277.62 to 278.02 MHz), while every variant still drifted by about
+   0.45% over some 30 ns after each vctrl step. The drift is not the cascodes' alone and its
+   cause was not found. A curve that fails its slow run now runs once more with levels four
+   times as long. Neither fix has been through a whole clean-clone run yet.
+
 The trim's ends under mismatch
    Ten mismatch samples of the ring's sensitivity at trim 00000 and 11111 at 600 and 800 MHz
    (``make trim-ends``, bench trim_ends, schematic) were run at tt on the DAC built from one unit
