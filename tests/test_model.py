@@ -357,22 +357,24 @@ def test_final_code_reads_the_last_levels():
     assert model.final_code(table, "trim", 5, 1.8) == 0b01101
 
 
-def test_fast_response_known_answer():
-    base, step, amplitude, tau = 800e6, 20e-9, 0.015, 3e-9
+def stepped_ring(amplitude, tau, base=800e6, step=20e-9):
+    """A ring whose ln f jumps by amplitude at step and decays with tau, and the response fitted to it."""
     time = np.arange(0, 60e-9, 1e-12)
     excess = np.where(time > step, amplitude * np.exp(-(time - step) / tau), 0.0)
     phase = np.cumsum(base * np.exp(excess)) * 1e-12
-    found = model.fast_response(time, np.sin(2 * np.pi * phase), step, 40e-9, base)
+    return model.fast_response(time, np.sin(2 * np.pi * phase), step, 40e-9, base)
+
+
+def test_fast_response_known_answer():
+    amplitude, tau = 0.015, 3e-9
+    found = stepped_ring(amplitude, tau)
     assert found[0] == pytest.approx(amplitude, rel=0.05)
     assert found[1] == pytest.approx(tau, rel=0.05)
 
 
 def test_fast_response_of_a_response_within_two_periods():
-    base, step, amplitude, tau = 800e6, 20e-9, 0.015, 0.8e-9
-    time = np.arange(0, 60e-9, 1e-12)
-    excess = np.where(time > step, amplitude * np.exp(-(time - step) / tau), 0.0)
-    phase = np.cumsum(base * np.exp(excess)) * 1e-12
-    found = model.fast_response(time, np.sin(2 * np.pi * phase), step, 40e-9, base)
+    amplitude, tau = 0.015, 0.8e-9
+    found = stepped_ring(amplitude, tau)
     assert found[0] * found[1] == pytest.approx(amplitude * tau, rel=0.2)
     assert found[1] == pytest.approx(tau, rel=0.5)
 
