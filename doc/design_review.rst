@@ -497,10 +497,11 @@ yet.
        fell by 0.065% per % from code 15 to 16 against 0.019 between neighbours (tt, band 5).
      - A residual of 1.5 LSB wherever the null falls at a carry
      - Every leg, the unit reference, the fold and its band legs are built from one unit device
-       each, repeated as separate instances (a fingered device is binned by its total width in
-       ngspice, and its current differs from that of the same number of unit devices), each leg's
-       switch scales with its leg, and the vb diode is three units of the compensation devices'
-       width.
+       each, repeated with m and mult on one instance (a fingered device is binned by its total
+       width in ngspice, and its current differs from that of the same number of unit devices,
+       while m repeats the unit and gave the currents of sixteen separate units to eleven
+       digits), each leg's switch scales with its leg, and the vb diode is three units of the
+       compensation devices' width.
      - Row trim_carry_step (calibration bench, the largest change between adjacent codes at 7 to
        8, 15 to 16 and 23 to 24 and beside them, read from the fit's trim walks at every corner).
    * - Y2
@@ -519,10 +520,12 @@ yet.
      - The model's search is right at 600 MHz only by chance
      - The model fits its sensitivity against code from trim walks at the lock band of 600 and
        800 MHz (14 codes at 800 MHz with the carries, 7 at 600 MHz) and takes it linear in code
-       between them and linear in band between the two bands. Where the logic's band search at
-       the code that the first walk predicts picks another band, that band is walked again, so
-       each table sits in the band where the calibrated loop locks. The calibration bench prints
-       the null interpolated from those points and the picked code's distance from it in LSB.
+       between them and linear in band between the two bands. A first walk of five codes at one
+       vctrl places the null; the table walks then run in the band that the logic's search picks
+       at the predicted code, with every code at the model's lock vctrl for it, because the null
+       also follows vctrl inside a band (at ss_hot a walk at the 10000 lock point's vctrl left
+       the picked code at 0.058% per %). The calibration bench prints the null interpolated
+       from those points and the picked code's distance from it in LSB.
        Open: the transistor null still moves by more than one LSB between adjacent bands at
        800 MHz at tt and ss_hot, because it follows vctrl inside a band, which the DAC's band
        scaling alone cannot follow.
@@ -553,7 +556,10 @@ yet.
      - The logic bench runs in two command benches: logic (the cases that no trim decision
        passes through, with over_compensated as the case where calibration can't succeed) and
        logic_trim (the other eight), and the keep and clear fault reruns logic_trim alone. The
-       spur and buffer decks use KLU and stop after their last read cycle.
+       spur and buffer decks use KLU and stop after their last read cycle. The ring decks with
+       vctrl forced use KLU as well, the DAC's units are written as repeated unit devices (76
+       instances became 13), and the calibration bench reads the sensitivity at 00000 and 10000
+       only when asked (``--ends``), since no row reads it.
      - Rows logic_bench, logic_cases, reset_unknowns and logic_trim_failures; the CPU table in
        the failures document and the last line of .ci/run; ci_time in signoff/pending while the
        budget is missed.

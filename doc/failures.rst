@@ -124,7 +124,9 @@ Three-LSB step at the trim DAC's major carry
    units of their own. In the same deck the largest change between adjacent codes at 6 to 9, 14
    to 17 and 22 to 25 is now 0.028% per % at tt (7 to 8, vctrl 0.684 V), 0.027 from 15 to 16, and
    0.025 at ss_hot (6 to 7, band 6, vctrl 0.786 V) and 0.027 at ff_cold (6 to 7, band 3, vctrl
-   0.785 V).
+   0.785 V). The units are now written as one unit device with m and mult (m=16 carried the
+   current of sixteen separate units to eleven digits at tt, and a 14-code trim walk gave the
+   same edges to 3 fs at 19% less CPU), which ngspice bins as a unit.
 
 The compensation gate followed a header step in about 10 ns
    After a V1 to V3 or V3 to V1 header step at 800 MHz (made before break, band and vctrl of the
@@ -686,11 +688,29 @@ Two benches stopped in the clean-clone run of commit 2538a41
    cause was not found. A curve that fails its slow run now runs once more with levels four
    times as long. Neither fix has been through a whole clean-clone run yet.
 
+The residual at 800 MHz missed at ss_hot
+   In the clean-clone run of commit 2538a41 the model's search at ss_hot picked code 4 in band 6,
+   0.4 LSB from the null of the fit's trim walk, and the transistors there read 0.058% per %
+   against sensitivity_residual_800's 0.045 (calibration bench, schematic). The walk ran every
+   code at the vctrl of the 10000 lock point (0.796 V), while at code 4 the loop locks at 0.683 V,
+   and the null follows vctrl inside a band: at code 0 the walk read 0.136% per % and the lock
+   point of code 0 itself 0.228% per %. The fit now walks five codes at one vctrl to place the
+   null and the pull, then walks the table's codes in the band where the loop will lock with each
+   code at the model's lock vctrl for it. A single signoff sim of the calibration bench at ss_hot
+   (schematic, on the DAC of separate units) gave a
+   table null of 5.82 against 4.56 from the first walk, picked code 6 (0.18 LSB from the null) and
+   0.0091% per % at 800 MHz, 0.0025% per % at 600 MHz (code 0.37 LSB under its null), with the
+   largest carry step 0.033% per %. The fit took 372 s of CPU against 496 s in the run of commit
+   2538a41, with KLU on its ring decks.
+
 The trim's ends under mismatch
    Ten mismatch samples of the ring's sensitivity at trim 00000 and 11111 at 600 and 800 MHz
    (``make trim-ends``, bench trim_ends, schematic) were run at tt on the DAC built from one unit
    device, and at ss_hot and ff_cold on the same DAC with the cascodes on vbp. Every sample held
    +0.1 at 00000 and -0.1 at 11111 at every corner. The table gives mean and sigma in % per %.
+   These samples were drawn on separate unit instances. The DAC's units are now written as one
+   unit device with m and mult, which the kit gives the mismatch of the mean of mult units, so the
+   spread has the same statistics but each sample draws other numbers; they were not run again.
 
    .. list-table::
       :header-rows: 1

@@ -501,10 +501,11 @@ def test_unfinished_calibration_fails(ended, ratio):
         calibration.picked_code(ended, ratio)
 
 
-@pytest.mark.parametrize("ended, used", [({6: 0b11001, 8: 0b11100}, {6: 0b11001, 8: 0b11100}),
-                                         ({6: None, 8: 0b01100}, {6: 0b10000, 8: 0b01100}),
-                                         ({6: 0b00100, 8: None}, {6: 0b00100, 8: 0b10000})])
-def test_whole_bench_reads_rows_at_the_picked_codes(fake_core, monkeypatch, capsys, ended, used):
+@pytest.mark.parametrize("ended, used, ends", [({6: 0b11001, 8: 0b11100}, {6: 0b11001, 8: 0b11100}, True),
+                                               ({6: None, 8: 0b01100}, {6: 0b10000, 8: 0b01100}, True),
+                                               ({6: 0b00100, 8: None}, {6: 0b00100, 8: 0b10000}, True),
+                                               ({6: 0b11001, 8: 0b11100}, {6: 0b11001, 8: 0b11100}, False)])
+def test_whole_bench_reads_rows_at_the_picked_codes(fake_core, monkeypatch, capsys, ended, used, ends):
     """ended holds each ratio's final code, None for a calibration that set cal_fail and restored 10000."""
     core = fake_core(0.3, -0.02, slope=-0.02)
     ripple = {}
@@ -525,7 +526,7 @@ def test_whole_bench_reads_rows_at_the_picked_codes(fake_core, monkeypatch, caps
     monkeypatch.setattr(calibration.model, "ripple_jitter", ripple_jitter)
     monkeypatch.setattr(calibration.logic_bench, "build_library", lambda folder: ("library", "osdi"))
     monkeypatch.setattr(calibration.logic_bench, "calibrate", calibrate)
-    arguments = argparse.Namespace(workers=2, halves=False, step_check=False, null=False, watch=16)
+    arguments = argparse.Namespace(workers=2, halves=False, step_check=False, null=False, ends=ends, watch=16)
     calibration.calibration(arguments)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     figures = {name: float(value) for name, value in printed.items()}
@@ -537,7 +538,10 @@ def test_whole_bench_reads_rows_at_the_picked_codes(fake_core, monkeypatch, caps
         assert figures[f"sens_{ratio}00_picked_pct"] == pytest.approx(signed, abs=2e-3)
         assert figures[f"sens_trim_{ratio}00_pct"] == pytest.approx(abs(signed), abs=2e-3)
         assert figures[f"sens_vdd_only_{ratio}00_signed_pct"] == pytest.approx(-0.02, abs=2e-3)
-        assert figures[f"sens_{ratio}00_trim00000_pct"] == pytest.approx(0.62 * VDD / 1.76 - 0.02, abs=2e-3)
+        if ends:
+            assert figures[f"sens_{ratio}00_trim00000_pct"] == pytest.approx(0.62 * VDD / 1.76 - 0.02, abs=2e-3)
+        else:
+            assert f"sens_{ratio}00_trim00000_pct" not in figures
         assert figures[f"picked_minus_null_{ratio}00_lsb"] == pytest.approx(used[ratio] - fitted[f"fit_null_{ratio}00_code"])
     assert ripple == {"trim": used[8], "band": 4}
     assert figures["ripple_jitter_ps"] == pytest.approx(12)

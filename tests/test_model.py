@@ -229,8 +229,9 @@ def test_departures_from_the_line():
 
 
 def test_walk_holds_its_supply_and_waits_out_each_trim_change():
-    segments = model.code_walk((31, 16, 0), 0.72, -0.01)
+    segments = model.code_walk((31, 16, 0), lambda code: 0.72, -0.01)
     assert [segment.trim for segment in segments] == [31, 16, 0]
+    assert [segment.vctrl for segment in segments] == [0.72] * 3
     assert [segment.scale for segment in segments] == [-0.01] * 3
     assert segments[0].stop == pytest.approx(model.START_SETTLE_S + model.WALK_WINDOW_S)
     assert segments[0].stop - segments[0].settle == pytest.approx(2e-9 + model.WALK_WINDOW_S)
@@ -239,7 +240,7 @@ def test_walk_holds_its_supply_and_waits_out_each_trim_change():
 
 
 def test_walk_deck_drives_its_inputs_at_the_supply(tmp_path):
-    segments = model.code_walk((31, 16, 0), 0.72, 0.01)
+    segments = model.code_walk((31, 16, 0), lambda code: 0.72, 0.01)
     deck = model.ring_deck({"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "vdd": 1.8}, 5, 16, segments)
     assert "vsup vdd 0 pwl(0 1.818 " in deck
     trim4 = re.search(r"^vtrim4 trim4 0 pwl\((.*)\)$", deck, re.MULTILINE).group(1).split()
@@ -248,6 +249,12 @@ def test_walk_deck_drives_its_inputs_at_the_supply(tmp_path):
     assert trim0[1] == "1.818" and trim0[-1] == "0" and "0" in trim0[3::2]
     assert re.search(r"^vband0 band0 0 1.818$", deck, re.MULTILINE)
     assert re.search(r"^vband1 band1 0 0$", deck, re.MULTILINE)
+
+
+def test_ring_decks_take_klu(tmp_path):
+    deck = model.ring_deck({"header": tmp_path / "h.spice", "netlist": tmp_path / "n.spice", "vdd": 1.8}, 5, 16,
+                           model.tuning_segments())
+    assert model.KLU in deck.splitlines()
 
 
 def test_deck_on_a_fixed_supply_holds_its_inputs_level(tmp_path):
@@ -534,59 +541,96 @@ def test_matched_preset_keeps_the_transistors_offset(parameters, preset, final):
     assert found - model.lock_vctrl(parameters, band, 800e6) == pytest.approx(preset - final, abs=1e-9)
 
 
-# band of the trim walks
+# band and control voltage of the trim walks
 
 WALK_NULLS = {3: 14, 4: 12, 5: 10}
 WALK_MIDDLES = {band: 300e6 * 1.3 ** band for band in range(8)} | {3: 600e6, 4: 700e6, 5: 900e6}
 
 
-def fake_ring(pull, nulls):
+def fake_ring(pull, nulls, shift=0.0):
+    """A ring whose ln f is linear in vctrl and code, with its null at nulls[band] + shift (0.85 V - vctrl)."""
     calls = []
 
     def ring_segments(where, name, band, segments, trim=0b10000, step=10e-12):
-        calls.append(name)
+        calls.append((name, band, [segment.vctrl for segment in segments]))
         found = []
         for segment in segments:
             code = trim if segment.trim is None else segment.trim
             frequency = WALK_MIDDLES[band] * math.exp(0.6 * (segment.vctrl - 0.85) + pull * (code - 16))
-            frequency *= (1 + segment.scale) ** (0.02 * (nulls.get(band, 16) - code))
+            null = nulls.get(band, 16) + shift * (0.85 - segment.vctrl)
+            frequency *= (1 + segment.scale) ** (0.02 * (null - code))
             found.append((frequency, 1.7 * (1 + segment.scale)))
         return found, 1.0, None
 
     return ring_segments, calls
 
 
-def fitted_walks(monkeypatch, tmp_path, pull, nulls=WALK_NULLS):
-    ring_segments, calls = fake_ring(pull, nulls)
+def fitted_walks(monkeypatch, tmp_path, pull, nulls=WALK_NULLS, shift=0.0):
+    ring_segments, calls = fake_ring(pull, nulls, shift)
     monkeypatch.setattr(model, "ring_segments", ring_segments)
     monkeypatch.setattr(model, "pump_current", lambda where, direction: (50e-6 if direction == "up" else -50e-6, 1.0))
     monkeypatch.setattr(model, "linear_pump", lambda where, vlock, icp: ({}, {}))
     monkeypatch.setattr(model, "supply_response", lambda *arguments: {"sens_fast": 0.1, "sens_tau": 1e-9, "drop1": 0.2, "drop3": 0.05})
     parameters, figures = model.fit({"vdd": 1.8, "folder": tmp_path})
-    return parameters, figures, [name for name in calls if name.startswith("fit_walk")]
+    return parameters, figures, {name: (band, vctrls) for name, band, vctrls in calls if "_walk_" in name or "_first_" in name}
 
 
 def test_walks_stay_in_the_first_band_where_the_search_agrees(monkeypatch, tmp_path):
     parameters, figures, walks = fitted_walks(monkeypatch, tmp_path, pull=0.0)
-    assert sorted(walks) == ["fit_walk_high_down", "fit_walk_high_up", "fit_walk_low_down", "fit_walk_low_up"]
+    assert sorted(walks) == ["fit_first_high_down", "fit_first_high_up", "fit_first_low_down", "fit_first_low_up",
+                             "fit_walk_high_down", "fit_walk_high_up", "fit_walk_low_down", "fit_walk_low_up"]
+    assert len(walks["fit_first_high_up"][1]) == len(model.FIRST_CODES)
+    assert len(walks["fit_walk_high_up"][1]) == len(model.HIGH_CODES)
     assert (figures["fit_band_800_first"], figures["fit_band_800"]) == (5, 5)
     assert (figures["fit_band_600_first"], figures["fit_band_600"]) == (3, 3)
-    assert figures["fit_null_800_code"] == figures["fit_null_800_first_code"] == pytest.approx(10)
+    assert figures["fit_null_800_code"] == pytest.approx(10) and figures["fit_null_800_first_code"] == pytest.approx(10)
     assert figures["fit_null_600_code"] == pytest.approx(14)
     assert (parameters["sens_band_low"], parameters["sens_band_high"]) == (3, 5)
+    assert parameters["pull"] == pytest.approx(0.0, abs=1e-5)
 
 
 def test_walks_again_in_the_band_where_the_loop_locks(monkeypatch, tmp_path):
     parameters, figures, walks = fitted_walks(monkeypatch, tmp_path, pull=-0.01)
-    assert sorted(walks)[:2] == ["fit_walk_high_band4_down", "fit_walk_high_band4_up"]
-    assert len(walks) == 6
+    assert walks["fit_first_high_up"][0] == 5 and walks["fit_walk_high_up"][0] == 4
     assert (figures["fit_band_800_first"], figures["fit_band_800"]) == (5, 4)
     assert figures["fit_null_800_first_code"] == pytest.approx(10)
     assert figures["fit_null_800_code"] == pytest.approx(12)
     assert (figures["fit_band_600_first"], figures["fit_band_600"]) == (3, 3)
     assert parameters["sens_band_high"] == 4
+    assert parameters["pull"] == pytest.approx(-0.01, rel=1e-3)
     assert model.code_sensitivity(parameters, 12, 4) == pytest.approx(0.0, abs=1e-6)
     assert model.code_sensitivity(parameters, 11, 4) == pytest.approx(0.02, rel=1e-3)
+
+
+def test_tables_are_walked_at_each_codes_lock_point(monkeypatch, tmp_path):
+    """The null moves with vctrl, as at ss_hot, so the first walk at one vctrl misplaces it, and the table walk
+    puts every code at the vctrl where the loop runs at 800 MHz with it."""
+    parameters, figures, walks = fitted_walks(monkeypatch, tmp_path, pull=-0.01, nulls={4: 4, 5: 4}, shift=20.0)
+    band, vctrls = walks["fit_walk_high_up"]
+    codes = sorted(model.HIGH_CODES, reverse=True)
+    for code, vctrl in zip(codes, vctrls):
+        expected = 0.85 + (math.log(800e6 / WALK_MIDDLES[band]) + 0.01 * (code - 16)) / 0.6
+        assert vctrl == pytest.approx(min(max(expected, 0.5), 1.2), abs=1e-4)
+    assert walks["fit_walk_high_down"][1] == vctrls
+    assert len(set(walks["fit_first_high_up"][1])) == 1
+    # the null where 4 + 20 (0.85 - vctrl(code)) = code, vctrl(code) linear in code
+    at_zero = 0.85 + (math.log(800e6 / WALK_MIDDLES[band]) - 0.16) / 0.6
+    null = (4 + 20 * (0.85 - at_zero)) / (1 + 20 * 0.01 / 0.6)
+    assert figures["fit_null_800_code"] == pytest.approx(null, abs=1e-3)
+    assert figures["fit_null_800_code"] != pytest.approx(figures["fit_null_800_first_code"], abs=0.5)
+    ending = model.ending_code(figures["fit_null_800_first_code"])
+    expected = 0.85 + (math.log(800e6 / WALK_MIDDLES[band]) + 0.01 * (ending - 16)) / 0.6
+    assert figures["fit_walk_vctrl_800_v"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_walk_vctrl_is_the_lock_point_held_in_the_fitted_span(parameters):
+    band = 4
+    slowest = model.model_frequency(parameters, band, parameters["v_low"], 12)
+    fastest = model.model_frequency(parameters, band, parameters["v_high"], 12)
+    assert model.walk_vctrl(parameters, band, slowest * 0.9, 12) == parameters["v_low"]
+    assert model.walk_vctrl(parameters, band, fastest * 1.1, 12) == parameters["v_high"]
+    middle = (slowest * fastest) ** 0.5
+    assert model.model_frequency(parameters, band, model.walk_vctrl(parameters, band, middle, 12), 12) == pytest.approx(middle, rel=1e-9)
 
 
 def test_walk_without_a_null_fails(monkeypatch, tmp_path):

@@ -296,12 +296,12 @@ def test_pump_run_stops_just_after_its_judged_cycles(tmp_path):
     judged_end = start + (pump.SETTLE_CYCLES - 0.25 + pump.JUDGED_CYCLES) * PERIOD
     assert tran_stop(deck) == pytest.approx(judged_end + pump.READ_MARGIN_S, abs=1e-15)
     assert 0 < pump.READ_MARGIN_S < PERIOD / 4
-    assert pump.SOLVER in deck.splitlines()
+    assert pump.KLU in deck.splitlines()
 
 
 def test_ring_deck_uses_the_bench_solver(tmp_path):
     where = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "vdd": 1.8}
-    assert pump.SOLVER in pump.ring_deck(where, [(5, 0.85)], "25p").splitlines()
+    assert pump.KLU in pump.ring_deck(where, [(5, 0.85)], "25p").splitlines()
 
 
 def test_pump_reports_the_cpu_of_each_part(monkeypatch, capsys, tmp_path):

@@ -11,7 +11,7 @@ import numpy as np
 import measure
 
 from . import model
-from .common import CONTROL_WINDOW, REFERENCE_HZ, RATIO_CODES, ROOT, TRIM_PRESET, VMID_SHARE, BenchError, bits, control_sources, report, run_ngspice, setting, workers
+from .common import CONTROL_WINDOW, KLU, REFERENCE_HZ, RATIO_CODES, ROOT, TRIM_PRESET, VMID_SHARE, BenchError, bits, control_sources, report, run_ngspice, setting, workers
 from .core import RING_ONLY, core_instance, deck_head
 from .loop import closing_point
 
@@ -121,6 +121,7 @@ def open_loop_deck(where, point, scale=0.0, hold=None, step=SEARCH_STEP_S, measu
         f"vtune xcore.vctrl 0 {point['vctrl']:.6f}",
         *([f"vhold xcore.vddr 0 {hold:.6f}"] if hold is not None else []),
         *core_instance(core=RING_ONLY),
+        KLU,
         ".save v(clk_out) v(xcore.vddr)",
         f".tran {step:.6g} {SETTLE_S + measure:.6g} 0 {step:.6g}",
         ".control",
@@ -334,6 +335,8 @@ def calibration(arguments):
         library, osdi = built.result()
     model.write_parameters(parameters, where["folder"] / "model_parameters.sp")
     core = Core(where, arguments.workers or workers(), parameters)
+    # the halves and the null search start from the figures at 00000 and 10000
+    ends = arguments.ends or arguments.halves or arguments.null
 
     def picked(ratio):
         codes, cpu = starts[ratio].result()
@@ -352,10 +355,10 @@ def calibration(arguments):
     # cold starts first, so that they hold the gate before the transistor runs queue behind it
     with concurrent.futures.ThreadPoolExecutor(8) as pool:
         starts = {ratio: pool.submit(model_calibration, core, parameters, ratio, library, osdi) for ratio in (6, 8)}
-        fixed = {ratio: pool.submit(fixed_figures, core, ratio) for ratio in (6, 8)}
-        trimmed = {ratio: pool.submit(picked, ratio) for ratio in (6, 8)}
+        fixed = [pool.submit(fixed_figures, core, ratio) for ratio in (6, 8) if ends]
+        trimmed = [pool.submit(picked, ratio) for ratio in (6, 8)]
         jitter = pool.submit(ripple)
-        figures = {name: value for ratio in (6, 8) for job in (fixed[ratio], trimmed[ratio]) for name, value in job.result().items()}
+        figures = {name: value for job in (*fixed, *trimmed) for name, value in job.result().items()}
         figures |= jitter.result()
     report(fitted | figures)
 
@@ -574,11 +577,13 @@ def transistor_search(arguments):
 
 def add_commands(commands):
     one = commands.add_parser("calibration", help="the model's calibration at ratios 6 and 8, supply sensitivity on the core's ring path"
-                                                     " at 00000, 10000 and the picked codes, and the ripple jitter")
+                                                     " at the picked codes, and the ripple jitter")
     one.add_argument("--workers", type=int, default=0, help="ngspice runs at a time (default: a third of the cores)")
     one.add_argument("--no-halves", dest="halves", action="store_false", help="leave out the step-down half at 00000")
     one.add_argument("--no-step-check", dest="step_check", action="store_false", help="leave out the 800 MHz run at half the time step")
     one.add_argument("--null", action="store_true", help="also search the transistor null at both ratios")
+    one.add_argument("--ends", action="store_true", help="also read the sensitivity at 00000 and 10000 at both ratios"
+                                                         " (always with the halves or the null search)")
     one.add_argument("--watch", type=int, default=16, help="reference cycles that the half watches the comparators")
     one.set_defaults(action=calibration)
     one = commands.add_parser("half-measurements", help="both half-measurements at 00000 and 11111 on the locked core")

@@ -16,6 +16,10 @@ VMID_SHARE = 0.474
 CONTROL_WINDOW = (0.5, 1.2)
 # rshunt lets the operating point converge with the dynamic nodes of the divider, so that .ic holds
 TRAP = ".option method=trap reltol=1e-3 itl4=50 rshunt=1e12"
+# KLU gave the figures of the default Sparse solver to a few femtoseconds of edge time, at about 12% less CPU, on
+# the spur, charge and watch decks and on the ring decks with vctrl forced (a 14-code trim walk at tt: 47.6 s
+# against 54.4 s). The closed loop's decks keep the default solver (failures document, CI's time).
+KLU = ".option klu"
 
 # every stepping method failed and the operating point fell back to a transient start, which drops every .ic
 FALLBACK = re.compile(r"Transient op started", re.IGNORECASE)

@@ -12,7 +12,7 @@ import numpy as np
 import measure
 
 from . import charge, pump
-from .common import (RATIO_CODES, REFERENCE_HZ, ROOT, SUPPLY_PRESET, TRIM_PRESET, VMID_SHARE, BenchError, bits,
+from .common import (KLU, RATIO_CODES, REFERENCE_HZ, ROOT, SUPPLY_PRESET, TRIM_PRESET, VMID_SHARE, BenchError, bits,
                      control_sources, report, run_ngspice, setting, workers)
 from .core import NEVER, PHASE_LEAD_S, RING_ONLY, closing_point, closing_sources, core_instance, deck_head
 
@@ -26,6 +26,8 @@ TUNING_VOLTS = {"low": 0.5, "mid": 0.85, "high": 1.2}
 # and a coarse set in the 600 MHz lock band
 HIGH_CODES = (0, 6, 7, 8, 9, 14, 15, 16, 17, 22, 23, 24, 25, 31)
 LOW_CODES = (0, 8, 12, 16, 20, 24, 31)
+# codes of the first, coarse walks at one vctrl, which place the null, the lock band and the pull
+FIRST_CODES = (0, 8, 16, 24, 31)
 CARRY_PAIRS = ((6, 7), (7, 8), (8, 9), (14, 15), (15, 16), (16, 17), (22, 23), (23, 24), (24, 25))
 TABLE_TARGETS = {"low": 6 * REFERENCE_HZ, "high": 8 * REFERENCE_HZ}
 TABLE_CODES = {"low": LOW_CODES, "high": HIGH_CODES}
@@ -212,6 +214,7 @@ def ring_deck(where, band, trim, segments, step=10e-12):
         f"vstart ring_start 0 pwl(0 {vdd:.6g} 2n {vdd:.6g} 2.05n 0)",
         *core_instance(core=RING_ONLY),
         f"vtune xcore.vctrl 0 {stepped_pwl(segments, lambda segment: segment.vctrl)}",
+        KLU,
         ".save v(xcore.outp) v(xcore.outn) v(xcore.vddr)",
         f".tran {step:.6g} {segments[-1].stop:.12g} 0 {step:.6g}",
         ".control",
@@ -411,13 +414,14 @@ def table_departures(codes, values, zero, step):
 
 
 def code_walk(codes, vctrl, scale):
-    """Segments on a supply moved by scale from the start, which take the trim through codes. The first code
-    waits for the ring's start (released at 2 ns), and every other code for a trim change."""
+    """Segments on a supply moved by scale from the start, which take the trim through codes, each at the
+    control voltage vctrl(code). The first code waits for the ring's start (released at 2 ns), and every other
+    code for a trim change and its vctrl step, which the ring follows in about 8 ns."""
     stop = START_SETTLE_S + WALK_WINDOW_S
-    segments = [Segment(stop, vctrl, scale, trim=codes[0], settle=START_SETTLE_S - 2e-9)]
+    segments = [Segment(stop, vctrl(codes[0]), scale, trim=codes[0], settle=START_SETTLE_S - 2e-9)]
     for code in codes[1:]:
         stop += TRIM_SETTLE_S + WALK_WINDOW_S
-        segments.append(Segment(stop, vctrl, scale, trim=code, settle=TRIM_SETTLE_S))
+        segments.append(Segment(stop, vctrl(code), scale, trim=code, settle=TRIM_SETTLE_S))
     return segments
 
 
@@ -514,45 +518,50 @@ def fit(where, tuning_volts=TUNING_VOLTS):
     for key in ("sens0", "sens_step", "sens_vdd", *table_names("low"), *table_names("high")):
         parameters[key] = 0.0
 
-    # the trim walks at the 600 and 800 MHz lock points, and the header from V1 to V3 at 800 MHz
+    # The first walks go through a few codes at the 10000 lock point of the band nearest each target, beside the
+    # header step from V1 to V3 at 800 MHz. They place the null and give the pull.
     first_bands = {side: pick_band(parameters, target) for side, target in TABLE_TARGETS.items()}
     vlocks = {side: lock_vctrl(parameters, first_bands[side], target) for side, target in TABLE_TARGETS.items()}
     header = [Segment(14e-9, vlocks["high"], supply=1, settle=6e-9), Segment(46e-9, vlocks["high"], supply=3, settle=22e-9)]
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        walks = {side: trim_walk(pool, where, side, first_bands[side], vlocks[side], f"fit_walk_{side}") for side in TABLE_CODES}
+        walks = {side: trim_walk(pool, where, first_bands[side], FIRST_CODES, lambda code, held=vlocks[side]: held,
+                                 f"fit_first_{side}") for side in TABLE_CODES}
         supplies = pool.submit(ring_segments, where, "fit_header", first_bands["high"], header, step=20e-12)
         charge = pool.submit(linear_pump, where, vlocks["high"], parameters["icp"])
-        tables = {side: walk_table(walk) for side, walk in walks.items()}
+        firsts = {side: walk_table(walk) for side, walk in walks.items()}
         supplies = supplies.result()
         charge, charge_figures = charge.result()
-    parameters |= table_parameters(tables, first_bands, vdd)
+    centres = [firsts["high"][code][1] for code in FIRST_CODES]
+    parameters["pull"], parameters["pull_curve"] = fit_pull(FIRST_CODES, centres)
+    parameters |= supply_drop_reference(firsts["high"], vdd)
     (_, low), (settled, high) = supplies[0]
     parameters |= supply_response(supplies[2], header, settled, low, high, vdd)
     parameters |= charge
 
-    # The loop's last band search runs at its final code, where the trim's pull can put it in another band
-    # than the walk's. The null moves by about 2 LSB between bands at 800 MHz, so such a side is walked again
-    # in the band where the loop will lock.
-    first_nulls = {side: table_null(tables[side]) for side in TABLE_CODES}
+    # The loop's last band search runs at its final code, where the trim's pull can put it in another band than
+    # the first walk's, and inside a band the null follows vctrl (at ss_hot the sensitivity at 00000 read 0.136%
+    # per % at the 10000 lock point and 0.228 at its own). So the tables come from walks in the band where the
+    # loop will lock at the code that the first walk predicts, with every code at the model's lock vctrl for it:
+    # the points at which the search weighs each code.
+    first_nulls = {side: table_null(firsts[side]) for side in TABLE_CODES}
     bands = {side: lock_band(parameters, target, ending_code(first_nulls[side])) for side, target in TABLE_TARGETS.items()}
-    moved = [side for side in TABLE_CODES if bands[side] != first_bands[side]]
     with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
-        walks = {}
-        for side in moved:
-            vctrl = lock_vctrl(parameters, bands[side], TABLE_TARGETS[side], trim=ending_code(first_nulls[side]))
-            walks[side] = trim_walk(pool, where, side, bands[side], vctrl, f"fit_walk_{side}_band{bands[side]}")
-        tables |= {side: walk_table(walk) for side, walk in walks.items()}
+        walks = {side: trim_walk(pool, where, bands[side], TABLE_CODES[side],
+                                 lambda code, side=side: walk_vctrl(parameters, bands[side], TABLE_TARGETS[side], code),
+                                 f"fit_walk_{side}") for side in TABLE_CODES}
+        tables = {side: walk_table(walk) for side, walk in walks.items()}
     parameters |= table_parameters(tables, bands, vdd)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
     sensitivities = {side: [tables[side][code][0] for code in TABLE_CODES[side]] for side in TABLE_CODES}
-    centres = [tables["high"][code][1] for code in HIGH_CODES]
     steps = carry_steps(HIGH_CODES, sensitivities["high"])
+    predicted = {side: walk_vctrl(parameters, bands[side], TABLE_TARGETS[side], ending_code(first_nulls[side])) for side in TABLE_CODES}
     figures = {"fit_band": first_bands["high"], "fit_vctrl_v": vlocks["high"], "fit_vctrl_600_v": vlocks["low"],
                **{f"fit_band_{name}_first": first_bands[side] for side, name in TABLE_LABELS.items()},
                **{f"fit_band_{name}": bands[side] for side, name in TABLE_LABELS.items()},
                **{f"fit_null_{name}_first_code": first_nulls[side] for side, name in TABLE_LABELS.items()},
                **{f"fit_null_{name}_code": table_null(tables[side]) for side, name in TABLE_LABELS.items()},
+               **{f"fit_walk_vctrl_{name}_v": predicted[side] for side, name in TABLE_LABELS.items()},
                "fit_icp_ua": parameters["icp"] * 1e6,
                "fit_pump_mismatch_pct": 100 * (pumps["up"][0] + pumps["down"][0]) / parameters["icp"], **charge_figures,
                **{f"fit_sens_800_{code:05b}": value for code, value in zip(HIGH_CODES, sensitivities["high"])},
@@ -566,15 +575,25 @@ def fit(where, tuning_volts=TUNING_VOLTS):
     return parameters, figures
 
 
-def trim_walk(pool, where, side, band, vctrl, name):
-    """The two supply walks of one side through its table codes, submitted to pool.
+def trim_walk(pool, where, band, codes, vctrl, name):
+    """The two supply walks through codes in band, each code at vctrl(code), submitted to pool.
 
     The walks go down from 11111, because the DAC turned on from 00000 took about 10 ns to move the ring at tt.
     They take the transistor rows' 12.5 ps, where 20 ps read 0.008% per % less at 800 MHz."""
-    codes = TABLE_CODES[side][::-1]
+    codes = tuple(sorted(codes, reverse=True))
     jobs = [pool.submit(ring_segments, where, f"{name}_{'up' if scale > 0 else 'down'}", band,
                         code_walk(codes, vctrl, scale), step=12.5e-12) for scale in (-SUPPLY_STEP, SUPPLY_STEP)]
     return codes, jobs
+
+
+def walk_vctrl(parameters, band, target, code):
+    """The model's lock vctrl at code in band, held inside the span of the fitted tuning curves."""
+    low, high = parameters["v_low"], parameters["v_high"]
+    if model_frequency(parameters, band, low, code) >= target:
+        return low
+    if model_frequency(parameters, band, high, code) <= target:
+        return high
+    return lock_vctrl(parameters, band, target, trim=code)
 
 
 def walk_table(walk):
@@ -598,18 +617,21 @@ def lock_band(parameters, target, trim):
     return searched_band(lambda band: model_frequency(parameters, band, vmid, trim), target)
 
 
+def supply_drop_reference(table, vdd):
+    """drop2 and vddr_ref from the mean vddr over the codes of one walked table."""
+    drop2 = vdd - float(np.mean([vddr for _, _, vddr in table.values()]))
+    return {"drop2": drop2, "vddr_ref": vdd - drop2}
+
+
 def table_parameters(tables, bands, vdd):
-    """The trim line, both tables, their bands, the pull and drop2 from the walked tables of both sides.
-    The line and the pull come from the 800 MHz table."""
+    """The trim line, both tables, their bands and drop2 from the walked tables of both sides. The line comes
+    from the 800 MHz table."""
     sensitivities = {side: [tables[side][code][0] for code in TABLE_CODES[side]] for side in TABLE_CODES}
     found = dict(zip(("sens0", "sens_step"), fit_trim(HIGH_CODES, sensitivities["high"])))
     for side, codes in TABLE_CODES.items():
         found |= dict(zip(table_names(side), table_departures(codes, sensitivities[side], found["sens0"], found["sens_step"])))
         found[f"sens_band_{side}"] = bands[side]
-    found["pull"], found["pull_curve"] = fit_pull(HIGH_CODES, [tables["high"][code][1] for code in HIGH_CODES])
-    found["drop2"] = vdd - float(np.mean([tables["high"][code][2] for code in HIGH_CODES]))
-    found["vddr_ref"] = vdd - found["drop2"]
-    return found
+    return found | supply_drop_reference(tables["high"], vdd)
 
 
 def parameter_lines(parameters):

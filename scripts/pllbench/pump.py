@@ -8,7 +8,7 @@ import numpy as np
 import measure
 
 from . import charge
-from .common import (RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRAP, TRIM_PRESET, VMID_SHARE, BenchError, bits, control_sources, report,
+from .common import (KLU, RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRAP, TRIM_PRESET, VMID_SHARE, BenchError, bits, control_sources, report,
                      run_ngspice, setting)
 from .core import RING_ONLY, core_instance, deck_head
 
@@ -36,8 +36,6 @@ FINE_MAX_STEP = "5p"
 RESET_CYCLES = 3
 WATCH_CYCLES = 8
 WATCH_DRIFT_S = 30e-12
-# KLU gave the figures of the default Sparse solver on these decks, within their step's noise, at about 12% less CPU
-SOLVER = ".option klu"
 # a run stops this long after the last window that it is read over
 READ_MARGIN_S = 0.2e-9
 PUMP_WIRES = {"ref": "12f", "fb": "20f", "up": "8f", "upb": "8f", "dn": "8f", "dnb": "8f", "vcp": "6f", "vctrl": "16f",
@@ -118,7 +116,7 @@ def ring_deck(where, holds, step):
         "vref_source ref_source 0 0",
         f"rref ref_source ref {SOURCE_OHMS}",
         "vstart ring_start 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
-        SOLVER,
+        KLU,
         *core_instance(core=RING_ONLY),
         ".save v(clk_out)",
         f".tran {step} {stop:.12g} 0 {step}",
@@ -226,7 +224,7 @@ def front_end(where, vlock, title, ref_line, fb_line, controls, probes):
         f'.include "{where["header"]}"',
         f'.include "{where["netlist"]}"',
         TRAP,
-        SOLVER,
+        KLU,
         "vsup vdd 0 {vdd}",
         "* ref and fb through the source impedance of a logic output",
         ref_line,

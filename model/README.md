@@ -85,9 +85,10 @@ core, and the pump charge runs the detector, pump and filter alone.
 | one per band | trim 10000, V2, vctrl stepped 0.5, 0.85 and 1.2 V, read over their last 18, 16 and 16 ns | f_low, f_mid and f_high of every band |
 | pump, up and down | detector outputs forced, loop switch closed, vctrl held at 0.85 V | icp |
 | pump charge | the pump bench's detector, pump and filter at the lock point, fb lagging ref by 0, +-20, +-50, +-100, +-200 and +-1000 ps, two cycles each (`pllbench.charge`) | pulse_ratio, charge_offset |
-| two trim walks at 800 MHz | band and vctrl of the 800 MHz lock point at 10000, V2, vdd 1% low in one run and 1% high in the other, the trim taken down through the codes of T_high | sens0, sens_step, sens_high0 to sens_high31, sens_band_high, pull, pull_curve, drop2 |
-| two trim walks at 600 MHz | the same at the 600 MHz lock point, through the codes of T_low | sens_low0 to sens_low31, sens_band_low |
-| two more walks at 600 or 800 MHz, where needed | the same in the band where the calibrated loop will lock, at the model's vctrl for the code that the first walks predict | that side's table and band, and at 800 MHz the line, pull and drop2 |
+| two first walks at 800 MHz | band and vctrl of the 800 MHz lock point at 10000, V2, vdd 1% low in one run and 1% high in the other, the trim taken down through 31, 24, 16, 8 and 0 | pull, pull_curve, and the first null |
+| two first walks at 600 MHz | the same at the 600 MHz lock point | the first null |
+| two table walks at 800 MHz | the band where the calibrated loop will lock, each code of T_high at the model's lock vctrl for it | sens0, sens_step, sens_high0 to sens_high31, sens_band_high, drop2 |
+| two table walks at 600 MHz | the same at 600 MHz through the codes of T_low | sens_low0 to sens_low31, sens_band_low |
 | header | 800 MHz point, V1 then V3 | drop1, drop3, sens_fast, sens_tau |
 
 The pump's charge in a cycle depends on the pulses of the cycles before it, because the follower and
@@ -105,26 +106,31 @@ inputs sit at the supply, as the logic drives them. The walk goes down from 1111
 turned on from 00000 takes about 10 ns to move the ring. The sensitivity at each code is the slope
 between the two walks, and sens0 and sens_step are the least-squares line through the 800 MHz codes.
 
-The first walks at each target run in the band nearest the target at mid window at 10000. The logic's
-last band search runs at its final code, where the trim's pull differs from that at 10000, so the loop
-can lock in the next band, and on the schematic at tt the 800 MHz null moves by about 2 LSB between
-bands 4 and 5. The fit therefore rounds each first null to a code (held within 0 to 31) and applies
-the logic's band search to the model at that code, with the pull terms, on V2 with vctrl at vmid.
-Where that band differs from the first, both walks are repeated in it and its table replaces the
-first, so each table sits in the band where the loop locks. The extra runs are made only at corners
-where the bands differ.
+The first walks at each target run at one vctrl in the band nearest the target at mid window at
+10000. They give the pull (ln f against code at fixed vctrl) and a first null. The logic's last band
+search runs at its final code, where the trim's pull differs from that at 10000, so the loop can lock
+in the next band, and on the schematic at tt the 800 MHz null moves by about 2 LSB between bands 4
+and 5. Inside a band the null also follows vctrl: at ss_hot the sensitivity at 00000 read 0.136% per %
+at the 10000 lock point's vctrl and 0.228% per % at its own, 0.17 V lower. The fit therefore rounds
+each first null to a code (held within 0 to 31), applies the logic's band search to the model at that
+code, with the pull terms, on V2 with vctrl at vmid, and walks the table's codes in that band with
+each code at the vctrl where the model runs at the target with it (held within 0.5 to 1.2 V). So each
+table holds the sensitivity at the points where the search weighs its codes. In the calibration bench
+at ss_hot (schematic, single run before the DAC's units were written with m) this moved the 800 MHz
+pick from code 4 to 6 and its transistor sensitivity from 0.058 to 0.009% per %.
 
 The walks also give the figures below.
 
 | figure | meaning |
 |---|---|
 | fit_sens_800_CODE, fit_sens_600_CODE | the sensitivity at each walked code (% per %) |
-| carry_step_A_B_pct | magnitude of the change of sensitivity from code A to B at 800 MHz, for 6-7, 7-8, 8-9, 14-15, 15-16, 16-17, 22-23, 23-24 and 24-25 (% per %) |
+| carry_step_A_B_pct | magnitude of the change of sensitivity from code A to B at 800 MHz, for 6-7, 7-8, 8-9, 14-15, 15-16, 16-17, 22-23, 23-24 and 24-25, each code at its own lock vctrl as the loop meets it (% per %) |
 | carry_step_most_pct | the largest of these |
 | fit_band_600_first, fit_band_800_first | the band of the first walks |
-| fit_band_600, fit_band_800 | the band of the table kept, where the logic's search on the model ends |
+| fit_band_600, fit_band_800 | the band of the table walks, where the logic's search on the model ends |
 | fit_null_600_first_code, fit_null_800_first_code | the null of the first walks |
-| fit_null_600_code, fit_null_800_code | the code at which the sensitivity of the table kept, linear between the walked codes, first falls through zero |
+| fit_null_600_code, fit_null_800_code | the code at which the sensitivity of the table, linear between the walked codes, first falls through zero |
+| fit_walk_vctrl_600_v, fit_walk_vctrl_800_v | the table walk's vctrl at the code that the first walk predicts |
 
 The calibration bench prints beside its rows picked_minus_null_600_lsb and picked_minus_null_800_lsb,
 the code that the model's search picked less this null.
