@@ -91,7 +91,7 @@ def piecewise(code, codes, values):
 
 
 def table_names(side):
-    return [f"sens_{side}{code}" for code in (LOW_CODES if side == "low" else HIGH_CODES)]
+    return [f"sens_{side}{code}" for code in TABLE_CODES[side]]
 
 
 def band_weight(parameters, band):
