@@ -471,8 +471,7 @@ def fixed_supply_fit(where, target=8 * REFERENCE_HZ, tuning_volts=TUNING_VOLTS):
     supplies = ring_segments(where, "fit_header", band, header, step=20e-12)
     (low_frequency, low), (settled, high) = supplies[0]
     parameters |= supply_response(supplies[2], header, settled, low, high, vdd)
-    parameters["drop2"] = vdd - float(np.mean([vddr for _, vddr in found]))
-    parameters["vddr_ref"] = vdd - parameters["drop2"]
+    parameters |= supply_drop_reference([vddr for _, vddr in found], vdd)
     parameters["sens0"] = math.log(settled / low_frequency) / math.log(high / low)
     for key in ("sens_step", "sens_vdd", "pull", "pull_curve"):
         parameters[key] = 0.0
@@ -533,7 +532,7 @@ def fit(where, tuning_volts=TUNING_VOLTS):
         charge, charge_figures = charge.result()
     centres = [firsts["high"][code][1] for code in FIRST_CODES]
     parameters["pull"], parameters["pull_curve"] = fit_pull(FIRST_CODES, centres)
-    parameters |= supply_drop_reference(firsts["high"], vdd)
+    parameters |= supply_drop_reference([vddr for _, _, vddr in firsts["high"].values()], vdd)
     (_, low), (settled, high) = supplies[0]
     parameters |= supply_response(supplies[2], header, settled, low, high, vdd)
     parameters |= charge
@@ -550,10 +549,17 @@ def fit(where, tuning_volts=TUNING_VOLTS):
                                  lambda code, side=side: walk_vctrl(parameters, bands[side], TABLE_TARGETS[side], code),
                                  f"fit_walk_{side}") for side in TABLE_CODES}
         tables = {side: walk_table(walk) for side, walk in walks.items()}
-    parameters |= table_parameters(tables, bands, vdd)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    sensitivities = {side: [tables[side][code][0] for code in TABLE_CODES[side]] for side in TABLE_CODES}
+    # the trim line from the 800 MHz table, and each table's departures from it
+    sensitivities = {side: [tables[side][code][0] for code in codes] for side, codes in TABLE_CODES.items()}
+    parameters["sens0"], parameters["sens_step"] = fit_trim(HIGH_CODES, sensitivities["high"])
+    for side, codes in TABLE_CODES.items():
+        departures = table_departures(codes, sensitivities[side], parameters["sens0"], parameters["sens_step"])
+        parameters |= dict(zip(table_names(side), departures))
+        parameters[f"sens_band_{side}"] = bands[side]
+    parameters |= supply_drop_reference([vddr for _, _, vddr in tables["high"].values()], vdd)
+
     steps = carry_steps(HIGH_CODES, sensitivities["high"])
     predicted = {side: walk_vctrl(parameters, bands[side], TABLE_TARGETS[side], ending_code(first_nulls[side])) for side in TABLE_CODES}
     figures = {"fit_band": first_bands["high"], "fit_vctrl_v": vlocks["high"], "fit_vctrl_600_v": vlocks["low"],
@@ -617,21 +623,10 @@ def lock_band(parameters, target, trim):
     return searched_band(lambda band: model_frequency(parameters, band, vmid, trim), target)
 
 
-def supply_drop_reference(table, vdd):
-    """drop2 and vddr_ref from the mean vddr over the codes of one walked table."""
-    drop2 = vdd - float(np.mean([vddr for _, _, vddr in table.values()]))
+def supply_drop_reference(vddrs, vdd):
+    """drop2 and vddr_ref from the mean of vddr readings on V2."""
+    drop2 = vdd - float(np.mean(vddrs))
     return {"drop2": drop2, "vddr_ref": vdd - drop2}
-
-
-def table_parameters(tables, bands, vdd):
-    """The trim line, both tables, their bands and drop2 from the walked tables of both sides. The line comes
-    from the 800 MHz table."""
-    sensitivities = {side: [tables[side][code][0] for code in TABLE_CODES[side]] for side in TABLE_CODES}
-    found = dict(zip(("sens0", "sens_step"), fit_trim(HIGH_CODES, sensitivities["high"])))
-    for side, codes in TABLE_CODES.items():
-        found |= dict(zip(table_names(side), table_departures(codes, sensitivities[side], found["sens0"], found["sens_step"])))
-        found[f"sens_band_{side}"] = bands[side]
-    return found | supply_drop_reference(tables["high"], vdd)
 
 
 def parameter_lines(parameters):
