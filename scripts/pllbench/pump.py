@@ -193,10 +193,11 @@ def kept_band(frequency, target, start=FIRST_BAND):
 def oscillator_gain(where):
     """The band that the band search would keep, and the lock point and gain at 800 MHz in it."""
     target, middle = RATIO * REFERENCE_HZ, VMID_SHARE * where["vdd"]
-    spent = where.get("cpu_s", 0.0)
+    start = where.get("cpu_s", 0.0)
     # a 25 ps step is enough to rank the bands, but the gain needs 10 ps
     band, frequency = kept_band(lambda one: ring_frequencies(where, [(one, middle)], f"ring_b{one}", SEARCH_MAX_STEP)[0], target)
-    where["band_walk_cpu_s"] = where.get("cpu_s", 0.0) - spent
+    walked = where.get("cpu_s", 0.0)
+    where["band_walk_cpu_s"] = walked - start
 
     # both gain points come from one run, and the second is read 6 ns after the step in vctrl,
     # because the ring's frequency creeps on for about 5 ns after such a step
@@ -213,7 +214,7 @@ def oscillator_gain(where):
         else:
             break
     vlock, gain = gain_at(points, frequencies, target)
-    where["gain_cpu_s"] = where.get("cpu_s", 0.0) - spent - where["band_walk_cpu_s"]
+    where["gain_cpu_s"] = where.get("cpu_s", 0.0) - walked
     return band, vlock, gain
 
 
