@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
-from pllbench import pump  # noqa: E402
+from pllbench import model, pump  # noqa: E402
 from pllbench.common import BenchError  # noqa: E402
 
 PERIOD = 10e-9
@@ -74,16 +74,6 @@ def test_balance_needs_a_slope():
         pump.next_offset([0.0, 20e-12], [1e-15, 1e-15])
 
 
-def bisected_band(frequencies, target):
-    """The band search as a bisection of the eight bands, nearest of the probed bands."""
-    low, high, found = 0, 7, {}
-    while low <= high:
-        band = (low + high) // 2
-        found[band] = frequencies[band]
-        low, high = (band + 1, high) if found[band] < target else (low, band - 1)
-    return min(found, key=lambda one: abs(math.log(found[one] / target)))
-
-
 @pytest.mark.parametrize("base", [300e6, 420e6, 470e6, 490e6, 520e6, 560e6, 640e6, 900e6, 1100e6])
 def test_kept_band_is_the_bisection_band_with_fewer_runs(base):
     frequencies = [base * 1.21 ** band for band in range(8)]
@@ -94,7 +84,7 @@ def test_kept_band_is_the_bisection_band_with_fewer_runs(base):
         return frequencies[band]
 
     band, found = pump.kept_band(frequency, 800e6)
-    assert band == bisected_band(frequencies, 800e6)
+    assert band == model.searched_band(frequencies.__getitem__, 800e6)
     assert found == frequencies[band]
     assert len(asked) == len(set(asked))
     # bands 5 and 6 hold 800 MHz at tt and ss_hot: two runs there
