@@ -15,3 +15,8 @@ def signoff_environment(folder):
     (folder / "cells.spice").write_text("* cells\n")
     return {"SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(folder / "cells.spice"),
             "SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": "1.8", "SIGNOFF_CORNER": "tt"}
+
+
+def tran_stop(deck):
+    """The stop time of a deck's .tran line."""
+    return float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])

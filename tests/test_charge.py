@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 from pllbench import charge, pump  # noqa: E402
 from pllbench.common import BenchError  # noqa: E402
+from stand_ins import tran_stop  # noqa: E402
 
 ICP = 64e-6
 LEADS_PS = (0, 20, -20, 50, -50, 100, -100, 200, -200, 1000, -1000)
@@ -86,7 +87,7 @@ def test_charge_run_stops_just_after_its_last_read_cycle(tmp_path):
     sequence, read = charge.charge_sequence(LEADS_PS)
     start, period = 3e-9, 10e-9
     deck = charge.charge_deck(where, 0.9, sequence, start)
-    stop = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
+    stop = tran_stop(deck)
     # every cycle is integrated from a quarter period before its ref edge, the last one included
     last_end = start + (len(sequence) - 1) * period + 0.75 * period
     assert read[-1] == len(sequence) - 1

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 import measure  # noqa: E402
 from pllbench import model, pump  # noqa: E402
 from pllbench.common import BenchError  # noqa: E402
+from stand_ins import tran_stop  # noqa: E402
 
 PERIOD = 10e-9
 
@@ -273,10 +274,6 @@ def test_watch_counts_wrong_trips(monkeypatch, capsys, tmp_path, late, early, wr
     assert printed["watch_wrong_trips"] == wrong
     assert printed["watch_late_cycles"] == pytest.approx(2.0, abs=1e-3)
     assert printed["watch_reference_peak_mv"] == pytest.approx(1.0, abs=1e-3)
-
-
-def tran_stop(deck):
-    return float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[2])
 
 
 def test_pump_run_stops_just_after_its_judged_cycles(tmp_path):
