@@ -84,8 +84,8 @@ def ring_curve_with(monkeypatch, tmp_path, frequencies):
 
     def run(deck, folder, name):
         decks.append(folder.name)
-        level_time = {"_slow": tuning.SLOW_LEVEL_TIME, "_slower": tuning.SLOWER_LEVEL_TIME}.get(
-            "_" + folder.name.rsplit("_", 1)[-1], tuning.LEVEL_TIME)
+        suffix = folder.name.rpartition("_")[2]
+        level_time = {"slow": tuning.SLOW_LEVEL_TIME, "slower": tuning.SLOWER_LEVEL_TIME}.get(suffix, tuning.LEVEL_TIME)
         time, clock = staircase_clock(frequencies, level_time=level_time)
         folder.mkdir(parents=True, exist_ok=True)
         np.save(folder / "clock.npy", np.vstack([time, clock]))
