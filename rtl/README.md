@@ -120,14 +120,15 @@ The reset test (pll_ctrl_reset_tb.sv) holds rst_n low with the reference and fb 
 it, and samples every output bit and every read address for 14 us. It prints `reset_unknown_bits`
 and exits non-zero when a bit was ever unknown.
 
-The cases are split into two selections, and signoff runs each as a bench of its own. The trim
-selection holds every case whose run passes through a trim decision, so the fault that swaps the
-keep and clear decision is aimed at its row (logic_trim_failures) and reruns only those cases.
-over_compensated also passes through trim decisions but is kept in the sequence selection, because
-the logic row must include a calibration that can't succeed. agreeing_trips and timeout decide a
-trial only through the retry rule, which the swap leaves as it is, so they stay in the sequence
-selection with the cases on manual trim. Every case is in exactly one selection. `--cases` takes selections and case names separated by commas, and a name that is
-neither, or an empty name, fails the bench before anything runs.
+The cases are split into the sequence and trim selections, and signoff runs each as a bench of its
+own. The trim selection holds the cases whose run passes through a trim decision, so the fault that
+swaps the keep and clear decision is aimed at its row (logic_trim_failures) and reruns only those
+cases. over_compensated also passes through trim decisions but is kept in the sequence selection,
+because the logic row must include a calibration that can't succeed. agreeing_trips and timeout
+decide a trial only through the retry rule, which the swap leaves as it is, so they stay in the
+sequence selection with the cases on manual trim. Every case is in exactly one of the two.
+`--cases` takes selections (all, sequence, trim) and case names separated by commas, and a name that
+is neither, or an empty name, fails the bench before anything runs.
 
 Every case also checks these rules over its whole run: every output known, sel never empty and
 never switched without overlap, never two switches on for more than a logic cycle, loop switch and
