@@ -557,9 +557,9 @@ yet.
        passes through, with over_compensated as the case where calibration can't succeed) and
        logic_trim (the other eight), and the keep and clear fault reruns logic_trim alone. The
        spur and buffer decks use KLU and stop after their last read cycle. The ring decks with
-       vctrl forced use KLU as well, the DAC's units are written as repeated unit devices (76
-       instances became 13), and the calibration bench reads the sensitivity at 00000 and 10000
-       only when asked (``--ends``), since no row reads it.
+       vctrl forced use KLU as well, each group of the DAC's units is one unit device with m and
+       mult (76 instances became 13), and the calibration bench reads the sensitivity at 00000
+       and 10000 only when asked (``--ends``), since no row reads it.
      - Rows logic_bench, logic_cases, reset_unknowns and logic_trim_failures; the CPU table in
        the failures document and the last line of .ci/run; ci_time in signoff/pending while the
        budget is missed.
