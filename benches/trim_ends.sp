@@ -96,7 +96,7 @@ while band < 8
   let band = band + 1
 end
 
-* each target on the band that the band search would pick
+* each target on the band nearest it at vmid
 foreach target 800 600
   let best = 0
   let miss = 1e9
