@@ -439,8 +439,11 @@ latch at ss_hot_rc_low, the rest of K5, and K6 with X2 stay open in signoff/pend
      - The residual after trim, 0.06% per % at 3 LSB
      - Open. The overshoot comes from the ring's bias, which K2 changes, so the bound on the
        step's phase or the longer reset hold is sized after it.
-     - ``make trim-search`` (calibration_search bench); calibration_on_transistors and
-       model_fast_supply_response in signoff/pending.
+     - ``make trim-search`` (calibration_search bench); calibration_on_transistors in
+       signoff/pending. The model's own search, with the trim tables of T4, lands 0.32, 0.20 and
+       -0.43 LSB from the null at 800 MHz and -0.10, -0.37 and 0.16 LSB at 600 MHz at tt, ss_hot
+       and ff_cold (picked_minus_null in the calibration bench's log, clean-clone run of commit
+       7c70abf, schematic), so model_fast_supply_response is no longer listed.
    * - X2
      - Restarting the divider on ref moves fb by whole ring periods, which trips cmp_hi in both
        halves and clears every bit.
@@ -558,8 +561,10 @@ yet.
        logic_trim (the other eight), and the keep and clear fault reruns logic_trim alone. The
        spur and buffer decks use KLU and stop after their last read cycle. The ring decks with
        vctrl forced use KLU as well, each group of the DAC's units is one unit device with m and
-       mult (76 instances became 13), and the calibration bench reads the sensitivity at 00000
+       mult (74 separate units became 10 instances), and the calibration bench reads the sensitivity at 00000
        and 10000 only when asked (``--ends``), since no row reads it.
+       The clean-clone run of commit 7c70abf counted 4.22 core-hours, so the budget is still
+       missed.
      - Rows logic_bench, logic_cases, reset_unknowns and logic_trim_failures; the CPU table in
        the failures document and the last line of .ci/run; ci_time in signoff/pending while the
        budget is missed.
