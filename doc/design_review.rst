@@ -500,10 +500,9 @@ yet.
        fell by 0.065% per % from code 15 to 16 against 0.019 between neighbours (tt, band 5).
      - A residual of 1.5 LSB wherever the null falls at a carry
      - Every leg, the unit reference, the fold and its band legs are built from one unit device
-       each, repeated with m and mult on one instance (a fingered device is binned by its total
-       width in ngspice, and its current differs from that of the same number of unit devices,
-       while m repeats the unit and gave the currents of sixteen separate units to eleven
-       digits), each leg's switch scales with its leg, and the vb diode is three units of the
+       each, repeated as separate instances (a fingered device is binned by its total width in
+       ngspice, and its current differs from that of the same number of unit devices), each leg's
+       switch scales with its leg, and the vb diode is three units of the
        compensation devices' width.
      - Row trim_carry_step (calibration bench, the largest change between adjacent codes at 7 to
        8, 15 to 16 and 23 to 24 and beside them, read from the fit's trim walks at every corner).
@@ -560,8 +559,7 @@ yet.
        passes through, with over_compensated as the case where calibration can't succeed) and
        logic_trim (the other eight), and the keep and clear fault reruns logic_trim alone. The
        spur and buffer decks use KLU and stop after their last read cycle. The ring decks with
-       vctrl forced use KLU as well, each group of the DAC's units is one unit device with m and
-       mult (74 separate units became 10 instances), and the calibration bench reads the sensitivity at 00000
+       vctrl forced use KLU as well, and the calibration bench reads the sensitivity at 00000
        and 10000 only when asked (``--ends``), since no row reads it.
        The clean-clone run of commit 7c70abf counted 4.22 core-hours, so the budget is still
        missed.

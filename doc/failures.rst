@@ -124,9 +124,11 @@ Three-LSB step at the trim DAC's major carry
    units of their own. In the same deck the largest change between adjacent codes at 6 to 9, 14
    to 17 and 22 to 25 is now 0.028% per % at tt (7 to 8, vctrl 0.684 V), 0.027 from 15 to 16, and
    0.025 at ss_hot (6 to 7, band 6, vctrl 0.786 V) and 0.027 at ff_cold (6 to 7, band 3, vctrl
-   0.785 V). The units are now written as one unit device with m and mult (m=16 carried the
-   current of sixteen separate units to eleven digits at tt, and a 14-code trim walk gave the
-   same edges to 3 fs at 19% less CPU), which ngspice bins as a unit.
+   0.785 V). One unit device with m=16 and mult=16 carried the current of sixteen separate
+   units to eleven digits at tt, and a 14-code trim walk with the DAC written that way gave the
+   same edges to 3 fs at 19% less CPU (decks outside signoff). It is not kept: the kit's devices
+   are subcircuits, and the project repeats an instance rather than put m on a subcircuit
+   instance, which ngspice can drop.
 
 The compensation gate followed a header step in about 10 ns
    After a V1 to V3 or V3 to V1 header step at 800 MHz (made before break, band and vctrl of the
@@ -711,9 +713,6 @@ The trim's ends under mismatch
    (``make trim-ends``, bench trim_ends, schematic) were run at tt on the DAC built from one unit
    device, and at ss_hot and ff_cold on the same DAC with the cascodes on vbp. Every sample held
    +0.1 at 00000 and -0.1 at 11111 at every corner. The table gives mean and sigma in % per %.
-   These samples were drawn on separate unit instances. The DAC's units are now written as one
-   unit device with m and mult, which the kit gives the mismatch of the mean of mult units, so the
-   spread has the same statistics but each sample draws other numbers; they were not run again.
 
    .. list-table::
       :header-rows: 1

@@ -15,32 +15,93 @@ XR1 vddr degen vss sky130_fd_pr__res_high_po w=5.73 l=38
 XMr unit vg degen vddr sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58
 * sixteen units behind one switch that is always on, so the reference sees the legs' drop
 XMus unit vddr unit_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMu unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=16 m=16
+XMu0 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMu1 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMu2 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMu3 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMu4 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMu5 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMu6 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMu7 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMu8 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMu9 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMu10 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMu11 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMu12 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMu13 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMu14 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMu15 unit_mid unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * binary legs, leg k is 2^k units of 1/0.5 um and its switch 2^k times 0.5 um, so one lsb is a sixteenth of the reference
-* Each group of units is one unit device with m (ngspice repeats it) and mult (the kit scales its mismatch as the mean of mult
-* units), which bins as a unit; nf would not, as ngspice bins a fingered device by its total width. Drawn as separate units.
+* The units are separate devices because the kit bins nfet_01v8 by width and ngspice bins a fingered device by its total width.
 XMt0 sum trim0 leg0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
-XMw0 leg0 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw0_0 leg0 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMt1 sum trim1 leg1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMw1 leg1 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=2 m=2
+XMw1_0 leg1 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw1_1 leg1 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMt2 sum trim2 leg2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMw2 leg2 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=4 m=4
+XMw2_0 leg2 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw2_1 leg2 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw2_2 leg2 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw2_3 leg2 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMt3 sum trim3 leg3 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMw3 leg3 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=8 m=8
+XMw3_0 leg3 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw3_1 leg3 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw3_2 leg3 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw3_3 leg3 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw3_4 leg3 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw3_5 leg3 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw3_6 leg3 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw3_7 leg3 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMt4 sum trim4 leg4 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
-XMw4 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 mult=16 m=16
+XMw4_0 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw4_1 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw4_2 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw4_3 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw4_4 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw4_5 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw4_6 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw4_7 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw4_8 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw4_9 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw4_10 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw4_11 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw4_12 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw4_13 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw4_14 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMw4_15 leg4 unit vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * fold into the vb diode, (9 + band) / 10 of the sum, in units of 1.6/1 um
 * Four times the former gate area at four times the former current keeps the overdrive and halves the threshold mismatch.
 * A 2 um length would have made the sum node four times slower.
-XMs sum sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78 mult=10 m=10
-XMf vb sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78 mult=9 m=9
-XMb0 fleg0 sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMs0 sum sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMs1 sum sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMs2 sum sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMs3 sum sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMs4 sum sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMs5 sum sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMs6 sum sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMs7 sum sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMs8 sum sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMs9 sum sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMf0 vb sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMf1 vb sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMf2 vb sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMf3 vb sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMf4 vb sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMf5 vb sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMf6 vb sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMf7 vb sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMf8 vb sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMb0_0 fleg0 sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
 XMfs0 vb band0b fleg0 vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMb1 fleg1 sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78 mult=2 m=2
+XMb1_0 fleg1 sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMb1_1 fleg1 sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
 XMfs1 vb band1b fleg1 vddr sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMb2 fleg2 sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78 mult=4 m=4
+XMb2_0 fleg2 sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMb2_1 fleg2 sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMb2_2 fleg2 sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
+XMb2_3 fleg2 sum vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.6 l=1 as=0.464 ad=0.464 ps=3.78 pd=3.78
 XMfs2 vb band2b fleg2 vddr sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
 * band complements, small because the bits are static
@@ -52,7 +113,9 @@ XMbp2 band2b band2 vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 
 XMbn2 band2b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58
 
 * vb diode, three units of the pull-downs' size, so each pull-down keeps its former current
-XMvb vb vb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 as=0.406 ad=0.406 ps=3.38 pd=3.38 mult=3 m=3
+XMvb0 vb vb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 as=0.406 ad=0.406 ps=3.38 pd=3.38
+XMvb1 vb vb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 as=0.406 ad=0.406 ps=3.38 pd=3.38
+XMvb2 vb vb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 as=0.406 ad=0.406 ps=3.38 pd=3.38
 
 * vb held at vss for code 00000, minimum gates
 XMo0 nor1 trim0 vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58

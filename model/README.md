@@ -116,7 +116,7 @@ each first null to a code (held within 0 to 31), applies the logic's band search
 code, with the pull terms, on V2 with vctrl at vmid, and walks the table's codes in that band with
 each code at the vctrl where the model runs at the target with it (held within 0.5 to 1.2 V). So each
 table holds the sensitivity at the points where the search weighs its codes. In the calibration bench
-at ss_hot (schematic, single run before the DAC's units were written with m) this moved the 800 MHz
+at ss_hot (schematic, a single run) this moved the 800 MHz
 pick from code 4 to 6 and its transistor sensitivity from 0.058 to 0.009% per %.
 
 The walks also give the figures below.
