@@ -532,7 +532,6 @@ def fit(where, tuning_volts=TUNING_VOLTS):
         charge, charge_figures = charge.result()
     centres = [firsts["high"][code][1] for code in FIRST_CODES]
     parameters["pull"], parameters["pull_curve"] = fit_pull(FIRST_CODES, centres)
-    parameters |= supply_drop_reference([vddr for _, _, vddr in firsts["high"].values()], vdd)
     (_, low), (settled, high) = supplies[0]
     parameters |= supply_response(supplies[2], header, settled, low, high, vdd)
     parameters |= charge
