@@ -440,10 +440,10 @@ latch at ss_hot_rc_low, the rest of K5, and K6 with X2 stay open in signoff/pend
      - Open. The overshoot comes from the ring's bias, which K2 changes, so the bound on the
        step's phase or the longer reset hold is sized after it.
      - ``make trim-search`` (calibration_search bench); calibration_on_transistors in
-       signoff/pending. The model's own search, with the trim tables of T4, lands 0.32, 0.20 and
-       -0.43 LSB from the null at 800 MHz and -0.10, -0.37 and 0.16 LSB at 600 MHz at tt, ss_hot
+       signoff/pending. The model's own search, with the trim tables of T4, lands 0.33, 0.18 and
+       -0.43 LSB from the null at 800 MHz and -0.10, -0.37 and 0.17 LSB at 600 MHz at tt, ss_hot
        and ff_cold (picked_minus_null in the calibration bench's log, clean-clone run of commit
-       7c70abf, schematic), so model_fast_supply_response is no longer listed.
+       2c19f5a, schematic), so model_fast_supply_response is no longer listed.
    * - X2
      - Restarting the divider on ref moves fb by whole ring periods, which trips cmp_hi in both
        halves and clears every bit.
@@ -561,7 +561,7 @@ yet.
        spur and buffer decks use KLU and stop after their last read cycle. The ring decks with
        vctrl forced use KLU as well, and the calibration bench reads the sensitivity at 00000
        and 10000 only when asked (``--ends``), since no row reads it.
-       The clean-clone run of commit 7c70abf counted 4.22 core-hours, so the budget is still
+       The clean-clone run of commit 2c19f5a counted 4.38 core-hours, so the budget is still
        missed.
      - Rows logic_bench, logic_cases, reset_unknowns and logic_trim_failures; the CPU table in
        the failures document and the last line of .ci/run; ci_time in signoff/pending while the
