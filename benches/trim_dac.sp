@@ -1,6 +1,7 @@
 trim_dac: vb against code and vddr, fed by the header and the ring's local reference
 .include ../spice/header.spice
 .include ../spice/trim_dac.spice
+.include ../spice/ring_bias.spice
 .include ../spice/vco.spice
 
 vsup vdd 0 {vdd}
@@ -20,7 +21,8 @@ vctl vctrl 0 0.85
 vstart ring_start 0 {vdd}
 xheader sel1 sel2 sel3 vdd vddr 0 header
 xdac trim0 trim1 trim2 trim3 trim4 0 0 0 ring_ref vb vddr 0 trim_dac
-xvco vctrl ring_ref vb 0 0 0 ring_start outp outn vddr 0 vco
+xring_bias vctrl 0 0 0 ring_ref vbp diode_drain vddr 0 ring_bias
+xvco vbp diode_drain vb 0 0 0 ring_start outp outn vddr 0 vco
 cw_vb vb 0 6f
 cw_ring_ref ring_ref 0 6f
 cw_vddr vddr 0 20f

@@ -1,6 +1,7 @@
 trim_ends: the ring's supply sensitivity at trim 00000 and 11111 on the real ring path, for mismatch samples
 .include ../spice/header.spice
 .include ../spice/trim_dac.spice
+.include ../spice/ring_bias.spice
 .include ../spice/vco.spice
 .include ../spice/d2s.spice
 .include ../spice/divider.spice
@@ -30,7 +31,8 @@ rstart start_drive ring_start 200
 * ring path as in pll_core
 xheader sel1 sel2 sel3 vdd vddr 0 header
 xdac trimlow trimlow trimlow trimlow trim4 band0 band1 band2 ring_ref vb vddr 0 trim_dac
-xvco vctrl ring_ref vb band0 band1 band2 ring_start outp outn vddr 0 vco
+xring_bias vctrl band0 band1 band2 ring_ref vbp diode_drain vddr 0 ring_bias
+xvco vbp diode_drain vb band0 band1 band2 ring_start outp outn vddr 0 vco
 xd2s_out outp outn clk_int vddr 0 d2s
 xd2s_div outp outn div_clk vddr 0 d2s
 xdiv div_clk ratio0 ratio1 fb vdd 0 divider

@@ -1,6 +1,7 @@
 vco: supply sensitivity, trim pull, range, reference settling and step phase on the real ring path
 .include ../spice/header.spice
 .include ../spice/trim_dac.spice
+.include ../spice/ring_bias.spice
 .include ../spice/vco.spice
 .include ../spice/d2s.spice
 .include ../spice/divider.spice
@@ -34,7 +35,8 @@ rstart start_drive ring_start 200
 * ring path as in pll_core
 xheader sel1 sel2 sel3 vdd vddr 0 header
 xdac trimlow trimlow trimlow trimlow trim4 band0 band1 band2 ring_ref vb vddr 0 trim_dac
-xvco vctrl ring_ref vb band0 band1 band2 ring_start outp outn vddr 0 vco
+xring_bias vctrl band0 band1 band2 ring_ref vbp diode_drain vddr 0 ring_bias
+xvco vbp diode_drain vb band0 band1 band2 ring_start outp outn vddr 0 vco
 xd2s_out outp outn clk_int vddr 0 d2s
 xd2s_div outp outn div_clk vddr 0 d2s
 xdiv div_clk ratio0 ratio1 fb vdd 0 divider
@@ -296,9 +298,9 @@ foreach code 10000 00000
 
   * reference settling after the first step
   if $code = 10000
-    meas tran offset_end avg v(xvco.offset_source) from=50n to=60n > /dev/null
+    meas tran offset_end avg v(xring_bias.offset_source) from=50n to=60n > /dev/null
     meas tran vg_end avg v(xdac.vg) from=50n to=60n > /dev/null
-    meas tran offset_before avg v(xvco.offset_source) from=10n to=15n > /dev/null
+    meas tran offset_before avg v(xring_bias.offset_source) from=10n to=15n > /dev/null
     meas tran vg_before avg v(xdac.vg) from=10n to=15n > /dev/null
     * two ring periods a window, and a window counts to its centre while the offset current is 0.1% or more
     * from its final value or vg is 0.2 mV or more from its own (about 0.15% of the dac's unit current)
@@ -306,7 +308,7 @@ foreach code 10000 00000
     let tw = 16n
     while tw < 48n
       let tnext = tw + 2.5n
-      meas tran offset_w avg v(xvco.offset_source) from=$&tw to=$&tnext > /dev/null
+      meas tran offset_w avg v(xring_bias.offset_source) from=$&tw to=$&tnext > /dev/null
       meas tran vg_w avg v(xdac.vg) from=$&tw to=$&tnext > /dev/null
       if abs(offset_w - offset_end) > 0.001*offset_end
         let settle = tw + 1.25n - 16n

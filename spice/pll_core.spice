@@ -8,7 +8,8 @@ xpump up upb dn dnb ibias_cp ibias_cmp loop_en pump_reset vctrl_preset vcp vctrl
 xlf vctrl vss loop_filter
 xheader sel1 sel2 sel3 vdd vddr vss header
 xdac trim0 trim1 trim2 trim3 trim4 band0 band1 band2 ring_ref vb vddr vss trim_dac
-xvco vctrl ring_ref vb band0 band1 band2 ring_start outp outn vddr vss vco
+xring_bias vctrl band0 band1 band2 ring_ref vbp diode_drain vddr vss ring_bias
+xvco vbp diode_drain vb band0 band1 band2 ring_start outp outn vddr vss vco
 * the converters sit on vddr, so their load on the ring moves with the supply that the trim sees
 * and out_driver and the divider take their vddr-level outputs on vdd
 xd2s_out outp outn clk_int vddr vss d2s

@@ -45,7 +45,7 @@ RING_NODES = {"outp": "outp", "outn": "outn", **{name: f"xvco.{name}" for name i
 
 # devices on the ring's nodes, then the ring's bias chain, then the converters and the rest of the core
 RING_OWNERS = [(f"xcore.xvco.{name}", "ring") for name in ("x1.", "x2.", "x3.", "x4.", "xband", "xmc", "xmst", "xmsd")]
-RING_OWNERS += [(f"xcore.{name}", "bias") for name in ("xvco.", "xbias.", "xdac.", "xheader.")]
+RING_OWNERS += [(f"xcore.{name}", "bias") for name in ("xvco.", "xring_bias.", "xbias.", "xdac.", "xheader.")]
 RING_OWNERS += [("xcore.", "ring")]
 PUMP_OWNERS = [("xcore.xpump.", "pump"), ("xcore.xlf.", "pump"), ("xcore.xbias.", "bias"), ("xcore.", "pump")]
 
