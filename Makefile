@@ -23,9 +23,11 @@ venv: .venv/ready
 
 # main job: the whole transistor loop at tt, and its lock transient
 # lock is read from the bench's own output, since signoff sim exits 1 while any row of the bench is missed
+# plots go to build/plots and reach doc/plots only with make results, so a run leaves the tree as it was
 loop: venv
 	-signoff sim signoff/pll.toml loop --corner tt
-	python3 scripts/pll.py plot-lock $(LOOP_RUN)/loop.txt doc/plots/lock_tt.png \
+	mkdir -p build/plots
+	python3 scripts/pll.py plot-lock $(LOOP_RUN)/loop.txt build/plots/lock_tt.png \
 	  --title "transistor loop at tt, N = 8, band 5, trim 10000, V2 (schematic; make loop)"
 	grep -qx "locked = 1" $(LOOP_RUN)/command.log
 
@@ -44,8 +46,9 @@ model-parameters: venv
 # the tuning bench at tt, and the tuning curves of every band over the measured window
 tuning: venv
 	-signoff sim signoff/pll.toml tuning --corner tt
+	mkdir -p build/plots
 	python3 scripts/pll.py plot-tuning build/signoff/pll.sim.tuning/spec/tuning/tt/tuning.txt \
-	  doc/plots/tuning_tt.png --title "tuning at tt, trim 10000, V2 (schematic; make tuning)"
+	  build/plots/tuning_tt.png --title "tuning at tt, trim 10000, V2 (schematic; make tuning)"
 
 test: venv
 	mkdir -p build
@@ -101,9 +104,12 @@ crossings: venv
 lint:
 	bash rtl/lint.sh
 
-# README's results table from the last signoff run of signoff/pll.toml
+# README's results table from the last signoff run of signoff/pll.toml, and the plots of make loop and make tuning
 results: venv
 	python3 scripts/results_table.py signoff/pll.toml
+	for plot in lock_tt tuning_tt; do \
+	  if [ -f build/plots/$$plot.png ]; then cp build/plots/$$plot.png doc/plots/; fi; \
+	done
 
 # the failures document's table of CPU per bench and corner, from the same run (RUN names it)
 cpu-table: venv
