@@ -182,3 +182,25 @@ def test_end_fit_moves_only_the_top_point(monkeypatch):
     assert drift.end_fit({}) == {"icp": 1.0}
     assert seen == saved | {"high": drift.TOP_POINT_V}
     assert drift.model.TUNING_VOLTS == saved
+
+
+def table_parameters(high_departure):
+    parameters = {"sens0": 0.4, "sens_step": -0.02, "sens_band_low": 3, "sens_band_high": 5}
+    parameters |= {name: 0.0 for name in drift.model.table_names("low")}
+    parameters |= {name: high_departure for name in drift.model.table_names("high")}
+    return parameters
+
+
+def test_held_sensitivity_reads_the_tables_of_its_band():
+    # band 5 takes the high table alone, band 3 the low table alone
+    parameters = table_parameters(0.05)
+    assert drift.held_sensitivity(parameters, {"band": 5, "trim": 10}) == pytest.approx(0.4 - 0.2 + 0.05)
+    assert drift.held_sensitivity(parameters, {"band": 3, "trim": 10}) == pytest.approx(0.4 - 0.2)
+    assert drift.held_sensitivity(parameters, {"band": 4, "trim": 10}) == pytest.approx(0.4 - 0.2 + 0.025)
+
+
+def test_held_sensitivity_without_its_tables_fails():
+    parameters = table_parameters(0.0)
+    del parameters[drift.model.table_names("high")[0]]
+    with pytest.raises(KeyError):
+        drift.held_sensitivity(parameters, {"band": 5, "trim": 10})

@@ -180,6 +180,11 @@ def judge_hold(path, vdd, ratio):
             "period_error_pct": figures["period_error_pct"]}
 
 
+def held_sensitivity(parameters, codes):
+    """The model's supply sensitivity at the other end's fit for frozen codes, tables included."""
+    return model.code_sensitivity(parameters, codes["trim"], codes["band"])
+
+
 # the command
 
 def end_fit(where):
@@ -291,7 +296,7 @@ def drift(arguments):
             continue
         other = "hot" if end == "cold" else "cold"
         name = f"model_{ratio}00_{end}_to_{other}"
-        sensitivity = fits[other]["sens0"] + fits[other]["sens_step"] * codes[(end, ratio)]["trim"]
+        sensitivity = held_sensitivity(fits[other], codes[(end, ratio)])
         figures |= {f"{name}_start_v": start, f"{name}_locked": found["locked"], f"{name}_vctrl_v": found["vctrl"],
                     f"{name}_sensitivity_pct": sensitivity,
                     f"{name}_period_error_pct": found["period_error_pct"], f"{name}_cpu_s": found["cpu"]}
