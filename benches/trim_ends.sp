@@ -71,6 +71,8 @@ let vlock = 0
 let ffixed = 0
 let flow = 0
 let fhigh = 0
+* a ring that stops leaves a reading unmade, and no sensitivity is printed after it
+let misses = 0
 
 * band scan at the preset, trim 10000 on V2
 let band = 0
@@ -92,8 +94,13 @@ while band < 8
   end
   alter vctl dc=$&vmid
   tran 20p 30n 0 20p
+  let ta = -1
+  let tb = -1
   meas tran ta when v(outp)=v(outn) rise=1 td=6n > /dev/null
   meas tran tb when v(outp)=v(outn) rise=5 td=6n > /dev/null
+  if ta <= 0 or tb <= ta
+    let misses = misses + 1
+  end
   let fscan[band] = 4/(tb-ta)/1e6
   let band = band + 1
 end
@@ -137,8 +144,13 @@ foreach target 800 600
   let vup = vmid + 0.1
   alter vctl dc=$&vup
   tran $step $stop 0 $step
+  let ta = -1
+  let tb = -1
   meas tran ta when v(outp)=v(outn) rise=1 td=$start > /dev/null
   meas tran tb when v(outp)=v(outn) rise=17 td=$start > /dev/null
+  if ta <= 0 or tb <= ta
+    let misses = misses + 1
+  end
   let fup = cycles/(tb-ta)/1e6
   let kslope = ln(fup/fstart)/0.1
   let vlock = vmid + ln($target/fstart)/kslope
@@ -155,8 +167,13 @@ foreach target 800 600
     * this code's own lock point, then vdd 1% down and up with vddr following
     alter vctl dc=$&vlock
     tran $step $stop 0 $step
+    let ta = -1
+    let tb = -1
     meas tran ta when v(outp)=v(outn) rise=1 td=$start > /dev/null
     meas tran tb when v(outp)=v(outn) rise=17 td=$start > /dev/null
+    if ta <= 0 or tb <= ta
+      let misses = misses + 1
+    end
     let ffixed = cycles/(tb-ta)/1e6
     let vcode = vlock + ln($target/ffixed)/kslope
     alter vctl dc=$&vcode
@@ -164,8 +181,13 @@ foreach target 800 600
       let vstep = $scale*vnom
       alter vsup dc=$&vstep
       tran $step $stop 0 $step
+      let ta = -1
+      let tb = -1
       meas tran ta when v(outp)=v(outn) rise=1 td=$start > /dev/null
       meas tran tb when v(outp)=v(outn) rise=17 td=$start > /dev/null
+      if ta <= 0 or tb <= ta
+        let misses = misses + 1
+      end
       if $scale = 0.99
         let flow = cycles/(tb-ta)/1e6
       else
@@ -175,7 +197,9 @@ foreach target 800 600
     alter vsup dc=$vhi
     let fmid = (fhigh + flow)/2
     let sens = (fhigh - flow)/fmid/0.02
-    echo "sens_{$target}_trim{$code} = $&sens"
+    if misses = 0
+      echo "sens_{$target}_trim{$code} = $&sens"
+    end
   end
 end
 .endc
