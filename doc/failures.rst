@@ -365,6 +365,23 @@ out_driver lost 1.9% of duty cycle at ff_cold
 out_driver mismatch of 0.44% sigma in duty cycle
    The first two stages were a plain taper. They are 1.5 times larger, which gives 0.27%.
 
+Converter duty of 54% from the ring's own outputs
+   The converter compared each ring output with mid-supply, while the ring's outputs rise slowly,
+   fall fast and cross near 0.5 V. A PMOS pair into a cross-coupled latch first stuck, and with a
+   weaker latch gave 77 to 81%, because the falling node lagged. Crossed NMOS mirrors, so that
+   each sense node is both pushed and pulled, gave 51.2% with no mismatch but 44 to 62% over 30
+   samples. A wider tail, a larger second stage and wider driver stages brought the sigma to
+   0.56%.
+
+A wider converter pair stopped the ring at ss_hot
+   With a 2 um input pair the ring's oscillation died within 5 ns at ss_hot (band 5, trim 00000),
+   both outputs settling near 0.1 V. The pair is 1.4 um, and a load of about 20 fF per ring
+   output is the limit found on the ring bench.
+
+Converter power over its share
+   The new converter draws about 0.32 mA a copy at tt, about 1.15 mW for both against 0.5 mW in
+   the power plan. The power row keeps its margin.
+
 Closed loop
 -----------
 
@@ -1459,26 +1476,6 @@ Sensitivity figures moved with the time step
 
 ngspice gave different results on identical runs
    Until every run was held to one thread, repeated runs of the ring bench differed.
-
-Output path
------------
-
-Converter duty of 54% from the ring's own outputs
-   The converter compared each ring output with mid-supply, while the ring's outputs rise slowly,
-   fall fast and cross near 0.5 V. A PMOS pair into a cross-coupled latch first stuck, and with a
-   weaker latch gave 77 to 81%, because the falling node lagged. Crossed NMOS mirrors, so that
-   each sense node is both pushed and pulled, gave 51.2% with no mismatch but 44 to 62% over 30
-   samples. A wider tail, a larger second stage and wider driver stages brought the sigma to
-   0.56%.
-
-A wider converter pair stopped the ring at ss_hot
-   With a 2 um input pair the ring's oscillation died within 5 ns at ss_hot (band 5, trim 00000),
-   both outputs settling near 0.1 V. The pair is 1.4 um, and a load of about 20 fF per ring
-   output is the limit found on the ring bench.
-
-Converter power over its share
-   The new converter draws about 0.32 mA a copy at tt, about 1.15 mW for both against 0.5 mW in
-   the power plan. The power row keeps its margin.
 
 Pump, comparators and logic
 ---------------------------
