@@ -472,6 +472,99 @@ The ring latched at high vctrl at ss_hot
    at a cost of about 4% of the top band's speed. A quarter copy also ran at the worst case, so
    the half copy keeps margin.
 
+The top band latched at ss_hot_rc_low
+   At ss_hot_rc_low (ss, 1.71 V, 125 C, low resistors and capacitors) the ring with half a copy
+   of the converters' input gates on x3p and x3n gave no edges on V1 in band 7 at trim 11111 and
+   vctrl 1.2 V. A ring that was already running when vctrl was ramped from 0.8 to 1.2 V kept
+   going, with outp above its mid level for only 36.9% of the period, so the two edges had
+   nearly met. That share is 50% when the edges are evenly spaced, and it is the balance figure
+   below.
+
+   The copy on x3p and x3n now includes half of the converters' wiring as well, 5 fF a side
+   (half of the 6 fF tap in pll_core and the 2 fF input wire of each converter). A whole copy is
+   four input devices and 10 fF a side. Frequencies are at the point above; "high" is the share
+   of the period with outp above its mid level at ss_hot_rc_low.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Copy on x3p and x3n, a side
+        - ss_hot_rc_low (MHz)
+        - High (%)
+        - ss_hot (MHz)
+      * - one device (a quarter of the gates)
+        - latched
+        -
+        -
+      * - two devices (before)
+        - latched
+        -
+        - 1176.4
+      * - three devices
+        - 1468.5
+        - 44.7
+        - 1134.6
+      * - four devices
+        - 1420.3
+        - 48.9
+        - 1102.0
+      * - two devices and 5 fF (now)
+        - 1448.4
+        - 45.8
+        - 1122.1
+      * - three devices and 7.5 fF
+        - 1384.3
+        - 52.3
+        - 1074.2
+      * - four devices and 10 fF
+        - 1370.6
+        - 60.1
+        - 1042.1
+
+   The device copy loads a ring node more than the converters' own inputs do, so the whole copy
+   over-balances the ring, and it misses ring_fmax_v1 (1100 MHz) at ss_hot. A whole copy on every
+   stage (x1, x2 and x3) runs at 784.3 MHz there. The same copy on x1 balances less than on x3
+   (41.1% against 45.8%), so it stays on the third stage.
+
+   With the present copy the ring still starts with 6 fF added to both outp and outn (1444.3
+   MHz, 40.5%), and latches with 7 fF, from ring_start and from a running ring alike. Six
+   mismatch samples at ss_hot_rc_low all ran, at 1409.5 to 1469.9 MHz and 42.9 to 45.8%. To
+   cover 10 fF the copy needs about 8 fF of wiring a side (40.9% with 10 fF added, latched with
+   15 fF), which leaves ring_fmax_v1 at 1096.7 MHz. The layout must therefore keep outp and outn
+   within 5 fF of the other stage outputs, as the folded order of the stages does. A fourth stage
+   with 10 um loads in place of the copy balanced the ring (49.0%) and ran at 1284.1 MHz at
+   ss_hot, but it latched with 10 fF added and raised the bottom band at ff_cold to 517.5 MHz.
+
+   The copy moved the range as follows.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Top band, V1, trim 11111, 1.2 V (MHz)
+        - Bottom band, V2, trim 00000, 0.5 V (MHz)
+      * - tt
+        - 1456.4 to 1393.0
+        - 322.0 to 316.4
+      * - ss_hot
+        - 1176.4 to 1122.1
+        - 217.6 to 214.2
+      * - ff_cold
+        - 1824.5 to 1748.4
+        - 488.3 to 479.0
+
+   ring_fmax_v1 and ring_fmin keep their limits (1100 MHz at ss_hot, 560 MHz at ff_cold). At
+   the other crossings the top band runs at 1225.2 MHz at ss_cold, 1790.9 MHz at ff_hot_low and
+   1405.8 MHz at ff_cold_rc_high.
+
+   Every figure here is from the schematic, on a short open-ring deck built on pll_ring like the
+   ``ring_drift`` bench (vctrl forced, edges counted from 40 to 60 ns after ring_start falls at
+   the top band and from 10 ns at the bottom band). The deck ran under ``signoff sim`` for the
+   present copy at tt, ss_hot, ff_cold and ss_hot_rc_low, with the mismatch samples, and for the
+   former copy at all four. It ran directly in ngspice, with the corner's model files, for the
+   other loads and the other three crossings. ``vco_bench``, the tuning and calibration benches
+   and an extracted ring were not run with the new copy.
+
 Supply, reference and trim
 --------------------------
 

@@ -47,14 +47,17 @@ X2 x1p x1n x2p x2n vbp vddr vss vco_cell
 X3 x2p x2n x3p x3n vbp vddr vss vco_cell
 X4 x3p x3n outp outn vbp vddr vss vco_cell
 
-* converter load copied onto the third stage, half of it
-* The converters' inputs on outp and outn slow the ring's edges at every second stage, so one edge of the ring
-* gains on the other each turn, and at ss_hot and high vctrl the two met and left the ring latched. Half a copy
-* on x3p and x3n cancels enough of that and costs less speed than a whole one.
+* converter load copied onto the third stage, half of its gates and half of its wiring
+* The converters on outp and outn slow one of the ring's two edges every turn, and at high current the edges meet
+* and the ring latches. Half a copy on x3p and x3n keeps them apart at ss_hot_rc_low with 6 fF to spare on outp
+* and outn. A whole copy over-balances the ring and slows the top band on V1 to 1042 MHz at ss_hot.
 XMdp1 vddr x3p vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 as=0.406 ad=0.406 ps=3.38 pd=3.38
 XMdp2 vddr x3p vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 as=0.406 ad=0.406 ps=3.38 pd=3.38
 XMdn1 vddr x3n vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 as=0.406 ad=0.406 ps=3.38 pd=3.38
 XMdn2 vddr x3n vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 as=0.406 ad=0.406 ps=3.38 pd=3.38
+* half of the converters' wiring (their 30 um tap and own input wires, 10 fF a side), drawn as a dummy route of about 25 um
+Cw_x3p_copy x3p vss 5f
+Cw_x3n_copy x3n vss 5f
 
 * start-up pull-downs and dummies, wide enough to hold a node against its loads
 * the first two stages are both pulled, because the latched ring can hold either one low-low
