@@ -31,7 +31,7 @@ XMk3 ring_ref ref_kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0
 
 * junction lifted by the ptat current
 XMr5 lift ring_ref vddr vddr sky130_fd_pr__pfet_01v8_lvt w=48 l=6 as=13.92 ad=13.92 ps=96.58 pd=96.58
-XRa lift junction vss sky130_fd_pr__res_high_po w=0.69 l=8.3
+XRa lift junction vss sky130_fd_pr__res_high_po w=0.69 l=16
 XQj vss vss junction sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * offset current, a follower from the lifted junction across its resistor, (5 + band) / 5 of band 0
@@ -39,17 +39,17 @@ XQj vss vss junction sky130_fd_pr__pnp_05v5_W3p40L3p40
 * About a third of each leg is a copy of the ptat pair, because with fewer capacitors the ring slows more when hot
 * (-3% at band 7 against +2% at band 0 on fixed currents at tt) and the upper bands need the steeper current.
 XMns offset_drain lift offset_source vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.5 nf=2 as=2.436 ad=2.436 ps=9.56 pd=9.56
-XRns offset_source vss vss sky130_fd_pr__res_high_po w=0.69 l=83.16
+XRns offset_source vss vss sky130_fd_pr__res_high_po w=0.69 l=133.06
 XMns0 offset_drain lift offset_source0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-XRns0 offset_source0 offset_leg0 vss sky130_fd_pr__res_high_po w=0.69 l=554.4
+XRns0 offset_source0 offset_leg0 vss sky130_fd_pr__res_high_po w=0.69 l=887.04
 XMnp0 offset_drain pair_n offset_leg0 vss sky130_fd_pr__nfet_01v8 w=0.53 l=2 as=0.1537 ad=0.1537 ps=1.64 pd=1.64
 XMos0 offset_leg0 band0r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMns1 offset_drain lift offset_source1 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.5 as=0.9744 ad=0.9744 ps=7.3 pd=7.3
-XRns1 offset_source1 offset_leg1 vss sky130_fd_pr__res_high_po w=0.69 l=277.2
+XRns1 offset_source1 offset_leg1 vss sky130_fd_pr__res_high_po w=0.69 l=443.52
 XMnp1 offset_drain pair_n offset_leg1 vss sky130_fd_pr__nfet_01v8 w=1.06 l=2 as=0.3074 ad=0.3074 ps=2.7 pd=2.7
 XMos1 offset_leg1 band1r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMns2 offset_drain lift offset_source2 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.5 as=1.949 ad=1.949 ps=14.02 pd=14.02
-XRns2 offset_source2 offset_leg2 vss sky130_fd_pr__res_high_po w=0.69 l=138.6
+XRns2 offset_source2 offset_leg2 vss sky130_fd_pr__res_high_po w=0.69 l=221.76
 XMnp2 offset_drain pair_n offset_leg2 vss sky130_fd_pr__nfet_01v8 w=2.12 l=2 as=0.6148 ad=0.6148 ps=4.82 pd=4.82
 XMos2 offset_leg2 band2r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
@@ -59,9 +59,14 @@ XMos2 offset_leg2 band2r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0
 * difference of the two thresholds. The lvt device moves about four times as far as the regular one between sf
 * and fs, and above its zero-temperature point it falls with temperature, more steeply when its threshold is low.
 XMtc pmos_ref pair_n vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 as=2.9 ad=2.9 ps=20.58 pd=20.58
-XMtr pmos_ref pmos_ref vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+* five units, so the pair's own supply sensitivity moves their drop by little
+XMtr0 pmos_ref pmos_ref vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMtr1 pmos_ref pmos_ref vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMtr2 pmos_ref pmos_ref vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMtr3 pmos_ref pmos_ref vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
+XMtr4 pmos_ref pmos_ref vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=2 as=5.8 ad=5.8 ps=40.58 pd=40.58
 * 4 um long to keep vddr off the term through its drain
-XMtp pmos_term pmos_ref vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMtp pmos_term pmos_ref vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.8 l=4 as=0.522 ad=0.522 ps=4.18 pd=4.18
 XMtd0 pmos_term pmos_term vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMtd1 pmos_term pmos_term vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
 XMtd2 pmos_term pmos_term vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 as=0.87 ad=0.87 ps=6.58 pd=6.58
