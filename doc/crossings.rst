@@ -6,7 +6,10 @@ The locked corners put process, supply, temperature and the passives at matched 
 each of which keeps the nearest locked extreme and changes one thing. They are defined in
 signoff/crossings.toml and run by ``make crossings``, outside CI. The kit moves res_high_po and
 cap_mim_m3_1 together (both high or both low), so the passives are crossed with the
-transistors as a pair.
+transistors as a pair. Two more corners, sf and fs, skew the NMOS and PMOS against each other at
+the typical supply, temperature and passives, and only the ring's drift is judged there (row
+ring_drift_skewed). Every other row of the configuration lists the corners it runs at, so it
+does not run at sf and fs.
 
 .. list-table::
    :header-rows: 1
@@ -41,6 +44,18 @@ transistors as a pair.
      - 125
      - low
      - ss_hot, passives
+   * - sf
+     - sf
+     - 1.8
+     - 27
+     - typical
+     - tt, process
+   * - fs
+     - fs
+     - 1.8
+     - 27
+     - typical
+     - tt, process
 
 Every figure below is from the schematic with junction areas and wire estimates, with no
 mismatch. A figure is judged against the row of signoff/pll.toml that the bench prints, or
@@ -226,3 +241,32 @@ ring_fmax_v1 and ring_fmin now hold at ss_cold, ff_hot_low and ff_cold_rc_high, 
 settles within 10 ns at every crossing. At ss_hot_rc_low the top band on V1 at trim 11111 and
 vctrl 1.2 V still latches, as before, so ring_fmax_v1 is not measured there. The trim still cannot
 over-compensate the ring at ff_hot_low and ff_cold_rc_high. Both stay listed in signoff/pending.
+
+The ring's drift at the skewed processes
+----------------------------------------
+
+In the kit's files, sf gives the NMOS a 27 mV lower threshold and the pfet_01v8_lvt a 149 mV
+higher one, and fs does the opposite, so the ring's PMOS loads move much further than at ss and
+ff (90 mV). ``ring_drift`` ran at both with ``signoff sim signoff/crossings.toml ring_drift``,
+on the schematic with no mismatch. The figure is the largest change of the ring's frequency
+from -40 to 125 C over the bench's five points, and the row allows 5% either way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlists
+     - sf (%)
+     - fs (%)
+     - Worst point
+   * - commit 0d87fe0
+     - -5.29
+     - +5.72
+     - band 7 at vmid (sf), band 4 at vmid - 0.2 V (fs)
+   * - commit 3af9b84, with the offset current's PMOS term
+     - +3.08
+     - +3.81
+     - band 4 at vmid - 0.2 V at both
+
+The cause and the PMOS term are described in the failures document. The ring's other benches
+were not run at sf and fs.
+

@@ -664,6 +664,153 @@ The untrimmed sensitivity rises at low ring current
    (8.6 + band) / 8.6 and is 20% stronger in band 0, which gave -0.127% per % at ff_cold in the
    clean-clone CI run of commit 143ea8a (``vco_bench``, schematic).
 
+Drift over temperature at the skewed processes
+   At fixed vctrl, band and trim the ring moved by -5.29% from -40 to 125 C at sf (band 7 at
+   vmid) and by +5.72% at fs (band 4 at vmid - 0.2 V), against the 5% of ring_temperature_drift
+   (design review, T1). Both figures are from ``signoff sim signoff/crossings.toml ring_drift`` on
+   the schematic of commit 0d87fe0, at 1.8 V, 27 C and typical passives. The crossings
+   configuration now holds the drift at sf and fs as the row ring_drift_skewed.
+
+   The cause is the ring's own PMOS devices. The kit's fs files lower the threshold of
+   pfet_01v8_lvt by 155 mV and raise its mobility by 10%, sf does the opposite, and the NMOS moves
+   by 27 mV and 5% the other way. At ss and ff the lvt PMOS moves by 90 mV. An open ring deck on
+   the schematic (trim 10000, V2, outside signoff) gave these changes from -40 to 125 C, first
+   with ring_bias's own currents and then with both currents held by ideal sources at their 27 C
+   values:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Point
+        - Currents
+        - tt (%)
+        - sf (%)
+        - fs (%)
+      * - band 4, 0.653 V
+        - own
+        - +0.46
+        - -1.28
+        - +5.29
+      * - band 4, 0.653 V
+        - held
+        - -0.69
+        - -1.80
+        - +3.26
+      * - band 7, 0.853 V
+        - own
+        - -2.49
+        - -5.59
+        - +2.75
+      * - band 7, 0.853 V
+        - held
+        - -4.30
+        - -6.74
+        - +0.07
+
+   The ring with a fast PMOS runs faster when hot and with a slow one slower, by about 5 points
+   between sf and fs at a fixed current. The matched corners show the same sign with smaller
+   shifts (ff_cold positive at vmid - 0.2 V, ss_hot negative in band 7). The currents add little
+   to the spread, since their sum rose by 4.1% at fs and 1.3% at sf at band 4.
+
+   The offset current now has a PMOS term. A pfet_01v8_lvt has its gate one regular pfet_01v8
+   drop below vddr, where the regular device carries a copy of the ptat pair's current. Its
+   current follows the difference of the two thresholds, and the lvt threshold moves four times
+   as far between sf and fs as the regular one, so the term follows the ring's own PMOS. The
+   gate drive sits above the lvt device's zero-temperature point, so the term falls with
+   temperature, most steeply when the PMOS is fast. It is mirrored into the offset legs by units of one NMOS (five always on,
+   and one, two and four behind the band switches), so it scales with the band as the
+   followers do. The followers' resistors are lengthened so that the offset current at tt is
+   kept.
+
+   In the table below the drift is the ring_drift bench's drift_worst (``signoff sim
+   signoff/crossings.toml ring_drift`` at sf and fs, ``signoff sim signoff/pll.toml ring_drift``
+   at the other corners), on the schematic. fmax and fmin come from an open ring deck at the
+   points of ring_fmax_v1 (ss_hot) and ring_fmin (ff_cold), read over six periods from 8 ns
+   outside signoff. On commit 0d87fe0 that deck gave 1173 and 492 MHz, where the last
+   ``vco_bench`` gave 1175 and 488 MHz.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Design
+        - sf (%)
+        - fs (%)
+        - tt (%)
+        - ss_hot (%)
+        - ff_cold (%)
+        - fmax (MHz)
+        - fmin (MHz)
+      * - before (0d87fe0)
+        - -5.29
+        - +5.72
+        - -2.96
+        - -4.26
+        - +3.70
+        - 1173
+        - 492
+      * - first attempt (8fd97eb)
+        - -2.73
+        - +4.12
+        - -2.28
+        - -2.64
+        - +3.08
+        - 1189
+        - 504
+      * - second attempt (3af9b84)
+        - +3.08
+        - +3.81
+        - -2.21
+        - -2.41
+        - +3.30
+        - 1185
+        - 495
+
+   First attempt (not kept). The regular device was one 20/2 um PMOS and the term device 1/4 um,
+   with the followers' resistors 2.1 times as long. It met every corner, but the term's drop
+   followed the pair's current, whose own supply sensitivity is about 0.3% per %, and the offset
+   current's sensitivity to vddr rose from 0.095 to 0.151% per % (operating point at ff_cold,
+   band 1, 0.896 V, -40 C). With vctrl held and vdd raised by 1% through the V2 header, the
+   ring at trim 11111 moved from -0.162 to -0.130% per % at that point, where
+   ring_sens_full_trim_margin allows -0.164 and the last ``vco_bench`` read -0.187.
+
+   Second attempt (kept). The regular device is five units of 20/2 um, so its drop moves less
+   with the pair's current, and the term device is 1.8/4 um. The wider device's drop falls faster
+   with temperature, which lowered the offset current's slope at tt from -8% to -14% over the
+   range (band 4 at vmid), so the junction is lifted through 16 um of res_high_po instead of 8.3 um and the
+   followers' resistors are 3.36 times their former length. The offset current's sensitivity to
+   vddr is 0.127% per % at the same point, and the same held-vctrl reading gives these supply
+   sensitivities in % per % before and after the change:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner and point
+        - trim 00000 before
+        - trim 00000 after
+        - trim 11111 before
+        - trim 11111 after
+      * - tt, band 4, 0.853 V
+        - 0.339
+        - 0.350
+        - -0.391
+        - -0.380
+      * - ss_hot, band 5, 0.811 V, 125 C
+        - 0.201
+        - 0.230
+        - -0.440
+        - -0.410
+      * - ff_cold, band 1, 0.896 V, -40 C
+        - 0.565
+        - 0.561
+        - -0.162
+        - -0.149
+
+   ``vco_bench`` has not been run on this design, so the sensitivity rows, the trim's pull and
+   step, the reference's settling and the step phase are still to be read. The term's gate node
+   carries about 2 pF of gate capacitance, nearly all of it to vddr, and its NMOS mirror settles
+   in about 3 ns, so the reference's settling and the step phase can move. The tuning,
+   calibration and model-fit benches were not run either.
+
 Trim range at ff_cold (open)
    At ff_cold the trim pulled the ring to 0.82 to 0.83 of its untrimmed frequency and left
    s(11111) at -0.08% per % at 600 MHz, against 0.85 and -0.1. Six changes of the reference and
