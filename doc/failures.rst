@@ -805,11 +805,18 @@ Drift over temperature at the skewed processes
         - -0.162
         - -0.149
 
+   After a V3 to V1 header step (open ring deck, band 4 at vmid, trim 10000, outside signoff) the
+   offset current through the cascode falls by 0.43, 0.52 and 0.44% at tt, ss_hot and ff_cold,
+   against 0.33, 0.38 and 0.30% before. offset_source, which ``vco_bench`` reads for
+   ring_reference_settle, settles within 0.1% in 2.75, 3.75 and 2.25 ns (2.75, 2.75 and 2.25 ns
+   before), in 2.5 ns windows as that bench reads it. That node carries the base follower's
+   current alone, so the row does not see the PMOS term, whose gate carries about 2 pF, nearly
+   all of it to vddr, and whose NMOS mirror settles in about 3 ns.
+
    ``vco_bench`` has not been run on this design, so the sensitivity rows, the trim's pull and
-   step, the reference's settling and the step phase are still to be read. The term's gate node
-   carries about 2 pF of gate capacitance, nearly all of it to vddr, and its NMOS mirror settles
-   in about 3 ns, so the reference's settling and the step phase can move. The tuning,
-   calibration and model-fit benches were not run either.
+   step, the reference's settling and the step phase are still to be read. The larger step of
+   the offset current can move the step phase. The tuning, calibration and model-fit benches
+   were not run either.
 
 Trim range at ff_cold (open)
    At ff_cold the trim pulled the ring to 0.82 to 0.83 of its untrimmed frequency and left
