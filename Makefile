@@ -92,7 +92,7 @@ drift: venv
 	  signoff sim signoff/pll.toml drift --corner $$corner --out build/signoff/pll.drift.$$corner; \
 	done
 
-# each block's shortest bench once at the crossings of the ranges, outside CI
+# each block's shortest bench once at the crossings of the ranges, and the ring's drift at sf and fs, outside CI
 # a bench that misses a row exits non-zero, so every bench runs and its exit status is printed
 crossings: venv
 	mkdir -p build
@@ -100,6 +100,8 @@ crossings: venv
 	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 > build/crossings.$$bench.log 2>&1; \
 	  echo "$$bench: exit $$?"; \
 	done
+	signoff sim signoff/crossings.toml ring_drift --corner sf,fs --samples 0 -j 2 > build/crossings.ring_drift.log 2>&1; \
+	echo "ring_drift at sf and fs: exit $$?"
 
 lint:
 	bash rtl/lint.sh

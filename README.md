@@ -32,7 +32,7 @@ the logic has not been through the OpenROAD flow (see `signoff/pending`).
 | pfd | spice/pfd.spice | tristate detector of two resettable flip-flops with a keeper on each arm node, reset delayed by two inverters to about 400 ps at tt (pfd_bench, schematic), so that both outputs reach the rail first |
 | charge_pump | spice/charge_pump.spice | cascoded 64 uA pump with current steering, loop switch, reset gate to a follower of vctrl, preset gate to a gated vmid divider, window comparators at +-100 mV |
 | loop_filter | spice/loop_filter.spice | 9 kOhm in series with 50 pF, and 1 pF |
-| ring_bias | spice/ring_bias.spice | the ring's local reference on vddr (a weak-inversion pair's ptat current lifting the kit's pnp junction) and V-to-I converter, whose offset follower and 120 um transconductor are split into legs that the band bits switch, so the band current is (5 + band) / 5 of band 0's and the gain stays flat from 0.45 V in every band, with native cascodes that keep the legs' drains off vbp and the control diode; it stays a schematic with wire estimates |
+| ring_bias | spice/ring_bias.spice | the ring's local reference on vddr (a weak-inversion pair's ptat current lifting the kit's pnp junction) and V-to-I converter, whose offset current also carries a pmos term (an lvt device driven a regular pfet's drop below vddr, so the ring's drift holds at the skewed processes), and whose offset follower and 120 um transconductor are split into legs that the band bits switch, so the band current is (5 + band) / 5 of band 0's and the gain stays flat from 0.45 V in every band, with native cascodes that keep the legs' drains off vbp and the control diode; it stays a schematic with wire estimates |
 | vco | spice/vco.spice | the ring as it will be drawn: four Lee-Kim cells, 3-bit switched-capacitor bands painted as plates, compensation NMOS on every output, half a copy of the converters' input gates and wiring on the third stage, start-up pull-downs and the vbp diode |
 | trim_dac | spice/trim_dac.spice | 5-bit current DAC from the ring's reference into the diode-connected NMOS that sets vb, built from one unit device, its output scaled with the band by (9 + band) / 9 |
 | header | spice/header.spice | three PMOS switches of 30, 20 and 10 Ohm from vdd to vddr, 20 pF decoupling |
