@@ -55,6 +55,9 @@ cw_fb fb 0 20f
 cw_vctrl vctrl 0 16f
 
 .option method=trap
+* the offset current is read where all of it reaches vbp, in the legs' cascode, since the follower's source
+* carries only part of it
+.save all @m.xring_bias.xmoc.msky130_fd_pr__nfet_03v3_nvt[id]
 
 .control
 set num_threads=1
@@ -298,9 +301,9 @@ foreach code 10000 00000
 
   * reference settling after the first step
   if $code = 10000
-    meas tran offset_end avg v(xring_bias.offset_source) from=50n to=60n > /dev/null
+    meas tran offset_end avg @m.xring_bias.xmoc.msky130_fd_pr__nfet_03v3_nvt[id] from=50n to=60n > /dev/null
     meas tran vg_end avg v(xdac.vg) from=50n to=60n > /dev/null
-    meas tran offset_before avg v(xring_bias.offset_source) from=10n to=15n > /dev/null
+    meas tran offset_before avg @m.xring_bias.xmoc.msky130_fd_pr__nfet_03v3_nvt[id] from=10n to=15n > /dev/null
     meas tran vg_before avg v(xdac.vg) from=10n to=15n > /dev/null
     * two ring periods a window, and a window counts to its centre while the offset current is 0.1% or more
     * from its final value or vg is 0.2 mV or more from its own (about 0.15% of the dac's unit current)
@@ -308,7 +311,7 @@ foreach code 10000 00000
     let tw = 16n
     while tw < 48n
       let tnext = tw + 2.5n
-      meas tran offset_w avg v(xring_bias.offset_source) from=$&tw to=$&tnext > /dev/null
+      meas tran offset_w avg @m.xring_bias.xmoc.msky130_fd_pr__nfet_03v3_nvt[id] from=$&tw to=$&tnext > /dev/null
       meas tran vg_w avg v(xdac.vg) from=$&tw to=$&tnext > /dev/null
       if abs(offset_w - offset_end) > 0.001*offset_end
         let settle = tw + 1.25n - 16n
