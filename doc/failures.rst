@@ -582,6 +582,79 @@ The top band latched at ss_hot_rc_low
    other loads and the other three crossings. ``vco_bench``, the tuning and calibration benches
    and an extracted ring were not run with the new copy.
 
+Static phase error of -37 ps in the transistor loop
+   The loop bench of the clean-clone run of commit 2c19f5a locked with fb 37 ps ahead of ref at
+   tt, 69 ps at ss_hot and 22 ps at ff_cold, while the pump's charge run at the same lock point
+   balanced within 3 ps. The design review (section "Review of the ring over temperature", item
+   T8) took this for about 0.24 uA leaving vctrl. There is no such leak. An operating point of
+   the bias, pump, filter, ring_bias, header, trim DAC and ring in the locked state (loop_en
+   high, pump_reset and vctrl_preset low, up and dn idle, vctrl held by a source at 0.7173 V at
+   tt and 0.7956 V at ss_hot, schematic, no shunt resistors) draws 0.8 pA from vctrl at tt and
+   0.24 nA at ss_hot. At ss_hot 0.11 nA of it flows through the preset gate into the discharged
+   vmid and 0.13 nA through the loop switch into the off steering switch and the reset gate on
+   vcp, and it leaves vctrl, so it would make fb lag. The gates on vctrl (follower, window
+   comparators, transconductor and its cascode) draw none. In a closed-loop run near lock with a
+   sense source on each block's vctrl pin (schematic, tt and ss_hot), ring_bias took under
+   0.01 fC a cycle and the pump's whole charge went into the filter.
+
+   The offset came from the edge of fb. The divider's 2 um output stage drove the 100 um route
+   and the detector with a rise of 211 ps at tt and 247 ps at ss_hot (10 to 90%, loop bench),
+   against 33 ps on ref. The detector's flip-flop evaluates through an NMOS on its clock and
+   fires later on a slow edge. In the closed-loop run above, the feedback flip-flop's internal
+   node fell 27 ps (tt) and 39 ps (ss_hot) later against the reference flip-flop's than fb
+   crossed half the supply against ref. The table gives the lead of zero charge per cycle in the
+   pump's charge run (detector, pump and filter at the lock point, leads of -80 to 80 ps
+   measured at the ref and fb nodes, a straight line through the charges, schematic), with fb
+   from an ideal source, from a copy of the divider's output stage and from the buffer described
+   below. A negative lead has fb ahead.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - fb driven by
+        - fb rise at tt (ps)
+        - tt (ps)
+        - ss_hot (ps)
+        - ff_cold (ps)
+      * - source through 200 Ohm
+        - 33
+        - 0.8
+        - -1.7
+        - 2.9
+      * - divider's output stage
+        - 206
+        - -32.7
+        - -52.0
+        - -16.7
+      * - buffer of 4 um and 16 um PMOS
+        - 47
+        - -0.2
+        - -10.0
+        - 6.7
+
+   The bench's figures were also read before the loop had settled. Over the last 40 cycles fb
+   still moved by 5 ps at tt and 12 ps at ss_hot.
+
+   A two-stage buffer beside the divider (4 um and 16 um PMOS over NMOS of half their width) was
+   tried in pll_core at commit 6870615. fb then rose in 46 ps at tt, 59 ps at ss_hot and 38 ps at
+   ff_cold in the whole core. The loop bench (``signoff sim`` at each corner, schematic) locked
+   with a static phase error of -9.3 ps at tt and -29.0 ps at ss_hot, settled in 693 and 943 ns,
+   and agreed with the model within 2.9% and 0.07%. Both runs ended with fb still moving by 4.4
+   and 12.2 ps over the last 40 cycles towards the charge run's balance. At ff_cold the loop
+   settled near zero lead (0.5 ps), but its last 21 feedback edges spread by 10.7 ps, over the
+   10 ps that lock allows, where the run without the buffer spread by 1.0 ps at -22 ps. In a
+   closed-loop run near lock at ff_cold with the buffer (500 ns, schematic, 20 ps largest step as
+   in the loop bench), the pump's charge jumped by up to 0.26 fC from one cycle to the next with
+   no matching change of lead, against 0.09 fC without the buffer. The same run at a 10 ps
+   largest step moved smoothly, by at most 0.03 fC a cycle over its last 25 cycles, so the jumps
+   come from the 20 ps step against fb's 38 ps edge. Keeping the buffer needs the loop bench at
+   10 ps steps, which cost 1.4 times the CPU of the 20 ps run here, so the buffer was taken out
+   and the offset stays.
+
+   The offset is no leak, so it adds no ripple on vctrl and no spur, and the pump's own balance
+   and the model's fit do not depend on it. It moves only the pins' crossing of half the supply
+   against the detector's firing point.
+
 Supply, reference and trim
 --------------------------
 
