@@ -242,6 +242,61 @@ settles within 10 ns at every crossing. At ss_hot_rc_low the top band on V1 at t
 vctrl 1.2 V still latches, as before, so ring_fmax_v1 is not measured there. The trim still cannot
 over-compensate the ring at ff_hot_low and ff_cold_rc_high. Both stay listed in signoff/pending.
 
+The ring made ready to draw
+---------------------------
+
+The ring was then split from its bias, given a balancing load that copies the converters' tap
+wires (the failures document) and a PMOS term in its offset current. ``vco_bench`` ran at the
+four crossings on the netlists of commit 283588e, on the schematic with no mismatch
+(``signoff sim signoff/crossings.toml vco_bench``). Its reference settling was still read on the
+follower's source there, before the bench moved to the current through the legs' cascode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 14 14 14 12 14
+
+   * - Crossing
+     - fmax on V1 (MHz)
+     - fmin on V2 (MHz)
+     - s(00000) least (% per %)
+     - s(11111) most (% per %)
+     - pull
+     - reference settling (ns)
+   * - ss_cold
+     - 1218.0
+     - 203.9
+     - 0.423
+     - -0.467
+     - 0.918
+     - 4.25
+   * - ff_hot_low
+     - 1802.4
+     - 455.9
+     - 0.390
+     - +0.067
+     - 0.869
+     - 4.25
+   * - ff_cold_rc_high
+     - 1500.0
+     - 363.9
+     - 0.524
+     - -0.117
+     - 0.785
+     - 3.75
+   * - ss_hot_rc_low
+     - 1418.7
+     - 299.5
+     - 0.351
+     - -0.219
+     - 0.910
+     - 4.25
+
+The top band no longer latches at ss_hot_rc_low, and ring_fmax_v1 and ring_fmin hold at all four
+crossings. The full trim now over-compensates the ring at ff_cold_rc_high (-0.117% per %), but
+not at ff_hot_low (+0.067% per %), which stays listed in signoff/pending, and the pull at
+ff_cold_rc_high (0.785) misses ring_trim_pull as it does at the locked corners. The other
+benches were not run again at the crossings.
+
 The ring's drift at the skewed processes
 ----------------------------------------
 

@@ -579,8 +579,10 @@ The top band latched at ss_hot_rc_low
    the top band and from 10 ns at the bottom band). The deck ran under ``signoff sim`` for the
    present copy at tt, ss_hot, ff_cold and ss_hot_rc_low, with the mismatch samples, and for the
    former copy at all four. It ran directly in ngspice, with the corner's model files, for the
-   other loads and the other three crossings. ``vco_bench``, the tuning and calibration benches
-   and an extracted ring were not run with the new copy.
+   other loads and the other three crossings. ``vco_bench`` ran later on the present copy with
+   the ring bias's PMOS term (netlists of commit 283588e, schematic), and gave ring_fmax_v1 of
+   1395.6, 1132.8 and 1784.8 MHz at tt, ss_hot and ff_cold and 1418.7 MHz at ss_hot_rc_low. An
+   extracted ring was not run.
 
 Static phase error of -37 ps in the transistor loop
    The loop bench of the clean-clone run of commit 2c19f5a locked with fb 37 ps ahead of ref at
