@@ -459,8 +459,7 @@ The ring over temperature, its trim DAC and the calibration bench were read, CI 
 clean clone, and short runs were made on the schematic: the ring at fixed codes over temperature
 at five processes, its supply sensitivity against trim code in two bands, its period and bias
 nodes after a header step, the detector alone and a half-measurement. The findings on the trim's
-accuracy are below. T1, T6 and T8 belong to the ring's preparation for layout and are not built
-yet.
+accuracy come first, then T1, T6 and T8, which prepare the ring for its layout.
 
 .. list-table::
    :header-rows: 1
@@ -566,6 +565,60 @@ yet.
      - Rows logic_bench, logic_cases, reset_unknowns and logic_trim_failures; the CPU table in
        the failures document and the last line of .ci/run; ci_time in signoff/pending while the
        budget is missed.
+   * - T1
+     - At band 4, V2, trim 10000, 0.85 V and 1.8 V the ring moved by +7.0% from -40 to 125 C at
+       one skewed process and -4.7% at the other, against the 5% that the window leaves.
+     - Codes frozen at one end of the range can leave the window at the other on a skewed wafer
+     - The ring's own drift follows its PMOS loads, whose threshold moves by about 150 mV either
+       way at sf and fs. The offset current carries a PMOS term, a pfet_01v8_lvt driven one
+       regular pfet_01v8 drop below vddr and mirrored into the offset legs, whose current falls
+       with temperature most steeply when the PMOS is fast. The ring_drift bench's worst point
+       went from -5.29 and +5.72% to +3.08 and +3.81% at sf and fs. The failures document holds
+       both attempts with their runs.
+     - Row ring_drift_skewed (``ring_drift`` at sf and fs, 1.8 V, typical passives) in
+       signoff/crossings.toml, run by ``make crossings``; row ring_temperature_drift at tt,
+       ss_hot and ff_cold in CI. The model's frozen-code runs (``make drift``) were not run
+       (frozen_band_drift in signoff/pending).
+   * - Y3
+     - Band capacitors of a 2 um unit would enlarge the largest band step and eat the drift
+       budget, and no common change of the reference's slope mends both skewed corners.
+     - The window's room for drift
+     - Today's band steps are kept, so the 5% budget of X3 stands, and the skewed corners are
+       mended by the PMOS term of T1 rather than by the reference's slope.
+     - Same as T1, and T6 for the plates.
+   * - T6
+     - The smallest band plate (1.715 um) is under the 2 um that the kit's Magic generator draws,
+       so LVS would fail on a property. The ring's bias shared the ring's file, and the ring stayed
+       out of its latched state only by a few femtofarads.
+     - LVS of the drawn ring, and a latched ring at a crossing
+     - The plates keep their sizes on the 5 nm grid (1.715, 2.425 and 3.43 um) and are painted
+       directly by the layout, since the kit's DRC decks ask for 1.0 um of capm (capm.1). The
+       local reference and the V-to-I converter are a block of their own, ring_bias, which stays
+       a schematic with wire estimates, and spice/vco.spice holds the ring as it will be drawn.
+       The equal-length floorplan belongs to the layout.
+     - ``vco_bench`` and every deck on pll_core or pll_ring simulate ring_bias and vco as two
+       blocks; the plates are checked by DRC when the ring is drawn (layout in signoff/pending).
+   * - Y5
+     - The schematic already latched at ss_hot_rc_low on V1, top band, trim 11111 and 1.2 V,
+       and the converters' tap wires loaded one side of the ring.
+     - The latch check on the extracted ring would fail before any layout
+     - The copy on the third stage takes half of the converters' wiring (5 fF a side) as well as
+       half of their gates. The ring then runs at 1418.7 MHz at that crossing, still starts with
+       6 fF added to outp and outn and latches with 7 fF, while a quarter copy of the gates
+       latches. The layout must keep outp and outn within 5 fF of the other stage outputs.
+     - ``vco_bench`` at ss_hot_rc_low in ``make crossings`` (ring_fmax_v1); the edge, the margin
+       and the runs in the failures document. The extracted ring's check with mismatch samples
+       belongs to the layout.
+   * - T8
+     - The transistor loop locked with fb 37 ps ahead of ref at tt and 69 ps at ss_hot, while the
+       pump balanced within a few ps at the same lock point.
+     - Low, the spur and the model's lock point
+     - No leak: the locked operating point draws 0.8 pA from vctrl at tt and 0.24 nA at ss_hot.
+       The offset comes from fb's 210 to 250 ps edge, on which the detector fires later than on
+       ref's. A buffer on fb cut it to -9 and -29 ps but left the ff_cold loop's edges spread by
+       10.7 ps at the bench's 20 ps step, so it was taken out and the offset is recorded.
+     - The failures document, with the operating point, the charge runs and the buffer's loop
+       runs; static_phase_error_ps in the loop bench's log at every corner.
 
 Planted faults
 --------------
