@@ -8,7 +8,7 @@ XPT tail vss vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.3 as=1.74 ad=1.74 ps=12.58 
 
 * input pair, each side split in two
 * 1.4 um against mismatch. At 2 um the extra load stopped the ring at ss_hot (band 5, trim 00000, vctrl 1.02 V).
-* vco copies half of this gate load onto its third stage to balance the ring, so the two change together.
+* vco copies half of this gate load and half of the tap wiring onto its third stage to balance the ring, so the two change together.
 * lvt because the ring's outputs cross near 0.5 V, where an nfet pair is off
 XPA1 sense_a inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 as=0.406 ad=0.406 ps=3.38 pd=3.38
 XPA2 mirror_a inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 as=0.406 ad=0.406 ps=3.38 pd=3.38
