@@ -86,10 +86,13 @@ noise: venv
 	for corner in tt ss_hot ff_cold; do signoff sim signoff/pll.toml noise --corner $$corner; done
 
 # the ring's drift from -40 to 125 C at frozen codes, and lock held at the other end, outside CI
-# each corner keeps its own run folder
+# each corner keeps its own run folder, and the skewed processes come from the crossings
 drift: venv
 	for corner in tt ss_hot ff_cold; do \
 	  signoff sim signoff/pll.toml drift --corner $$corner --out build/signoff/pll.drift.$$corner; \
+	done
+	for corner in sf fs; do \
+	  signoff sim signoff/crossings.toml drift --corner $$corner --out build/signoff/crossings.drift.$$corner; \
 	done
 
 # each block's shortest bench once at the crossings of the ranges, and the ring's drift at sf and fs, outside CI

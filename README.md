@@ -174,7 +174,7 @@ Two commands do all the set-up on a new machine:
 | `make halves` | both half-measurements of the trim search on the locked transistor core at trim 00000 and 11111, at every corner (outside CI) |
 | `make trim-search` | the trim search at 800 MHz decided by transistor halves, beside the transistor null of the sensitivity with vdd stepped, at every corner (outside CI) |
 | `make trim-ends` | the ring's sensitivity at trim 00000 and 11111 at 600 and 800 MHz, ten mismatch samples at every corner (outside CI) |
-| `make drift` | the ring's drift from -40 to 125 C at frozen codes, and the model's lock with codes picked at the other end (outside CI) |
+| `make drift` | the ring's drift from -40 to 125 C at frozen codes, and the model's lock with codes picked at the other end, at tt, ss_hot, ff_cold, sf and fs (outside CI) |
 | `make crossings` | each block's shortest testbench at the crossings of the ranges, and the ring's drift at sf and fs, through signoff/crossings.toml (outside CI) |
 | `make lint` | Verilator's lint of the logic |
 | `make ring-core` | spice/pll_ring.spice again from spice/pll_core.spice, after a change to the analog top (a test fails while it is stale) |
