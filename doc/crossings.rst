@@ -321,6 +321,10 @@ from -40 to 125 C over the bench's five points, and the row allows 5% either way
      - +3.08
      - +3.81
      - band 4 at vmid - 0.2 V at both
+   * - commit af27a67, with the balancing copy's wiring as well
+     - +3.04
+     - +3.74
+     - band 4 at vmid - 0.2 V at both
 
 The cause and the PMOS term are described in the failures document. The ring's other benches
 were not run at sf and fs.
