@@ -573,8 +573,9 @@ accuracy come first, then T1, T6 and T8, which prepare the ring for its layout.
        way at sf and fs. The offset current carries a PMOS term, a pfet_01v8_lvt driven one
        regular pfet_01v8 drop below vddr and mirrored into the offset legs, whose current falls
        with temperature most steeply when the PMOS is fast. The ring_drift bench's worst point
-       went from -5.29 and +5.72% to +3.08 and +3.81% at sf and fs. The failures document holds
-       both attempts with their runs.
+       went from -5.29 and +5.72% (netlists of commit 0d87fe0) to +3.04 and +3.74% (commit
+       af27a67) at sf and fs, on the schematic. The failures document holds both attempts with
+       their runs.
      - Row ring_drift_skewed (``ring_drift`` at sf and fs, 1.8 V, typical passives) in
        signoff/crossings.toml, run by ``make crossings``; row ring_temperature_drift at tt,
        ss_hot and ff_cold in CI. The model's frozen-code runs (``make drift``) were not run
@@ -603,9 +604,10 @@ accuracy come first, then T1, T6 and T8, which prepare the ring for its layout.
        and the converters' tap wires loaded one side of the ring.
      - The latch check on the extracted ring would fail before any layout
      - The copy on the third stage takes half of the converters' wiring (5 fF a side) as well as
-       half of their gates. The ring then runs at 1418.7 MHz at that crossing, still starts with
-       6 fF added to outp and outn and latches with 7 fF, while a quarter copy of the gates
-       latches. The layout must keep outp and outn within 5 fF of the other stage outputs.
+       half of their gates. The ring then runs at 1418.7 MHz at that crossing (``vco_bench``,
+       schematic, netlists of commit 283588e). On a short open-ring deck (schematic) it still
+       starts with 6 fF added to outp and outn and latches with 7 fF, while a quarter copy of the
+       gates latches. The layout must keep outp and outn within 5 fF of the other stage outputs.
      - ``vco_bench`` at ss_hot_rc_low in ``make crossings`` (ring_fmax_v1); the edge, the margin
        and the runs in the failures document. The extracted ring's check with mismatch samples
        belongs to the layout.
@@ -613,10 +615,13 @@ accuracy come first, then T1, T6 and T8, which prepare the ring for its layout.
      - The transistor loop locked with fb 37 ps ahead of ref at tt and 69 ps at ss_hot, while the
        pump balanced within a few ps at the same lock point.
      - Low, the spur and the model's lock point
-     - No leak: the locked operating point draws 0.8 pA from vctrl at tt and 0.24 nA at ss_hot.
-       The offset comes from fb's 210 to 250 ps edge, on which the detector fires later than on
-       ref's. A buffer on fb cut it to -9 and -29 ps but left the ff_cold loop's edges spread by
-       10.7 ps at the bench's 20 ps step, so it was taken out and the offset is recorded.
+     - No leak: the locked operating point draws 0.8 pA from vctrl at tt and 0.24 nA at ss_hot
+       (operating point on the schematic). The offset comes from fb's 210 to 250 ps edge, on
+       which the detector fires later than on ref's. A buffer on fb cut it to -9 and -29 ps but
+       left the ff_cold loop's edges spread by 10.7 ps at the bench's 20 ps step (loop bench,
+       schematic, commit 6870615), so it was taken out and the offset is recorded. The
+       clean-clone run of commit af27a67 reads -38.6, -71.3 and -20.8 ps at tt, ss_hot and
+       ff_cold.
      - The failures document, with the operating point, the charge runs and the buffer's loop
        runs; static_phase_error_ps in the loop bench's log at every corner.
 

@@ -1,7 +1,5 @@
 * ring_bias
-* the ring's local reference and its V-to-I converter, a block of its own beside the ring, so that a change of
-* bias does not redraw the ring; it stays a schematic with wire estimates, and the ring (spice/vco.spice) takes
-* its two outputs: the offset current into vbp and the transconductor's current into the control diode's drain
+* kept apart from the drawn ring, so that a change of bias does not redraw it
 
 .subckt ring_bias vctrl band0 band1 band2 ring_ref vbp diode_drain vddr vss
 
