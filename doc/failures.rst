@@ -472,6 +472,68 @@ The ring latched at high vctrl at ss_hot
    at a cost of about 4% of the top band's speed. A quarter copy also ran at the worst case, so
    the half copy keeps margin.
 
+Static phase error of -37 ps in the transistor loop
+   The loop bench of the clean-clone run of commit 2c19f5a locked with fb 37 ps ahead of ref at
+   tt, 69 ps at ss_hot and 22 ps at ff_cold, while the pump's charge run at the same lock point
+   balanced within 3 ps. The design review (section "Review of the ring over temperature", item
+   T8) took this for about 0.24 uA leaving vctrl. There is no such leak. An operating point of
+   the bias, pump, filter, ring_bias, header, trim DAC and ring in the locked state (loop_en
+   high, pump_reset and vctrl_preset low, up and dn idle, vctrl held by a source at 0.7173 V at
+   tt and 0.7956 V at ss_hot, schematic, no shunt resistors) draws 0.8 pA from vctrl at tt and
+   0.24 nA at ss_hot. At ss_hot 0.11 nA of it flows through the preset gate into the discharged
+   vmid and 0.13 nA through the loop switch into the off steering switch and the reset gate on
+   vcp, and it leaves vctrl, so it would make fb lag. The gates on vctrl (follower, window
+   comparators, transconductor and its cascode) draw none. In a closed-loop run near lock with a
+   sense source on each block's vctrl pin (schematic, tt and ss_hot), ring_bias took under
+   0.01 fC a cycle and the pump's whole charge went into the filter.
+
+   The offset came from the edge of fb. The divider's 2 um output stage drove the 100 um route
+   and the detector with a rise of 211 ps at tt and 247 ps at ss_hot (10 to 90%, loop bench),
+   against 33 ps on ref. The detector's flip-flop evaluates through an NMOS on its clock and
+   fires later on a slow edge. In the closed-loop run above, the feedback flip-flop's internal
+   node fell 27 ps (tt) and 39 ps (ss_hot) later against the reference flip-flop's than fb
+   crossed half the supply against ref. The table gives the lead of zero charge per cycle in the
+   pump's charge run (detector, pump and filter at the lock point, leads of -80 to 80 ps
+   measured at the ref and fb nodes, a straight line through the charges, schematic), with fb
+   from an ideal source, from a copy of the divider's output stage and from the buffer described
+   below. A negative lead has fb ahead.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - fb driven by
+        - fb rise at tt (ps)
+        - tt (ps)
+        - ss_hot (ps)
+        - ff_cold (ps)
+      * - source through 200 Ohm
+        - 33
+        - 0.8
+        - -1.7
+        - 2.9
+      * - divider's output stage
+        - 206
+        - -32.7
+        - -52.0
+        - -16.7
+      * - buffer of 4 um and 16 um PMOS
+        - 47
+        - -0.2
+        - -10.0
+        - 6.7
+
+   The bench's figures were also read before the loop had settled. Over the last 40 cycles fb
+   still moved by 5 ps at tt and 12 ps at ss_hot.
+
+   A two-stage buffer beside the divider (4 um and 16 um PMOS over NMOS of half their width) now
+   drives fb, which rises in 46 ps at tt and 59 ps at ss_hot in the whole core. The pump, the
+   filter and the gates on vctrl are unchanged. The loop bench at commit 6870615 (``signoff sim``
+   at tt and at ss_hot, schematic) locks with a static phase error of -9.3 ps at tt and -29.0 ps
+   at ss_hot, settles in 693 and 943 ns, and agrees with the model within 2.9% and 0.07%. Both
+   runs end while the loop's slow tail still decays, with fb moving by 4.4 ps (tt) and 12.2 ps
+   (ss_hot) over the last 40 cycles towards the charge run's balance, so the settled errors lie
+   nearer -0.2 and -10 ps. The loop bench was not run at ff_cold with the buffer.
+
 Supply, reference and trim
 --------------------------
 
