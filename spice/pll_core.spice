@@ -14,15 +14,7 @@ xvco vbp diode_drain vb band0 band1 band2 ring_start outp outn vddr vss vco
 * and out_driver and the divider take their vddr-level outputs on vdd
 xd2s_out outp outn clk_int vddr vss d2s
 xd2s_div outp outn div_clk vddr vss d2s
-xdiv div_clk ratio0 ratio1 div_fb vdd vss divider
-* feedback buffer beside the divider
-* The divider's own 2 um output stage gave fb a 210 ps rise (250 ps at ss_hot), and the detector's flip-flop
-* fires later on a slow clock than on ref's 33 ps edge, so the loop locked with fb 33 to 52 ps early.
-XMfb1p fb_mid div_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMfb1n fb_mid div_fb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* sized for a 50 to 60 ps rise into the route and the detector
-XMfb2p fb fb_mid vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=4.64 ad=4.64 ps=32.58 pd=32.58
-XMfb2n fb fb_mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xdiv div_clk ratio0 ratio1 fb vdd vss divider
 xdriver clk_int clk_out vdd vss out_driver
 
 * wire estimates, 0.2 fF per um of route
@@ -45,9 +37,6 @@ Cw_ring_ref ring_ref vss 6f
 Cw_vddr vddr vss 20f
 Cw_clk_int clk_int vss 8f
 Cw_div_clk div_clk vss 8f
-* divider to buffer, 10 um
-Cw_div_fb div_fb vss 2f
-Cw_fb_mid fb_mid vss 1f
 * feedback back to the detector, 100 um
 Cw_fb fb vss 20f
 * pins to the blocks, 30 to 100 um
