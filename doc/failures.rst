@@ -525,14 +525,22 @@ Static phase error of -37 ps in the transistor loop
    The bench's figures were also read before the loop had settled. Over the last 40 cycles fb
    still moved by 5 ps at tt and 12 ps at ss_hot.
 
-   A two-stage buffer beside the divider (4 um and 16 um PMOS over NMOS of half their width) now
-   drives fb, which rises in 46 ps at tt and 59 ps at ss_hot in the whole core. The pump, the
-   filter and the gates on vctrl are unchanged. The loop bench at commit 6870615 (``signoff sim``
-   at tt and at ss_hot, schematic) locks with a static phase error of -9.3 ps at tt and -29.0 ps
-   at ss_hot, settles in 693 and 943 ns, and agrees with the model within 2.9% and 0.07%. Both
-   runs end while the loop's slow tail still decays, with fb moving by 4.4 ps (tt) and 12.2 ps
-   (ss_hot) over the last 40 cycles towards the charge run's balance, so the settled errors lie
-   nearer -0.2 and -10 ps. The loop bench was not run at ff_cold with the buffer.
+   A two-stage buffer beside the divider (4 um and 16 um PMOS over NMOS of half their width) was
+   tried in pll_core at commit 6870615. fb then rose in 46 ps at tt, 59 ps at ss_hot and 38 ps at
+   ff_cold in the whole core. The loop bench (``signoff sim`` at each corner, schematic) locked
+   with a static phase error of -9.3 ps at tt and -29.0 ps at ss_hot, settled in 693 and 943 ns,
+   and agreed with the model within 2.9% and 0.07%. Both runs ended with fb still moving by 4.4
+   and 12.2 ps over the last 40 cycles towards the charge run's balance. At ff_cold the loop
+   settled near zero lead (0.5 ps), but its last 21 feedback edges spread by 10.7 ps, over the
+   10 ps that lock allows, where the run without the buffer spread by 1.0 ps at -22 ps. In a
+   closed-loop run near lock at ff_cold with the buffer (500 ns, schematic), the pump's charge
+   jumped by up to 0.26 fC from one cycle to the next with no matching change of lead, against
+   0.09 fC without it. Where these jumps come from is not known, so the buffer was taken out
+   and the offset stays.
+
+   The offset is no leak, so it adds no ripple on vctrl and no spur, and the pump's own balance
+   and the model's fit do not depend on it. It moves only the pins' crossing of half the supply
+   against the detector's firing point.
 
 Supply, reference and trim
 --------------------------
