@@ -533,9 +533,12 @@ Static phase error of -37 ps in the transistor loop
    and 12.2 ps over the last 40 cycles towards the charge run's balance. At ff_cold the loop
    settled near zero lead (0.5 ps), but its last 21 feedback edges spread by 10.7 ps, over the
    10 ps that lock allows, where the run without the buffer spread by 1.0 ps at -22 ps. In a
-   closed-loop run near lock at ff_cold with the buffer (500 ns, schematic), the pump's charge
-   jumped by up to 0.26 fC from one cycle to the next with no matching change of lead, against
-   0.09 fC without it. Where these jumps come from is not known, so the buffer was taken out
+   closed-loop run near lock at ff_cold with the buffer (500 ns, schematic, 20 ps largest step as
+   in the loop bench), the pump's charge jumped by up to 0.26 fC from one cycle to the next with
+   no matching change of lead, against 0.09 fC without the buffer. The same run at a 10 ps
+   largest step moved smoothly, by at most 0.03 fC a cycle over its last 25 cycles, so the jumps
+   come from the 20 ps step against fb's 38 ps edge. Keeping the buffer needs the loop bench at
+   10 ps steps, which cost 1.4 times the CPU of the 20 ps run here, so the buffer was taken out
    and the offset stays.
 
    The offset is no leak, so it adds no ripple on vctrl and no spur, and the pump's own balance
