@@ -560,7 +560,7 @@ accuracy come first, then T1, T6 and T8, which prepare the ring for its layout.
        spur and buffer decks use KLU and stop after their last read cycle. The ring decks with
        vctrl forced use KLU as well, and the calibration bench reads the sensitivity at 00000
        and 10000 only when asked (``--ends``), since no row reads it.
-       The clean-clone run of commit af27a67 counted 4.16 core-hours, so the budget is still
+       The clean-clone run of commit fdd4763 counted 4.28 core-hours, so the budget is still
        missed.
      - Rows logic_bench, logic_cases, reset_unknowns and logic_trim_failures; the CPU table in
        the failures document and the last line of .ci/run; ci_time in signoff/pending while the

@@ -73,7 +73,7 @@ rows below them are the project's own budgets for single blocks. Nothing is draw
 transistor figure comes from the schematic with junction areas and estimated wire loads. Rows
 marked model come from the behavioural model fitted to the schematic at the same corner. A
 missed row stands in signoff/pending with its reason. The block below is written by `make results`
-from the last run of `signoff run signoff/pll.toml`, here the run of commit af27a67 on a clean
+from the last run of `signoff run signoff/pll.toml`, here the run of commit fdd4763 on a clean
 clone with an empty HOME, as CI runs it. signoff leaves no values for a row whose bench
 failed at any corner, so such a row reads "no value" at every corner here, and its figures at the
 other corners are in the bench's log under build/signoff/pll/spec.
