@@ -1,8 +1,11 @@
+import re
+
 import numpy as np
 import pytest
 
 import measure
 from pllbench import noise
+from pllbench.common import ROOT, BenchError
 
 RAW = """Title: * probe
 Date: Sun Dec 20 20:28:14  2026
@@ -94,6 +97,117 @@ def test_parts_that_miss_the_total_fail(tmp_path):
     spectra = noise.read_raw(write(tmp_path, RAW.replace("\t5.0e-9", "\t7.0e-9")))
     with pytest.raises(measure.MeasureError):
         noise.group_power(spectra, [("xcore.xvco.", "ring"), ("xcore.", "bias")])
+
+
+SCHEMATIC = ROOT / "spice" / "vco.spice"
+
+# one device of each kind, with its power and part
+SAMPLE = {
+    "xvco.x1.xmn1.msky130_fd_pr__nfet_01v8_lvt": (1, "ring"),
+    "xvco.xband_outn.xms2.msky130_fd_pr__nfet_01v8": (2, "ring"),
+    "xvco.xmcx3p.msky130_fd_pr__nfet_01v8": (4, "ring"),
+    "xvco.xmst1.msky130_fd_pr__nfet_01v8": (8, "ring"),
+    "xvco.xmd.msky130_fd_pr__pfet_01v8_lvt": (16, "bias"),
+    "xvco.xrd.rbody": (32, "bias"),
+    "xvco.xmbn1.msky130_fd_pr__nfet_01v8": (64, "bias"),
+    "xring_bias.xmn1.msky130_fd_pr__nfet_01v8": (128, "bias"),
+    "xd2s_out.xmn1.msky130_fd_pr__nfet_01v8": (256, "ring"),
+}
+
+
+def noise_output(powers):
+    """One frequency of ngspice's noise vectors, with the given power on each device under xcore."""
+    vectors = {f"onoise_r.xcore.{path}" if path.endswith(".rbody") else f"onoise.m.xcore.{path}": np.sqrt([power])
+               for path, power in powers.items()}
+    vectors["onoise_spectrum"] = np.sqrt([sum(powers.values())])
+    return vectors
+
+
+def flat_vco(text):
+    """The schematic's vco as an extraction writes it: one flat subcircuit with the same ports, inner nets x1/n as
+    x1_n, the devices renumbered in reverse order with their sizes on continuation lines, a wire capacitor on every
+    net and one coupling x1p to band0b. Each device's first terminal on an inner net goes to a second piece of that
+    net (NET__1, as rc extraction names it). Gives the netlist, each device's model and its new name."""
+    cells = {name: (ports.split(), [line.split() for line in body.splitlines() if line and not line.startswith("*")])
+             for name, ports, body in re.findall(r"(?ms)^\.subckt (\w+) ([^\n]*)\n(.*?)^\.ends", text.lower())}
+    devices = []
+
+    def expand(cell, nets, path):
+        for words in cells[cell][1]:
+            nodes = [word for word in words[1:] if "=" not in word]
+            model = nodes.pop()
+            here = [nets.get(node, "_".join(path + [node])) for node in nodes]
+            if model in cells:
+                expand(model, dict(zip(cells[model][0], here)), path + [words[0]])
+            else:
+                devices.append((".".join(path + [words[0]]), here, model, [word for word in words if "=" in word]))
+
+    ports = cells["vco"][0]
+    expand("vco", {port: port for port in ports}, [])
+    lines, names = [f".subckt vco {' '.join(ports)}"], {}
+    for index, (path, nets, model, sizes) in enumerate(reversed(devices)):
+        names[path] = f"x{index}"
+        first = nets[0] if nets[0] in ports else f"{nets[0]}__1"
+        lines += [f"X{index} {first} {' '.join(nets[1:])} {model}", f"+ {' '.join(sizes)}"]
+    wires = sorted({net for _, nets, _, _ in devices for net in nets})
+    lines += [f"C{index} {net} vss 0.1f" for index, net in enumerate(wires)]
+    lines += [f"R{index} {net} {net}__1 2" for index, net in enumerate(wires) if net not in ports]
+    lines += ["C_couple x1p band0b 0.2f", ".ends vco"]
+    return "\n".join(lines) + "\n", {path: model for path, _, model, _ in devices}, names
+
+
+def garbled(old, new):
+    text = SCHEMATIC.read_text()
+    assert old in text
+    return text.replace(old, new)
+
+
+def test_schematic_devices_go_by_their_nets():
+    parts = noise.group_power(noise_output({path: power for path, (power, _) in SAMPLE.items()}),
+                              noise.ring_owners(SCHEMATIC))
+    for part in ("ring", "bias"):
+        assert parts[part] == pytest.approx([sum(power for power, owner in SAMPLE.values() if owner == part)])
+
+
+def test_flat_renumbered_vco_splits_as_the_schematic(tmp_path):
+    text, models, names = flat_vco(SCHEMATIC.read_text())
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+
+    # unit power on every device but the mim capacitors
+    inside = {path: "rbody" if "res" in model else f"m{model}" for path, model in models.items() if "cap" not in model}
+    schematic = noise.group_power(noise_output({f"xvco.{path}.{name}": 1 for path, name in inside.items()}),
+                                  noise.ring_owners(SCHEMATIC))
+    flat = noise.group_power(noise_output({f"xvco.{names[path]}.{name}": 1 for path, name in inside.items()}),
+                             noise.ring_owners(netlist))
+
+    # the vbp diode, its resistor and the band inverters' six devices are the bias chain
+    assert schematic["ring"] == pytest.approx([len(inside) - 8])
+    assert schematic["bias"] == pytest.approx([8])
+    assert flat["ring"] == pytest.approx(schematic["ring"])
+    assert flat["bias"] == pytest.approx(schematic["bias"])
+
+
+@pytest.mark.parametrize("old, new", [(".ends vco\n", "\n"), (".subckt vco ", ".subckt vco_top "),
+                                      ("X4 x3p x3n outp outn", "X4 x3p x3n outp"), (" vco_band\n", " vco_bank\n"),
+                                      ("XRd ", "QRd "), ("* vco\n", "+ vco\n"), ("x2n", "net7")])
+def test_garbled_netlist_fails(tmp_path, old, new):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(garbled(old, new))
+    with pytest.raises(BenchError):
+        noise.ring_owners(netlist)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BenchError):
+        noise.ring_owners(tmp_path / "absent.spice")
+
+
+@pytest.mark.parametrize("path", ["xvco.x9.xmn1.msky130_fd_pr__nfet_01v8_lvt",
+                                  "xvco.x1.xmn7.msky130_fd_pr__nfet_01v8_lvt", "xvco.x1"])
+def test_device_missing_from_the_netlist_fails(path):
+    with pytest.raises(BenchError):
+        noise.group_power(noise_output({path: 1}), noise.ring_owners(SCHEMATIC))
 
 
 def test_kick_shifts_give_each_kick_its_own_step():

@@ -1,6 +1,7 @@
 """Random jitter estimate from .noise, the ring's impulse sensitivity and the loop's transfer functions."""
 
 import resource
+from itertools import takewhile
 
 import numpy as np
 
@@ -10,6 +11,7 @@ from . import pump, tuning
 from .common import (RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRIM_PRESET, VMID_SHARE, BenchError, bits, control_sources, report,
                      run_ngspice, setting)
 from .core import RING_ONLY, core_instance, deck_head
+from .netlist import read_subcircuits
 
 BOLTZMANN = 1.380649e-23
 TARGET_HZ = 8 * REFERENCE_HZ
@@ -43,9 +45,8 @@ REFERENCE_EDGE_S = 40e-12
 NOISE_SWEEP = "dec 10 1k 10g"
 RING_NODES = {"outp": "outp", "outn": "outn", **{name: f"xvco.{name}" for name in ("x1p", "x1n", "x2p", "x2n", "x3p", "x3n")}}
 
-# devices on the ring's nodes, then the ring's bias chain, then the converters and the rest of the core
-RING_OWNERS = [(f"xcore.xvco.{name}", "ring") for name in ("x1.", "x2.", "x3.", "x4.", "xband", "xmc", "xmst", "xmsd")]
-RING_OWNERS += [(f"xcore.{name}", "bias") for name in ("xvco.", "xring_bias.", "xbias.", "xdac.", "xheader.")]
+# the ring's bias chain, then the converters and the rest of the core (ring_owners puts the vco's devices first)
+RING_OWNERS = [(f"xcore.{name}", "bias") for name in ("xring_bias.", "xbias.", "xdac.", "xheader.")]
 RING_OWNERS += [("xcore.", "ring")]
 PUMP_OWNERS = [("xcore.xpump.", "pump"), ("xcore.xlf.", "pump"), ("xcore.xbias.", "bias"), ("xcore.", "pump")]
 
@@ -100,20 +101,24 @@ def device_name(vector):
 def group_power(spectra, owners):
     """Output noise power density of each part, from ngspice's per-device densities.
 
-    owners is a list of (instance prefix, part), and the first prefix that matches takes the device. A device that
-    matches none, or parts that miss the total by more than 5%, fail."""
+    owners is a list of (instance prefix, part), and the first prefix that matches takes the device. In place of a
+    part, a function can take the rest of the device's path and give its part. A device that matches none, or parts
+    that miss the total by more than 5%, fail."""
     if "onoise_spectrum" not in spectra:
         raise measure.MeasureError("the noise output holds no total output noise")
     total = spectra["onoise_spectrum"] ** 2
-    parts = {part: np.zeros_like(total) for _, part in owners}
+    parts = {part: np.zeros_like(total) for _, part in owners if isinstance(part, str)}
     found = 0
     for vector, values in spectra.items():
         path = device_name(vector)
         if path is None:
             continue
-        part = next((part for prefix, part in owners if path.startswith(prefix)), None)
-        if part is None:
+        owner = next(((prefix, part) for prefix, part in owners if path.startswith(prefix)), None)
+        if owner is None:
             raise measure.MeasureError(f"noise of {path} belongs to no part")
+        prefix, part = owner
+        if callable(part):
+            part = part(path[len(prefix):])
         parts[part] += values ** 2
         found += 1
     if not found:
@@ -121,6 +126,90 @@ def group_power(spectra, owners):
     if np.max(np.abs(sum(parts.values()) - total) / total) > 0.05:
         raise measure.MeasureError("the device contributions do not add up to the total output noise")
     return parts
+
+
+# the vco's devices by their nets
+
+VCO = "vco"
+VCO_PATH = "xcore.xvco."
+KIT_PREFIX = "sky130_"
+NODE_COUNTS = {"m": 4, "r": 2, "c": 2, "l": 2, "d": 2}
+
+
+def element_nets(words, cell):
+    """An element's nets, and the subcircuit it instantiates (None for a primitive)."""
+    name = words[0]
+    if name[0] == "x":
+        nodes = list(takewhile(lambda word: "=" not in word and word != "params:", words[1:]))
+        if len(nodes) < 2:
+            raise BenchError(f"instance {name} of {cell} names no nets and subcircuit")
+        return nodes[:-1], nodes[-1]
+    count = NODE_COUNTS.get(name[0])
+    if count is None or len(words) < count + 2:
+        raise BenchError(f"element {name} of {cell} cannot be read")
+    return words[1:count + 1], None
+
+
+def leaf_devices(subcircuits, cell, nets=None, path=(), within=()):
+    """Every device of cell, through the project's own subcircuits down to the kit's, by instance path: its element
+    letter and its nets in the names of cell's top level (x1/n for the net n inside x1)."""
+    ports, elements = subcircuits[cell]
+    nets = nets or {port: port for port in ports}
+    devices = {}
+    for words in elements:
+        nodes, model = element_nets(words, cell)
+        here = [nets.get(node) or (node if node == "0" else "/".join((*path, node))) for node in nodes]
+        name = path + (words[0],)
+        if model in subcircuits:
+            inner = subcircuits[model][0]
+            if model in within or len(inner) != len(here):
+                raise BenchError(f"instance {words[0]} of {cell} does not fit subcircuit {model}")
+            devices |= leaf_devices(subcircuits, model, dict(zip(inner, here)), name, (*within, cell))
+        elif model is None or model.startswith(KIT_PREFIX):
+            devices[".".join(name)] = (words[0][0], here)
+        else:
+            raise BenchError(f"instance {words[0]} of {cell} calls {model}, which the netlist does not define")
+    return devices
+
+
+def vco_parts(devices, ports):
+    """ring or bias for every device of the vco.
+
+    A device with a terminal on a ring node is the ring's. Each other net of such a device that is no port of the vco
+    (a band capacitor's bottom plate) is the ring's too, and so is every device on it (the band switch). Devices on
+    none of these nets are the ring's bias chain."""
+    # rc extraction splits a net into pieces NET__1, NET__2 and so on
+    def net(name):
+        return name.split("__")[0]
+
+    missing = sorted(set(RING_NODES) - {net(name) for _, names in devices.values() for name in names})
+    if missing:
+        raise BenchError(f"the vco in the netlist has no net {', '.join(missing)}")
+    # Ideal capacitors are the extraction's wiring, so their far ends are left out. The nets are taken one step out
+    # only, because a second step would reach the band inverters through the switches' gates.
+    ring = set(RING_NODES)
+    for letter, names in devices.values():
+        if letter != "c" and set(RING_NODES) & {net(name) for name in names}:
+            ring |= {net(name) for name in names} - set(ports) - {"0"}
+    return {path: "ring" if ring & {net(name) for name in names} else "bias" for path, (_, names) in devices.items()}
+
+
+def ring_owners(netlist):
+    """RING_OWNERS with xcore.xvco in front, whose devices are looked up in the netlist's vco."""
+    subcircuits = read_subcircuits(netlist)
+    if VCO not in subcircuits:
+        raise BenchError(f"{netlist} defines no subcircuit {VCO}")
+    parts = vco_parts(leaf_devices(subcircuits, VCO), subcircuits[VCO][0])
+
+    # the kit's own devices inside a leaf follow its path, as xmn1.msky130_fd_pr__nfet_01v8_lvt
+    def owner(path):
+        names = path.split(".")
+        found = [".".join(names[:count]) for count in range(1, len(names) + 1) if ".".join(names[:count]) in parts]
+        if not found:
+            raise BenchError(f"the noise output names {VCO_PATH}{path}, which the vco in {netlist} does not hold")
+        return parts[found[0]]
+
+    return [(VCO_PATH, owner), *RING_OWNERS]
 
 
 def kick_shifts(plain, kicked, kicks, period):
@@ -238,7 +327,7 @@ def noise_deck(where, title, sources, output, probe, extra=()):
     return "\n".join(lines) + "\n"
 
 
-def ring_noise(where, band, vctrl, level):
+def ring_noise(where, band, vctrl, level, owners):
     """Short-circuit current noise into outp with every ring node held at level, split into ring and bias.
 
     Holding the nodes breaks the ring's loop, so the current is that of the devices on outp alone."""
@@ -249,7 +338,7 @@ def ring_noise(where, band, vctrl, level):
     folder = where["folder"] / "ring_noise"
     run_ngspice(noise_deck(where, "ring noise", sources, "v(sense)", "vlevel", extra), folder, "noise")
     spectra = read_raw(folder / "noise.raw")
-    return spectra["frequency"], group_power(spectra, RING_OWNERS)
+    return spectra["frequency"], group_power(spectra, owners)
 
 
 def pump_noise(where, band, vctrl):
@@ -304,6 +393,7 @@ def impulse_sensitivity(where, band, vctrl):
 def noise(arguments):
     where = setting()
     ratio = 8
+    owners = ring_owners(where["netlist"])
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     # band by the logic's rule at vmid, walked from the band that 800 MHz takes at tt
@@ -326,7 +416,7 @@ def noise(arguments):
     icp, (resistor, c1, c2) = tuning.loop_values(currents, filters, vlock)
 
     gamma_mean, gamma_rms, carrier, level = impulse_sensitivity(where, band, vlock)
-    offsets, ring_parts = ring_noise(where, band, vlock, level)
+    offsets, ring_parts = ring_noise(where, band, vlock, level, owners)
     pump_offsets, pump_parts = pump_noise(where, band, vlock)
     if not np.array_equal(offsets, pump_offsets):
         raise BenchError("the ring and pump noise runs swept different frequencies")
