@@ -42,6 +42,8 @@ xload clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * wire estimates of pll_core
 cw_outp outp 0 6f
 cw_outn outn 0 6f
+cw_vbp vbp 0 2f
+cw_diode_drain diode_drain 0 2f
 cw_vb vb 0 6f
 cw_ring_ref ring_ref 0 6f
 cw_vddr vddr 0 20f

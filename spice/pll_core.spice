@@ -32,6 +32,9 @@ Cw_ibias_cmp ibias_cmp vss 40f
 * ring taps to both converters, 30 um
 Cw_outp outp vss 6f
 Cw_outn outn vss 6f
+* links from the ring's bias to the drawn ring, 10 um each, beside the vbp shield's end
+Cw_vbp vbp vss 2f
+Cw_diode_drain diode_drain vss 2f
 Cw_vb vb vss 6f
 Cw_ring_ref ring_ref vss 6f
 Cw_vddr vddr vss 20f
