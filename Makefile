@@ -6,13 +6,13 @@ export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 export PIP_NO_CACHE_DIR := 1
 export TMPDIR := /tmp
 # the crossings of the ranges run outside CI (make crossings)
-CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS := ss_cold,ff_hot_low,ff_cold_rc_high,ss_hot_rc_low
 CROSSING_BENCHES := bias_bench pfd_bench charge_pump_bench loop_filter_bench trim_dac_bench header_bench \
-  divider_bench out_driver_bench comparator_offset vco_bench d2s_bench buffer
+  divider_bench out_driver_bench comparator_offset ring vco_bench d2s_bench buffer
 LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
 
-.PHONY: all loop model model-parameters tuning halves trim-search trim-ends noise crossings drift lint ring-core test results cpu-table venv clean
+.PHONY: all layout layout-plots loop model model-parameters tuning halves trim-search trim-ends noise crossings drift lint ring-core test results cpu-table venv clean
 all: loop
 
 venv: .venv/ready
@@ -50,7 +50,24 @@ tuning: venv
 	python3 scripts/pll.py plot-tuning build/signoff/pll.sim.tuning/spec/tuning/tt/tuning.txt \
 	  build/plots/tuning_tt.png --title "tuning at tt, trim 10000, V2 (schematic; make tuning)"
 
-test: venv
+# the drawn ring and header: Magic runs each script in build/layout, which writes its .mag and GDS there
+layout: build/layout/vco.gds build/layout/header.gds
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || { tail -n 20 $*.log; exit 1; }
+	test -s $@
+
+# PNGs of both layouts for doc/plots, drawn by KLayout's Python module ($PYTHON_EXE has it)
+layout-plots: layout
+	test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set: it names the Python that has the klayout module"; exit 1; }
+	for block in vco header; do \
+	  $(PYTHON_EXE) scripts/layout_png.py build/layout/$$block.gds doc/plots/layout_$$block.png \
+	    --title "$$block as drawn by layout/$$block.tcl (make layout-plots)" || exit 1; \
+	done
+
+test: venv layout
 	mkdir -p build
 	bash rtl/lint.sh
 	python3 -m pytest -q tests
@@ -92,7 +109,7 @@ drift: venv
 	  signoff sim signoff/pll.toml drift --corner $$corner --out build/signoff/pll.drift.$$corner; \
 	done
 	for corner in sf fs; do \
-	  signoff sim signoff/crossings.toml drift --corner $$corner --out build/signoff/crossings.drift.$$corner; \
+	  signoff sim sweeps/crossings.toml drift --corner $$corner --out build/signoff/crossings.drift.$$corner; \
 	done
 
 # each block's shortest bench once at the crossings of the ranges, and the ring's drift at sf and fs, outside CI
@@ -100,10 +117,10 @@ drift: venv
 crossings: venv
 	mkdir -p build
 	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim signoff/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 > build/crossings.$$bench.log 2>&1; \
+	  signoff sim sweeps/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 -j 3 > build/crossings.$$bench.log 2>&1; \
 	  echo "$$bench: exit $$?"; \
 	done
-	signoff sim signoff/crossings.toml ring_drift --corner sf,fs --samples 0 -j 2 > build/crossings.ring_drift.log 2>&1; \
+	signoff sim sweeps/crossings.toml ring_drift --corner sf,fs --samples 0 -j 2 > build/crossings.ring_drift.log 2>&1; \
 	echo "ring_drift at sf and fs: exit $$?"
 
 lint:

@@ -1,4 +1,4 @@
-header: switch drops, V3 to V1 step and settling at 1.9 mA
+header: switch drops, V3 to V1 step and settling at 2 mA
 .include ../spice/header.spice
 
 vsup vdd 0 {vdd}
@@ -13,8 +13,8 @@ rs3 s3 sel3 200
 
 xhead sel1 sel2 sel3 vdd vddr 0 header
 
-* vco and trim_dac at 800 MHz
-iload vddr 0 1.9m
+* vco, its bias and trim_dac at 800 MHz, rounded up
+iload vddr 0 2m
 
 .option method=trap
 .tran 20p 600n 0 20p

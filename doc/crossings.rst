@@ -4,7 +4,7 @@ Crossings of the ranges
 The locked corners put process, supply, temperature and the passives at matched extremes
 (tt, ss_hot and ff_cold). Each block's shortest testbench was also run once at four crossings,
 each of which keeps the nearest locked extreme and changes one thing. They are defined in
-signoff/crossings.toml and run by ``make crossings``, outside CI. The kit moves res_high_po and
+sweeps/crossings.toml and run by ``make crossings``, outside CI. The kit moves res_high_po and
 cap_mim_m3_1 together (both high or both low), so the passives are crossed with the
 transistors as a pair. Two more corners, sf and fs, skew the NMOS and PMOS against each other at
 the typical supply, temperature and passives, and only the ring's drift is judged there (row

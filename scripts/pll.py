@@ -9,10 +9,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from pllbench import calibration, drift, loop, model, noise, plots, pump, tuning  # noqa: E402
+from pllbench import calibration, drift, loop, model, noise, plots, pump, ring, tuning  # noqa: E402
 from pllbench.common import BenchError  # noqa: E402
 
-MODULES = (loop, tuning, model, calibration, noise, pump, drift, plots)
+MODULES = (loop, tuning, model, calibration, noise, pump, drift, ring, plots)
 
 
 def main(argv=None):

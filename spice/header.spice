@@ -29,12 +29,4 @@ XD6 vss vddr vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 as=11.6 ad=11.6 ps=80.6 pd
 XD7 vss vddr vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 as=11.6 ad=11.6 ps=80.6 pd=80.6
 XD8 vss vddr vss vss sky130_fd_pr__nfet_01v8 w=40 l=8 as=11.6 ad=11.6 ps=80.6 pd=80.6
 
-* wires
-Cw_sel1 sel1 vss 2f
-Cw_sel2 sel2 vss 2f
-Cw_sel3 sel3 vss 2f
-Cw_gate1 gate1 vss 8f
-Cw_gate2 gate2 vss 10f
-Cw_gate3 gate3 vss 14f
-Cw_vddr vddr vss 40f
 .ends header

@@ -25,9 +25,6 @@ XC1 node c1 sky130_fd_pr__cap_mim_m3_1 w=2.425 l=2.425
 XMs1 c1 band1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 as=0.2436 ad=0.2436 ps=2.26 pd=2.26
 XC2 node c2 sky130_fd_pr__cap_mim_m3_1 w=3.43 l=3.43
 XMs2 c2 band2b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.25 as=0.4872 ad=0.4872 ps=3.94 pd=3.94
-Cw_c0 c0 vss 1f
-Cw_c1 c1 vss 1f
-Cw_c2 c2 vss 1f
 .ends vco_band
 
 .subckt vco vbp diode_drain vb band0 band1 band2 ring_start outp outn vddr vss
@@ -55,9 +52,7 @@ XMdp1 vddr x3p vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 as=0.406 ad=0.
 XMdp2 vddr x3p vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 as=0.406 ad=0.406 ps=3.38 pd=3.38
 XMdn1 vddr x3n vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 as=0.406 ad=0.406 ps=3.38 pd=3.38
 XMdn2 vddr x3n vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.4 l=0.35 as=0.406 ad=0.406 ps=3.38 pd=3.38
-* half of the converters' wiring (their 30 um tap and own input wires, 10 fF a side), drawn as a dummy route of about 25 um
-Cw_x3p_copy x3p vss 5f
-Cw_x3n_copy x3n vss 5f
+* half of the converters' wiring (their 30 um tap and own input wires, 10 fF a side) is a drawn dummy route on x3p and x3n
 
 * start-up pull-downs and dummies, wide enough to hold a node against its loads
 * the first two stages are both pulled, because the latched ring can hold either one low-low
@@ -94,25 +89,4 @@ XMcx3n x3n vb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 as=0.406 ad=0.406 ps=3.3
 XMcoutp outp vb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 as=0.406 ad=0.406 ps=3.38 pd=3.38
 XMcoutn outn vb vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=1 as=0.406 ad=0.406 ps=3.38 pd=3.38
 
-* wire estimates
-Cw_x1p x1p vss 5f
-Cw_x1n x1n vss 5f
-Cw_x2p x2p vss 5f
-Cw_x2n x2n vss 5f
-Cw_x3p x3p vss 8f
-Cw_x3n x3n vss 8f
-Cw_outp outp vss 5f
-Cw_outn outn vss 5f
-* vbp runs over a vddr shield, so most of its wire follows a header step without charge from the vbp diode
-Cw_vbp vbp vss 4f
-Cw_vbp_shield vbp vddr 16f
-Cw_vb vb vss 20f
-Cw_diode_drain diode_drain vss 2f
-Cw_band0b band0b vss 20f
-Cw_band1b band1b vss 20f
-Cw_band2b band2b vss 20f
-Cw_band0 band0 vss 4f
-Cw_band1 band1 vss 4f
-Cw_band2 band2 vss 4f
-Cw_ring_start ring_start vss 4f
 .ends vco
