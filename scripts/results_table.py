@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -74,15 +75,55 @@ def cell(found):
     return f"{numbers[0]:.4g}" if len(numbers) == 1 else f"{numbers[0]:.4g} to {numbers[-1]:.4g} ({len(numbers)} values)"
 
 
-def source(row, found):
+# a deck's own subcircuit files, and the tops that instantiate every block
+INCLUDE = re.compile(r"^\s*\.include\s+\S*?spice/(\w+)\.spice\s*$", re.IGNORECASE | re.MULTILINE)
+TOPS = {"pll_core", "pll_ring"}
+
+
+def drawn_cells(config):
+    """The configuration's cells that have a layout, and so are simulated as extracted, in its listed order."""
+    data = tomllib.loads((ROOT / config).read_text())
+    library = data.get("library", {}).get("cells", [])
+    drawn = {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    benches = {bench["name"]: bench for bench in data.get("bench", [])}
+    return [cell for cell in library if cell in drawn], library, benches
+
+
+def bench_cells(bench, library):
+    """The blocks that a bench simulates: its cell key, or the cells whose files its deck includes."""
+    if "cell" in bench:
+        return set([bench["cell"]] if isinstance(bench["cell"], str) else bench["cell"])
+    if "deck" not in bench:
+        return set()
+    try:
+        text = (ROOT / bench["deck"]).read_text()
+    except OSError as error:
+        raise TableError(f"cannot read the deck {bench['deck']}: {error.strerror}") from None
+    included = set(INCLUDE.findall(text))
+    return set(library) if included & TOPS else included & set(library)
+
+
+def source(row, found, drawn=(), library=(), benches=None):
+    """Where a row's figures come from: the model, or the netlists that signoff simulated.
+
+    signoff calls a netlist that mixes schematic blocks with extracted ones a schematic, so the drawn blocks that
+    the row's bench simulates are named beside it."""
     if "(model)" in row.get("about", ""):
         return "model"
     kinds = sorted({netlist for _, netlist in found})
+    if kinds == ["schematic"] and drawn:
+        bench = (benches or {}).get(row["figure"].split(".")[0])
+        if bench is None:
+            raise TableError(f"row {row['name']} names bench {row['figure'].split('.')[0]}, which the configuration lacks")
+        extracted = [cell for cell in drawn if cell in bench_cells(bench, library)]
+        if extracted:
+            return f"schematic, {' and '.join(extracted)} extracted"
     return ", ".join(kinds) if kinds else "-"
 
 
 def table(config, spec_folder):
     rows, corners = rows_of(config)
+    drawn, library, benches = drawn_cells(config)
     values, status = values_of(spec_folder)
     if len(status) != len(rows):
         raise TableError(f"table.md has {len(status)} rows and the configuration {len(rows)}")
@@ -95,7 +136,8 @@ def table(config, spec_folder):
         found = [values.get((row["name"], corner), []) for corner in corners]
         figures = [cell(each) if corner in judged else "-" for corner, each in zip(corners, found)]
         lines.append("| " + " | ".join([row["name"], limit_text(row), *figures, row.get("unit", ""),
-                                        source(row, sum(found, [])), row["figure"].split(".")[0], state]) + " |")
+                                        source(row, sum(found, []), drawn, library, benches), row["figure"].split(".")[0],
+                                        state]) + " |")
     return lines
 
 

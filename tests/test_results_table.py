@@ -59,3 +59,72 @@ def test_rows_out_of_order_fail(tmp_path, capsys):
     (folder / "table.md").write_text("\n".join(lines[:2] + [lines[3], lines[2]] + lines[4:]) + "\n")
     assert results_table.main([f"{CASES}/config.toml", "--spec-folder", str(folder), "--readme", str(folder / "README.md")]) == 1
     assert "is not the configuration's row" in capsys.readouterr().err
+
+
+DRAWN = """include = "{limits}"
+
+[library]
+cells = ["bias", "vco", "header", "d2s"]
+schematic = "spice/{{cell}}.spice"
+
+[[cell]]
+name = "header"
+layout = "build/layout/header.gds"
+
+[[cell]]
+name = "vco"
+layout = "build/layout/vco.gds"
+
+[[bench]]
+name = "tuning"
+command = "python3 scripts/pll.py tuning"
+cell = ["bias", "vco", "header", "d2s"]
+
+[[bench]]
+name = "d2s_bench"
+deck = "{ring_deck}"
+
+[[bench]]
+name = "power_bench"
+deck = "{bias_deck}"
+
+[[spec]]
+name = "duty_low"
+figure = "d2s_bench.duty_low_pct"
+min = 49
+unit = "%"
+about = "lowest duty from the ring"
+"""
+
+
+def drawn_config(tmp_path):
+    (tmp_path / "ring.sp").write_text("ring\n.include $ROOT/spice/pll_ring.spice\n.end\n")
+    (tmp_path / "bias.sp").write_text("bias\n.include ../spice/bias.spice\n.end\n")
+    limits = (results_table.ROOT / CASES / "limits.toml").read_text().replace('figure = "loop.power_mw"',
+                                                                               'figure = "power_bench.power_mw"')
+    (tmp_path / "limits.toml").write_text(limits)
+    config = tmp_path / "config.toml"
+    config.write_text(DRAWN.format(limits=tmp_path / "limits.toml", ring_deck=tmp_path / "ring.sp",
+                                   bias_deck=tmp_path / "bias.sp"))
+    return config
+
+
+def test_rows_name_the_drawn_blocks_that_their_bench_simulates(tmp_path):
+    folder = make(tmp_path)
+    readme = folder / "README.md"
+    config = drawn_config(tmp_path)
+    assert results_table.main([str(config), "--spec-folder", str(folder), "--readme", str(readme)]) == 0
+    text = readme.read_text()
+    # the command bench lists both drawn cells, the deck reaches them through pll_ring, the bias deck neither
+    assert "| MHz | schematic, vco and header extracted | tuning |" in text
+    assert "| % | schematic, vco and header extracted | d2s_bench |" in text
+    assert "| mW | schematic | power_bench |" in text
+    assert "| model | tuning |" in text
+
+
+def test_a_row_whose_bench_is_missing_fails(tmp_path, capsys):
+    folder = make(tmp_path)
+    config = drawn_config(tmp_path)
+    config.write_text(config.read_text().replace('name = "power_bench"', 'name = "other_bench"'))
+    assert results_table.main([str(config), "--spec-folder", str(folder), "--readme", str(folder / "README.md")]) == 1
+    assert "lacks" in capsys.readouterr().err
