@@ -625,6 +625,74 @@ accuracy come first, then T1, T6 and T8, which prepare the ring for its layout.
      - The failures document, with the operating point, the charge runs and the buffer's loop
        runs; static_phase_error_ps in the loop bench's log at every corner.
 
+Review of the layout plan
+-------------------------
+
+The plan's layout section and its budgets for the drawn ring and header were read against the
+netlists, the sign-off command's help and the kit's Magic files before anything was drawn. The
+ring and header were then drawn (layout/vco.tcl, layout/header.tcl) and each became a
+configuration of its own (signoff/ring.toml, signoff/header.toml), and every bench of
+signoff/pll.toml simulates their extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 14 26 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z1
+     - A budget of all eight stage outputs equal within 2 fF contradicts the balancing copy,
+       which loads x3p and x3n with 13 fF against 5 fF on the others, so that outp and outn with
+       their converter taps stay balanced. Meeting it would remove the balance that keeps the ring
+       out of its latched state at ss_hot_rc_low.
+     - The latch case on the extraction
+     - Each node is held within 2 fF of its own schematic estimate (5 fF on x1, x2, outp and outn,
+       13 fF on x3). The drawn ring misses this by 5.4 fF (every node about 10 fF, x3 about 18 fF
+       with its dummy load), but keeps the schematic's balance of x3 against outp and outn
+       (-7.95 fF against -8), meets 880 MHz and runs at 1183.5 MHz at ss_hot_rc_low on V1, top
+       band, trim 11111 and 1.2 V, so it does not latch.
+     - Rows ring_stage_wire and ring_vbp_to_vss of signoff/ring.toml (ring bench, extracted),
+       ring_stage_wire in signoff/pending; the latch case is ``signoff sim sweeps/crossings.toml
+       ring --corner ss_hot_rc_low``, in ``make crossings``; the failures document.
+   * - Z2
+     - ring_fmax_v1 held 1100 MHz on the schematic with wire estimates, a view that ends when the
+       ring has its layout key, and read on the extraction it would leave the layout 2.9% of
+       slowing at ss_hot.
+     - A row that fails for a view no longer simulated
+     - The row moved to the extracted view at the plan's extracted budget of 880 MHz in the change
+       that set the layout keys, with the reason in the row, here and in the crossings. The
+       schematic's last figures (1396, 1133 and 1785 MHz, clean-clone run of commit fdd4763) stay
+       in doc/schematic_results.md.
+     - Row ring_fmax_v1 (``vco_bench``, extracted) and row ring_fmax of signoff/ring.toml.
+   * - Z3
+     - CI was already at 4.28 core-hours before the extraction, two configurations and a layout
+       fault were added, so it can't land within 120 minutes on two cores.
+     - CI does not land on a small machine
+     - Not fixed yet. The whole run must hold 3.5 core-hours with the extraction in it.
+     - ci_time in signoff/pending.
+   * - Z4
+     - The noise bench assigned devices to the ring by instance name, and the extraction renumbers
+       them, so every ring device but the four cells would have counted as the ring's bias.
+     - random_jitter and its split read wrong, with totals that still add up
+     - Devices of the vco are assigned by their nets: a device on a ring node is the ring's, and so
+       is one on a net that only the ring's devices reach through a terminal (a band plate's
+       bottom plate and its switch). On the schematic at tt the rule gives the old split exactly
+       (ring 1.7111 ps, bias 9.3665 ps, random_jitter 9.6549 ps, both rules run on the netlists of
+       commit 1f9d549).
+     - tests/test_noise.py, whose renumbered flat copy of the vco splits exactly as the schematic;
+       the noise bench on the extraction in every CI run.
+   * - Z5
+     - The wires of vbp and diode_drain from ring_bias to the ring were carried only by the ring's
+       own estimates, which drawing removes, so the link to the bias's cascodes would be lost.
+     - The step phase reads low on the extraction
+     - pll_core and pll_ring carry 2 fF each for the two links, and the ring decks that build the
+       ring path themselves carry the same. The vbp budget counts the link: 5.5 fF drawn and 7.5 fF
+       in all, against 8.
+     - Row ring_vbp_to_vss of signoff/ring.toml; tests/test_ring.py and tests/test_ring_core.py.
+
 Planted faults
 --------------
 

@@ -1956,3 +1956,40 @@ The ring overshoots after a header step (open)
    100 ps of phase that both half-measurements read as under-compensation. Around the model fitted
    at tt, the trim search ends about 3 LSB toward over-compensation. The model carries the effect
    (sens_fast, sens_tau), and it is listed in signoff/pending.
+
+Layout
+------
+
+Figures here are from the extracted ring and header (capacitance only), as ``signoff extract``
+and the ring bench of signoff/ring.toml read them, unless the schematic is named.
+
+A rerun of a layout script wrote no GDS
+   Magic's ``load`` reopened the .mag that the previous run had saved in build/layout, and the
+   script then painted over it. Each script deletes its own .mag files before it loads the cell.
+
+Sources fed only through the substrate or the well were open in LVS
+   The first ring drew its nfet sources as taps on the p-tap guard, which LVS treats as an open
+   source. Every source tap of the ring is now wired in metal to vss or vddr.
+
+Metal4 over the band plates counted as wire
+   Magic extracts metal4 over a MIM's bottom plate as wire capacitance beside the device. With
+   full metal4 on every top plate each ring node carried about 1.8 fF more. Each top plate is
+   now contacted by one small via and the plates are joined in metal4 beside the column.
+
+Stage outputs at twice their wire estimate (open)
+   The schematic was sized with 5 fF of wire on x1, x2, outp and outn and 13 fF on x3 (8 fF and a
+   5 fF dummy route that copies half of the converters' tap). The drawn ring extracts at 9.9 to
+   10.4 fF on the first six and 18.0 and 18.3 fF on x3p and x3n, 5.4 fF over the estimate
+   against the 2 fF of ring_stage_wire. Removing each part in turn and extracting again split
+   x1p's 10.4 fF into the link to the next stage (about 2.1 fF), the plates and their connection
+   (1.8 fF), the load's drain and source contact strips (1.45 fF), the cross-coupled gate straps
+   (0.7 fF) and the node's spine, vias and other devices. The link's length is set by the width
+   of the stage cell, which the column of plates sets (3.71 um and the 1.2 um between bottom
+   plates). x3 was kept about 8 fF above outp and outn rather than at 13 fF, because the
+   converters' taps outside the block load outp and outn by the same amount whatever the drawn
+   wire is, and the balance is what keeps the ring out of its latched state (output_balance_ff
+   reads -7.95 fF against -8 in the schematic). The ring still meets its speed budget: fmax on V1,
+   top band, trim 11111 is 1150, 941.3 and 1456 MHz at tt, ss_hot and ff_cold (ring bench) against
+   880, and it does not latch at ss_hot_rc_low (1183.5 MHz there, ``signoff sim
+   sweeps/crossings.toml ring --corner ss_hot_rc_low``). A narrower stage cell is the remaining
+   way to the estimate.

@@ -10,8 +10,9 @@ Supply Voltage Sensitivity in Ring Oscillators", section "Calibration Technique 
 
 The analog blocks are hand-written SPICE on the kit's devices, one block a file in `spice/`. The
 control logic is SystemVerilog in `rtl/`, and the behavioural model of the analog top, used for
-cold start, calibration and long runs, is in `model/`. The ring and header are not drawn yet, and
-the logic has not been through the OpenROAD flow (see `signoff/pending`).
+cold start, calibration and long runs, is in `model/`. The ring and header are drawn by Magic Tcl scripts in `layout/` from the kit's
+device generators, and every testbench simulates their extraction. The logic has not been through
+the OpenROAD flow yet (see `signoff/pending`).
 
 ## Block diagram
 
@@ -33,9 +34,9 @@ the logic has not been through the OpenROAD flow (see `signoff/pending`).
 | charge_pump | spice/charge_pump.spice | cascoded 64 uA pump with current steering, loop switch, reset gate to a follower of vctrl, preset gate to a gated vmid divider, window comparators at +-100 mV |
 | loop_filter | spice/loop_filter.spice | 9 kOhm in series with 50 pF, and 1 pF |
 | ring_bias | spice/ring_bias.spice | the ring's local reference on vddr (a weak-inversion pair's ptat current lifting the kit's pnp junction) and V-to-I converter, whose offset current also carries a pmos term (an lvt device driven a regular pfet's drop below vddr, so the ring's drift holds at the skewed processes), and whose offset follower and 120 um transconductor are split into legs that the band bits switch, so the band current is (5 + band) / 5 of band 0's and the gain stays flat from 0.45 V in every band, with native cascodes that keep the legs' drains off vbp and the control diode; it stays a schematic with wire estimates |
-| vco | spice/vco.spice | the ring as it will be drawn: four Lee-Kim cells, 3-bit switched-capacitor bands painted as plates, compensation NMOS on every output, half a copy of the converters' input gates and wiring on the third stage, start-up pull-downs and the vbp diode |
+| vco | spice/vco.spice, layout/vco.tcl | the ring as drawn: four Lee-Kim cells folded in two rows, 3-bit switched-capacitor bands painted as plates, compensation NMOS on every output, half a copy of the converters' input gates and wiring on the third stage, start-up pull-downs and the vbp diode |
 | trim_dac | spice/trim_dac.spice | 5-bit current DAC from the ring's reference into the diode-connected NMOS that sets vb, built from one unit device, its output scaled with the band by (9 + band) / 9 |
-| header | spice/header.spice | three PMOS switches of 30, 20 and 10 Ohm from vdd to vddr, 20 pF decoupling |
+| header | spice/header.spice, layout/header.tcl | three PMOS switches of 30, 20 and 10 Ohm from vdd to vddr between one vdd and one vddr strap, 20 pF decoupling |
 | d2s | spice/d2s.spice | differential-to-single converter on vddr: a pfet_01v8_lvt pair at the ring's differential crossing, crossed NMOS mirrors and equal gate counts on both edges (two instances load the ring alike) |
 | divider | spice/divider.spice | TSPC counter dividing by 6, 7 or 8, counting on the falling edge of its clock |
 | out_driver | spice/out_driver.spice | four-stage tapered driver into 200 fF, on vdd, taking the converter's vddr-level output |
@@ -167,6 +168,8 @@ Two commands do all the set-up on a new machine:
 
 | command | what it does |
 |---|---|
+| `make layout` | the ring and header drawn by Magic from layout/vco.tcl and layout/header.tcl, as .mag and GDS in build/layout (also run by `make test`) |
+| `make layout-plots` | doc/plots/layout_vco.png and layout_header.png, drawn from the GDS by scripts/layout_png.py with KLayout's Python module ($PYTHON_EXE) |
 | `make model` | the model fitted at tt, its loop from the transistor loop's start and its ripple run |
 | `make model-parameters` | the model fitted at ss_hot and ff_cold, written to tests/cases/ for the logic bench's window cases |
 | `make tuning` | the tuning bench at tt, and the tuning curves in build/plots/tuning_tt.png |
@@ -175,7 +178,7 @@ Two commands do all the set-up on a new machine:
 | `make trim-search` | the trim search at 800 MHz decided by transistor halves, beside the transistor null of the sensitivity with vdd stepped, at every corner (outside CI) |
 | `make trim-ends` | the ring's sensitivity at trim 00000 and 11111 at 600 and 800 MHz, ten mismatch samples at every corner (outside CI) |
 | `make drift` | the ring's drift from -40 to 125 C at frozen codes, and the model's lock with codes picked at the other end, at tt, ss_hot, ff_cold, sf and fs (outside CI) |
-| `make crossings` | each block's shortest testbench at the crossings of the ranges, and the ring's drift at sf and fs, through signoff/crossings.toml (outside CI) |
+| `make crossings` | each block's shortest testbench at the crossings of the ranges, and the ring's drift at sf and fs, through sweeps/crossings.toml (outside CI) |
 | `make lint` | Verilator's lint of the logic |
 | `make ring-core` | spice/pll_ring.spice again from spice/pll_core.spice, after a change to the analog top (a test fails while it is stale) |
 | `make results` | this README's results table, from the last `signoff run signoff/pll.toml`, and the plots of `make loop` and `make tuning` copied into doc/plots |
@@ -184,9 +187,12 @@ Two commands do all the set-up on a new machine:
 A block's testbench runs with `signoff sim signoff/pll.toml BENCH --corner tt`.
 
 The project needs these tools on the machine: ngspice (with XSPICE and d_cosim), OpenVAF,
-Verilator, Icarus Verilog, Python 3 with venv, make, and `signoff`, the project's sign-off
-command. `signoff run signoff/pll.toml` judges the rows; only a last line of SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failing item is on the list of open items, `signoff/pending`. .ci/run
+Verilator, Icarus Verilog, Magic with the kit's sky130A set-up under $PDK_ROOT, KLayout's Python
+module for the layout plots, Python 3 with venv, make, and `signoff`, the project's sign-off
+command. `signoff run signoff/pll.toml` judges the rows of the whole clock multiplier, and
+`signoff run signoff/ring.toml` and `signoff run signoff/header.toml` judge the drawn ring and
+header as blocks (DRC in Magic's and the kit's KLayout decks, LVS, and each block's own rows on its
+extraction). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list of open items, `signoff/pending`. .ci/run
 ends with the CPU time of every process that it ran, against a budget of 3.5 core-hours.
 
 ## Documents
@@ -195,6 +201,8 @@ ends with the CPU time of every process that it ran, against a budget of 3.5 cor
   bench or test that covers each.
 - doc/failures.rst: design failures met on the way, with cause and fix.
 - doc/crossings.rst: the blocks' testbenches at the crossings of the ranges.
+- doc/schematic_results.md: the last results of every row on the schematic with wire estimates,
+  before the ring and header were drawn.
 - rtl/README.md: the logic's ports, sequence, lock detection, registers and bench.
 - model/README.md: the behavioural model, its parameters and its fit.
-- doc/plots/: lock transient and tuning curves at tt.
+- doc/plots/: lock transient and tuning curves at tt, and the drawn ring and header.
