@@ -78,6 +78,16 @@ def test_open_loop_table_gives_frequency_and_vddr(tmp_path):
     assert vddr == pytest.approx(1.7625, abs=1e-6)
 
 
+def test_a_band_probe_reads_a_slow_band_from_few_edges(tmp_path):
+    # 250 MHz gives five edges after the settling time in a 35 ns run: enough for a band probe, not for a measurement
+    time, clock = clock_wave(250e6, calibration.SETTLE_S + calibration.SEARCH_MEASURE_S)
+    write_table(tmp_path / "open.txt", {"time": time, "clk_out": clock, "vddr": np.full(len(time), 1.7)})
+    frequency, _ = calibration.read_open_loop(tmp_path / "open.txt", VDD, calibration.SEARCH_EDGES)
+    assert frequency == pytest.approx(250e6, rel=1e-3)
+    with pytest.raises(BenchError, match="fewer than the 8"):
+        calibration.read_open_loop(tmp_path / "open.txt", VDD)
+
+
 def test_open_loop_table_without_a_running_ring_fails(tmp_path):
     time = np.arange(0, 55e-9, 5e-12)
     write_table(tmp_path / "open.txt", {"time": time, "clk_out": np.zeros(len(time)), "vddr": np.full(len(time), 1.76)})

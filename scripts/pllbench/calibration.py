@@ -30,6 +30,9 @@ SETTLE_S = 15e-9
 MEASURE_S = 25e-9
 # a search compares the frequency with a 0.1% tolerance, which 16 cycles at 800 MHz resolve
 SEARCH_MEASURE_S = 20e-9
+# A band walk's first probes can land in a band far below the target, which gives only four or five edges in a search
+# run on the extracted ring at ss_hot. Three edges still place such a band below the target.
+SEARCH_EDGES = 3
 # first guess of d(ln f)/d(vctrl), replaced by the secant after one step
 TUNING_SLOPE = 0.42
 FREQUENCY_TOLERANCE = 1e-3
@@ -136,11 +139,11 @@ def open_loop_deck(where, point, scale=0.0, hold=None, step=SEARCH_STEP_S, measu
     return "\n".join(lines) + "\n"
 
 
-def read_open_loop(path, vdd):
+def read_open_loop(path, vdd, least=8):
     """Output frequency after the settling time, from a fit of every edge, and the mean vddr there."""
     table = measure.read_table(path, ["clk_out", "vddr"])
     edges = measure.rising_edges(table["time"], table["clk_out"], vdd / 2)
-    frequency = fitted_frequency(edges[edges >= SETTLE_S])
+    frequency = fitted_frequency(edges[edges >= SETTLE_S], least)
     inside = table["time"] >= SETTLE_S
     vddr = np.trapezoid(table["vddr"][inside], table["time"][inside]) / np.ptp(table["time"][inside])
     return frequency, float(vddr)
@@ -179,7 +182,7 @@ class Core:
                 folder = self.where["folder"] / "open" / name
                 _, cpu = run_ngspice(open_loop_deck(self.where, point, scale, hold, step, measure), folder, "open")
             self.spent(cpu)
-            found = read_open_loop(folder / "open.txt", self.where["vdd"] * (1 + scale))
+            found = read_open_loop(folder / "open.txt", self.where["vdd"] * (1 + scale), SEARCH_EDGES if measure == SEARCH_MEASURE_S else 8)
         except BaseException as error:
             job.set_exception(error)
             raise
