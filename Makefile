@@ -28,7 +28,7 @@ loop: venv
 	-signoff sim signoff/pll.toml loop --corner tt
 	mkdir -p build/plots
 	python3 scripts/pll.py plot-lock $(LOOP_RUN)/loop.txt build/plots/lock_tt.png \
-	  --title "transistor loop at tt, N = 8, band 5, trim 10000, V2 (schematic; make loop)"
+	  --title "transistor loop at tt, N = 8, trim 10000, V2 (vco and header extracted; make loop)"
 	grep -qx "locked = 1" $(LOOP_RUN)/command.log
 
 # the model fitted at tt, its loop from the transistor loop's start and its ripple run
@@ -48,7 +48,7 @@ tuning: venv
 	-signoff sim signoff/pll.toml tuning --corner tt
 	mkdir -p build/plots
 	python3 scripts/pll.py plot-tuning build/signoff/pll.sim.tuning/spec/tuning/tt/tuning.txt \
-	  build/plots/tuning_tt.png --title "tuning at tt, trim 10000, V2 (schematic; make tuning)"
+	  build/plots/tuning_tt.png --title "tuning at tt, trim 10000, V2 (vco and header extracted; make tuning)"
 
 # the drawn ring and header: Magic runs each script in build/layout, which writes its .mag and GDS there
 layout: build/layout/vco.gds build/layout/header.gds
