@@ -75,7 +75,7 @@ def test_balance_needs_a_slope():
         pump.next_offset([0.0, 20e-12], [1e-15, 1e-15])
 
 
-@pytest.mark.parametrize("base", [300e6, 420e6, 470e6, 490e6, 520e6, 560e6, 640e6, 900e6, 1100e6])
+@pytest.mark.parametrize("base", [200e6, 230e6, 300e6, 420e6, 470e6, 490e6, 520e6, 560e6, 640e6, 900e6, 1100e6])
 def test_kept_band_is_the_bisection_band_with_fewer_runs(base):
     frequencies = [base * 1.21 ** band for band in range(8)]
     asked = []

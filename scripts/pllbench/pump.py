@@ -185,6 +185,8 @@ def kept_band(frequency, target, start=FIRST_BAND):
     else:
         while band < 7 and at(band) < target:
             band += 1
+        # a climb that ends at the top band has not run it yet
+        at(band)
     candidates = [one for one in (band - 1, band) if one in found]
     band = min(candidates, key=lambda one: abs(math.log(found[one] / target)))
     return band, found[band]
