@@ -650,13 +650,13 @@ signoff/pll.toml simulates their extraction.
        out of its latched state at ss_hot_rc_low.
      - The latch case on the extraction
      - Each node is held within 2 fF of its own schematic estimate (5 fF on x1, x2, outp and outn,
-       13 fF on x3). The drawn ring misses this by 5.4 fF (every node about 10 fF, x3 about 18 fF
-       with its dummy load), but keeps the schematic's balance of x3 against outp and outn
-       (-7.95 fF against -8), meets 880 MHz and runs at 1183.5 MHz at ss_hot_rc_low on V1, top
-       band, trim 11111 and 1.2 V, so it does not latch.
-     - Rows ring_stage_wire and ring_vbp_to_vss of signoff/ring.toml (ring bench, extracted),
-       ring_stage_wire in signoff/pending; the latch case is ``signoff sim sweeps/crossings.toml
-       ring --corner ss_hot_rc_low``, in ``make crossings``; the failures document.
+       13 fF on x3). The drawn ring extracts at 6.05 to 6.88 fF on the first six and 14.8 fF on x3,
+       1.88 fF from the estimate at worst, after a second drawing that cut 5.4 fF over the
+       estimate to this. x3 is kept about 8 fF above outp and outn, the schematic's balance
+       (-7.93 fF against -8), since the converters' taps load outp and outn outside the block.
+     - Rows ring_stage_wire and ring_vbp_to_vss of signoff/ring.toml (ring bench, extracted); the
+       latch case is ``signoff sim sweeps/crossings.toml ring --corner ss_hot_rc_low``, in
+       ``make crossings``; the failures document.
    * - Z2
      - ring_fmax_v1 held 1100 MHz on the schematic with wire estimates, a view that ends when the
        ring has its layout key, and read on the extraction it would leave the layout 2.9% of
@@ -689,7 +689,7 @@ signoff/pll.toml simulates their extraction.
        own estimates, which drawing removes, so the link to the bias's cascodes would be lost.
      - The step phase reads low on the extraction
      - pll_core and pll_ring carry 2 fF each for the two links, and the ring decks that build the
-       ring path themselves carry the same. The vbp budget counts the link: 5.5 fF drawn and 7.5 fF
+       ring path themselves carry the same. The vbp budget counts the link: 4.6 fF drawn and 6.6 fF
        in all, against 8.
      - Row ring_vbp_to_vss of signoff/ring.toml; tests/test_ring.py and tests/test_ring_core.py.
 

@@ -1976,20 +1976,26 @@ Metal4 over the band plates counted as wire
    full metal4 on every top plate each ring node carried about 1.8 fF more. Each top plate is
    now contacted by one small via and the plates are joined in metal4 beside the column.
 
-Stage outputs at twice their wire estimate (open)
+Stage outputs at twice their wire estimate
    The schematic was sized with 5 fF of wire on x1, x2, outp and outn and 13 fF on x3 (8 fF and a
-   5 fF dummy route that copies half of the converters' tap). The drawn ring extracts at 9.9 to
-   10.4 fF on the first six and 18.0 and 18.3 fF on x3p and x3n, 5.4 fF over the estimate
-   against the 2 fF of ring_stage_wire. Removing each part in turn and extracting again split
-   x1p's 10.4 fF into the link to the next stage (about 2.1 fF), the plates and their connection
-   (1.8 fF), the load's drain and source contact strips (1.45 fF), the cross-coupled gate straps
-   (0.7 fF) and the node's spine, vias and other devices. The link's length is set by the width
-   of the stage cell, which the column of plates sets (3.71 um and the 1.2 um between bottom
-   plates). x3 was kept about 8 fF above outp and outn rather than at 13 fF, because the
+   5 fF dummy route that copies half of the converters' tap). The first drawing extracted at 9.9
+   to 10.4 fF on the first six and 18.0 and 18.3 fF on x3p and x3n, 5.4 fF over the estimate
+   against the 2 fF of ring_stage_wire, with fmax on V1 of 941 MHz at ss_hot. Removing each part
+   in turn and extracting again split x1p's 10.4 fF into the link to the next stage (about
+   2.1 fF), the plates and their connection (1.8 fF), the load's drain and source contact strips
+   (1.45 fF), the cross-coupled gate straps (0.7 fF) and the node's spine, vias and other devices.
+   The second drawing keeps the floorplan and cuts the node's own metal. The contact strips of the
+   input, load, compensation and start-up devices are contacted over a fifth of their length with
+   metal1 only where a via lands (1.06 fF), the compensation device sits beside the input device
+   with its drain joined in li so the spine is 5.7 um long instead of 8.6 (0.53 fF), the links,
+   spine and straps are at minimum width, each cross strap lands on the other device's drain, and
+   the outputs leave in metal4. The nodes now extract at 6.05 to 6.88 fF and x3 at 14.8 fF, 1.88 fF
+   from the estimate at worst (outp), and fmax on V1 is 1265, 1034 and 1607 MHz at tt, ss_hot and
+   ff_cold (ring bench, extracted). x3 is kept about 8 fF above outp and outn (output_balance_ff
+   -7.93 fF against -8 in the schematic) rather than at its own estimate alone, because the
    converters' taps outside the block load outp and outn by the same amount whatever the drawn
-   wire is, and the balance is what keeps the ring out of its latched state (output_balance_ff
-   reads -7.95 fF against -8 in the schematic). The ring still meets its speed budget: fmax on V1,
-   top band, trim 11111 is 1150, 941.3 and 1456 MHz at tt, ss_hot and ff_cold (ring bench) against
-   880, and it does not latch at ss_hot_rc_low (1183.5 MHz there, ``signoff sim
-   sweeps/crossings.toml ring --corner ss_hot_rc_low``). A narrower stage cell is the remaining
-   way to the estimate.
+   wire is, and that balance keeps the ring out of its latched state. What is left on a node is
+   set by the floorplan: the metal4 strap of the top plates (1.4 to 1.5 fF), the link and the
+   next stage's gate (2.0 fF), the plates' bottom-plate coupling (0.8 fF) and the cross straps
+   (0.7 fF). Links on metal3 or metal4 would save little, because fringe capacitance of about
+   40 aF per um and edge dominates a minimum-width wire on every layer in Magic's deck.

@@ -96,7 +96,9 @@ proc half {} {
     set name [expr {$s > 0 ? "r" : "l"}]
 
     # input device, gate contact toward the channel
-    dev nfet_01v8_lvt mn_$name [expr {$s*2.64}] 2.15 0 w 3 l 0.15 nf 1 topc 0 botc 1
+    # Contacts cover a fifth of each strip and only the node's side gets metal1, because full strips
+    # were much of the node's wire. The generator's drain is its left contact in both halves.
+    dev nfet_01v8_lvt mn_$name [expr {$s*2.64}] 2.15 0 w 3 l 0.15 nf 1 topc 0 botc 1 viasrc [expr {$s > 0 ? 10 : 0}] viadrn [expr {$s > 0 ? 0 : 10}] diffcov 20
     half_tap 1.7 0.85 1.87 3.45
     half_rect locali 1.7 0.75 2.45 3.55
 
@@ -108,46 +110,51 @@ proc half {} {
     half_rect metal3 1.585 1.45 5.2 1.75
     half_via2 5.0 1.6
 
-    foreach y {1.2 2.2 3.2} { half_via1 2.86 $y }
+    half_via1 2.86 2.15
+
+    # compensation device beside the input device, its drain joined in li
+    dev nfet_01v8 mc_$name [expr {$s*4.2}] 2.5 0 w 1.4 l 1 nf 1 topc 1 botc 0 viadrn [expr {$s > 0 ? 0 : 100}] viasrc [expr {$s > 0 ? 100 : 0}] diffcov 20
+    half_rect locali 2.86 2.2 3.555 2.6
+    half_rect metal1 3.95 3.4 4.45 3.91
+    half_via1 5.04 2.5
 
     # node spine
-    half_rect metal2 2.72 0.75 3.0 8.6
+    half_rect metal2 2.79 0.75 2.93 5.7
 
     # load
-    dev pfet_01v8_lvt ml_$name [expr {$s*3.5}] 5.55 0 w 2 l 0.35 nf 4 topc 0 botc 1
-    foreach y {5.0 6.1} { half_via1 2.86 $y }
+    dev pfet_01v8_lvt ml_$name [expr {$s*3.5}] 5.55 0 w 2 l 0.35 nf 4 topc 0 botc 1 viadrn 0 viasrc 10 diffcov 20
+    half_via1 2.86 5.55
     half_via1 4.14 5.55
-    half_rect metal2 2.86 5.41 4.3 5.69
-    foreach x {2.22 3.5 4.78} { half_rect metal1 [expr {$x-0.115}] 6.5 [expr {$x+0.115}] 6.9 }
+    half_rect metal2 2.86 5.48 4.3 5.62
+    foreach x {2.22 3.5 4.78} { half_rect locali [expr {$x-0.085}] 5.4 [expr {$x+0.085}] 7.0 }
 
-    # cross-coupled device, its gate strapped to the other spine
+    # cross-coupled device, its gate strapped to the other device's drain
     # The two gates are contacted on opposite sides, so that the straps do not cross.
     if {$s > 0} {
         dev pfet_01v8_lvt mx_$name 0.965 5.55 0 w 0.7 l 0.35 nf 1 topc 0 botc 1
         half_rect metal1 0.805 4.72 1.125 5.04
         half_via1 0.965 4.88
-        half_rect metal2 1.125 4.75 -3.0 5.01
+        half_rect metal2 1.125 4.81 -1.355 4.95
+        half_rect metal2 -1.355 4.81 -1.215 5.45
     } else {
         dev pfet_01v8_lvt mx_$name -0.965 5.55 0 w 0.7 l 0.35 nf 1 topc 1 botc 0
         half_rect metal1 0.805 6.06 1.125 6.38
         half_via1 0.965 6.22
-        half_rect metal2 1.125 6.09 -3.0 6.35
+        half_rect metal2 1.125 6.15 -1.355 6.29
+        half_rect metal2 -1.355 5.65 -1.215 6.29
     }
     half_via1 1.285 5.55
-    half_rect metal2 1.125 5.41 2.86 5.69
+    half_rect metal2 1.125 5.48 2.86 5.62
 
-    # band switches, each under the via of its bottom plate, and the compensation device
+    # band switches, each under the via of its bottom plate
     dev nfet_01v8 sw0_$name [expr {$s*1.5}] 7.96 0 w 0.42 l 0.25 nf 1 topc 0 botc 1
     half_tap 2.225 7.7 2.395 8.22
     half_rect locali 1.77 7.85 2.395 8.07
-    dev nfet_01v8 mc_$name [expr {$s*3.505}] 8.73 0 w 1.4 l 1 nf 1 topc 1 botc 0
     half_tap 4.605 7.7 4.775 9.38
-    half_rect locali 4.15 8.13 4.775 9.33
     half_rect locali 2.225 7.6 4.775 7.8
     half_rect viali 4.605 8.3 4.775 9.2
     half_rect metal1 4.545 8.24 5.2 9.26
     half_via1 5.03 8.75
-    half_via1 2.86 8.4
     dev nfet_01v8 sw1_$name [expr {$s*1.5}] 12.42 0 w 0.84 l 0.25 nf 1 topc 0 botc 1
     half_tap 2.225 12.05 2.395 12.79
     half_rect locali 1.77 12.1 2.395 12.74
@@ -195,7 +202,7 @@ proc stage {} {
     rect metal1 -4.615 4.115 4.615 4.345
     via1 0 4.23
     rect metal2 -0.15 0 0.15 4.39
-    rect metal1 -0.3 0.2 0.3 3.9
+    rect metal1 -0.3 0.2 0.3 3.63
 
     # n-well, its rail and the tap of the cross-coupled sources
     # The well runs down the axis under the shield and ties it to vddr.
@@ -211,8 +218,9 @@ proc stage {} {
     rect viali -4.9 6.91 4.9 7.08
     rect metal1 -5.2 6.85 5.2 7.14
 
-    # band0b, vb, band1b and band2b lines
-    foreach y {7.36 9.59 11.61 17.12} { rect metal1 -5.2 $y 5.2 [expr {$y+0.23}] }
+    # vb line over the input devices, band0b, band1b and band2b lines above the loads
+    rect metal1 -5.2 3.77 5.2 3.91
+    foreach y {7.36 11.61 17.12} { rect metal1 -5.2 $y 5.2 [expr {$y+0.23}] }
     save vco_stage
 }
 
@@ -229,22 +237,22 @@ select clear
 
 # stage 1 to 2 and stage 3 to 4, metal1 tracks along the channel
 via1 -8.06 2.375
-rect metal2 -8.2 1.11 -7.92 3.4
-path metal1 0.25 {-8.06 2.375 2.56 2.375 2.56 2.925}
+rect metal2 -8.13 1.11 -7.99 3.4
+path metal1 0.14 {-8.06 2.375 2.56 2.375 2.56 2.925}
 via1 -2.34 1.725
 foreach layer {metal1 metal2} { rect $layer -2.5 1.27 -2.18 1.725 }
-rect metal2 -2.48 1.11 -2.2 3.4
-path metal1 0.25 {-2.34 1.725 7.84 1.725 7.84 2.925}
+rect metal2 -2.41 1.11 -2.27 3.4
+path metal1 0.14 {-2.34 1.725 7.84 1.725 7.84 2.925}
 via1 8.06 -2.375
-rect metal2 7.92 -3.4 8.2 -2.215
-path metal1 0.25 {8.06 -2.375 -2.56 -2.375 -2.56 -2.925}
+rect metal2 7.99 -3.4 8.13 -2.215
+path metal1 0.14 {8.06 -2.375 -2.56 -2.375 -2.56 -2.925}
 via1 2.34 -1.725
-rect metal2 2.2 -3.4 2.48 -1.565
-path metal1 0.25 {2.34 -1.725 -7.84 -1.725 -7.84 -2.925}
+rect metal2 2.27 -3.4 2.41 -1.565
+path metal1 0.14 {2.34 -1.725 -7.84 -1.725 -7.84 -2.925}
 
 # stage 2 to 3 in metal3, each wire folded to the length of the others
 foreach {x xturn xland} {2.34 0.7 2.825  8.06 10.3 7.575} {
-    rect metal2 [expr {$x-0.14}] 1.11 [expr {$x+0.14}] 3.4
+    rect metal2 [expr {$x-0.07}] 1.11 [expr {$x+0.07}] 3.4
     via1 $x 1.27
     via2 $x 3.5
     path metal3 0.3 [list $x 3.5 $x 1.25 $xturn 1.25 $xturn -0.8 $xland -0.8 $xland -2.9]
@@ -255,7 +263,7 @@ via2 -8.06 -3.5
 path metal3 0.3 {-8.06 -3.5 -8.06 -0.9 -2.825 -0.9 -2.825 2.9}
 via2 -2.34 -3.45
 via3 -2.34 -3.45
-path metal4 0.4 {-2.34 -3.45 -2.34 -1.5 -7.575 -1.5 -7.575 2.5}
+path metal4 0.3 {-2.34 -3.45 -2.34 -1.5 -7.575 -1.5 -7.575 2.5}
 via3 -7.575 2.5
 path metal3 0.3 {-7.575 2.5 -7.575 2.9}
 
@@ -271,14 +279,15 @@ foreach {x y reach} {-2.825 2.85 0.36  -7.575 2.85 -0.36  2.825 -2.85 -0.36  7.5
     rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
 }
 
-# outputs to the left edge, for the converters
-path metal3 0.3 {-8.06 -1.4 -17.6 -1.4}
-via3 -7.575 1.4
-path metal3 0.3 {-7.575 1.4 -17.6 1.4}
+# outputs to the left edge in metal4, for the converters
+path metal3 0.3 {-8.06 -1.4 -8.9 -1.4}
+via3 -8.9 -1.4
+path metal4 0.3 {-8.9 -1.4 -16.67 -1.4}
+path metal4 0.3 {-7.575 1.4 -16.67 1.4}
 
 # start-up pull-downs on x1p and x2p, their dummies on x1n and x2n
 foreach {name x orient} {mst1 -2.6 90  mst2 2.6 270  msd1 -8.2 270  msd2 8.2 90} {
-    dev nfet_01v8 $name $x 1.05 $orient w 4 l 0.15 nf 1 topc 1 botc 0
+    dev nfet_01v8 $name $x 1.05 $orient w 4 l 0.15 nf 1 topc 1 botc 0 viasrc [expr {$orient == 90 ? 0 : 10}] viadrn [expr {$orient == 90 ? 10 : 0}] diffcov 20
     tap p [expr {$x-1.9}] 0.2 [expr {$x+1.9}] 0.37
     rect viali [expr {$x-1.9}] 0.2 [expr {$x+1.9}] 0.37
     rect locali [expr {$x-1.9}] 0.2 [expr {$x+1.9}] 0.9
@@ -355,7 +364,7 @@ path metal4 0.4 {16.6 -1.45 16.6 9.0}
 # plates for the rest of the converters' load on x3, metal2 over vss metal1
 # They keep x3 about 8 fF above outp and outn, as in the schematic, because the converters'
 # taps outside the block load outp and outn by the same amount whatever the drawn wire is.
-foreach {x y y1 y2} {16.6 9.0 6.6 10.7  12.6 -13.3 -19.45 -12.9} {
+foreach {x y y1 y2} {16.6 9.0 6.6 10.22  12.6 -13.3 -19.45 -13.12} {
     rect metal1 10.7 [expr {$y1-0.2}] 17.29 [expr {$y2+0.2}]
     rect metal2 10.8 $y1 16.8 $y2
     via2 $x $y
@@ -363,7 +372,7 @@ foreach {x y y1 y2} {16.6 9.0 6.6 10.7  12.6 -13.3 -19.45 -12.9} {
 }
 
 # band lines to the left edge, where they turn down to the bottom row
-foreach {x ytop} {-10.95 19.785  -11.45 12.255  -11.95 14.275  -12.45 10.025} {
+foreach {x ytop} {-10.95 19.785  -11.45 6.39  -11.95 14.275  -12.45 10.025} {
     foreach y [list $ytop -$ytop] {
         rect metal1 [expr {$x-0.16}] [expr {$y-0.115}] -10.4 [expr {$y+0.115}]
         via1 $x $y
@@ -376,27 +385,24 @@ rect metal1 -13.05 -9.69 -12.75 9.69
 foreach y {9.4 -9.69} { rect metal1 -13.05 $y -10.4 [expr {$y+0.29}] }
 
 # band inverters, each output lifted to metal3 and over to its line
-foreach {k y x} {2 -5.5 -10.95  1 -1.5 -11.95  0 2.5 -12.45} {
-    dev nfet_01v8 mbn$k -15.9 $y 0 w 0.5 l 0.15 nf 1 topc 0 botc 1
+foreach {k y x} {2 -8.0 -10.95  1 -4.5 -11.95  0 4.5 -12.45} {
+    dev nfet_01v8 mbn$k -15.62 $y 0 w 0.5 l 0.15 nf 1 topc 0 botc 1
     dev pfet_01v8 mbp$k -14.3 [expr {$y+0.25}] 0 w 1 l 0.15 nf 1 topc 0 botc 1
-    rect metal1 -16.045 [expr {$y-0.685}] -14.155 [expr {$y-0.41}]
-    rect metal1 -15.795 [expr {$y+0.25}] -15.565 [expr {$y+1.13}]
+    rect metal1 -15.765 [expr {$y-0.685}] -14.155 [expr {$y-0.41}]
+    rect metal1 -15.515 [expr {$y+0.25}] -15.285 [expr {$y+1.13}]
     rect metal1 -14.635 [expr {$y+0.75}] -14.405 [expr {$y+1.13}]
-    rect metal1 -15.795 [expr {$y+0.9}] -14.405 [expr {$y+1.13}]
-    via1 -15.1 [expr {$y+1.015}]
-    via2 -15.1 [expr {$y+1.015}]
-    path metal3 0.3 [list -15.1 [expr {$y+1.015}] $x [expr {$y+1.015}]]
+    rect metal1 -15.515 [expr {$y+0.9}] -14.405 [expr {$y+1.13}]
+    via1 -14.95 [expr {$y+1.015}]
+    via2 -14.95 [expr {$y+1.015}]
+    path metal3 0.3 [list -14.95 [expr {$y+1.015}] $x [expr {$y+1.015}]]
     via2 $x [expr {$y+1.015}]
-    tap p -16.75 [expr {$y-0.15}] -16.58 [expr {$y+0.15}]
-    rect locali -16.75 [expr {$y-0.15}] -16.12 [expr {$y+0.15}]
-    rect viali -16.75 [expr {$y-0.1}] -16.58 [expr {$y+0.1}]
-    rect metal1 -17.3 [expr {$y-0.16}] -16.52 [expr {$y+0.16}]
+    rect locali -16.4 [expr {$y-0.15}] -15.84 [expr {$y+0.15}]
     rect nwell -14.9 [expr {$y-0.55}] -13.2 [expr {$y+1.05}]
     tap n -13.625 [expr {$y-0.2}] -13.455 [expr {$y+0.7}]
     rect locali -14.08 [expr {$y-0.1}] -13.455 [expr {$y+0.6}]
     rect viali -13.625 [expr {$y}] -13.455 [expr {$y+0.5}]
     rect metal1 -13.655 [expr {$y-0.06}] -12.75 [expr {$y+0.56}]
-    box -16.0um [expr {$y-0.55}]um -16.0um [expr {$y-0.55}]um
+    box -15.7um [expr {$y-0.55}]um -15.7um [expr {$y-0.55}]um
     label band$k c metal1
 }
 
@@ -407,7 +413,7 @@ foreach x {-10.275 0 10.275} {
         via1 $x $y
     }
 }
-foreach {x1 y1 x2 y2} {-17.4 -22.9 17.4 -22.73  -17.4 22.73 17.4 22.9  -17.4 -22.73 -17.23 22.73  17.23 -22.73 17.4 22.73} {
+foreach {x1 y1 x2 y2} {-16.47 -22.9 17.4 -22.73  -16.47 22.73 17.4 22.9  -16.47 -22.73 -16.3 22.73  17.23 -22.73 17.4 22.73} {
     tap p $x1 $y1 $x2 $y2
     rect viali $x1 $y1 $x2 $y2
     rect metal1 [expr {$x1-0.06}] [expr {$y1-0.06}] [expr {$x2+0.06}] [expr {$y2+0.06}]
@@ -416,7 +422,7 @@ foreach {x1 y1 x2 y2} {-17.4 -22.9 17.4 -22.73  -17.4 22.73 17.4 22.9  -17.4 -22
 # port and node labels
 foreach {name layer x y} {
     vbp metal2 -3.0 -0.42  diode_drain metal1 13.8 -3.65  vb metal2 -11.45 0  ring_start metal1 0 1.05
-    outp metal3 -17.5 -1.4  outn metal3 -17.5 1.4  vddr metal1 -12.9 5.0  vss metal1 0 22.81
+    outp metal4 -16.57 -1.4  outn metal4 -16.57 1.4  vddr metal1 -12.9 5.0  vss metal1 0 22.81
     x1n metal1 0 2.375  x1p metal1 0 1.725  x2p metal3 0.7 0  x2n metal3 10.3 0
     x3p metal1 0 -2.375  x3n metal1 0 -1.725
 } {
