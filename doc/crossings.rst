@@ -329,3 +329,57 @@ from -40 to 125 C over the bench's five points, and the row allows 5% either way
 The cause and the PMOS term are described in the failures document. The ring's other benches
 were not run at sf and fs.
 
+
+The drawn ring
+--------------
+
+Once the ring and header were drawn, the ring bench of signoff/ring.toml (``python3 scripts/pll.py
+ring``) ran on the extracted ring at the locked corners and at the four crossings, the latter
+with ``signoff sim sweeps/crossings.toml ring`` (netlists and layout of commit 339f944, the ring's
+second drawing, no mismatch). It reads the top band on V1 at trim 11111 and
+vctrl 1.2 V, with ring_bias, trim_dac, the converters, the divider and the output driver as
+schematics around the extracted ring. The extracted header stands in only where the configuration
+lists it with its layout (sweeps/crossings.toml does, signoff/ring.toml simulates the header's
+schematic). The schematic's figures are ring_fmax_v1 of ``vco_bench`` on the schematic with wire
+estimates: the clean-clone run of commit fdd4763 at the locked corners, and the table above at the
+crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - extracted fmax on V1 (MHz)
+     - schematic fmax on V1 (MHz)
+     - extracted / schematic
+   * - tt
+     - 1265
+     - 1396
+     - 0.906
+   * - ss_hot
+     - 1034
+     - 1133
+     - 0.913
+   * - ff_cold
+     - 1607
+     - 1785
+     - 0.900
+   * - ss_cold
+     - 1105.4
+     - 1218.0
+     - 0.908
+   * - ff_hot_low
+     - 1658.4
+     - 1802.4
+     - 0.920
+   * - ff_cold_rc_high
+     - 1348.8
+     - 1500.0
+     - 0.899
+   * - ss_hot_rc_low
+     - 1302.2
+     - 1418.7
+     - 0.918
+
+The extracted ring does not latch at ss_hot_rc_low (V1, top band, trim 11111, 1.2 V), where the
+schematic had only 6 fF of margin on outp and outn: it runs at 1302.2 MHz there. Every crossing
+holds the extracted budget of 880 MHz.
