@@ -1826,6 +1826,23 @@ One pump sample gave no frequency at ss_hot
    next edge fell just after the 11 ns hold. The bench's window was too short for the slowest
    band it probes; the first hold is now 14 ns, which holds four edges at 478 MHz.
 
+The pump and watch benches kept band 6 where the logic keeps band 7
+   On the first drawing of the ring at ss_hot, the band walk of the pump and watch benches
+   climbed from band 5 past band 6, which was below 800 MHz at vmid, and stopped at band 7 without
+   running it, so it kept band 6 and locked at 1.19 V. The walk now runs the band that it ends
+   on, as the logic's search reads every band that it keeps (tests/test_pump.py has the two cases
+   where band 7 is the nearer). The watch bench then locks in band 7 at 0.62 V at ss_hot on the
+   second drawing, and both watches trip the right comparator.
+
+cmp_lo slow at the top of the control window (open)
+   In the watch from that 1.19 V lock point at ss_hot (the first drawing, before the walk was
+   mended), vcp fell 109 mV below vctrl_buf and stayed there for 8 ns, then 145 mV for 3 ns, and
+   cmp_lo did not trip before the 8-cycle watch ended, while cmp_hi tripped after 6.2 cycles in
+   the mirror watch. The comparator offset rows read the trip on a slow ramp, whose delay they
+   cancel, so they do not see this. A half-measurement from a lock point near 1.2 V at ss_hot
+   could time out on the step up. The comparator's delay near the top of the window has not
+   been measured yet.
+
 Comparator offset of 7 to 8 mV sigma
    Single 1 x 1 um lvt loads. Series loads, a 16 um PMOS input pair, threshold mirrors of four
    units and a two-unit NMOS reference bring the sigma to 4 to 7 mV. cmp_lo at vctrl 0.5 V still
