@@ -681,7 +681,10 @@ signoff/pll.toml simulates their extraction.
        is one on a net that only the ring's devices reach through a terminal (a band plate's
        bottom plate and its switch). On the schematic at tt the rule gives the old split exactly
        (ring 1.7111 ps, bias 9.3665 ps, random_jitter 9.6549 ps, both rules run on the netlists of
-       commit 1f9d549).
+       commit 1f9d549). On the extraction in the clean-clone run of commit 88adbe0 the ring's part
+       reads 1.658 ps at tt against 1.711 on the schematic, 3% apart, and the bias chain's
+       8.335 ps against 9.367, with random_jitter at 8.64, 7.93 and 8.50 ps at tt, ss_hot and
+       ff_cold.
      - tests/test_noise.py, whose renumbered flat copy of the vco splits exactly as the schematic;
        the noise bench on the extraction in every CI run.
    * - Z5
