@@ -342,7 +342,8 @@ schematics around the extracted ring. The extracted header stands in only where 
 lists it with its layout (sweeps/crossings.toml does, signoff/ring.toml simulates the header's
 schematic). The schematic's figures are ring_fmax_v1 of ``vco_bench`` on the schematic with wire
 estimates: the clean-clone run of commit fdd4763 at the locked corners, and the table above at the
-crossings.
+crossings. The extracted figures at the locked corners are those of signoff/ring.toml in the clean-clone
+run of commit 88adbe0, which read 1265.3, 1034.0 and 1607.3 MHz.
 
 .. list-table::
    :header-rows: 1

@@ -2005,7 +2005,8 @@ Stage outputs at twice their wire estimate
    The schematic was sized with 5 fF of wire on x1, x2, outp and outn and 13 fF on x3 (8 fF and a
    5 fF dummy route that copies half of the converters' tap). The first drawing extracted at 9.9
    to 10.4 fF on the first six and 18.0 and 18.3 fF on x3p and x3n, 5.4 fF over the estimate
-   against the 2 fF of ring_stage_wire, with fmax on V1 of 941 MHz at ss_hot. Removing each part
+   against the 2 fF of ring_stage_wire, with fmax on V1 of 941 MHz at ss_hot (ring bench on the
+   layout of commit 9695bcb). Removing each part
    in turn and extracting again split x1p's 10.4 fF into the link to the next stage (about
    2.1 fF), the plates and their connection (1.8 fF), the load's drain and source contact strips
    (1.45 fF), the cross-coupled gate straps (0.7 fF) and the node's spine, vias and other devices.
@@ -2016,7 +2017,7 @@ Stage outputs at twice their wire estimate
    spine and straps are at minimum width, each cross strap lands on the other device's drain, and
    the outputs leave in metal4. The nodes now extract at 6.05 to 6.88 fF and x3 at 14.8 fF, 1.88 fF
    from the estimate at worst (outp), and fmax on V1 is 1265, 1034 and 1607 MHz at tt, ss_hot and
-   ff_cold (ring bench, extracted). x3 is kept about 8 fF above outp and outn (output_balance_ff
+   ff_cold (ring bench, extracted, clean-clone run of commit 88adbe0). x3 is kept about 8 fF above outp and outn (output_balance_ff
    -7.93 fF against -8 in the schematic) rather than at its own estimate alone, because the
    converters' taps outside the block load outp and outn by the same amount whatever the drawn
    wire is, and that balance keeps the ring out of its latched state. What is left on a node is
