@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from pllbench import ring
@@ -77,3 +79,28 @@ def test_neighbours_come_from_the_schematic_only_where_the_netlist_lacks_them(tm
     files = ring.missing_neighbours(read(tmp_path, ".subckt header sel1 sel2 sel3 vdd vddr vss\n.ends\n.SUBCKT d2s a b c d e\n.ends\n"))
     names = [path.stem for path in files]
     assert names == ["trim_dac", "ring_bias", "divider", "out_driver"]
+
+
+def test_wire_bench_prints_the_wire_and_runs_no_simulation(tmp_path):
+    from test_pll_cli import run
+    from stand_ins import fake_ngspice, signoff_environment
+
+    environment = fake_ngspice(tmp_path, "Error: no simulation expected", code=1) | signoff_environment(tmp_path)
+    (tmp_path / "cells.spice").write_text(EXTRACTED)
+    done = run(["ring-wire"], environment)
+    assert done.returncode == 0, done.stderr
+    assert "stage_wire_error_most_ff = 2\n" in done.stdout
+    assert "vbp_vss_ff = " in done.stdout
+    assert "fmax_mhz" not in done.stdout
+    assert not (tmp_path / "fmax").exists()
+
+
+def test_wire_bench_fails_on_a_netlist_without_the_ring(tmp_path):
+    from test_pll_cli import run
+    from stand_ins import signoff_environment
+
+    environment = {**os.environ, **signoff_environment(tmp_path)}
+    done = run(["ring-wire"], environment)
+    assert done.returncode == 1
+    assert "no subcircuit vco" in done.stderr
+    assert "stage_wire" not in done.stdout

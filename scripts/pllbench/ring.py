@@ -93,17 +93,21 @@ def fmax_deck(where, includes):
     return "\n".join(lines) + "\n"
 
 
+def ring_wire(arguments):
+    report(wire_figures(read_subcircuits(setting()["netlist"])))
+
+
 def ring(arguments):
     where = setting()
     subcircuits = read_subcircuits(where["netlist"])
-    figures = wire_figures(subcircuits)
     folder = where["folder"] / "fmax"
     run_ngspice(fmax_deck(where, missing_neighbours(subcircuits)), folder, "fmax")
     table = measure.read_table(folder / "ring.txt", ["ring"])
-    figures["fmax_mhz"] = measure.frequency(table["time"], table["ring"], 0.0, skip=FMAX_SKIP) / 1e6
-    report(figures)
+    report({"fmax_mhz": measure.frequency(table["time"], table["ring"], 0.0, skip=FMAX_SKIP) / 1e6})
 
 
 def add_commands(commands):
-    command = commands.add_parser("ring", help="the drawn ring's wire and top frequency (signoff/ring.toml)")
+    command = commands.add_parser("ring-wire", help="the drawn ring's wire from its extraction, with no simulation")
+    command.set_defaults(action=ring_wire)
+    command = commands.add_parser("ring", help="the drawn ring's top frequency through the header's V1 switch")
     command.set_defaults(action=ring)
