@@ -654,7 +654,7 @@ signoff/pll.toml simulates their extraction.
        1.88 fF from the estimate at worst, after a second drawing that cut 5.4 fF over the
        estimate to this. x3 is kept about 8 fF above outp and outn, the schematic's balance
        (-7.93 fF against -8), since the converters' taps load outp and outn outside the block.
-     - Rows ring_stage_wire and ring_vbp_to_vss of signoff/ring.toml (ring bench, extracted); the
+     - Rows ring_stage_wire and ring_vbp_to_vss of signoff/ring.toml (ring_wire bench, extracted); the
        latch case is ``signoff sim sweeps/crossings.toml ring --corner ss_hot_rc_low``, in
        ``make crossings``; the failures document.
    * - Z2
@@ -727,4 +727,12 @@ row into a missed one.
      - The clock PMOS of the counter's first flip-flop is placed at vdd above the logic
        pull-up, and the counter skips states (ratio 6 counts 3 at tt in a patched copy).
      - Row divider_count.
+   * - ring_dummy_route_left_out
+     - The ring's dummy route on x3 is left out of layout/vco.tcl: the metal4 wires from x3p and
+       x3n stop at the balancing copy's gates, and the two plates that carry the rest of the
+       converters' load are not drawn. DRC and LVS pass, because only wire is missing.
+     - Row ring_stage_wire of signoff/ring.toml (ring_wire bench, which sums the extraction's
+       capacitors and simulates nothing). In a patched copy of commit 4e0a60c x3p and x3n
+       extracted at 7.8 and 9.6 fF against 14.8 fF unpatched, and the row read 5.19 fF against
+       1.88 fF unpatched and its 2 fF limit.
 

@@ -2025,3 +2025,20 @@ Stage outputs at twice their wire estimate
    next stage's gate (2.0 fF), the plates' bottom-plate coupling (0.8 fF) and the cross straps
    (0.7 fF). Links on metal3 or metal4 would save little, because fringe capacitance of about
    40 aF per um and edge dominates a minimum-width wire on every layer in Magic's deck.
+
+A layout slip that DRC and LVS both pass
+   Wire alone can be drawn wrong without a device or a connection changing, so neither DRC nor
+   LVS sees it. The planted fault ring_dummy_route_left_out (signoff/ring.toml) leaves the dummy
+   route on x3 out of layout/vco.tcl: the metal4 wires stop at the balancing copy's gates and
+   the two plates that carry the rest of the converters' load are not drawn. On the patched
+   drawing DRC, LVS and extraction passed, x3p and x3n extracted at 7.81 and 9.57 fF, the
+   balance of outp and outn against x3 (output_balance_ff) fell from -7.93 to -1.84 fF, and
+   ring_stage_wire read 5.19 fF, against 1.88 fF on the committed drawing and its 2 fF limit
+   (``signoff run signoff/ring.toml`` on a patched copy and on the worktree, both at commit
+   4e0a60c, run folders build/runs/ring_patched_4e0a60c and build/runs/ring_4e0a60c). The ring
+   is also faster without the route (ring_fmax 1100.5 MHz at ss_hot against 1034.0), so
+   ring_fmax can't catch it. The wire rows read the ring_wire bench, which sums the
+   extraction's capacitors and simulates nothing, so the fault check remakes the layout,
+   extracts it and reruns only that bench. The whole ``signoff run signoff/ring.toml`` with the
+   fault took 20.7 s and 51.0 s of CPU on eight shared cores, against 16.6 s and 45.7 s at
+   commit bdf9036, before the fault, when the ring bench printed the wire figures as well.
