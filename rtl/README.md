@@ -110,6 +110,7 @@ watch, and 4 in run.
 | `python3 rtl/logic_bench.py --cases sequence` | the reset test and the sequence cases (signoff bench logic) |
 | `python3 rtl/logic_bench.py --cases trim` | the reset test and the trim cases (signoff bench logic_trim) |
 | `python3 rtl/logic_bench.py --cases NAME,NAME` | the named cases, while working |
+| `python3 rtl/trim_walk.py` | the trim search alone in Icarus (signoff bench trim_walk) |
 
 The bench builds the logic with Verilator into a d_cosim library (pll_ctrl_cosim wraps it into one
 input vector and one output vector) and runs it in ngspice around pll_model, the behavioural model
@@ -121,12 +122,11 @@ it, and samples every output bit and every read address for 14 us. It prints `re
 and exits non-zero when a bit was ever unknown.
 
 The cases are split into the sequence and trim selections, and signoff runs each as a bench of its
-own. The trim selection holds the cases whose run passes through a trim decision, so the fault that
-swaps the keep and clear decision is aimed at its row (logic_trim_failures) and reruns only those
-cases. over_compensated also passes through trim decisions but is kept in the sequence selection,
-because the logic row must include a calibration that can't succeed. agreeing_trips and timeout
-decide a trial only through the retry rule, which the swap leaves as it is, so they stay in the
-sequence selection with the cases on manual trim. Every case is in exactly one of the two.
+own. The trim selection holds the cases whose run passes through a trim decision.
+over_compensated also passes through trim decisions but is kept in the sequence selection, because
+the logic row must include a calibration that can't succeed. agreeing_trips and timeout decide a
+trial only through the retry rule, so they stay in the sequence selection with the cases on manual
+trim. Every case is in exactly one of the two.
 `--cases` takes selections (all, sequence, trim) and case names separated by commas, and a name that
 is neither, or an empty name, fails the bench before anything runs.
 
@@ -161,3 +161,25 @@ sens0 = 0.43 and sens_step = -0.0197).
 A case ends at its own event (lock, cal_done or the first decision) through a stop condition, or at a
 fixed time. clk_out is left unloaded, because the model's clk_out is a sine that needs no points of
 its own.
+
+### Trim walk
+
+The trim walk (pll_ctrl_trim_tb.sv, run by trim_walk.py) drives pll_ctrl alone in Icarus on manual
+band, with fb following ref by 1 ns so that every lock phase counts 128. Each case sets a null N:
+the ring is under-compensated at every code up to N and over-compensated above it. Two reference
+cycles after the reset gate opens in a watch, the testbench trips cmp_hi on a step down and cmp_lo on
+a step up at a code of N or less, and the mirror pair above N, and releases both when the reset gate
+closes. A case runs from reset to cal_done, within 20,000 reference cycles.
+
+Every half is compared with the binary search's walk (trial code and direction), each trial's
+decision with the answers it was given (read from the next trial code, or from the final code and
+cal_fail), and the final code and cal_fail with the walk's. The bench prints `failures` and `cases`,
+and the fault that swaps the keep and clear decision is aimed at its row (trim_walk_failures).
+
+| case | null | passes when |
+|---|---|---|
+| null_0 | 0 | every bit cleared, 00000 measured and kept, final 00000 |
+| null_5, null_15, null_16, null_21, null_30 | as named | final code N, five trials |
+| under_compensated | 31 | every bit kept, cal_fail, trim 10000 |
+| over_compensated | none | every bit cleared, 00000 measured and cleared, cal_fail, trim 10000 |
+| retried_null_21 | 21 | the first step down trips neither comparator, the trial is measured again, final 10101 |
