@@ -337,3 +337,65 @@ def test_loop_points_take_the_small_signal_pump_gain():
         assert (after["bandwidth"], after["peaking"]) == pytest.approx(expected)
         assert after["bandwidth"] > 1.5 * before["bandwidth"]
         assert after["peaking"] < before["peaking"]
+
+
+# the filter's band
+
+def lock_point_table(path, rows):
+    header = " ".join(tuning.LOCK_POINT_COLUMNS)
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:g}" for value in row) for row in rows) + "\n")
+    return path
+
+
+def test_resistance_band_ends_where_a_loop_row_fails(tmp_path):
+    # a 6 and an 8 MHz loop of the tuning bench's kind: 64 uA, 9 kOhm, 50 and 1.3 pF
+    rows = [[6, 3, 1.0, 280, 0.47, 60.3, 9.05, 50.3, 1.35, 5.5, 0.64],
+            [8, 6, 0.6, 440, 0.55, 60.4, 9.04, 50.3, 1.36, 6.7, 0.56]]
+    points = tuning.read_lock_points(lock_point_table(tmp_path / "lock_points.txt", rows))
+    assert points[0]["icp"] == pytest.approx(60.3e-6) and points[1]["kvco"] == pytest.approx(440e6)
+    limits = tuning.loop_limits()
+    assert limits == {"bandwidth_low": 3e6, "bandwidth_high": 8e6, "peaking": 1.5}
+    (low, low_rows), (high, high_rows) = tuning.resistance_band(points, limits)
+    assert low < 9.05e3 < high
+    assert not tuning.loop_misses(points, low, limits) and not tuning.loop_misses(points, high, limits)
+    assert tuning.loop_misses(points, 0.999 * low, limits) == low_rows != []
+    assert tuning.loop_misses(points, 1.001 * high, limits) == high_rows == ["bandwidth_high"]
+
+
+def test_resistance_band_fails_when_the_loop_misses_at_its_own_r(tmp_path):
+    rows = [[8, 6, 0.6, 440, 0.55, 60.4, 1.7, 50.3, 1.36, 2.2, 5.9]]
+    points = tuning.read_lock_points(lock_point_table(tmp_path / "lock_points.txt", rows))
+    with pytest.raises(measure.MeasureError, match="at its own R"):
+        tuning.resistance_band(points, tuning.loop_limits())
+
+
+def test_loop_limits_need_every_row(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[spec]]\nname = "bandwidth_low"\nmin = 3\n')
+    with pytest.raises(measure.MeasureError, match="no limit for 'bandwidth_high'"):
+        tuning.loop_limits(path)
+
+
+def test_lock_points_need_their_header_and_numbers(tmp_path):
+    path = tmp_path / "lock_points.txt"
+    path.write_text("ratio band vlock\n8 6 0.6\n")
+    with pytest.raises(measure.MeasureError, match="not a table"):
+        tuning.read_lock_points(path)
+    lock_point_table(path, [])
+    with pytest.raises(measure.MeasureError, match="no lock point"):
+        tuning.read_lock_points(path)
+    path.write_text(" ".join(tuning.LOCK_POINT_COLUMNS) + "\n8 6 0.6 440 0.55 nan? 9 50 1.3 6 0.6\n")
+    with pytest.raises(measure.MeasureError, match="unreadable row"):
+        tuning.read_lock_points(path)
+    path.write_text(" ".join(tuning.LOCK_POINT_COLUMNS) + "\n8 6 0.6 440\n")
+    with pytest.raises(measure.MeasureError, match="unreadable row"):
+        tuning.read_lock_points(path)
+
+
+def test_filter_band_command(tmp_path):
+    rows = [[8, 6, 0.6, 440, 0.55, 60.4, 9.04, 50.3, 1.36, 6.7, 0.56]]
+    table = lock_point_table(tmp_path / "lock_points.txt", rows)
+    done = subprocess.run([sys.executable, str(SCRIPT), "filter-band", str(table)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(figures["filter_r_low_kohm"]) < 9.04 < float(figures["filter_r_high_kohm"])

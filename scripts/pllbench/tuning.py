@@ -1,14 +1,16 @@
 """Ring tuning over the control window, and the loop's bandwidth and peaking from its phase-domain model."""
 
 import concurrent.futures
+import tomllib
+from pathlib import Path
 
 import numpy as np
 
 import measure
 
 from . import charge
-from .common import (CONTROL_WINDOW, RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRIM_PRESET, bits, control_sources, report, run_ngspice,
-                     setting, workers)
+from .common import (CONTROL_WINDOW, RATIO_CODES, REFERENCE_HZ, ROOT, SUPPLY_PRESET, TRIM_PRESET, bits, control_sources, report,
+                     run_ngspice, setting, workers)
 from .core import RING_ONLY, core_instance, deck_head
 
 MIDDLE = 0.85
@@ -39,6 +41,9 @@ PUMP_TIMES = (0.1e-6, 1.7e-6, 1.9e-6, 3.5e-6)
 FILTER_BIASES = (0.5, 0.85, 1.2)
 FILTER_SWEEP = "ac dec 10 10k 1g"
 FILTER_FIT_ERROR = 0.02
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+LOCK_POINT_COLUMNS = ["ratio", "band", "vlock", "kvco_mhz_per_v", "slope_per_v", "icp_ua", "r_kohm", "c1_pf", "c2_pf",
+                      "bandwidth_mhz", "peaking_db"]
 HELD_LEVELS = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1},
                "down": {"up": 0, "upb": 1, "dn": 1, "dnb": 0},
                "idle": {"up": 0, "upb": 1, "dn": 0, "dnb": 1}}
@@ -392,6 +397,72 @@ def loop_points(curves, pump, filters, pump_gain=1.0):
     return points
 
 
+def read_lock_points(path):
+    """Ratio, Kvco, Icp, R, C1 and C2 of every lock point in a tuning bench's lock_points.txt, in SI units."""
+    lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != LOCK_POINT_COLUMNS:
+        raise measure.MeasureError(f"{path} is not a table of lock points")
+    points = []
+    for row in lines[1:]:
+        try:
+            values = dict(zip(LOCK_POINT_COLUMNS, (float(value) for value in row), strict=True))
+        except ValueError:
+            raise measure.MeasureError(f"{path}: unreadable row {' '.join(row)!r}") from None
+        points.append({"ratio": int(values["ratio"]), "kvco": values["kvco_mhz_per_v"] * 1e6, "icp": values["icp_ua"] * 1e-6,
+                       "filter": [values["r_kohm"] * 1e3, values["c1_pf"] * 1e-12, values["c2_pf"] * 1e-12]})
+    if not points:
+        raise measure.MeasureError(f"{path} holds no lock point")
+    return points
+
+
+def loop_limits(path=LIMITS):
+    """Least and greatest bandwidth in Hz and greatest peaking in dB, from the locked rows."""
+    rows = {row["name"]: row for row in tomllib.loads(Path(path).read_text()).get("spec", [])}
+    try:
+        return {"bandwidth_low": rows["bandwidth_low"]["min"] * 1e6, "bandwidth_high": rows["bandwidth_high"]["max"] * 1e6,
+                "peaking": rows["peaking"]["max"]}
+    except KeyError as missing:
+        raise measure.MeasureError(f"{path} has no limit for {missing}") from None
+
+
+def loop_misses(points, resistance, limits):
+    """The loop rows that some lock point misses with the filter's R set to resistance and all else held."""
+    responses = [loop_response(point["icp"], point["kvco"], point["ratio"], resistance, *point["filter"][1:])
+                 for point in points]
+    misses = []
+    if min(bandwidth for bandwidth, _ in responses) < limits["bandwidth_low"]:
+        misses.append("bandwidth_low")
+    if max(bandwidth for bandwidth, _ in responses) > limits["bandwidth_high"]:
+        misses.append("bandwidth_high")
+    if max(peaking for _, peaking in responses) > limits["peaking"]:
+        misses.append("peaking")
+    return misses
+
+
+def resistance_band(points, limits, span=(0.1, 10.0), steps=40):
+    """The least and greatest filter R around the measured one at which every lock point still meets the loop rows,
+    with Icp, Kvco, C1 and C2 held, and the rows that bind at each end.
+
+    span bounds the search as multiples of the measured R."""
+    measured = float(np.mean([point["filter"][0] for point in points]))
+    missed = loop_misses(points, measured, limits)
+    if missed:
+        raise measure.MeasureError(f"the loop misses {', '.join(missed)} at its own R")
+    ends = []
+    for limit in span:
+        inside, outside = measured, measured * limit
+        if not loop_misses(points, outside, limits):
+            raise measure.MeasureError(f"the loop still meets its rows at {limit:g} times its R")
+        for _ in range(steps):
+            middle = np.sqrt(inside * outside)
+            if loop_misses(points, middle, limits):
+                outside = middle
+            else:
+                inside = middle
+        ends.append((inside, loop_misses(points, outside, limits)))
+    return ends[0], ends[1]
+
+
 def write_table(path, window, vctrl, frequencies):
     lines = ["band vctrl freq"]
     for band, row in enumerate(frequencies):
@@ -446,7 +517,7 @@ def tuning(arguments):
     report(figures)
 
     points = loop_points((vctrl, frequencies), pump, filters, pump_gain)
-    lines = ["ratio band vlock kvco_mhz_per_v slope_per_v icp_ua r_kohm c1_pf c2_pf bandwidth_mhz peaking_db"]
+    lines = [" ".join(LOCK_POINT_COLUMNS)]
     for point in points:
         lines.append(f"{point['ratio']} {point['band']} {point['vlock']:.4f} {point['kvco'] / 1e6:.2f}"
                      f" {point['kvco'] / (point['ratio'] * REFERENCE_HZ):.4f} {point['icp'] * 1e6:.3f}"
@@ -492,6 +563,17 @@ def plot_curves(table, output, title):
     figure.savefig(output)
 
 
+def filter_band(arguments):
+    """The band of filter R that the loop rows stand, from a tuning bench's lock points at one corner."""
+    points = read_lock_points(arguments.table)
+    (low, low_rows), (high, high_rows) = resistance_band(points, loop_limits())
+    report({"filter_r_low_kohm": low / 1e3, "filter_r_high_kohm": high / 1e3})
+    print(f"below it the loop misses {', '.join(low_rows)}, above it {', '.join(high_rows)}")
+
+
 def add_commands(commands):
     one = commands.add_parser("tuning", help="window, tuning curves of every band, bandwidth and peaking")
     one.set_defaults(action=tuning)
+    band = commands.add_parser("filter-band", help="the filter R that the loop rows stand, from lock_points.txt")
+    band.add_argument("table")
+    band.set_defaults(action=filter_band)
