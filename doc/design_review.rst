@@ -711,18 +711,23 @@ row into a missed one.
      - Caught by
    * - logic_keep_clear_swapped
      - The trim decision keeps the bit on the mirror pair of comparator trips.
-     - Row logic_trim_failures (bench logic_trim, the logic bench's cases that pass through a trim
-       decision). With the patch all eight of its cases failed at tt.
+     - Row trim_walk_failures (bench trim_walk, the trim search alone in Icarus with set
+       comparator answers). With the patch all nine cases failed, with 146 failed checks
+       (``signoff sim`` of trim_walk on a patched copy of commit 3fc53a1, run folder
+       build/signoff/trim_walk-fault). Until then the fault was aimed at row
+       logic_trim_failures, where all eight cases of bench logic_trim failed.
    * - loop_filter_sheet_resistance
      - The filter resistor is drawn in res_high_po with its length worked out from another
        resistor's sheet, about 1.7 kOhm instead of 9 kOhm. The pump current does not follow,
        because the bias replica keeps its own units.
-     - Row random_jitter (noise bench, whose loop takes the filter and pump current measured on
-       the core). In the clean-clone run of commit 206fc82 the patched filter fitted to 1.5 to
-       2.1 kOhm, the loop's bandwidth fell to 1.6 to 2.4 MHz with 5.3 to 6.3 dB of peaking, and
-       the estimate rose to 21.0 ps at tt, 17.0 ps at ss_hot and 18.9 ps at ff_cold, against 8.3,
-       6.7 and 7.5 ps unpatched. It runs in CI since the noise bench took its place: aimed at the
-       tuning bench, it had run at a release alone.
+     - Row loop_filter_resistance_tt (loop_filter_bench, the filter's own deck, schematic). On a
+       patched copy of commit 3fc53a1 the deck read 1.74, 2.07 and 1.46 kOhm at tt, ss_hot and
+       ff_cold against 9.03, 10.81 and 7.55 kOhm unpatched, outside the band of each corner's
+       row (run folders build/signoff/filter-fault-CORNER and filter-CORNER). Until then the
+       fault was aimed at random_jitter: in the clean-clone run of commit 206fc82 the patched
+       filter fitted to 1.5 to 2.1 kOhm, the loop's bandwidth fell to 1.6 to 2.4 MHz with 5.3 to
+       6.3 dB of peaking, and the estimate rose to 21.0 ps at tt, 17.0 ps at ss_hot and 18.9 ps
+       at ff_cold, against 8.3, 6.7 and 7.5 ps unpatched.
    * - divider_clock_device_on_top
      - The clock PMOS of the counter's first flip-flop is placed at vdd above the logic
        pull-up, and the counter skips states (ratio 6 counts 3 at tt in a patched copy).
