@@ -659,17 +659,17 @@ Static phase error of -37 ps in the transistor loop
 
 The filter's resistor was judged only through the loop's long benches
    No row read ``loop_filter_bench``, so a wrong resistor was caught only by the noise and tuning
-   benches, which take minutes a corner. The bias replicates the filter's high_po unit, so the
-   pump current follows R across the kit's corners, and one band of R can't serve every corner:
-   with each corner's pump current held, the loop rows stand 5.07 to 10.65 kOhm at tt, 6.77 to
-   14.19 kOhm at ss_hot and 5.09 to 9.35 kOhm at ff_cold, and the 10.8 kOhm that the filter reads
-   at ss_hot lies above what tt and ff_cold stand. Each corner therefore has its own row (loop_filter_resistance_tt,
-   _ss_hot and _ff_cold), with the band rounded inwards to 0.1 kOhm. The bands come from the
-   lock points of the tuning bench in the clean-clone run of commit 88adbe0 (vco and header
-   extracted), with Icp, Kvco, C1 and C2 of every lock point held and R moved until a lock point
-   misses bandwidth_low, bandwidth_high or peaking (``python3 scripts/pll.py filter-band`` on
-   that run's lock_points.txt). Peaking sets the lower end at tt and ff_cold, the narrowest
-   bandwidth at ss_hot, and the widest bandwidth the upper end everywhere.
+   benches, which take minutes a corner. The bias replicates the filter's high_po unit, so the pump
+   current follows R across the kit's corners, and one band of R can't serve every corner. With
+   each corner's pump current held, the loop rows stand 5.07 to 10.65 kOhm at tt, 6.77 to 14.19
+   kOhm at ss_hot and 5.09 to 9.35 kOhm at ff_cold, and the 10.8 kOhm that the filter reads at
+   ss_hot lies above what tt and ff_cold stand. Each corner therefore has its own row
+   (loop_filter_resistance_tt, _ss_hot and _ff_cold), with the band rounded inwards to 0.1 kOhm.
+   The bands come from the lock points of the tuning bench in the clean-clone run of commit 88adbe0
+   (vco and header extracted), with Icp, Kvco, C1 and C2 of every lock point held and R moved until
+   a lock point misses bandwidth_low, bandwidth_high or peaking (``python3 scripts/pll.py
+   filter-band`` on that run's lock_points.txt). Peaking sets the lower end at tt and ff_cold, the
+   narrowest bandwidth at ss_hot, and the widest bandwidth the upper end everywhere.
 
    The filter's 9 kOhm (27 squares of 1.41 um res_high_po) read 9.03, 10.81 and 7.55 kOhm at tt,
    ss_hot and ff_cold on the schematic (``signoff sim`` of loop_filter_bench on commit 3fc53a1,
@@ -1969,15 +1969,15 @@ Logic bench over its time
    machine's noise, and the fault check 546 s against 1,122 s. No clean-clone run has been made to
    confirm the saving in CI.
 
-   The fault is now aimed at row trim_walk_failures instead (commit 3fc53a1). Its bench,
-   trim_walk, drives pll_ctrl alone in Icarus on manual band and answers each half-measurement
-   from a set null, then checks every half's trial code against the binary search's walk, every
-   decision against the answers given, and the final code and cal_fail. Nine cases cover nulls at
-   0, 5, 15, 16, 21 and 30, a ring under-compensated and one over-compensated at every code, and
-   a trial retried after a silent step down. Unpatched it reported 0 failures in 9 cases, and on a
-   patched copy every case failed, 146 failed checks in all, each run 0.3 s of CPU (``signoff
-   sim``, run folders build/signoff/trim_walk-tt and trim_walk-fault). logic_trim and its row
-   stay as they were, so the spec check still runs its eight cases.
+   The fault is now aimed at row trim_walk_failures instead (commit 3fc53a1). Its bench, trim_walk,
+   drives pll_ctrl alone in Icarus on manual band and answers each half-measurement from a set
+   null, then checks every half's trial code against the binary search's walk, every decision
+   against the answers given, and the final code and cal_fail. Nine cases cover nulls at 0, 5, 15,
+   16, 21 and 30, a ring under-compensated and one over-compensated at every code, and a trial
+   retried after a silent step down. Unpatched it reported 0 failures in 9 cases, and on a patched
+   copy every case failed, 146 failed checks in all, each run taking 0.3 s of CPU (``signoff sim``,
+   run folders build/signoff/trim_walk-tt and trim_walk-fault). logic_trim and its row stay as they
+   were, so the spec check still runs its eight cases.
 
 Model
 -----
