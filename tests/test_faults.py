@@ -48,3 +48,24 @@ def test_patch_applies_to_the_committed_files(fault, tmp_path):
 def test_a_layout_fault_remakes_the_layout(fault):
     if any(name.startswith("layout/") for name in touched(ROOT / fault["patch"])):
         assert "make layout" in fault.get("build", "")
+
+
+def rows_of(config):
+    data = tomllib.loads(config.read_text())
+    rows = {row["name"] for row in data.get("spec", [])}
+    if "include" in data:
+        rows |= rows_of(ROOT / data["include"])
+    return rows
+
+
+def test_every_patch_is_a_listed_fault():
+    listed = {Path(fault.values[0]["patch"]).name for fault in planted()}
+    assert listed == {path.name for path in (ROOT / "tests" / "faults").glob("*.patch")}
+
+
+@pytest.mark.parametrize("config", sorted((ROOT / "signoff").glob("*.toml")), ids=lambda path: path.stem)
+def test_every_fault_aims_at_a_row_of_its_configuration(config):
+    rows = rows_of(config)
+    for fault in tomllib.loads(config.read_text()).get("fault", []):
+        kind, _, row = fault["fails"].partition(":")
+        assert kind == "spec" and row in rows, fault["name"]
