@@ -542,8 +542,8 @@ accuracy come first, then T1, T6 and T8, which prepare the ring for its layout.
        and 11111 at 600 and 800 MHz at every corner are a make target whose results are recorded.
      - ``make trim-ends`` (bench trim_ends, outside CI), whose figures at tt, ss_hot and ff_cold
        are in the failures document. Rows ring_sens_untrimmed_margin and
-       ring_sens_full_trim_margin hold the nominal ends in CI at three times the largest sigma of
-       those samples inside the limits, beside ring_sens_untrimmed and ring_sens_full_trim.
+       ring_sens_full_trim_margin, one pair a corner, hold the nominal ends in CI at three times
+       that corner's sigma inside the limits, beside ring_sens_untrimmed and ring_sens_full_trim.
    * - Y4
      - Ten mismatch samples of two codes at two bands and supplies in CI, the carry codes and the
        extra fit codes would cost more CPU than the logic bench's split saves.

@@ -1060,10 +1060,12 @@ The residual at 800 MHz missed at ss_hot
    0.033% per %.
 
 The trim's ends under mismatch
-   Ten mismatch samples of the ring's sensitivity at trim 00000 and 11111 at 600 and 800 MHz
-   (``make trim-ends``, bench trim_ends, schematic) were run at tt on the DAC built from one unit
-   device, and at ss_hot and ff_cold on the same DAC with the cascodes on vbp. Every sample held
-   +0.1 at 00000 and -0.1 at 11111 at every corner. The table gives mean and sigma in % per %.
+   Ten mismatch samples of the ring's sensitivity at trim 00000 and 11111 at 600 and 800 MHz were
+   run at tt, ss_hot and ff_cold on the extracted ring and header (``make trim-ends``, bench
+   trim_ends, run folder build/signoff/pll.trim_ends of commit bdf9036, whose circuit is that of
+   commit 88adbe0). Every sample held +0.1 at 00000 and -0.1 at 11111 at every corner. The table
+   gives mean and sigma of the ten samples in % per %. The figures that it replaces came from the
+   schematic ring before it was drawn.
 
    .. list-table::
       :header-rows: 1
@@ -1074,29 +1076,72 @@ The trim's ends under mismatch
         - s(00000), 600 MHz
         - s(11111), 600 MHz
       * - tt
-        - 0.409, 0.060
-        - -0.419, 0.0072
-        - 0.501, 0.0028
-        - -0.327, 0.0095
+        - 0.291, 0.0070
+        - -0.525, 0.0053
+        - 0.429, 0.0452
+        - -0.456, 0.0187
       * - ss_hot
-        - 0.222, 0.0084
-        - -0.505, 0.0213
-        - 0.337, 0.0389
-        - -0.442, 0.0119
+        - 0.202, 0.0667
+        - -0.495, 0.0188
+        - 0.252, 0.0139
+        - -0.479, 0.0090
       * - ff_cold
-        - 0.557, 0.0029
-        - -0.314, 0.0092
-        - 0.658, 0.0042
-        - -0.185, 0.0098
+        - 0.438, 0.0047
+        - -0.403, 0.0056
+        - 0.560, 0.0328
+        - -0.290, 0.0179
 
-   Two spreads come from the band search rather than the DAC. At tt four samples took band 4 for
-   800 MHz, where s(00000) is 0.336 to 0.346 against 0.452 to 0.458 in band 5, and at ss_hot one
-   sample took band 4 for 600 MHz (0.227 against 0.341 to 0.356). The nominal rows read the band
-   that their own search picks, so these two are left out of the margin. The largest remaining
-   sigma is 0.0084 at 00000 and 0.0213 at 11111, both at ss_hot at 800 MHz. CI holds the nominal
-   ends at three times these from the limits, in rows ring_sens_untrimmed_margin (at least 0.125)
-   and ring_sens_full_trim_margin (at most -0.164) on ``vco_bench``. The tt run took 34.5
-   CPU-minutes and the ss_hot and ff_cold runs about as long each.
+   The largest spreads come from the band search rather than the DAC. At tt three samples took
+   band 3 for 600 MHz, where s(00000) is 0.356 to 0.375 against 0.451 to 0.464 in band 4. At
+   ss_hot five samples took band 6 for 800 MHz, where s(00000) is 0.121 to 0.160 against 0.256 to
+   0.277 in band 7. At ff_cold two samples took band 2 for 600 MHz, where s(11111) is -0.314 and
+   -0.330 against -0.272 to -0.290 in band 1. These samples are kept in the margin, because the
+   band search on a chip can land the same way.
+
+   Each corner has its own pair of rows on ``vco_bench``, ring_sens_untrimmed_margin and
+   ring_sens_full_trim_margin with the corner's name appended. The limit is 0.1 (or -0.1) plus
+   three times the sigma of the corner's ten samples of the row's own figure, the least s(00000)
+   or the greatest s(11111) over both frequencies. Where that would be looser than the single
+   limits that held before (0.125 and -0.164), the earlier limit is kept. The nominal figures are
+   those of the clean-clone run of commit 88adbe0 (``vco_bench``, extracted), which was not
+   repeated.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - sigma, least s(00000)
+        - limit
+        - nominal
+        - sigma, greatest s(11111)
+        - limit
+        - nominal
+      * - tt
+        - 0.0070
+        - 0.125 (0.121 from the spread)
+        - 0.289
+        - 0.0187
+        - -0.164 (-0.156 from the spread)
+        - -0.465
+      * - ss_hot
+        - 0.0571
+        - 0.272
+        - 0.249, missed
+        - 0.0101
+        - -0.164 (-0.130 from the spread)
+        - -0.482
+      * - ff_cold
+        - 0.0047
+        - 0.125 (0.114 from the spread)
+        - 0.438
+        - 0.0179
+        - -0.164 (-0.154 from the spread)
+        - -0.280
+
+   The untrimmed end at ss_hot is the only miss and is listed as pending. Its spread is the split
+   between bands 6 and 7 at 800 MHz, so the margin there depends on the band that a slow, hot chip
+   picks more than on the DAC's mismatch. The runs took 47, 44 and 65 minutes of single-threaded
+   ngspice time at tt, ss_hot and ff_cold, two samples at a time.
 
 vdd-only path through the converters
    With vddr held, vdd still moved the ring by 0.036 to 0.044% per % after the bias moved to
