@@ -1150,6 +1150,57 @@ vdd-only path through the converters
    the supply that the trim sees. The vdd-only part is now under 0.0004% per % at every corner
    (``vco_bench``).
 
+vdd-only path through the trim bits
+   With vddr held, the calibration bench reads 0.004 to 0.011% per % from vdd at the picked
+   codes, while ``vco_bench`` reads at most 0.00023 at 00000, 10000 and 11111 (clean-clone run of
+   commit 88adbe0, ring and header extracted). The difference is the level of the trim bits. The
+   calibration bench drives every control bit at the stepped vdd, as the logic on vdd does on the
+   chip, while ``vco_bench`` holds its bits at the nominal level. In trim_dac the bits drive the leg
+   switches (XMt0 to XMt4) directly, and the reference's own switch XMus has its gate on vddr. With
+   vdd 1% higher, the switches that are on have 18 mV more gate drive than the reference's, so
+   their legs carry slightly more current, and the ring slows as it does with a little more trim.
+
+   The bench vdd_only_paths repeats the calibration bench's open-loop deck at the codes, bands,
+   vctrl and held vddr that the calibration bench picked at tt in that run, with each group of
+   bits either following vdd or held (``signoff sim`` at tt, run folder
+   build/signoff/vdd_only_paths.tt, deck of commit 9296051, ring and header extracted). The
+   figures are in % per %.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - bits that follow vdd
+        - 800 MHz, 01000 in band 5
+        - 600 MHz, 01011 in band 3
+      * - all, as in the calibration bench
+        - -0.0095
+        - -0.0108
+      * - none, as in ``vco_bench``
+        - -0.0002
+        - +0.00005
+      * - trim only
+        - -0.0094
+        - -0.0111
+      * - band only
+        - -0.0002
+        - +0.00002
+      * - ratio, select, reference and start
+        - -0.0002
+        - -0.0002
+
+   The calibration bench's own two decks at 800 MHz from that run, run again with plain ngspice and
+   read by the bench's fit, give -0.00856 (the row's figure), -0.00035 with every bit held,
+   -0.00027 with only the trim bits held, and -0.00854 with the trim bits held everywhere except at
+   the gate of the one switch that is on (XMt3). The bench's figures differ from the row's by up to
+   0.001, because the bench times two edges where the calibration bench fits every edge.
+
+   The calibration bench read 0.0105 and 0.0086 at 600 and 800 MHz at tt, 0.0069 and 0.0038 at
+   ss_hot and 0.0062 and 0.0106 at ff_cold, so sensitivity_vdd_only_600 and _800 (at most 0.02)
+   are met. The split by bits was run at tt only, and codes with more legs on were not measured.
+   The path can be removed by buffering the trim bits on vddr inside trim_dac, as ring_bias does
+   for its band bits, so that the switches' gates follow the supply that the trim sees. This has
+   not been done.
+
 The ring's phase moved 131 ps off its settled response after a header step
    After a V3 to V1 and a V1 to V3 step at the 800 MHz lock point and trim 10000, the ring's
    phase ended -131 and +123 ps from a ring that took its settled period at the step, and -73
