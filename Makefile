@@ -12,7 +12,7 @@ CROSSING_BENCHES := bias_bench pfd_bench charge_pump_bench loop_filter_bench tri
   divider_bench out_driver_bench comparator_offset ring vco_bench d2s_bench buffer
 LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
 
-.PHONY: all layout layout-plots loop model model-parameters tuning halves trim-search trim-ends noise crossings drift lint ring-core test results cpu-table venv clean
+.PHONY: all layout layout-plots loop model model-parameters tuning halves trim-search trim-ends noise crossings drift lint ring-core test results cpu-table views venv clean
 all: loop
 
 venv: .venv/ready
@@ -136,6 +136,10 @@ results: venv
 # the failures document's table of CPU per bench and corner, from the same run (RUN names it)
 cpu-table: venv
 	python3 scripts/cpu_table.py build/signoff/pll --run "$(RUN)"
+
+# the schematic and the extraction side by side in doc/views.rst, from the same run (RUN names it)
+views: venv
+	python3 scripts/views_table.py build/signoff/pll/spec --run "$(RUN)"
 
 # pll_core without its front end, for the open-loop runs (a test fails while the committed file is stale)
 ring-core:

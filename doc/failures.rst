@@ -1802,6 +1802,35 @@ CI over its time budget
    build/signoff/trim_walk-fault and trim_walk-tt of commit 3fc53a1). The filter's rows and the
    trim walk add about 1 s to the spec check.
 
+   The extraction's own cost was then measured apart from the host's. The ring run of the loop
+   bench's fit at band 5 (deck fit_band5 of that run's loop folder at tt) took 21.6 s of
+   transient time in that run, and 14.3 s run alone on this machine afterwards, 15.1 s with eight
+   copies side by side, and 12.3 s with the schematic's vco and header put back in its netlist.
+   The extraction therefore costs about 17% on a ring deck (its ring has 120 devices against 96,
+   the header 69 against 17, as the fingers extract as separate devices, and 364 coupling
+   capacitors), and the host made that run about 1.5 times slower than this machine is now.
+
+   A closed run that ends at lock was tried and not kept. The loop bench's closed run was driven
+   through ngspice's pipe mode, paused every 100 ns from 700 ns after closing, and ended at the
+   first pause that judged lock; a pause stops the solver after an accepted point, and an RC deck
+   paused and resumed wrote the same points as one run. It ended at 1000 ns at ss_hot with
+   loop_cpu_s 539 s (``signoff sim`` run folder build/signoff/loop-pause-ss_hot, extraction),
+   but settle_ns, read against the mean phase error of the last 20 cycles, depends on where the
+   run ends: the phase still moves 4.5 ps in 100 ns there, the transistors read 533 ns against
+   the model's 693 ns, and model_error_pct rose from 6.3% to 30.0%, over its limit of 20. In the
+   runs of commit 88adbe0 the mean phase error still moved 2.1 to 2.2 ps in the last 100 ns at tt
+   and ss_hot (and 0.1 ps at ff_cold), so the run keeps its fixed 1500 ns.
+
+   The loop bench's closed run now takes KLU. On the extraction it locked at every corner with
+   the same figures as the default solver in the run of commit 88adbe0: settle_ns 843, 793 and
+   653 ns against 833, 793 and 653 ns at tt, ss_hot and ff_cold, peak phase error within 0.03 ps,
+   static phase error within 0.02 ps and model_error_pct 2.19, 6.30 and 4.59% against 2.19, 6.30
+   and 3.30% (the model's own preset follows the transistors' final vctrl, which moved by a few
+   tenths of a millivolt). Its operating point converged at all three corners. At tt the closed run
+   took 716 s of CPU with KLU against 883 s with the default solver, the two run side by side on
+   this machine (``signoff sim`` run folders build/signoff/loop-klu-CORNER of a copy of commit
+   c58443c with KLU as the default, and build/signoff/loop-sparse-tt of commit c58443c).
+
    The table below is the CPU of every bench and corner in the clean-clone run named in its
    first line, as each command bench prints it (bench_cpu_s) and as each deck's ngspice gives it.
 

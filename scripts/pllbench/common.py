@@ -18,7 +18,7 @@ CONTROL_WINDOW = (0.5, 1.2)
 TRAP = ".option method=trap reltol=1e-3 itl4=50 rshunt=1e12"
 # KLU gave the figures of the default Sparse solver to a few femtoseconds of edge time, at about 12% less CPU, on
 # the spur, charge and watch decks and on the ring decks with vctrl forced (a 14-code trim walk at tt: 47.6 s
-# against 54.4 s). The closed loop's decks keep the default solver (failures document, CI's time).
+# against 54.4 s). The loop bench's closed run takes it too, by its --solver option.
 KLU = ".option klu"
 
 # every stepping method failed and the operating point fell back to a transient start, which drops every .ic

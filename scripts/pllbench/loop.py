@@ -185,7 +185,9 @@ def add_commands(commands):
     # 10 ps that lock allows, so the run is 1500 ns long.
     one.add_argument("--run-ns", type=float, default=1500, help="closed-loop run after the loop closes, ns")
     one.add_argument("--step-ps", type=float, default=CLOSED_STEP_S * 1e12, help="largest time step of the closed-loop run")
-    one.add_argument("--solver", choices=("sparse", "klu"), default="sparse", help="matrix solver of the closed-loop run")
+    # KLU gave the same lock figures at all three corners on the extraction, with 19% less CPU at tt (failures
+    # document, CI over its time budget)
+    one.add_argument("--solver", choices=("sparse", "klu"), default="klu", help="matrix solver of the closed-loop run")
     one.set_defaults(action=loop)
     one = commands.add_parser("front-end", help="transistor detector, pump and filter around the behavioural oscillator")
     behavioural_options(one, kvco=356e6, vlock=0.86)

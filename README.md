@@ -187,6 +187,7 @@ Two commands do all the set-up on a new machine:
 | `make ring-core` | spice/pll_ring.spice again from spice/pll_core.spice, after a change to the analog top (a test fails while it is stale) |
 | `make results` | this README's results table, from the last `signoff run signoff/pll.toml`, and the plots of `make loop` and `make tuning` copied into doc/plots |
 | `make cpu-table RUN=...` | the failures document's table of CPU per bench and corner, from the same run |
+| `make views RUN=...` | the table of doc/views.rst, the ring path's figures on the extraction beside the schematic's last, from the same run |
 
 A block's testbench runs with `signoff sim signoff/pll.toml BENCH --corner tt`.
 
@@ -207,6 +208,8 @@ ends with the CPU time of every process that it ran, against a budget of 3.5 cor
 - doc/crossings.rst: the blocks' testbenches at the crossings of the ranges.
 - doc/schematic_results.md: the last results of every row on the schematic with wire estimates,
   before the ring and header were drawn.
+- doc/views.rst: the ring path's frequency, step phase, duty and sensitivity after trim on the
+  schematic and on the extraction side by side.
 - rtl/README.md: the logic's ports, sequence, lock detection, registers and bench.
 - model/README.md: the behavioural model, its parameters and its fit.
 - doc/plots/: lock transient and tuning curves at tt, and the drawn ring and header.
