@@ -91,7 +91,7 @@ def cycle_charges(time, current, edges, count, period=1 / REFERENCE_HZ):
     return [pump.integral(time, current, edge - period / 4, edge + 3 * period / 4) for edge in edges[:count]]
 
 
-def gains(where, vlock, leads_ps=LEADS_PS):
+def gains(where, vlock, leads_ps=LEADS_PS, gain_leads_ps=GAIN_LEADS_PS):
     """The detector's and pump's charge figures at lock point vlock, from one run, with its CPU seconds."""
     folder = where["folder"] / "charge_gain"
     sequence, read = charge_sequence(leads_ps)
@@ -100,5 +100,5 @@ def gains(where, vlock, leads_ps=LEADS_PS):
     table = measure.read_table(folder / "charge.txt", ["charge_current", "ref"])
     edges = measure.rising_edges(table["time"], table["ref"], where["vdd"] / 2)
     charges = cycle_charges(table["time"], table["charge_current"], edges, len(sequence))
-    figures = gain_figures({lead: charges[index] for lead, index in zip(leads_ps, read)})
+    figures = gain_figures({lead: charges[index] for lead, index in zip(leads_ps, read)}, gain_leads_ps)
     return figures | {"charge_cpu_s": cpu}

@@ -39,6 +39,8 @@ SUPPLY_STEP = 0.01
 START_SETTLE_S = 15e-9
 TRIM_SETTLE_S = 10e-9
 WALK_WINDOW_S = 6e-9
+# the full fit's charge run: the charge at zero lead and the current in pulses are all that the model takes
+FIT_CHARGE_LEADS_PS = (0, 20, -20, 1000, -1000)
 RIPPLE_VOLTS = 0.01
 RIPPLE_HZ = 1e6
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -334,11 +336,11 @@ def charge_gain(parameters):
     return float(gain), float(lead)
 
 
-def linear_pump(where, vlock, icp):
+def linear_pump(where, vlock, icp, leads_ps=charge.LEADS_PS, gain_leads_ps=charge.GAIN_LEADS_PS):
     """The model's pump at vlock: the charge at zero lead, and the pump's current in pulses times the lead.
 
     icp is the pump's DC current, and pulse_ratio takes the current in pulses over it."""
-    found = charge.gains(where, vlock)
+    found = charge.gains(where, vlock, leads_ps, gain_leads_ps)
     law = {"pulse_ratio": found["charge_icp_ua"] * 1e-6 / icp, "charge_offset": found["charge_zero_lead_fc"] * 1e-15,
            "charge_excess": 0.0, "charge_centre": 0.0}
     gain, balance = charge_gain(defaults() | law | {"icp": icp})
@@ -526,7 +528,7 @@ def fit(where, tuning_volts=TUNING_VOLTS):
         walks = {side: trim_walk(pool, where, first_bands[side], FIRST_CODES, lambda code, held=vlocks[side]: held,
                                  f"fit_first_{side}") for side in TABLE_CODES}
         supplies = pool.submit(ring_segments, where, "fit_header", first_bands["high"], header, step=20e-12)
-        charge = pool.submit(linear_pump, where, vlocks["high"], parameters["icp"])
+        charge = pool.submit(linear_pump, where, vlocks["high"], parameters["icp"], FIT_CHARGE_LEADS_PS, (20,))
         firsts = {side: walk_table(walk) for side, walk in walks.items()}
         supplies = supplies.result()
         charge, charge_figures = charge.result()
