@@ -402,7 +402,7 @@ class StandInCore:
 def test_each_half_locks_on_the_supply_before_its_step(monkeypatch, signed, trips, agrees):
     core = StandInCore(trips)
 
-    def half(core, point, step, watch):
+    def half(core, point, step, watch, *options):
         core.supplies[step] = point["supply"]
         return trips[step], 2.5, -40e-12
 
@@ -419,7 +419,7 @@ def test_search_on_halves_keeps_a_bit_only_where_both_halves_agree(monkeypatch, 
     half that always trips the comparator of an over-compensated ring, which clears every trial bit."""
     core = StandInCore({})
 
-    def half(core, point, step, watch):
+    def half(core, point, step, watch, *options):
         assert point["supply"] == (3 if step < 0 else 1)
         if wrong == ("up" if step > 0 else "down"):
             return calibration.expected_trip(step, False), 4.0, 0.0
@@ -536,7 +536,14 @@ def test_whole_bench_reads_rows_at_the_picked_codes(fake_core, monkeypatch, caps
     monkeypatch.setattr(calibration.model, "ripple_jitter", ripple_jitter)
     monkeypatch.setattr(calibration.logic_bench, "build_library", lambda folder: ("library", "osdi"))
     monkeypatch.setattr(calibration.logic_bench, "calibrate", calibrate)
-    arguments = argparse.Namespace(workers=2, halves=False, step_check=False, null=False, ends=ends, watch=16)
+    halves = {}
+
+    def half(core, point, step, watch, *options):
+        halves[point["trim"]] = (point["supply"], step)
+        return (1 if point["trim"] == 0 else -1), 2.5, -40e-12
+
+    monkeypatch.setattr(calibration, "half_measurement", half)
+    arguments = argparse.Namespace(workers=2, halves=False, step_check=False, null=False, ends=ends, watch=16, half_sign=ends)
     calibration.calibration(arguments)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     figures = {name: float(value) for name, value in printed.items()}
@@ -553,6 +560,13 @@ def test_whole_bench_reads_rows_at_the_picked_codes(fake_core, monkeypatch, caps
         else:
             assert f"sens_{ratio}00_trim00000_pct" not in figures
         assert figures[f"picked_minus_null_{ratio}00_lsb"] == pytest.approx(used[ratio] - fitted[f"fit_null_{ratio}00_code"])
+    # the sign rows' halves step down from V3, each beside the sign of its own V2 sensitivity
+    if ends:
+        assert halves == {0: (3, -1), 31: (3, -1)}
+        assert figures["half_sign_match_00000"] == 1 and figures["half_sign_match_11111"] == 1
+        assert figures["half_sign_sens_00000_pct"] > 0 > figures["half_sign_sens_11111_pct"]
+    else:
+        assert halves == {} and "half_sign_match_00000" not in figures
     assert ripple == {"trim": used[8], "band": 4}
     assert figures["ripple_jitter_ps"] == pytest.approx(12)
     assert figures["model_longest_cpu_s"] == pytest.approx(40)
@@ -580,7 +594,7 @@ def test_half_sign_checks_each_end_against_its_own_sensitivity(fake_core, monkey
     core = fake_core(0.3, 0.0, slope=-0.04)
     asked = {}
 
-    def half(core, point, direction, watch):
+    def half(core, point, direction, watch, *options):
         asked[point["trim"]] = (point["supply"], point["band"], direction, watch)
         return trips[point["trim"]], 2.5, -40e-12
 

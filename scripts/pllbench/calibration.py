@@ -40,6 +40,12 @@ FREQUENCY_TOLERANCE = 1e-3
 SEARCH_TOLERANCE = 5e-3
 LOCK_TOLERANCE = 3e-4
 LOCK_CYCLES = 16
+# The sign rows' halves lock for 10 cycles: the phase error had settled to within 3 ps of its last value by then
+# at both ends of the trim (half-sign bench at tt, clean-clone run of commit 88adbe0), against 60 ps or more that
+# the step adds in each cycle before the trip
+SIGN_LOCK_CYCLES = 10
+# reference cycles that a sign half watches the comparators; the run stops at the first trip
+SIGN_WATCH = 64
 # the logic's controls follow ref's falling edge by a flip-flop delay
 # a change placed exactly on that edge sets two breakpoints a rounding error apart, and the run stops with a time step too small
 LOGIC_DELAY = 0.2e-9
@@ -360,8 +366,10 @@ def calibration(arguments):
         starts = {ratio: pool.submit(model_calibration, core, parameters, ratio, library, osdi) for ratio in (6, 8)}
         fixed = [pool.submit(fixed_figures, core, ratio) for ratio in (6, 8) if ends]
         trimmed = [pool.submit(picked, ratio) for ratio in (6, 8)]
+        # the sign rows' halves, with their lock points started from the fitted model rather than a band search
+        signs = [pool.submit(sign_figures, core, trim, -1, SIGN_WATCH) for trim in (ZERO, FULL) if arguments.half_sign]
         jitter = pool.submit(ripple)
-        figures = {name: value for job in (*fixed, *trimmed) for name, value in job.result().items()}
+        figures = {name: value for job in (*fixed, *trimmed, *signs) for name, value in job.result().items()}
         figures |= jitter.result()
     report(fitted | figures)
 
@@ -375,7 +383,7 @@ def calibration(arguments):
 
 # half-measurements on the closed loop
 
-def half_deck(where, point, start, step, watch, stop=None):
+def half_deck(where, point, start, step, watch, stop=None, lock_cycles=LOCK_CYCLES):
     """The core locked on the supply before the step, then the loop switch opened, the reset gate closed,
     the supply stepped, the reset gate released and the comparators watched for watch reference cycles.
 
@@ -383,7 +391,7 @@ def half_deck(where, point, start, step, watch, stop=None):
     The run stops at the first trip after release, and stop=None runs the open-loop prerun alone."""
     pre, first, close = start
     vdd = where["vdd"]
-    opened = first + LOCK_CYCLES * PERIOD + PERIOD / 2 + LOGIC_DELAY
+    opened = first + lock_cycles * PERIOD + PERIOD / 2 + LOGIC_DELAY
     reset, stepped = opened + PERIOD, opened + 2 * PERIOD
     released = stepped + 2 * PERIOD
     end = released + watch * PERIOD if stop is None else stop
@@ -448,30 +456,31 @@ def read_half(path, point, start, times, vdd):
     return sign, float(cycles), float(lags[edges < times["opened"]][-1])
 
 
-def half_measurement(core, point, step, watch):
+def half_measurement(core, point, step, watch, lock_cycles=LOCK_CYCLES):
     """One half on the core locked at point: the comparator that trips, after how many reference cycles, and the lock phase."""
     where, vdd = core.where, core.where["vdd"]
     name = f"half_t{point['trim']:05b}_{'down' if step < 0 else 'up'}"
     folder = where["folder"] / name
     never = (1.0, 1.0, 1.0)
     with core.gate:
-        deck, _ = half_deck(where, point, never, step, watch, stop=60e-9)
+        # the prerun needs only the two feedback edges after 30 ns, which the locked ring puts 10 ns apart
+        deck, _ = half_deck(where, point, never, step, watch, stop=30e-9 + 2 * PERIOD + 1e-9)
         _, cpu = run_ngspice(deck, folder / "prerun", "half")
     core.spent(cpu)
     start = closing_point(measure.read_table(folder / "prerun" / "half.txt", HALF_COLUMNS), vdd, 0.0, 30e-9)
-    deck, times = half_deck(where, point, start, step, watch)
+    deck, times = half_deck(where, point, start, step, watch, lock_cycles=lock_cycles)
     with core.gate:
         _, cpu = run_ngspice(deck, folder, "half")
     core.spent(cpu)
     return read_half(folder / "half.txt", point, start, times, vdd)
 
 
-def locked_half(core, trim, band, step, watch):
+def locked_half(core, trim, band, step, watch, lock_cycles=LOCK_CYCLES):
     """One half at trim on the core locked at 800 MHz in band on the supply before the step (V3 before a step down,
     V1 before a step up): the lock point, and the trip, cycles and lock phase of the half."""
     before = V3 if step < 0 else V1
     point, _ = core.lock_point(8, trim, supply=before, band=band, tolerance=LOCK_TOLERANCE)
-    return point, half_measurement(core, point, step, watch)
+    return point, half_measurement(core, point, step, watch, lock_cycles)
 
 
 def sign_match(step, trip, signed):
@@ -518,7 +527,7 @@ def sign_figures(core, trim, step, watch):
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         # a sign needs no more than the search's time step, which also reuses the lock point's own run
         measured = pool.submit(core.sensitivity, point, step=SEARCH_STEP_S)
-        locked, (trip, cycles, lag) = locked_half(core, trim, point["band"], step, watch)
+        locked, (trip, cycles, lag) = locked_half(core, trim, point["band"], step, watch, SIGN_LOCK_CYCLES)
         signed = measured.result()[0]
     return {f"half_sign_sens_{label}_pct": signed, f"half_sign_trip_{label}": trip, f"half_sign_cycles_{label}": cycles,
             f"half_sign_lag_{label}_ps": lag * 1e12, f"half_sign_vctrl_{label}_v": locked["vctrl"], f"half_sign_band_{label}": point["band"],
@@ -588,6 +597,8 @@ def add_commands(commands):
     one.add_argument("--ends", action="store_true", help="also read the sensitivity at 00000 and 10000 at both ratios"
                                                          " (always with the halves or the null search)")
     one.add_argument("--watch", type=int, default=16, help="reference cycles that the half watches the comparators")
+    one.add_argument("--half-sign", action="store_true", help="also the step-down half at 00000 and at 11111, each beside"
+                                                              " the sign of its V2 sensitivity (the half-sign command's figures)")
     one.set_defaults(action=calibration)
     one = commands.add_parser("half-measurements", help="both half-measurements at 00000 and 11111 on the locked core")
     one.add_argument("--workers", type=int, default=0, help="ngspice runs at a time (default: a third of the cores)")
@@ -597,7 +608,7 @@ def add_commands(commands):
                                                  " of the sensitivity measured on the same transistors")
     one.add_argument("--workers", type=int, default=0, help="ngspice runs at a time (default: a third of the cores)")
     one.add_argument("--step", choices=("down", "up"), default="down", help="supply step of both halves (default: down, V3 to V1)")
-    one.add_argument("--watch", type=int, default=64, help="reference cycles that each half watches the comparators")
+    one.add_argument("--watch", type=int, default=SIGN_WATCH, help="reference cycles that each half watches the comparators")
     one.set_defaults(action=half_sign)
     one = commands.add_parser("trim-search", help="the trim search at 800 MHz decided by transistor halves, beside the"
                                                    " transistor null of the sensitivity with vdd stepped")
