@@ -337,3 +337,42 @@ def test_loop_points_take_the_small_signal_pump_gain():
         assert (after["bandwidth"], after["peaking"]) == pytest.approx(expected)
         assert after["bandwidth"] > 1.5 * before["bandwidth"]
         assert after["peaking"] < before["peaking"]
+
+
+def test_bands_clear_of_every_target_run_only_their_ends(monkeypatch, tmp_path):
+    """Bands 1.2 times apart from 270 to 370 MHz upward: 600, 700 and 800 MHz fall in bands 3 to 5, and the predictions
+    widened by 10% put band 6 near enough to 800 MHz to run its whole curve."""
+    runs = []
+
+    def curve(where, band, levels, name, unread=()):
+        runs.append(name)
+        found = 270e6 * 1.2 ** band * np.exp(0.45 * (np.asarray(levels) - 0.5))
+        found[list(unread)] = np.nan
+        return found, [], 1.0
+
+    monkeypatch.setattr(tuning, "ring_curve", curve)
+    vctrl = np.linspace(0.5, 1.2, tuning.CURVE_POINTS)
+    frequencies, problems, cpu = tuning.band_curves({"folder": tmp_path}, vctrl)
+    holding = [band for band in range(8) if tuning.holds_target(frequencies[band, 0], frequencies[band, -1])]
+    assert holding == [3, 4, 5]
+    assert runs == ["band0_ends", "band1_ends", "band2_ends", "band3", "band4", "band5", "band6", "band7_ends"]
+    assert all(np.isfinite(frequencies[band]).all() for band in range(3, 7))
+    assert all(np.isnan(frequencies[band, 1:-1]).all() and np.isfinite(frequencies[band, [0, -1]]).all() for band in (0, 1, 2, 7))
+    assert cpu == len(runs) and all(not found for found in problems.values())
+
+
+def test_a_band_predicted_clear_that_holds_a_target_runs_its_whole_curve(monkeypatch, tmp_path):
+    runs = []
+
+    def curve(where, band, levels, name, unread=()):
+        runs.append(name)
+        # band 1 jumps far above band 0, so the prediction from band 0 misses it
+        base = {0: 200e6, 1: 580e6}[band]
+        found = base * np.exp(0.45 * (np.asarray(levels) - 0.5))
+        found[list(unread)] = np.nan
+        return found, [], 1.0
+
+    monkeypatch.setattr(tuning, "ring_curve", curve)
+    frequencies, _, _ = tuning.band_curves({"folder": tmp_path}, np.linspace(0.5, 1.2, 8), bands=range(2))
+    assert runs == ["band0_ends", "band1_ends", "band1"]
+    assert np.isfinite(frequencies[1]).all() and np.isnan(frequencies[0, 1:-1]).all()
