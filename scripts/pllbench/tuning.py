@@ -1,12 +1,14 @@
 """Ring tuning over the control window, and the loop's bandwidth and peaking from its phase-domain model."""
 
+import concurrent.futures
+
 import numpy as np
 
 import measure
 
 from . import charge
 from .common import (CONTROL_WINDOW, RATIO_CODES, REFERENCE_HZ, SUPPLY_PRESET, TRIM_PRESET, bits, control_sources, report, run_ngspice,
-                     setting)
+                     setting, workers)
 from .core import RING_ONLY, core_instance, deck_head
 
 MIDDLE = 0.85
@@ -32,21 +34,11 @@ SLOWER_SETTLE_TIME = 4 * SETTLE_TIME
 # its top level failed the settling check; at 15 ps band 7 at ff_cold moved by at most 0.1% and every level passed
 # (110 s of CPU with eight other runs on the machine).
 STEP = "15p"
-# A band that holds no target needs only its ends, for the range and the overlap. Its run takes 0.5 V, then 1.1 V
-# (not read), where the ring settles from the long step, then 1.2 V, which it reaches by the same 0.1 V step as in a
-# whole curve. Bands are taken from the bottom up, and each band's ends are predicted from the two below it: on the
-# extracted ring adjacent bands stood 1.15 to 1.24 times apart at every corner (clean-clone run of commit 88adbe0),
-# so a band runs only its ends where the prediction, widened by 10%, holds no target. One whose measured ends turn
-# out to hold a target runs its whole curve after all.
-ENDS_MARGIN = 1.1
-BAND_RATIO = 1.2
 # up ramp, then down ramp of vcp from 0 to vdd
 PUMP_TIMES = (0.1e-6, 1.7e-6, 1.9e-6, 3.5e-6)
 FILTER_BIASES = (0.5, 0.85, 1.2)
 FILTER_SWEEP = "ac dec 10 10k 1g"
 FILTER_FIT_ERROR = 0.02
-# the charge run reads only the gain at 20 ps and the pump's current in pulses, which is all that the loop's model takes
-CHARGE_LEADS_PS = (0, 20, -20, 1000, -1000)
 HELD_LEVELS = {"up": {"up": 1, "upb": 0, "dn": 0, "dnb": 1},
                "down": {"up": 0, "upb": 1, "dn": 1, "dnb": 0},
                "idle": {"up": 0, "upb": 1, "dn": 0, "dnb": 1}}
@@ -94,9 +86,8 @@ def tuning_deck(where, band, levels, trim=TRIM_PRESET, supply=SUPPLY_PRESET, rat
     return "\n".join(lines) + "\n"
 
 
-def ring_curve(where, band, levels, name, unread=(), **options):
+def ring_curve(where, band, levels, name, **options):
     """Output frequency of the open core at each vctrl level, the levels that failed, and the CPU seconds of the runs.
-    Levels whose indices are in unread only lead to the next one, and read as nan.
 
     A curve with a failed level runs again with slow levels, then slower ones, and the problems are those of the last run."""
     total = 0.0
@@ -107,49 +98,13 @@ def ring_curve(where, band, levels, name, unread=(), **options):
         total += cpu
         table = measure.read_table(folder / "output.txt", ["clk_out"])
         found, problems = staircase_frequencies(table["time"], table["clk_out"], where["vdd"] / 2, len(levels),
-                                                level_time=level_time, settle_time=settle_time, unread=unread)
+                                                level_time=level_time, settle_time=settle_time)
         if not problems:
             break
     return found, problems, total
 
 
-def holds_target(low, high, margin=1.0):
-    """Whether a band from low to high, widened by margin at each end, holds one of the ratios' targets."""
-    return any(low / margin <= ratio * REFERENCE_HZ <= high * margin for ratio in RATIO_CODES)
-
-
-def predicted_ends(rows):
-    """The next band's ends at the window's edges from the bands below it, or None below band 1."""
-    if not rows:
-        return None
-    last = np.array([rows[-1][0], rows[-1][-1]])
-    ratio = last / np.array([rows[-2][0], rows[-2][-1]]) if len(rows) > 1 else BAND_RATIO
-    return tuple(last * ratio)
-
-
-def band_curves(where, vctrl, bands=range(8)):
-    """Every band's frequencies at the levels vctrl, nan between the ends of a band that holds no target, with the
-    problems of each band and the CPU seconds of all runs."""
-    ends_levels = [vctrl[0], vctrl[-2], vctrl[-1]]
-    rows, problems, total = [], {}, 0.0
-    for band in bands:
-        predicted = predicted_ends(rows)
-        whole = predicted is not None and holds_target(*predicted, ENDS_MARGIN)
-        if not whole:
-            found, failed, cpu = ring_curve(where, band, ends_levels, f"band{band}_ends", unread=(1,))
-            total += cpu
-            whole = not failed and holds_target(found[0], found[-1])
-            row = np.full(len(vctrl), np.nan)
-            row[0], row[-1] = found[0], found[-1]
-        if whole:
-            row, failed, cpu = ring_curve(where, band, vctrl, f"band{band}")
-            total += cpu
-        rows.append(row)
-        problems[band] = failed
-    return np.array(rows), problems, total
-
-
-def staircase_frequencies(time, signal, level, count, tolerance=2e-3, level_time=LEVEL_TIME, settle_time=SETTLE_TIME, unread=()):
+def staircase_frequencies(time, signal, level, count, tolerance=2e-3, level_time=LEVEL_TIME, settle_time=SETTLE_TIME):
     """Mean frequency over the settled part of each vctrl level (nan where it can't be measured), and what failed.
 
     The mean frequencies of the first and second half of a level's settled edges must agree within tolerance. At a
@@ -158,8 +113,6 @@ def staircase_frequencies(time, signal, level, count, tolerance=2e-3, level_time
     edges = measure.rising_edges(time, signal, level)
     found, problems = np.full(count, np.nan), []
     for index in range(count):
-        if index in unread:
-            continue
         begin = LEAD_TIME + index * level_time
         inside = edges[(edges >= begin + settle_time) & (edges <= begin + level_time)]
         if len(inside) < 3:
@@ -424,9 +377,6 @@ def loop_points(curves, pump, filters, pump_gain=1.0):
         target = ratio * REFERENCE_HZ
         found = 0
         for band, frequency in enumerate(frequencies):
-            # a band read only at its ends holds no target
-            if not frequency[0] <= target <= frequency[-1]:
-                continue
             point = lock_point(vctrl, frequency, target)
             if point is None:
                 continue
@@ -462,7 +412,7 @@ def tuning(arguments):
     icp_middle = loop_values(pump, filters, middle)[0]
 
     # small-signal pump gain: the charge per cycle against lead at 20 ps over the DC current
-    found = charge.gains(where, middle, CHARGE_LEADS_PS, (20,))
+    found = charge.gains(where, middle)
     cpu += found["charge_cpu_s"]
     pump_gain = found["charge_gain_20ps"] * found["charge_icp_ua"] * 1e-6 / icp_middle
     report({
@@ -480,10 +430,12 @@ def tuning(arguments):
     })
 
     vctrl = np.linspace(*window, CURVE_POINTS)
-    frequencies, problems, seconds = band_curves(where, vctrl)
-    cpu += seconds
+    with concurrent.futures.ThreadPoolExecutor(workers()) as pool:
+        found = list(pool.map(lambda band: ring_curve(where, band, vctrl, f"band{band}"), range(8)))
+    frequencies = np.array([values for values, _, _ in found])
+    cpu += sum(seconds for _, _, seconds in found)
     write_table(folder / "tuning.txt", window, vctrl, frequencies)
-    failed = [f"band {band}: {problem}" for band, found in problems.items() for problem in found]
+    failed = [f"band {band}: {problem}" for band, (_, problems, _) in enumerate(found) for problem in problems]
     if failed:
         raise measure.MeasureError("; ".join(failed))
     figures = {
@@ -526,7 +478,7 @@ def plot_curves(table, output, title):
 
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=90)
     for band in range(8):
-        chosen = rows[(rows[:, 0] == band) & np.isfinite(rows[:, 2])]
+        chosen = rows[rows[:, 0] == band]
         axes.plot(chosen[:, 1], chosen[:, 2] / 1e6, ".-", label=f"band {band}")
     axes.axvspan(*window, color="0.93", zorder=0, label="control window")
     axes.set_xlim(window[0] - 0.1, window[1] + 0.1)
