@@ -40,9 +40,9 @@ FREQUENCY_TOLERANCE = 1e-3
 SEARCH_TOLERANCE = 5e-3
 LOCK_TOLERANCE = 3e-4
 LOCK_CYCLES = 16
-# The sign rows' halves lock for 10 cycles: the phase error had settled to within 3 ps of its last value by then
-# at both ends of the trim (half-sign bench at tt, clean-clone run of commit 88adbe0), against 60 ps or more that
-# the step adds in each cycle before the trip
+# The sign rows' halves lock for 10 cycles, because their trips need only a sign: at the trim's ends the step adds
+# 60 ps or more of phase in every cycle before the trip, against a lock phase that moved by under 20 ps between
+# 10 and 16 cycles (calibration bench at tt, extraction, run folder build/signoff/cal-after)
 SIGN_LOCK_CYCLES = 10
 # reference cycles that a sign half watches the comparators; the run stops at the first trip
 SIGN_WATCH = 64
