@@ -1678,6 +1678,36 @@ CI over its time budget
    from 66 to 98 s), so part of the rise is the host and not the extraction. It was not measured
    how much of the rest the extraction's coupling capacitors cost.
 
+   The calibration bench now also runs the sign rows' halves (half_sign_match_00000 and
+   _11111), which the calibration_half_sign bench ran on its own and which stays outside CI. Its
+   lock points start from the fitted model's band and vctrl instead of a band search on the
+   transistors, the halves lock for 10 reference cycles instead of 16, and their prerun stops
+   at 51 ns, after the two feedback edges it reads, instead of 60 ns. The charge run of the full
+   fit reads leads of 0, 20, -20, 1000 and -1000 ps (13 cycles instead of 25), all that the model
+   takes. Each was measured with ``signoff sim`` at tt on the extraction (commit 43c17ab):
+
+   - before, calibration 855 s and calibration_half_sign 539 s of bench_cpu_s (run folders
+     build/signoff/cal-before and build/signoff/half-sign-before, this worktree, commit bdf9036);
+   - after, calibration 1,478 s (build/signoff/cal-after). The host was busier: the fit's
+     ring decks, which did not change, took 1.23 times their CPU of the before run, so the
+     two jobs together come to about 1,200 s on the earlier load, some 14% less. The sign
+     halves took 16 open runs instead of 20, because the model's vctrl was off enough that
+     each lock point still took three search runs;
+   - every row figure kept its value to six digits except ripple_jitter, 3.392 ps against
+     3.341 (the shorter charge run moved fit_pulse_ua from 57.29 to 57.35 uA). Both matches
+     stayed 1 with the same trips; the lock phase before the step moved from -55.8 to
+     -38.1 ps at 00000 and from -50.3 to -50.9 ps at 11111, and the trips came after 2.97 and
+     2.68 cycles against 3.24 and 2.67.
+
+   Tried and not taken: the tuning bench ran only the ends of a band that the bands below it put
+   clear of every target (0.5 V, then 1.1 V unread, then 1.2 V). After the 0.6 V step the ring
+   still drifted past the settling check, and band 0 read 369.10 MHz at 1.2 V against 370.60 in
+   the whole staircase (build/signoff/tuning-before, and the stopped run tuning-after, at tt);
+   the same band run at 1.2 V alone from the ring's start read 368.15 MHz, and band 7 1,326.08
+   against 1,327.28 (build/probe).
+   The staircase's top levels thus carry about 0.7% of history in band 0, so a band's ends
+   cannot be read apart from its curve without moving the range and overlap figures.
+
    The table below is the CPU of every bench and corner in the clean-clone run named in its
    first line, as each command bench prints it (bench_cpu_s) and as each deck's ngspice gives it.
 
