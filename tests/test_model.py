@@ -569,7 +569,7 @@ def fitted_walks(monkeypatch, tmp_path, pull, nulls=WALK_NULLS, shift=0.0):
     ring_segments, calls = fake_ring(pull, nulls, shift)
     monkeypatch.setattr(model, "ring_segments", ring_segments)
     monkeypatch.setattr(model, "pump_current", lambda where, direction: (50e-6 if direction == "up" else -50e-6, 1.0))
-    monkeypatch.setattr(model, "linear_pump", lambda where, vlock, icp: ({}, {}))
+    monkeypatch.setattr(model, "linear_pump", lambda where, vlock, icp, *leads: ({}, {}))
     monkeypatch.setattr(model, "supply_response", lambda *arguments: {"sens_fast": 0.1, "sens_tau": 1e-9, "drop1": 0.2, "drop3": 0.05})
     parameters, figures = model.fit({"vdd": 1.8, "folder": tmp_path})
     return parameters, figures, {name: (band, vctrls) for name, band, vctrls in calls if "_walk_" in name or "_first_" in name}
@@ -640,3 +640,20 @@ def test_walk_without_a_null_fails(monkeypatch, tmp_path):
 
 def test_ending_code_is_the_rounded_null_within_the_codes():
     assert [model.ending_code(null) for null in (-0.4, 10.26, 11.6, 33.0)] == [0, 10, 12, 31]
+
+
+def test_the_full_fit_charge_run_reads_only_the_leads_that_the_model_takes(monkeypatch):
+    asked = {}
+
+    def gains(where, vlock, leads_ps, gain_leads_ps):
+        asked.update(leads=leads_ps, gain_leads=gain_leads_ps)
+        return {"charge_icp_ua": 60.0, "charge_zero_lead_fc": 0.1, "charge_gain_min": 1.0, "charge_gain_max": 1.0,
+                "charge_cpu_s": 1.0}
+
+    monkeypatch.setattr(model.charge, "gains", gains)
+    law, _ = model.linear_pump({}, 0.9, 63e-6, model.FIT_CHARGE_LEADS_PS, (20,))
+    assert set(asked["leads"]) == {0, 20, -20, 1000, -1000} and asked["gain_leads"] == (20,)
+    assert law["pulse_ratio"] == pytest.approx(60 / 63)
+    # the loop bench's fit keeps every lead
+    model.linear_pump({}, 0.9, 63e-6)
+    assert asked["leads"] == model.charge.LEADS_PS
