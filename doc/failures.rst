@@ -1699,6 +1699,11 @@ CI over its time budget
      -38.1 ps at 00000 and from -50.3 to -50.9 ps at 11111, and the trips came after 2.97 and
      2.68 cycles against 3.24 and 2.67.
 
+   At ss_hot the merged bench counted 1,205 s (build/signoff/cal-after-ss_hot), against 972 s
+   for calibration and 710 s for calibration_half_sign in the clean-clone run of commit 88adbe0
+   on its busier host. Every row figure equals that run's to six digits except ripple_jitter,
+   5.214 ps against 5.176, and both matches stayed 1 with the same trips. ff_cold was not run.
+
    Tried and not taken: the tuning bench ran only the ends of a band that the bands below it put
    clear of every target (0.5 V, then 1.1 V unread, then 1.2 V). After the 0.6 V step the ring
    still drifted past the settling check, and band 0 read 369.10 MHz at 1.2 V against 370.60 in
