@@ -1831,6 +1831,43 @@ CI over its time budget
    this machine (``signoff sim`` run folders build/signoff/loop-klu-CORNER of a copy of commit
    c58443c with KLU as the default, and build/signoff/loop-sparse-tt of commit c58443c).
 
+   The calibration bench now also runs the sign rows' halves (half_sign_match_00000 and
+   _11111), which the calibration_half_sign bench ran on its own and which stays outside CI. Its
+   lock points start from the fitted model's band and vctrl instead of a band search on the
+   transistors, and their prerun stops at 51 ns, after the two feedback edges it reads, instead of 60 ns. The charge run of the full
+   fit reads leads of 0, 20, -20, 1000 and -1000 ps (13 cycles instead of 25), all that the model
+   takes. Each was measured with ``signoff sim`` at tt on the extraction (commit 43c17ab):
+
+   - before, calibration 855 s and calibration_half_sign 539 s of bench_cpu_s (run folders
+     build/signoff/cal-before and build/signoff/half-sign-before, this worktree, commit bdf9036);
+   - after, calibration 1,478 s (build/signoff/cal-after). The host was busier: the fit's
+     ring decks, which did not change, took 1.23 times their CPU of the before run, so the
+     two jobs together come to about 1,200 s on the earlier load, some 14% less. The sign
+     halves took 16 open runs instead of 20, because the model's vctrl was off enough that
+     each lock point still took three search runs;
+   - every row figure kept its value to six digits except ripple_jitter, 3.392 ps against
+     3.341 (the shorter charge run moved fit_pulse_ua from 57.29 to 57.35 uA). Both matches
+     stayed 1 with the same trips; the lock phase before the step moved from -55.8 to
+     -38.1 ps at 00000 and from -50.3 to -50.9 ps at 11111, and the trips came after 2.97 and
+     2.68 cycles against 3.24 and 2.67. Those runs locked the halves for 10 reference cycles
+     instead of 16. That was not kept: the lock phase at 00000 had not settled from the
+     model-started lock point, so the half stood further from the settled lock that the trim
+     search meets, and the halves lock for 16 cycles again (not run again after that change).
+
+   At ss_hot the merged bench counted 1,205 s (build/signoff/cal-after-ss_hot), against 972 s
+   for calibration and 710 s for calibration_half_sign in the clean-clone run of commit 88adbe0
+   on its busier host. Every row figure equals that run's to six digits except ripple_jitter,
+   5.214 ps against 5.176, and both matches stayed 1 with the same trips. ff_cold was not run.
+
+   Tried and not taken: the tuning bench ran only the ends of a band that the bands below it put
+   clear of every target (0.5 V, then 1.1 V unread, then 1.2 V). After the 0.6 V step the ring
+   still drifted past the settling check, and band 0 read 369.10 MHz at 1.2 V against 370.60 in
+   the whole staircase (build/signoff/tuning-before, and the stopped run tuning-after, at tt);
+   the same band run at 1.2 V alone from the ring's start read 368.15 MHz, and band 7 1,326.08
+   against 1,327.28 (build/probe).
+   The staircase's top levels thus carry about 0.7% of history in band 0, so a band's ends
+   cannot be read apart from its curve without moving the range and overlap figures.
+
    The table below is the CPU of every bench and corner in the clean-clone run named in its
    first line, as each command bench prints it (bench_cpu_s) and as each deck's ngspice gives it.
 
