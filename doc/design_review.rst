@@ -671,8 +671,12 @@ signoff/pll.toml simulates their extraction.
      - CI was already at 4.28 core-hours before the extraction, two configurations and a layout
        fault were added, so it can't land within 120 minutes on two cores.
      - CI does not land on a small machine
-     - Not fixed yet. The whole run must hold 3.5 core-hours with the extraction in it.
-     - ci_time in signoff/pending.
+     - Not met yet. The keep and clear fault reruns the trim walk instead of logic_trim, the
+       closed loop runs on KLU and the calibration bench runs the sign halves, and the layout
+       fault reruns only the ring's wire bench. The clean-clone run of commit edb58cb, with
+       both extractions, both block configurations and the layout fault, counted 18,803 s of
+       CPU (5.22 core-hours) against 12,600 s.
+     - ci_time in signoff/pending, with that run; the CPU table in the failures document.
    * - Z4
      - The noise bench assigned devices to the ring by instance name, and the extraction renumbers
        them, so every ring device but the four cells would have counted as the ring's bias.
